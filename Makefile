@@ -1,7 +1,7 @@
 CONFIG := signoff/skovel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim plots clean
+.PHONY: all test signoff sim sweep clean
 
 all: test
 
@@ -17,3 +17,7 @@ sim:
 
 clean:
 	rm -rf build
+
+# long characterisation runs kept out of CI: make sweep BENCH=coarse CORNER=ss
+sweep:
+	signoff sim benches/sweeps.toml $(BENCH) --corner $(CORNER)

@@ -1,0 +1,105 @@
+from collections import namedtuple
+
+import numpy as np
+
+WIDTH = 16
+
+Calibration = namedtuple("Calibration", "step_ps unit_bins mean_bin code")
+Reading = namedtuple("Reading", "reading_ps step_ps span_bins sigma_bins unit_bins mean_bin code samples")
+
+
+def thermometer_bin(code):
+    # code is h0..h15, either a string of 0 and 1 or a sequence of 0/1 values
+    if code is None:
+        raise ValueError("missing sample")
+    if isinstance(code, str):
+        if any(char not in "01" for char in code):
+            raise ValueError(f"code {code!r} is not binary")
+        bits = [int(char) for char in code]
+    else:
+        bits = list(code)
+        for bit in bits:
+            if bit is None or isinstance(bit, (bool, np.bool_)) or bit not in (0, 1):
+                raise ValueError(f"code {code!r} is not binary")
+    if len(bits) != WIDTH:
+        raise ValueError(f"code has {len(bits)} bits, not {WIDTH}")
+
+    ones = sum(bits)
+    if bits != [1] * ones + [0] * (WIDTH - ones):
+        raise ValueError(f"code {''.join(map(str, bits))} is not a thermometer")
+    return ones
+
+
+def histogram_bins(samples, samples_per_code=None):
+    bins = {}
+    for sample in samples:
+        if sample is None or len(sample) != 2:
+            raise ValueError(f"sample {sample!r} is not a (coarse code, thermometer) pair")
+        coarse, code = sample
+        if isinstance(coarse, (bool, np.bool_)) or not isinstance(coarse, (int, np.integer)):
+            raise ValueError(f"coarse code {coarse!r} is not an integer")
+        bins.setdefault(int(coarse), []).append(thermometer_bin(code))
+
+    if len(bins) < 2:
+        raise ValueError("samples must cover at least two coarse codes")
+    codes = sorted(bins)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"coarse codes {codes} are not adjacent")
+    for coarse, values in bins.items():
+        if len(values) < 2:
+            raise ValueError(f"code {coarse} has {len(values)} sample")
+        if samples_per_code is not None and len(values) != samples_per_code:
+            raise ValueError(f"code {coarse} has {len(values)} samples, not {samples_per_code}")
+        # an empty or full line means the edge left the window, and the clipped sample would bias both moments
+        if min(values) == 0 or max(values) == WIDTH:
+            raise ValueError(f"code {coarse} has a sample outside the window")
+    return {coarse: np.array(values, dtype=float) for coarse, values in bins.items()}
+
+
+def calibrate(bins, period_ps):
+    if not period_ps > 0:
+        raise ValueError(f"period {period_ps} ps is not positive")
+    codes = np.array(sorted(bins), dtype=float)
+    means = np.array([bins[coarse].mean() for coarse in sorted(bins)])
+
+    # shift of the mean bin for one code down, a least-squares slope over all codes
+    centred = codes - codes.mean()
+    unit_bins = -np.sum(centred * means) / np.sum(centred**2)
+    if not unit_bins > 0:
+        raise ValueError(f"mean bin does not fall as the coarse code rises (r = {unit_bins:.3f})")
+
+    # period = k u + m s, with u = r s
+    code = int(codes[-1])
+    mean_bin = float(means[-1])
+    step_ps = period_ps / (code * unit_bins + mean_bin)
+    return Calibration(float(step_ps), float(unit_bins), mean_bin, code)
+
+
+def modulation_ps(variance_bins, step_ps):
+    # peak-to-peak of a sinusoid from its second moment, less the quantisation of a uniform bin
+    corrected = variance_bins - 1.0 / 12.0
+    if not corrected > 0:
+        raise ValueError(f"variance {variance_bins:.4f} bin^2 is within the quantisation")
+    return 2.0 * np.sqrt(2.0) * step_ps * np.sqrt(corrected)
+
+
+def read(samples, period_ps, samples_per_code=None):
+    samples = list(samples)
+    if not samples:
+        raise ValueError("no samples")
+    bins = histogram_bins(samples, samples_per_code)
+    calibration = calibrate(bins, period_ps)
+
+    # the code only shifts the histogram, so the variance is pooled over codes
+    variance = float(np.mean([values.var() for values in bins.values()]))
+    frozen = bins[calibration.code]
+    return Reading(
+        reading_ps=float(modulation_ps(variance, calibration.step_ps)),
+        step_ps=calibration.step_ps,
+        span_bins=int(frozen.max() - frozen.min()),
+        sigma_bins=float(np.sqrt(variance)),
+        unit_bins=calibration.unit_bins,
+        mean_bin=calibration.mean_bin,
+        code=calibration.code,
+        samples=len(samples),
+    )

@@ -1,0 +1,137 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import loop
+import waves
+
+CYCLES = 3
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply between start and stop, from its source current (negative when drawn)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1:
+        raise ValueError("time and current must be equal one-dimensional arrays")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("averaging window outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+    return float(-vdd * np.trapezoid(samples, grid) / (stop - start))
+
+
+def monitor_state(workdir, clock, wire):
+    # the idle monitor has an operating point of its own, with its clock held where the loop left it
+    outputs = " ".join(f"q{k}" for k in range(16))
+    text = "\n".join(["* idle monitor", f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {os.path.join(loop.ROOT, 'cells', 'monitor.sp')}",
+                      "vdd vdd 0 {vdd}", f"vclock clock 0 {clock:.6g}",
+                      f"xmonitor clock 0 0 0 vdd 0 0 0 0 0 0 vdd {outputs} vdd 0 monitor wire={wire:g}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 2p", "wrdata monitor.txt all",
+                      "quit", ".endc", ".end", ""])
+    loop.run_deck(workdir, "monitor", text)
+    data = waves.read_wrdata(os.path.join(workdir, "monitor.txt"))
+    return {f"xip.{name}": float(values[0]) for name, values in data.items() if name.startswith("xmonitor.")
+            and "#" not in name}
+
+
+def ip_state(start, monitor):
+    state = {}
+    for node, value in start.items():
+        if node.startswith("xloop."):
+            state["xip." + node] = value
+        elif node == "mon":
+            state["xip.mon"] = value
+        elif node in ("vdd", "vctrl", "fb", "out"):
+            state[node] = value
+    state.update(monitor)
+    return state
+
+
+def deck(workdir, band, code, held, ref_source, refb_source, stop, step, wire):
+    codes = " ".join("vdd" if value else "0" for value in loop.bits(band) + loop.bits(code) + loop.bits(loop.RATIO))
+    outputs = " ".join(f"q{k}" for k in range(16))
+    lines = ["* whole ip in lock, monitor idle", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(loop.ROOT, 'cells', 'skovel_loop.sp')}",
+             f".include {os.path.join(loop.ROOT, 'cells', 'monitor.sp')}",
+             f".include {os.path.join(loop.ROOT, 'cells', 'skovel.sp')}",
+             "* the ip has its own supply, so the bench drivers are not counted",
+             "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}", ref_source, refb_source,
+             "xref 0 bench src ref BUFx2_ASAP7_75t_R", "xrefb 0 bench srcb refb BUFx2_ASAP7_75t_R",
+             "* monitor idle: disarmed and held clear, internal clock selected, code zero",
+             f"xip ref refb {codes} 0 vdd 0 0 0 vdd 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
+             "cout out 0 20f",
+             ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items())),
+             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic", "wrdata power.txt v(ref) v(fb) i(vdd)",
+             "rusage all", "listing expand", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def inverted_source(edges):
+    # the retiming clock is the reference inverted, high before the first edge
+    text = loop.reference_source(edges)
+    points = text.split("PWL(", 1)[1].rstrip(")").split()
+    levels = ["0" if level == "{vdd}" else "{vdd}" for level in points[1::2]]
+    return "vsrcb srcb 0 PWL(" + " ".join(f"{time} {level}" for time, level in zip(points[0::2], levels)) + ")"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=1e-12)
+    parser.add_argument("--wire", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    workdir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # band, control voltage and pump code as in the loop bench, and the loop's own start
+    import ring
+    tuned = ring.tune(os.path.join(workdir, "tune"), loop.TARGET_GHZ, wire=args.wire)
+    band, kvco = tuned["band"], tuned["kvco_ghz_per_v"]
+    code = loop.pump_code(kvco)
+    start, fb_open, delay, vctrl, _ = loop.open_loop(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
+                                                      args.step, args.wire)
+
+    # ref placed on the fb edges, so the loop runs in lock from the start
+    # the power is averaged over the whole reference cycles between the first and last ref edge
+    targets = fb_open[0] + loop.REFERENCE * np.arange(CYCLES + 1)
+    stop = targets[-1]
+    held = ip_state(start, monitor_state(workdir, start["mon"], args.wire))
+    log = loop.run_deck(workdir, "power", deck(workdir, band, code, held,
+                                               loop.reference_source(targets[:-1] - delay),
+                                               inverted_source(targets[:-1] - delay), stop, args.step, args.wire))
+    cpu, devices = loop.log_figures(log)
+
+    data = waves.read_wrdata(os.path.join(workdir, "power.txt"))
+    for name in ("v(ref)", "v(fb)", "i(vdd)"):
+        if name not in data:
+            raise ValueError(f"power.txt: no column {name}")
+    ref_edges = loop.edges_of(data, "v(ref)", vdd)
+    if ref_edges.size != CYCLES:
+        raise ValueError(f"{ref_edges.size} ref edges, expected {CYCLES}")
+    errors = loop.phase_errors(ref_edges, loop.edges_of(data, "v(fb)", vdd))
+    total = mean_power(data["time"], data["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
+
+    print(f"total_mw = {total * 1e3:.3f}")
+    print(f"phase_error_ps = {np.max(np.abs(errors)) * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"pump_code = {code}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"devices = {devices}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (loop.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,253 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import waves
+
+WINDOW_MARGIN = 0.2
+SETTLE = 0.5e-9
+STOP = 2.3e-9
+STOP_LOW_BANDS = 3.0e-9
+LOW_BANDS = 4
+STEP = 1.0e-12
+SECANT_STEPS = 8
+TOLERANCE = 1.0e-3
+KVCO_DELTA = 0.02
+
+_LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|no simulations run|unable to open|undefined parameter|"
+                        r"too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def window(vdd=None):
+    vdd = corner_vdd() if vdd is None else vdd
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def bits(band):
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} is outside 0..15")
+    return [(band >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def netlist_body(wire=1, supply=None, vctrl_filter=False):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if supply:
+        amplitude, freq = supply
+        source = f"vsup vdd 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {freq:g})"
+        bias_source = f"vbias vddb 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {freq:g})"
+    else:
+        source = "vsup vdd 0 {vdd}"
+        bias_source = "vbias vddb 0 {vdd}"
+    if vctrl_filter:
+        control = ["vhold vhold 0 0.35", "r3 vhold vctrl {20k*res_scale}", "c3 vctrl 0 {50f*cap_scale}"]
+    else:
+        control = ["vhold vctrl 0 0.35"]
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        source,
+        bias_source,
+        *control,
+        "vb3 band3 0 0",
+        "vb2 band2 0 0",
+        "vb1 band1 0 0",
+        "vb0 band0 0 0",
+        "xbias pbias nbias vddb 0 bias",
+        f"xvco vctrl band3 band2 band1 band0 pbias p1 p2 p3 vdd 0 vco wire={wire:g}",
+        "xbuf p1 p2 p3 out div mon vdd 0 buf",
+        "cload out 0 20f",
+        "cdiv div 0 1f",
+        "cmon mon 0 1f",
+        f".ic v(p1)=0 v(p2)={corner_vdd() / 2:.4g}",
+    ])
+
+
+def simulate(workdir, points, wire=1, stop=None, step=STEP, supply=None, vctrl_filter=False, name="ring", probes=()):
+    """One transient per point (band, vctrl, vdd) in a single ngspice; supply is (amplitude, Hz) of a
+    sinusoid on vdd. Returns the wrdata paths."""
+    os.makedirs(workdir, exist_ok=True)
+    lines = ["set wr_singlescale", "set wr_vecnames", "option method=trap"]
+    outputs = []
+    for index, (band, vctrl, vdd) in enumerate(points):
+        vdd = corner_vdd() if vdd is None else vdd
+        for bit, value in zip((3, 2, 1, 0), bits(band)):
+            lines.append(f"alter vb{bit} dc={value * vdd:.6g}")
+        if not supply:
+            lines.append(f"alter vsup dc={vdd:.6g}")
+            lines.append(f"alter vbias dc={vdd:.6g}")
+        lines.append(f"alter vhold dc={vctrl:.6g}")
+        # the slow bands run longer to see enough periods
+        length = stop or (STOP_LOW_BANDS if band < LOW_BANDS else STOP)
+        lines.append(f"tran {step:.4g} {length:.4g} 0 {step:.4g}")
+        path = f"{name}_{index}.txt"
+        lines.append(" ".join([f"wrdata {path} v(out) i(vsup) v(vctrl)", *probes]))
+        lines.append("destroy all")
+        outputs.append(os.path.join(workdir, path))
+    deck = "\n".join([f"* {name}", netlist_body(wire, supply, vctrl_filter),
+                      ".control", *lines, "quit", ".endc", ".end", ""])
+    deck_path = os.path.join(workdir, f"{name}.sp")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    for path in outputs:
+        if os.path.exists(path):
+            os.remove(path)
+
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    check_log(log, done.returncode)
+    return outputs
+
+
+def check_log(log, returncode=0):
+    found = _LOG_ERROR.search(log)
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {returncode}"
+        raise SimulationError(f"ngspice failed: {reason}")
+
+
+def measure(path, vdd=None, settle=SETTLE, minimum_edges=4):
+    """Frequency in GHz and mean supply current in A of one run, over whole periods after settling."""
+    vdd = corner_vdd() if vdd is None else vdd
+    data = waves.read_wrdata(path)
+    for column in ("v(out)", "i(vsup)"):
+        if column not in data:
+            raise ValueError(f"{path}: no column {column}")
+    time = data["time"]
+    late = time >= settle
+    edges = waves.crossings(time[late], data["v(out)"][late], vdd / 2, "rise")
+    if len(edges) < minimum_edges:
+        raise ValueError(f"{path}: {len(edges)} rising edges after settling, the ring did not run")
+    span = (time >= edges[0]) & (time <= edges[-1])
+    current = -np.trapezoid(data["i(vsup)"][span], time[span]) / np.ptp(time[span])
+    return waves.frequency(edges) / 1e9, current
+
+
+def sweep(workdir, points, wire=1, name="ring"):
+    paths = simulate(workdir, points, wire=wire, name=name)
+    results = []
+    for (band, vctrl, vdd), path in zip(points, paths):
+        results.append(measure(path, vdd))
+    return results
+
+
+def frequency(workdir, band, vctrl, vdd=None, wire=1):
+    return sweep(workdir, [(band, vctrl, vdd)], wire=wire, name="point")[0][0]
+
+
+def nearest_band(curves, target):
+    """Band whose curve reaches target closest to mid-window; curves maps band -> (vctrl, f_ghz)."""
+    best = None
+    for band, (vctrl, freq) in sorted(curves.items()):
+        vctrl = np.asarray(vctrl, dtype=float)
+        freq = np.asarray(freq, dtype=float)
+        if vctrl.size < 2 or vctrl.shape != freq.shape:
+            raise ValueError(f"band {band}: need at least two points")
+        middle = 0.5 * (vctrl[0] + vctrl[-1])
+        slope, offset = np.polyfit(vctrl, freq, 1)
+        if slope <= 0:
+            raise ValueError(f"band {band}: frequency does not rise with vctrl")
+        inside = freq[0] <= target <= freq[-1]
+        reach = np.interp(target, freq, vctrl) if inside else (target - offset) / slope
+        distance = abs(reach - middle)
+        if best is None or distance < best[0]:
+            best = (distance, band, float(reach))
+    if best is None:
+        raise ValueError("no band curves")
+    return best[1], best[2]
+
+
+def secant(function, target, first, second, low, high, steps=SECANT_STEPS, tolerance=TOLERANCE):
+    """Solves function(x) = target by secant steps, clamped to [low, high]; returns (x, value)."""
+    x0, x1 = first, second
+    y0, y1 = function(x0), function(x1)
+    for _ in range(steps):
+        if abs(y1 - target) <= tolerance * abs(target):
+            return x1, y1
+        if y1 == y0:
+            raise ValueError("secant: flat curve, no slope to follow")
+        x2 = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+        x2 = min(max(x2, low), high)
+        if x2 == x1:
+            break
+        x0, y0, x1, y1 = x1, y1, x2, function(x2)
+    if abs(y1 - target) > tolerance * abs(target):
+        raise ValueError(f"secant: {y1:.4g} after {steps} steps, target {target:.4g}")
+    return x1, y1
+
+
+def tune(workdir, target_ghz, wire=1, curves=None):
+    low, high = window()
+    if curves is None:
+        levels = [low, high]
+        points = [(band, level, None) for band in range(16) for level in levels]
+        results = sweep(workdir, points, wire=wire, name="bands")
+        curves = {band: (levels, [results[2 * band + k][0] for k in range(2)]) for band in range(16)}
+    band, guess = nearest_band(curves, target_ghz)
+    guess = min(max(guess, low), high)
+    currents = {}
+
+    def run(vctrl):
+        f_ghz, current = sweep(workdir, [(band, vctrl, None)], wire=wire, name="point")[0]
+        currents[vctrl] = current
+        return f_ghz
+
+    other = guess + (0.02 if guess < 0.5 * (low + high) else -0.02)
+    vctrl, f_ghz = secant(run, target_ghz, guess, other, low, high)
+    power_mw = currents[vctrl] * corner_vdd() * 1e3
+    upper = run(vctrl + KVCO_DELTA)
+    lower = run(vctrl - KVCO_DELTA)
+    return dict(band=band, vctrl=vctrl, f_ghz=f_ghz, kvco_ghz_per_v=(upper - lower) / (2 * KVCO_DELTA),
+                power_mw=power_mw)
+
+
+def band_span(freq):
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or not np.all(np.isfinite(freq)):
+        raise ValueError("need at least two finite frequencies")
+    return float(freq.min()), float(freq.max())
+
+
+def overlap_pct(table):
+    """Smallest overlap of adjacent bands as a share of the lower band's span; table maps band -> f_ghz list."""
+    bands = sorted(table)
+    if len(bands) < 2:
+        raise ValueError("need at least two bands")
+    worst = math.inf
+    for lower, upper in zip(bands, bands[1:]):
+        low_min, low_max = band_span(table[lower])
+        high_min, _ = band_span(table[upper])
+        worst = min(worst, 100.0 * (low_max - high_min) / (low_max - low_min))
+    return worst
+
+
+def tone(time, value, freq):
+    """Amplitude and mean of the component of value at freq, by a least-squares sine and cosine fit."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise ValueError("need at least four matching samples")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("value that is not finite")
+    if np.ptp(time) * freq < 1:
+        raise ValueError("samples cover less than one cycle of the tone")
+    omega = 2 * np.pi * freq
+    basis = np.column_stack([np.ones_like(time), np.sin(omega * time), np.cos(omega * time)])
+    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return float(np.hypot(sine, cosine)), float(mean)

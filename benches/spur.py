@@ -1,0 +1,281 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import ring
+import waves
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+EDGE = 10e-12
+FIRST_EDGE = 1e-9
+TARGET_GHZ = 4.0
+PUMP_CODE = 9
+PUMP_AMPERES = 18e-6
+SETTLE_CYCLES = 5
+MEASURE_CYCLES = 3
+SEARCH_STEPS = 4
+FIRST_GUESS = 2e-12
+DRIFT_TOLERANCE = 0.5e-6
+STEP = 1e-12
+HARMONICS = 40
+SAMPLES_PER_CYCLE = 4000
+MINIMUM_CYCLES = 2
+COLUMNS = ("v(vc)", "v(vctrl)", "v(xlpf.series)", "v(up)", "v(dn)", "i(vdetector)")
+
+
+def fundamental(time, value, start, cycles, frequency=REFERENCE_HZ, harmonics=HARMONICS):
+    """Amplitude of the fundamental and the drift per cycle over whole cycles from start.
+
+    A straight line is fitted together with the harmonics, because a loop that is not
+    exactly balanced ramps, and a ramp alone has a large component at the fundamental."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and value must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise ValueError("waveform is not finite or time runs backwards")
+    if cycles < MINIMUM_CYCLES or int(cycles) != cycles:
+        raise ValueError(f"need a whole number of at least {MINIMUM_CYCLES} cycles, got {cycles}")
+    period = 1 / frequency
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    count = int(cycles) * SAMPLES_PER_CYCLE
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    samples = np.interp(grid, time, value)
+
+    phase = 2 * np.pi * frequency * (grid - start)
+    ramp = (grid - start) / period - cycles / 2
+    columns = [np.ones(count), ramp]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(math.hypot(fit[2], fit[3])), float(fit[1])
+
+
+def spur_dbc(kvco_hz_per_volt, amplitude, reference=REFERENCE_HZ):
+    """Sideband of a sinusoidal control ripple, narrow-band FM."""
+    if kvco_hz_per_volt <= 0 or amplitude <= 0:
+        raise ValueError("gain and ripple must be positive")
+    return 20 * math.log10(kvco_hz_per_volt * amplitude / (2 * reference))
+
+
+def pulse_widths(time, value, level):
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no complete pulse")
+    return np.array(widths)
+
+
+def secant_offset(points):
+    """Offset where the drift crosses zero, from the two most recent (offset, drift) pairs."""
+    (x0, y0), (x1, y1) = points[-2], points[-1]
+    if y1 == y0:
+        raise ValueError("drift does not change with the offset")
+    return x1 - y1 * (x1 - x0) / (y1 - y0)
+
+
+def clock(delay, cycles):
+    points = ["0 0"]
+    for cycle in range(cycles + 1):
+        rise = FIRST_EDGE + delay + cycle * PERIOD
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def vco_input(netlist):
+    """The vco's own v-to-i input, with its diode load and source network, copied from the netlist under test."""
+    body = re.search(r"(?ims)^\.subckt\s+vco\s+(.*?)^\.ends", netlist)
+    if not body:
+        raise ValueError("the netlist has no vco subcircuit")
+    lines = re.sub(r"\n\+", " ", body.group(1)).split("\n")
+    ports = [word for word in lines[0].split() if "=" not in word and word.lower() != "params:"]
+    if ports[0].lower() != "vctrl" or ports[-2:] != ["vdd", "vss"]:
+        raise ValueError(f"unexpected vco ports {ports}")
+    elements = [line.split(";")[0].split() for line in lines[1:] if re.match(r"(?i)^[ncr]\S*\s", line)]
+    devices = [words for words in elements if words[0][0] in "nN"]
+    inputs = [words for words in devices if words[2] == "vctrl"]
+    if not inputs:
+        raise ValueError("no device in the vco has its gate on vctrl")
+    drains = {words[1] for words in inputs}
+    sources = {words[3] for words in inputs} - {"vss"}
+    loads = [words for words in devices if words[1] in drains and words[2] in drains]
+    inner = drains | sources
+    passives = [words for words in elements if words[0][0] in "rRcC" and inner & set(words[1:3])
+                and set(words[1:3]) <= inner | {"vdd", "vss"}]
+    mapping = {"vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+    copied, uses = [], {}
+    for words in inputs + loads + passives:
+        count = 5 if words[0][0] in "nN" else 3
+        for node in words[1:count]:
+            uses[node] = uses.get(node, 0) + 1
+        nodes = [mapping.get(node, f"vi_{node}") for node in words[1:count]]
+        copied.append(" ".join([f"{words[0]}_copy", *nodes, *words[count:]]))
+    loose = [node for node, count in uses.items() if count < 2 and node not in mapping]
+    if loose:
+        raise ValueError(f"the copy of the vco input leaves {loose} open; the vco's input has changed")
+    return copied
+
+
+def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, operating_point=False):
+    code = [(PUMP_CODE >> k) & 1 for k in (3, 2, 1, 0)]
+    lines = [
+        "* pfd, pump and filter in lock",
+        f".include {header}",
+        f".include {netlist_path}",
+        "vsupply vdd 0 {vdd}",
+        "vdetector vdd_pfd 0 {vdd}",
+        "vclocks vdd_clk 0 {vdd}",
+        f"vref ref_in 0 {clock(0.0, cycles)}",
+        f"vfb fb_in 0 {clock(offset, cycles)}",
+        "xref 0 vdd_clk ref_in ref BUFx2_ASAP7_75t_R",
+        "xfb 0 vdd_clk fb_in fb BUFx2_ASAP7_75t_R",
+        "xbias pbias nbias vdd 0 bias",
+        "xpfd ref fb up upb dn dnb vdd_pfd 0 pfd",
+        "xcp up upb dn dnb " + " ".join("vdd" if bit else "0" for bit in code) + " vc nbias pbias vdd 0 cp",
+        "xlpf vc vctrl 0 vdd vdd 0 lpf",
+        *vco_input(netlist),
+        "",
+        "* wire load between blocks",
+        *(f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in ("pbias", "nbias", "up", "upb", "dn", "dnb", "vc")),
+        f".ic v(vc)={vctrl:.6g} v(xlpf.series)={vctrl:.6g} v(vctrl)={vctrl:.6g}",
+    ]
+    if start:
+        lines.append(f".include {start}")
+    stop = FIRST_EDGE + cycles * PERIOD
+    if operating_point:
+        # the kit buffer's milliohm wires can leave the plain operating point singular, so a
+        # strongly shunted one is solved first and seeds the real one through .nodeset
+        control = ["option rshunt=1e8", "op", "wrnodev nodes.txt"]
+    else:
+        control = ["set wr_singlescale", "set wr_vecnames", "option method=trap",
+                   f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+                   "wrdata lock.txt " + " ".join(COLUMNS), "rusage totiter"]
+    return "\n".join([*lines, ".control", *control, "quit", ".endc", ".end", ""])
+
+
+def simulate(workdir, name, text):
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    ring.check_log(log, done.returncode)
+    return log
+
+
+def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
+    simulate(workdir, "seed", lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, operating_point=True))
+    source = os.path.join(workdir, "nodes.txt")
+    if not os.path.isfile(source):
+        raise ring.SimulationError("the seed operating point wrote no node voltages")
+    with open(source) as handle:
+        found = [line for line in handle if line.startswith(".ic ")]
+    if not found:
+        raise ring.SimulationError("the seed operating point has no node voltages")
+    path = os.path.join(workdir, "nodeset.inc")
+    with open(path, "w") as handle:
+        handle.writelines(".nodeset " + line[4:] for line in found)
+    return path
+
+
+def lock_run(workdir, header, netlist_path, netlist, vctrl, offset, start, index):
+    cycles = SETTLE_CYCLES + MEASURE_CYCLES
+    name = f"lock{index}"
+    text = lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start)
+    simulate(workdir, name, text.replace("wrdata lock.txt", f"wrdata {name}.txt"))
+    return read_lock(os.path.join(workdir, f"{name}.txt"))
+
+
+def read_lock(path):
+    data = waves.read_wrdata(path)
+    for column in COLUMNS:
+        if column not in data:
+            raise ValueError(f"{path}: no column {column}")
+    return data
+
+
+def evaluate(data, vdd):
+    # window from mid-cycle to mid-cycle, clear of the edges
+    start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
+    stop = start + MEASURE_CYCLES * PERIOD
+    time = data["time"]
+    ripple, _ = fundamental(time, data["v(vctrl)"], start, MEASURE_CYCLES)
+    _, drift = fundamental(time, data["v(xlpf.series)"], start, MEASURE_CYCLES)
+    inside = (time >= start) & (time <= stop)
+    widths = [pulse_widths(time[inside], data[name][inside], vdd / 2) for name in ("v(up)", "v(dn)")]
+    power = -vdd * np.trapezoid(data["i(vdetector)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return dict(ripple=ripple, drift=drift, up=float(widths[0].mean()), dn=float(widths[1].mean()),
+                minimum=float(min(widths[0].min(), widths[1].min())), power=float(power))
+
+
+def main():
+    workdir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    capacitance = (12e-12 + 0.4e-12 + 50e-15) * float(os.environ["SIGNOFF_CAP_SCALE"])
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+
+    tuned = ring.tune(os.path.join(workdir, "ring"), TARGET_GHZ)
+    kvco = tuned["kvco_ghz_per_v"] * 1e9
+    print(f"band = {tuned['band']}")
+    print(f"vctrl_v = {tuned['vctrl']:.4f}")
+    print(f"kvco_ghz_per_v = {tuned['kvco_ghz_per_v']:.4f}")
+    sys.stdout.flush()
+
+    # static offset: the drift is linear in the offset, the pump current gives the first slope
+    start = seed_nodes(workdir, header, netlist_path, netlist, tuned["vctrl"])
+    points, results = [], {}
+    offset = 0.0
+    for index in range(SEARCH_STEPS):
+        results[offset] = evaluate(lock_run(workdir, header, netlist_path, netlist, tuned["vctrl"], offset, start, index), vdd)
+        points.append((offset, results[offset]["drift"]))
+        if len(points) > 1 and abs(points[-1][1]) <= DRIFT_TOLERANCE:
+            break
+        if len(points) == 1:
+            offset = -points[0][1] * capacitance / PUMP_AMPERES
+            if offset == 0.0:
+                offset = FIRST_GUESS
+        else:
+            offset = secant_offset(points)
+        offset = float(np.clip(offset, -PERIOD / 8, PERIOD / 8))
+    best = min(points, key=lambda point: abs(point[1]))[0]
+    if abs(results[best]["drift"]) > 4 * DRIFT_TOLERANCE:
+        raise ValueError(f"no balanced offset after {SEARCH_STEPS} runs, drift {results[best]['drift'] * 1e6:.3g} uV a cycle")
+    chosen = results[best]
+    if len(points) < 2:
+        raise ValueError("the search made a single run, so the detector gain is unknown")
+    (x0, y0), (x1, y1) = points[0], points[1]
+    gain = (y1 - y0) / (x1 - x0) * capacitance
+
+    print(f"static_offset_ps = {best * 1e12:.3f}")
+    print(f"vc_drift_uv_per_cycle = {chosen['drift'] * 1e6:.4f}")
+    print(f"ripple_uv = {chosen['ripple'] * 1e6:.3f}")
+    print(f"spur_dbc = {spur_dbc(kvco, chosen['ripple']):.2f}")
+    print(f"pfd_min_pulse_ps = {chosen['minimum'] * 1e12:.2f}")
+    print(f"up_pulse_ps = {chosen['up'] * 1e12:.2f}")
+    print(f"dn_pulse_ps = {chosen['dn'] * 1e12:.2f}")
+    print(f"pfd_power_uw = {chosen['power'] * 1e6:.3f}")
+    print(f"detector_gain_ua = {gain * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+.subckt vco vctrl band3 band2 band1 band0 pbias p1 p2 p3 vdd vss params: wire=1
+
+* v-to-i, degenerated so its gain spreads less over corners than a bare device
+Nvi pg vctrl vs vss nmos_slvt nfin=40 l=42n ; slvt conducts from the bottom of the window
+Rvi vs vss {2.5k*res_scale} ; sets kvco, only the tuning part of the ring current rests on it
+
+* tail mirror 1:4 from vdd
+Nmd pg pg vdd vdd pmos_lvt nfin=36 l=42n
+Nmt vring pg vdd vdd pmos_lvt nfin=144 l=42n ; wide for headroom at ss, long against supply pull
+
+* floor current, 190 bias units, most of the ring current
+Rpb pbias pf {20k*res_scale} ; filters supply and bias ripple above 30 MHz
+Cpf pf vdd {0.25p*cap_scale}
+Nfix vring pf vdd vdd pmos_lvt nfin=380 l=84n ; same density as the 2 uA unit
+Cring vring vss {200f*cap_scale} ; holds the ring supply through a cycle
+
+* ring, twice the minimum length for lower flicker, wide so vring stays near 0.45 V
+Nn1 p2 p1 vss vss nmos_slvt nfin=96 l=42n
+Np1 p2 p1 vring vdd pmos_slvt nfin=128 l=42n
+Nn2 p3 p2 vss vss nmos_slvt nfin=96 l=42n
+Np2 p3 p2 vring vdd pmos_slvt nfin=128 l=42n
+Nn3 p1 p3 vss vss nmos_slvt nfin=96 l=42n
+Np3 p1 p3 vring vdd pmos_slvt nfin=128 l=42n
+Cf1 p1 vss {40f*cap_scale} ; fixed load, sets band 15
+Cf2 p2 vss {40f*cap_scale}
+Cf3 p3 vss {40f*cap_scale}
+
+* band bits, inverted so a set bit removes its capacitors
+Nbn3 on3 band3 vss vss nmos_lvt nfin=2
+Nbp3 on3 band3 vdd vdd pmos_lvt nfin=2
+Nbn2 on2 band2 vss vss nmos_lvt nfin=1
+Nbp2 on2 band2 vdd vdd pmos_lvt nfin=1
+Nbn1 on1 band1 vss vss nmos_lvt nfin=1
+Nbp1 on1 band1 vdd vdd pmos_lvt nfin=1
+Nbn0 on0 band0 vss vss nmos_lvt nfin=1
+Nbp0 on0 band0 vdd vdd pmos_lvt nfin=1
+
+* bank on p1, switch fins follow the weight to keep rc at a few ps
+Ca0 p1 a0 {9.6f*cap_scale}
+Na0 a0 on0 vss vss nmos_lvt nfin=4
+Ca1 p1 a1 {19.2f*cap_scale}
+Na1 a1 on1 vss vss nmos_lvt nfin=8
+Ca2 p1 a2 {38.4f*cap_scale}
+Na2 a2 on2 vss vss nmos_lvt nfin=16
+Ca3 p1 a3 {76.8f*cap_scale}
+Na3 a3 on3 vss vss nmos_lvt nfin=32
+
+* bank on p2
+Cb0 p2 b0 {9.6f*cap_scale}
+Nb0 b0 on0 vss vss nmos_lvt nfin=4
+Cb1 p2 b1 {19.2f*cap_scale}
+Nb1 b1 on1 vss vss nmos_lvt nfin=8
+Cb2 p2 b2 {38.4f*cap_scale}
+Nb2 b2 on2 vss vss nmos_lvt nfin=16
+Cb3 p2 b3 {76.8f*cap_scale}
+Nb3 b3 on3 vss vss nmos_lvt nfin=32
+
+* bank on p3
+Cc0 p3 c0 {9.6f*cap_scale}
+Nc0 c0 on0 vss vss nmos_lvt nfin=4
+Cc1 p3 c1 {19.2f*cap_scale}
+Nc1 c1 on1 vss vss nmos_lvt nfin=8
+Cc2 p3 c2 {38.4f*cap_scale}
+Nc2 c2 on2 vss vss nmos_lvt nfin=16
+Cc3 p3 c3 {76.8f*cap_scale}
+Nc3 c3 on3 vss vss nmos_lvt nfin=32
+
+* wire load
+Cw_p1 p1 vss {0.15f*cap_scale*wire}
+Cw_p2 p2 vss {0.15f*cap_scale*wire}
+Cw_p3 p3 vss {0.15f*cap_scale*wire}
+Cw_pg pg vss {0.15f*cap_scale}
+Cw_vs vs vss {0.15f*cap_scale}
+Cw_pf pf vss {0.15f*cap_scale}
+Cw_vring vring vss {0.15f*cap_scale}
+Cw_on3 on3 vss {0.15f*cap_scale}
+Cw_on2 on2 vss {0.15f*cap_scale}
+Cw_on1 on1 vss {0.15f*cap_scale}
+Cw_on0 on0 vss {0.15f*cap_scale}
+Cw_a0 a0 vss {0.15f*cap_scale}
+Cw_a1 a1 vss {0.15f*cap_scale}
+Cw_a2 a2 vss {0.15f*cap_scale}
+Cw_a3 a3 vss {0.15f*cap_scale}
+Cw_b0 b0 vss {0.15f*cap_scale}
+Cw_b1 b1 vss {0.15f*cap_scale}
+Cw_b2 b2 vss {0.15f*cap_scale}
+Cw_b3 b3 vss {0.15f*cap_scale}
+Cw_c0 c0 vss {0.15f*cap_scale}
+Cw_c1 c1 vss {0.15f*cap_scale}
+Cw_c2 c2 vss {0.15f*cap_scale}
+Cw_c3 c3 vss {0.15f*cap_scale}
+.ends vco

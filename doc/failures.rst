@@ -1,0 +1,178 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix taken. Entries are grouped by block.
+
+Oscillator and buffer
+---------------------
+
+Ring would not tune
+   The first ring (4 and 6 fins, 175 fF a node) ran at 0.4 GHz with its virtual supply at vdd, so the tail had no
+   control. The ring was made far stronger in slvt devices and the node capacitors were sized from I = 3 C V f.
+
+Little tuning range
+   The virtual supply sat at 0.62 to 0.65 V, so the tail was in triode and vctrl moved the frequency by only 2.5 %.
+   A wider ring brought the virtual supply down to about 0.45 V.
+
+Compressed top of the tuning curve
+   A 2-fin mirror diode compressed the top of the curve. The mirror was widened to 36 and 144 fins.
+
+Narrow bands at ss
+   Each band spanned only 6 to 9 % of its centre at ss against 20 % at tt, because the V-to-I gain falls at ss (a
+   narrower window, a weaker device and the resistor 1.2 times higher). The V-to-I share of the ring current was raised,
+   source degeneration was added and the ring and mirror were widened for headroom. Bands now span at least 10.9 % at
+   ss, at the cost of a Kvco near 6 GHz/V at tt.
+
+First range runs (design review R5)
+   Before the bank was sized, bands 0 and 15 were run at ss and ff with a PMOS diode fed by an ideal 2 uA source in
+   place of the bias cell. Band 0 at ss gave 1.674, 1.786 and 1.901 GHz at vctrl 0.2 V, mid-window and vdd - 0.2 V,
+   band 15 at ss 5.127, 5.410 and 5.683 GHz. At ff band 0 gave 2.501, 3.081 and 3.749 GHz, band 15 7.450, 8.934 and
+   10.515 GHz. The ring's spread between ss and ff was 1.65 to 1.72 at mid-window and the ss span only 6 %, which
+   drove the V-to-I change above.
+
+Aborted transients
+   ngspice stopped with "timestep too small" at the bias nodes with 2 and 4 ps steps. The oscillator benches keep a
+   1 ps maximum step.
+
+TIE inflated by a slow bias filter
+   A 25 ns filter on the floor-current gate left a slow drift that added about 8 ps of TIE with no supply ripple at all.
+   It was shortened to 5 ns, and the supply bench settles for 20 ns before it measures.
+
+Too few edges in the slowest bands
+   Band 0 at ss gave only 3 edges in a 1.8 ns window. Bands 0 to 3 now run for 3.0 ns.
+
+Bias and charge pump
+--------------------
+
+Kit buffer convergence
+   The kit buffer took 27 iterations a step because the default abstol is too tight for its fine parasitic network.
+   The pump bench sets abstol=1e-10.
+
+Long one-sided pump windows
+   The transient stopped on "time step too small" at the first switch edge whenever the dump node collapsed during a
+   long window with only one switch on. The up current is now measured at DC, and the window with both switches on
+   runs as short transients from the idle operating point.
+
+Replica amplifier out of saturation
+   A single-stage NMOS-pair amplifier left its pair in triode at vc = vdd - 0.2 V, and the dump node sat 46 mV below
+   vc at tt. Low-threshold loads and a second stage that sets the sink gate separately fixed it.
+
+Switch charge on the dump node
+   Switch charge moved the dump node by 1.7 mV, which the amplifier turned into 1.1 to 1.7 % mismatch. The dump
+   capacitor was raised from 50 to 200 fF with 20 kOhm and 1 pF compensation, and the worst mismatch fell to 0.74 %.
+
+Bias stuck at zero
+   Without the start-up device the bias stays at 60 pA after a supply ramp. The start-up device is kept, and the pump
+   bench's start-time figure shows the case.
+
+Dividers
+--------
+
+No operating point
+   TSPC nodes float inside a feedback loop, so gmin and source stepping both fail. The divider bench ramps the supplies
+   from 0 V over 200 ps.
+
+Stale results
+   A run read an old results file after ngspice had failed. The bench now deletes the data and log before each run and
+   checks the log for an abort and for the end time.
+
+Time step too small
+   Runs stopped on a 0 V source driving only a gate and inside the kit buffer's input network at ff, because ngspice's
+   default charge tolerance (10 fC) is far above the charge on sub-femtofarad nodes. chgtol=1e-16 fixed every case.
+
+Counting the last edge
+   The first counting code rejected valid data because the last output edge follows the last clock edge. It now allows
+   up to one clock period.
+
+Detector, filter and spur bench
+-------------------------------
+
+Operating point with kit buffers
+   With the kit buffer's milliohm wires the plain operating point goes to NaN on the first iteration, depending on node
+   order. The spur bench solves a seed operating point with rshunt=1e8 and passes it as .nodeset lines to the real
+   run. This works at tt and ss. At ff it had not been shown to work when the bench was first written.
+
+Time step collapse from a cold start
+   Starting the lock run with uic, or from a supply ramp, dropped the step to about 0.02 ps in quiet intervals and the
+   run stalled. Gear integration and xmu=0.45 did not help, so the bench starts from the seeded operating point.
+
+Shunt resistance in the result
+   Keeping rshunt=1e10 in the lock run moved the static offset from -2.1 to -6.2 ps and the spur to -69 dBc at tt.
+   The shunt is used only for the seed point.
+
+Detector pulses too long
+   With a four-inverter delay chain in the reset path the pulses were 77 ps. The chain was removed, because the reset
+   loop alone gives 44 ps at tt. At ss the pulse is 60 to 62 ps, outside the planned 30 to 50 ps, which is still open.
+
+Output pair skew
+   A minimum-length pass gate made up lead upb by 4 ps. A 56 nm pass gate brings the skew under 0.5 ps.
+
+Preset voltage low at ss
+   The preset divider landed 11 mV low at ss because its PMOS switch was weaker. The PMOS now has 12 fins against the
+   NMOS's 8.
+
+Slow preset of C1
+   Presetting only vc left C1 charging through R1, with a time constant of at least 144 ns at ss. A second pass gate
+   now presets C1 directly.
+
+Monitor
+-------
+
+Coarse line tap load depends on the code
+   With the taps feeding the transmission gates directly, the gates that are on add tree capacitance to half the taps,
+   and at ff D(32) came out below D(31). Each tap now drives the tree through its own inverter.
+
+Neighbour coupling in the selection tree
+   Edges on adjacent taps overlap in time and coupled through idle multiplexer inputs, so even and odd codes differed.
+   The tree takes the high code bits first, and the three levels where taps 1 to 4 units apart meet use tristate
+   multiplexers with the enable device next to the output. A 3 % difference between even and odd steps remains at ff.
+
+Start and stop skew from inner-node history
+   The slave's clock devices sat at the output and the inner stack node was charged differently in the two gate flops,
+   giving 1.3 ps of skew at 4 GHz and 2.2 ps at 5 GHz at ss. Clock devices now sit at the rails and data devices at
+   the output, and the skew is under 0.4 ps at every corner.
+
+Power-up glitch read as an edge
+   From a zero start, a power-up glitch travels down the 65-unit line and was measured as its delay. The benches wait
+   1.2 ns before the first edge.
+
+Sense flop offset
+   Clocked from the stop output tap, the StrongARM sense flop decided while the start edge was still moving and showed
+   a -12 ps offset. It is now clocked from the input taps, with the slow element's first-stage output as the
+   complement, and the offset is -5.6 ps at tt and -8.4 ps at ss.
+
+Short first Vernier step
+   Element 0 has a step of 1.8 ps at tt against 2.8 ps inside the line, because the kit buffer gives start_d and stop_d
+   a different slope from the one inside the line. A matching element on each line ahead of cell 0 is the planned fix
+   and is not made yet.
+
+Singular matrix from a dummy gate
+   A dummy MOS gate with drain, source and bulk on one rail made the matrix singular. It was replaced by a dummy
+   inverter with a small local output net.
+
+No operating point for the monitor
+   The bistable latches defeat gmin and source stepping. Every monitor run starts from zero (uic) with clear held high
+   and the supply ramped.
+
+Slow convergence
+   The default 1 pA abstol took three to four times the iterations. The monitor benches set abstol=1e-10.
+
+Maximum step of the monitor run
+   Steps of 5 to 10 ps gave "timestep too small" at the kit buffer inputs, and 1.25 ps would exceed the bench's 40
+   minutes. The bench uses 2.5 ps, which moves edges by 0.15 to 0.4 ps and D(0) by 0.27 ps.
+
+Freeze check against u
+   The check (k - 1) u < P <= k u failed on a line that is not exactly linear and ignored the offsets. The bench checks
+   the frozen period against the measured D(k - 1) and D(k) and prints (k - 1) u and k u beside it.
+
+Repeating modulation phases
+   With modulation at exactly fref/8, eight samples repeat four phases and the reading is 4.1 ps off for ideal
+   elements. The bench modulates at 0.306 fref so that phases do not repeat.
+
+Monitor accuracy, attempt 1
+   The tt run read 15.2 ps for a 20 ps peak-to-peak modulation, an error of -4.8 ps against +-4 ps. The step from the
+   in-place calibration was 2.34 ps against 2.85 ps measured directly (-18 %). Two causes add. With 10 samples a code,
+   quantisation alone put the histogram shift r at 3.4 bins against 3.08. The calibration T = k u + m s also assumes
+   that the line has no offset, while the Vernier's first cell switches about 6.5 ps early and the gate adds about
+   1.6 ps. With the directly measured step the same bins read 18.5 ps. The fix to try next is a calibration that
+   carries the line's offset and more codes or samples for r.

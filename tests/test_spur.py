@@ -1,0 +1,122 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spur
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = spur.PERIOD
+
+
+def ripple(amplitude, harmonic=0.0, drift=0.0, cycles=6, phase=0.3, seed=1):
+    # uneven steps, as ngspice writes them
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2e-12, 3e-12, size=int(cycles * PERIOD / 1.6e-12) + 100)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= cycles * PERIOD]
+    omega = 2 * np.pi / PERIOD
+    value = (0.4 + amplitude * np.sin(omega * time + phase) + harmonic * np.sin(3 * omega * time + 1.1)
+             + drift * time / PERIOD)
+    return time, value
+
+
+def test_fundamental_with_harmonic_and_drift():
+    time, value = ripple(100e-6, harmonic=60e-6, drift=2e-6)
+    amplitude, drift = spur.fundamental(time, value, 1.5 * PERIOD, 3)
+    assert amplitude == pytest.approx(100e-6, rel=0.01)
+    assert drift == pytest.approx(2e-6, rel=0.01)
+
+
+def test_fundamental_scales_and_ignores_second_harmonic():
+    time, value = ripple(50e-6)
+    single, _ = spur.fundamental(time, value, PERIOD, 3)
+    time, value = ripple(100e-6)
+    double, _ = spur.fundamental(time, value, PERIOD, 3)
+    assert double / single == pytest.approx(2.0, rel=0.01)
+    time = np.linspace(0, 4 * PERIOD, 20001)
+    value = 100e-6 * np.sin(4 * np.pi * time / PERIOD)
+    assert spur.fundamental(time, value, 0.0, 4)[0] < 1e-6
+
+
+def test_fundamental_drift_sign():
+    time, value = ripple(20e-6, drift=-3e-6)
+    assert spur.fundamental(time, value, PERIOD, 4)[1] == pytest.approx(-3e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("start, cycles", [(PERIOD, 1), (PERIOD, 2.5), (4 * PERIOD, 3), (-PERIOD, 2)])
+def test_fundamental_refuses_short_or_outside_window(start, cycles):
+    time, value = ripple(100e-6, cycles=6)
+    with pytest.raises(ValueError):
+        spur.fundamental(time, value, start, cycles)
+
+
+def test_spur_formula():
+    assert spur.spur_dbc(3e9, 1e-3) == pytest.approx(20 * math.log10(6e-3), abs=1e-9)
+    assert spur.spur_dbc(3e9, 2e-5) - spur.spur_dbc(3e9, 1e-5) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(ValueError):
+        spur.spur_dbc(3e9, 0.0)
+
+
+def test_pulse_widths():
+    time = np.linspace(0, 2e-9, 200001)
+    value = np.where((time % 1e-9 > 0.2e-9) & (time % 1e-9 < 0.24e-9), 0.7, 0.0)
+    widths = spur.pulse_widths(time, value, 0.35)
+    assert widths == pytest.approx([40e-12, 40e-12], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        spur.pulse_widths(time, np.zeros_like(time), 0.35)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_offset(order):
+    def drift(offset):
+        return 1.5e6 * (offset + 2.1e-12)
+    points = [(x, drift(x)) for x in (0.0, -3e-12)[::order]]
+    assert spur.secant_offset(points) == pytest.approx(-2.1e-12, rel=1e-9)
+
+
+VCO = """
+.subckt vco vctrl band3 band2 band1 band0 pbias p1 p2 p3 vdd vss params: wire=1
+Nvi pg vctrl vs vss nmos_slvt nfin=40 l=42n ; input
+Rvi vs vss {2.5k*res_scale}
+Nmd pg pg vdd vdd pmos_lvt nfin=36 l=42n
+Nmt vring pg vdd vdd pmos_lvt nfin=144 l=42n
+Cw_pg pg vss {0.15f*cap_scale}
+.ends vco
+"""
+
+
+def test_vco_input_copy():
+    lines = spur.vco_input(VCO)
+    assert lines[0] == "Nvi_copy vi_pg vctrl vi_vs 0 nmos_slvt nfin=40 l=42n"
+    assert "Rvi_copy vi_vs 0 {2.5k*res_scale}" in lines
+    assert not any(line.startswith("Nmt") for line in lines)
+
+
+def test_vco_input_as_netlisted():
+    netlisted = VCO.replace(" params: wire=1", " wire=1").replace(" ; input", "")
+    assert spur.vco_input(netlisted) == spur.vco_input(VCO)
+
+
+def test_vco_input_changed():
+    with pytest.raises(ValueError):
+        spur.vco_input(VCO.replace("Rvi vs vss", "Rvi vs tail"))
+    with pytest.raises(ValueError):
+        spur.vco_input(VCO.replace("vctrl vs", "bias vs"))
+
+
+def test_read_lock_garbled():
+    with pytest.raises(ValueError):
+        spur.read_lock(os.path.join(CASES, "spur_garbled.txt"))
+
+
+def test_read_lock_missing(tmp_path):
+    with pytest.raises(ValueError):
+        spur.read_lock(str(tmp_path / "none.txt"))
+    path = tmp_path / "short.txt"
+    path.write_text(" time v(vc)\n 0 0.35\n 1e-12 0.35\n")
+    with pytest.raises(ValueError):
+        spur.read_lock(str(path))
