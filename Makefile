@@ -1,9 +1,12 @@
 CONFIG := signoff/skovel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim sweep clean
+.PHONY: all check test signoff sim sweep clean
 
 all: test
+
+# the project's test command: unit tests, then the whole sign-off
+check: test signoff
 
 test:
 	python3 -m pytest -q tests
