@@ -17,8 +17,10 @@ PERIOD = 250e-12
 REFERENCE = 4e-9
 EDGE = 10e-12
 MODULATION = 20e-12
-MODULATION_RATIO = 0.306
-SAMPLES_PER_CODE = 10
+# the two codes alternate, so each code sees 14 equally spaced phases and the other code's phases fall halfway
+# between them. A slower modulation lets the ext edges drift out of the arm window.
+MODULATION_RATIO = 9 / 28
+SAMPLES_PER_CODE = 14
 CLIMB = 4
 TOP_CODE = 63
 
@@ -304,6 +306,10 @@ def sampling_codes(delays, threshold, step, freeze):
     return best[0]
 
 
+def sample_order(codes):
+    return [codes[index % len(codes)] for index in range(len(codes) * SAMPLES_PER_CODE)]
+
+
 def monitor_deck(env, codes, edges, offset):
     # codes of the local cycles; the ext edges are global, shifted by the offset
     vdd = float(env["SIGNOFF_VDD"])
@@ -342,7 +348,7 @@ def monitor_deck(env, codes, edges, offset):
 def monitor_run(env, folder, climb_codes, codes, phase):
     # cycles are independent after each clear, so the run is cut in two halves that run at once
     vdd = float(env["SIGNOFF_VDD"])
-    schedule_codes = climb_codes + [code for code in codes for _ in range(SAMPLES_PER_CODE)]
+    schedule_codes = climb_codes + sample_order(codes)
     cycles = len(schedule_codes)
     edges, picked = ext_clock(cycles, phase)
     middle = cycles // 2

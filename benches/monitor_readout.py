@@ -68,10 +68,11 @@ def calibrate(bins, period_ps):
     if not unit_bins > 0:
         raise ValueError(f"mean bin does not fall as the coarse code rises (r = {unit_bins:.3f})")
 
-    # period = k u + m s, with u = r s
+    # period = k u + (m - 1/2) s with u = r s, because a sample in bin b lies between the thresholds
+    # of cells b - 1 and b
     code = int(codes[-1])
     mean_bin = float(means[-1])
-    step_ps = period_ps / (code * unit_bins + mean_bin)
+    step_ps = period_ps / (code * unit_bins + mean_bin - 0.5)
     return Calibration(float(step_ps), float(unit_bins), mean_bin, code)
 
 

@@ -54,31 +54,36 @@ First review
      - blocks range_low or range_high
      - Bank ratio at least 2.8, each band at least +-10 % of its centre in the window, a V-to-I that does not rest on
        one resistor, and the bank sized only after runs of bands 0 and 15 at ss and ff.
-     - osc bench at every corner (range and overlap rows). The runs of bands 0 and 15 are in ``doc/failures.rst``.
-       The doubled wire load variant is open.
+     - osc bench at every corner: range and overlap met at tt, ss and ff. The runs of bands 0 and 15 are in
+       ``doc/failures.rst``. The doubled wire load variant is open.
    * - R6
      - With start as a 125 ps pulse, hit[0] = 0 at code 0, the DLL freezes at k = 0 and the step divides by zero.
      - blocks monitor_accuracy
      - Start and stop are levels set by edges n and n + 1 and cleared after the retime. Freeze only on a 1 to 0 change
        of hit[0]. The monitor stays idle until lock.
-     - monitor bench prints the freeze code and checks (k - 1) u < P <= k u. Logic cases open (logic not built).
+     - monitor bench prints the freeze code and checks that the frozen period lies between the measured D(k - 1) and
+       D(k), with (k - 1) u and k u printed beside it. Run at tt (freeze at 31 as predicted). Logic cases open.
    * - R7
      - The start path carried six multiplexer delays at code 0 and the stop path none, which skews calibration by at
        least 7.8 %.
      - blocks monitor_accuracy
      - The stop path runs through the same selection path, always bypassed.
-     - monitor bench prints its calibration error at each corner.
+     - monitor bench prints its calibration error. At tt it was -18 % in the first attempt and is -11 % now
+       (``doc/failures.rst``, monitor accuracy).
    * - R8
      - A span reading is quantised by a whole step and T/k is biased low, together -4.4 ps at ss.
      - blocks monitor_accuracy
      - In-place calibration s = T/(k r + m) and the reading 2 sqrt(2) sqrt(sigma^2 - s^2/12), span reported beside it.
-     - ``tests/test_monitor_readout.py`` on synthetic thermometer codes, and the monitor bench at every corner.
+       The built calibration takes the bin centre, s = T/(k r + m - 1/2).
+     - ``tests/test_monitor_readout.py`` on synthetic thermometer codes passes. The monitor bench at tt meets the
+       row after the second attempt (-2.6 ps). ss and ff are run by CI.
    * - R9
      - About 1,000 devices for 240 to 320 ns is 40 to 70 minutes a corner, so the row fails by time-out.
      - monitor row fails by time-out
      - The bench predicts the freeze code, climbs from 4 codes below it and samples a short sequence. Every bench sets
        its minutes.
-     - CPU time and device count of the first monitor and loop runs are in the datasheet.
+     - CPU time and device count of the first monitor and loop runs are in the datasheet. The loop bench took
+       44 minutes of wall time at tt, over the 30 minutes of the specification, so the two-run form is still open.
 
 Second review
 -------------
@@ -104,7 +109,9 @@ Second review
        calibration ratio r by about 11 % at one sigma.
      - blocks monitor_accuracy
      - Select coarse units so adjacent codes differ by one unit, and put the coarse line in the mismatch run.
-     - Open (mismatch run not built).
+     - Fixed in the circuit: the coarse line is a 64-unit tapped line with a matched selection tree, so adjacent codes
+       differ by exactly one unit. A 40-sample threshold-mismatch estimate gave 1.6 % a unit. The mismatch run is
+       open.
    * - C3
      - A loop 1.2 % slow loses one fb edge in about 83 cycles, so a 32-cycle window of 31 is always followed by one of
        32 and loss of lock is never reported.
@@ -123,7 +130,10 @@ Second review
        2.69 and the reading is 4.1 ps off before any mismatch.
      - blocks monitor_accuracy
      - Modulation phases that do not repeat, and a sample count set by a numerical sweep of phase and offset.
-     - ``tests/test_monitor_readout.py`` and the monitor bench.
+     - Partly fixed: the bench alternates two codes every cycle, 14 samples each, with modulation at 9/28 of the
+       reference, so phases do not repeat, and the review's case is a test. A sweep of phase and offset gives a worst
+       quantisation error of 2.9 ps against the 2 ps budget, which stands as a listed miss in
+       ``tests/test_monitor_readout.py``.
    * - C6
      - 12-bit histogram bins fill in 16 us on a quiet clock, after which saturation or wrapping corrupts the reading.
      - wrong reading

@@ -174,5 +174,49 @@ Monitor accuracy, attempt 1
    in-place calibration was 2.34 ps against 2.85 ps measured directly (-18 %). Two causes add. With 10 samples a code,
    quantisation alone put the histogram shift r at 3.4 bins against 3.08. The calibration T = k u + m s also assumes
    that the line has no offset, while the Vernier's first cell switches about 6.5 ps early and the gate adds about
-   1.6 ps. With the directly measured step the same bins read 18.5 ps. The fix to try next is a calibration that
-   carries the line's offset and more codes or samples for r.
+   1.6 ps. With the directly measured step the same bins read 18.5 ps.
+
+Monitor accuracy, attempt 2
+   The in-place step s = T/(k r + m) multiplies the histogram shift r by k, which is about 30, so small errors in r
+   grow. Ten samples a code of a sinusoid in two blocks put r 13 % high, and the formula was half a bin short, because
+   a sample in bin b lies between the thresholds of cells b - 1 and b. The two codes now alternate every reference
+   cycle with 14 samples each at a modulation rate of 9/28 of the reference, so both codes see evenly spaced phases,
+   and the calibration uses the bin centre, s = T/(k r + m - 1/2). The tt run now reads 17.4 ps (error -2.6 ps, met).
+   The rest of the error comes from a local unit 5 % above the line's average, the Vernier's first cell switching
+   6.5 ps early and uneven Vernier cells, none of which the in-place calibration can see.
+
+Closed loop
+-----------
+
+No operating point for the whole loop
+   The divider's operating point ends in NaN, and the whole loop failed whatever start was forced on the ring. Each loop
+   run now starts with a warm-up that ramps the supply from zero with vc and the filter's series node held, and every
+   later run holds all nodes at the warm-up's last values in its operating point.
+
+Ring slow after a uic restart
+   With uic the device charges start from zero and the ring restarted near 3.1 GHz. The bench uses a held operating
+   point instead.
+
+Slow start of the bias and oscillator
+   After a supply ramp the ring reaches 2.2 GHz at 10 ns, 3.88 GHz at 40 ns and 3.96 GHz at 60 ns. The bench warms up
+   for 60 ns. The start-up time matters to the sequencer's reset wait.
+
+Tuning about 1 % off in steady state
+   The tuning runs measure from 0.7 to 3.2 ns after their start, and the ring settles about 1 % away from that. The
+   loop bench trims vctrl on the open-loop feedback rate, at most twice, to within 0.1 %.
+
+Time step too small at 2 ps
+   Always reported at the kit reference buffer's nodes. The loop bench uses a 1 ps maximum step.
+
+Metastable detector at the operating point
+   The detector's latches solved to a metastable point (up = dn = 0.39 V). The warm-up lets ref follow fb through the
+   kit buffer, so the detector ends the warm-up idle.
+
+Oscillator gain twice the design point
+   The measured Kvco is 5.3 to 6.0 GHz/V against the 3 GHz/V of the design point. The pump code is round(9 x 3 / Kvco),
+   which gives 5, so Icp Kvco stays near the plan's value.
+
+Stand-in faults
+   The divide-by-2 stand-in rested at mid-level and now reads its state as a logic level. The stand-in flops rippled
+   through overlapping enables and the stand-in detector set on fb's falling edge. Both now have non-overlapping
+   thresholds and 5 ps output edges.

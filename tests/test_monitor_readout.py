@@ -34,11 +34,12 @@ def codes_in_window(step, unit, modulation=MODULATION_PS, counts=(3, 2)):
     raise AssertionError("no codes fit the window")
 
 
-def samples(step, unit, codes, phases, modulation=MODULATION_PS):
+def samples(step, unit, codes, phases, modulation=MODULATION_PS, chosen=None):
     # ideal elements: cell i turns on when the period exceeds the coarse delay by i steps
     periods = PERIOD_PS + modulation / 2 * np.sin(phases)
-    per_code = len(phases) // len(codes)
-    chosen = [codes[index // per_code] for index in range(len(phases))]
+    if chosen is None:
+        per_code = len(phases) // len(codes)
+        chosen = [codes[index // per_code] for index in range(len(phases))]
     return [(code, thermometer(period - code * unit, step)) for code, period in zip(chosen, periods)]
 
 
@@ -68,6 +69,47 @@ def test_half_modulation_reads_half():
     assert reading.reading_ps == pytest.approx(10.0, abs=1.0)
 
 
+def spread_samples(step, unit, codes, offset=0.0, local=0.0):
+    # periods evenly over four whole steps, so each mean bin is exact. The line has a threshold offset and a
+    # local unit (1 + local) times the average below the top code, whose delay is exactly code x unit.
+    periods = PERIOD_PS - 2 * step + 4 * step * (np.arange(600) + 0.5) / 600
+    top = max(codes)
+    taken = []
+    for code in codes:
+        delay = top * unit + (code - top) * unit * (1 + local)
+        taken += [(code, thermometer(period - delay - offset, step)) for period in periods]
+    return taken
+
+
+@pytest.mark.parametrize("codes", [[30, 29], [29, 30]])
+def test_step_known_answer(codes):
+    # 30 x 8.1 + (m - 1/2) x 3.0 = 250 gives m = 2.833 at code 30 and r = 2.7
+    taken = spread_samples(3.0, 8.1, codes)
+    for order in (taken, taken[::-1]):
+        calibration = monitor_readout.calibrate(monitor_readout.histogram_bins(order), PERIOD_PS)
+        assert calibration.unit_bins == pytest.approx(2.7, abs=0.01)
+        assert calibration.mean_bin == pytest.approx(2.833, abs=0.01)
+        assert calibration.step_ps == pytest.approx(3.0, rel=0.002)
+        assert calibration.code == 30
+
+
+@pytest.mark.parametrize("offset, local", [(-6.5, 0.0), (0.0, 0.05), (0.0, -0.05), (-6.5, 0.05)])
+def test_step_with_offset_and_local_unit(offset, local):
+    # neither is visible in place, so the step follows T / (k r + m - 1/2) with the local r
+    step, unit, code = 3.0, 8.1, 30
+    taken = spread_samples(step, unit, [code, code - 1], offset, local)
+    expected = PERIOD_PS / (code * unit * (1 + local) / step + (PERIOD_PS - code * unit - offset) / step)
+    calibration = monitor_readout.calibrate(monitor_readout.histogram_bins(taken), PERIOD_PS)
+    assert calibration.step_ps == pytest.approx(expected, rel=0.002)
+    assert abs(calibration.step_ps / step - 1) < 0.08
+
+
+def test_sample_order_alternates():
+    order = monitor.sample_order([30, 29])
+    assert order[:4] == [30, 29, 30, 29]
+    assert order.count(30) == order.count(29) == monitor.SAMPLES_PER_CODE
+
+
 def test_span_is_reported():
     step, unit = 3.0, UNIT_RATIO * 3.0
     codes = codes_in_window(step, unit)
@@ -85,7 +127,7 @@ def test_review_case_at_an_eighth_of_the_reference():
     assert calibration.unit_bins == pytest.approx(2.5)
     assert unit / step == pytest.approx(2.69)
     frozen = monitor_readout.modulation_ps(bins[code].var(), calibration.step_ps)
-    assert frozen - MODULATION_PS == pytest.approx(4.1, abs=0.05)
+    assert frozen - MODULATION_PS == pytest.approx(4.27, abs=0.05)
     assert monitor_readout.read(taken, PERIOD_PS).reading_ps - MODULATION_PS > 2.0
 
 
@@ -100,9 +142,10 @@ def scheme_worst_case():
             unit = UNIT_RATIO * step
             unit += offset / int(PERIOD_PS / unit)
             codes = codes_in_window(step, unit, counts=(2,))
+            chosen = monitor.sample_order(codes)
             for start in np.arange(36) / 36 * 2 * np.pi + 0.013:
-                phases = start + 2 * np.pi * ratio * np.arange(count * len(codes))
-                reading = monitor_readout.read(samples(step, unit, codes, phases), PERIOD_PS, count)
+                phases = start + 2 * np.pi * ratio * np.arange(len(chosen))
+                reading = monitor_readout.read(samples(step, unit, codes, phases, chosen=chosen), PERIOD_PS, count)
                 worst = max(worst, abs(reading.reading_ps - MODULATION_PS))
     return worst
 
@@ -111,7 +154,7 @@ def test_sample_scheme_worst_case():
     assert scheme_worst_case() <= 3.0
 
 
-@pytest.mark.xfail(strict=True, reason="ten samples a code reach 3.0 ps; 2 ps needs more cycles than the bench's run time holds")
+@pytest.mark.xfail(strict=True, reason="14 samples at each of two codes reach 2.9 ps; 2 ps needs more cycles than the bench's run time holds")
 def test_sample_scheme_meets_quantisation_budget():
     assert scheme_worst_case() <= 2.0
 

@@ -1,0 +1,410 @@
+Skovel datasheet
+================
+
+Skovel is an integer-N charge-pump PLL on ASAP7 that runs from 3.0 to 5.0 GHz off a 250 MHz reference, with a
+Vernier period-jitter monitor. Every figure on this page comes from the schematic, simulated in ngspice 45 with the
+kit's BSIM-CMG models, ideal resistors and capacitors scaled by the corner, and 0.15 fF of wire load on every local
+net. No layout exists. Each table names the bench that printed it. A bench is run as
+``signoff sim signoff/skovel.toml BENCH --corner CORNER`` unless the table says otherwise.
+
+The corners are tt (0.7 V, 25 °C, passives nominal), ss (0.665 V, 100 °C, resistors +20 %, capacitors +10 %) and ff
+(0.735 V, 0 °C, resistors -20 %, capacitors -10 %).
+
+Oscillator and buffer
+---------------------
+
+Three current-starved slvt inverters (96 and 128 fins, 42 nm) run from a virtual supply fed by a PMOS tail. An NMOS
+V-to-I with a 2.5 kOhm source resistor sets the tuning part of the tail current through a 1:4 mirror. A floor current of
+190 bias units from ``pbias`` carries most of the ring current, so the ring always starts and its range does not rest on
+the resistor. Each ring node carries a binary bank of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS
+devices, and band 15 (every capacitor off) is fastest. The buffer puts one equal inverter on each ring node, drives the
+20 fF output from the first and takes the divider and monitor taps from the other two.
+
+.. list-table:: osc bench, 16 bands by 7 points of vctrl over [0.2, vdd - 0.2] V
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lowest frequency (band 0), GHz
+     - 1.884
+     - 1.709
+     - 2.431
+   * - highest frequency (band 15), GHz
+     - 8.686
+     - 6.910
+     - 11.394
+   * - smallest overlap of adjacent bands, % of the lower band's span
+     - 74.3
+     - 65.6
+     - 79.3
+   * - bank ratio f15/f0 at mid-window
+     - 3.16
+     - 3.15
+     - 2.99
+   * - narrowest band span, % of its centre
+     - ±17.1
+     - ±10.9
+     - ±20.2
+   * - band and vctrl for 4 GHz
+     - 8, 0.367 V
+     - 10, 0.322 V
+     - 4, 0.375 V
+   * - Kvco at 4 GHz, GHz/V
+     - 5.96
+     - 4.96
+     - 6.20
+   * - oscillator and buffer power at 4 GHz, mW
+     - 0.51
+     - 0.42
+     - 0.65
+
+Kvco is about twice the 3 GHz/V of the plan's design point, because each band must span at least 10 % at ss. The loop
+keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 5 at tt.
+
+With the wire loads doubled (``wire=2``) the range edges barely move (2.429 GHz lowest at ff, 6.892 GHz highest at ss,
+from the osc bench's ``--wire`` option in a scratch run), because 0.15 fF is small against ring nodes of about 100 fF.
+The full doubled-wire table of every row is not made yet.
+
+.. list-table:: vctrl movement after lock at tt, band 8, locked at 0.367 V and 25 °C (scratch runs of the oscillator)
+   :header-rows: 1
+
+   * - change after lock
+     - vctrl moves
+   * - vdd -5 %
+     - +8 mV
+   * - vdd +5 %
+     - -7 mV
+   * - 100 °C
+     - -135 mV
+   * - 0 °C
+     - +40 mV
+
+A lock at 25 °C therefore holds over the whole supply and temperature range, with vctrl between 0.222 and 0.414 V. A
+swing from 0 to 100 °C needs about 175 mV, so a lock near mid-window at one temperature extreme can leave the window.
+About three quarters of the frequency's temperature coefficient comes from the bias current.
+
+Supply sensitivity
+------------------
+
+.. list-table:: supply bench, 4 GHz, vctrl held through R3 and C3, 10 mV 100 MHz sinusoid on vdd
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - TIE peak-to-peak, ps
+     - 8.13
+   * - Kvdd at 100 MHz, GHz/V
+     - 0.92
+   * - static Kvdd, GHz/V
+     - 1.33
+
+Scratch runs at ss and ff gave 8.41 and 8.83 ps of TIE. The static Kvdd at ss is 1.76 GHz/V, above the plan's 1.5 GHz/V,
+and comes mostly from the bias cell.
+
+Bias and charge pump
+--------------------
+
+The bias is a beta multiplier at 20 µA a branch with a 2.8 kOhm resistor and a start-up device. Its diodes run at the
+density of the unit mirrors (``nmos_lvt`` and ``pmos_lvt``, 2 fins, 84 nm), so ``nbias`` and ``pbias`` drive 2 µA units
+directly. The pump steers 1, 2, 4 and 8 units either to vc or to a dump node. A two-stage replica amplifier holds the
+dump node at vc and sets the sink gates, which forces the down current to equal the up current.
+
+.. list-table:: pump bench (not judged by a row, run by hand)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - Icp at code 9, µA
+     - 17.72
+     - 17.80
+     - 20.73
+   * - Icp at code 1 and 15, µA
+     - 2.00, 29.21
+     - 2.05, 28.65
+     - 2.33, 34.30
+   * - worst up/down mismatch over vc in [0.2, vdd - 0.2] V, codes 1, 9, 15, %
+     - 0.50
+     - 0.46
+     - 0.74
+   * - pump power, µW
+     - 23.4
+     - 22.6
+     - 28.7
+   * - bias power, µW
+     - 28.8
+     - 28.0
+     - 35.7
+
+Detector, filter and reference spur
+-----------------------------------
+
+The detector is two static resettable flops and a NAND reset with no added delay chain, because the reset loop alone
+gives a 43 ps pulse at tt. Each output pair is matched by a 56 nm pass gate standing in for one inverter. The filter
+holds R1 10 kOhm, C1 12 pF, C2 0.4 pF, R3 20 kOhm and C3 48.9 fF (50 fF less the VCO's input), with a preset that
+switches a two-resistor vdd/2 divider onto vc and C1.
+
+.. list-table:: spur bench: detector, pump (code 9) and filter in steady lock with equal inputs, oscillator gain measured first
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - reference spur, dBc
+     - -94.75
+     - -80.43
+   * - vctrl ripple at 250 MHz, µV
+     - 1.54
+     - 9.60
+   * - static phase offset that zeroes the net charge, ps
+     - -2.15
+     - -3.53
+   * - shortest up or down pulse, ps
+     - 43.1
+     - 60.1
+   * - detector power, µW
+     - 1.06
+     - 0.99
+
+At ff the bench's lock run finds no operating point with the kit reference buffers, so it gives no figure there.
+
+Dividers
+--------
+
+The prescaler is a 9-transistor TSPC flop with its output fed back, and the counter a 4-bit down-counter of TSPC state
+flops and static gates that reloads M in state 1. A static master-slave flop on the buffered clock retimes fb, which is
+low for three prescaler cycles and high for M - 3.
+
+.. list-table:: divider bench (not judged by a row, run by hand), 5 and 6 GHz input, M = 6 to 10
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ratios wrong, of 5
+     - 0
+     - 0
+     - 0
+   * - highest input divided correctly, GHz
+     - 6
+     - 6
+     - 6
+   * - power at 4 GHz, M = 8, µW
+     - 8.20
+     - 7.41
+     - 9.64
+   * - clock to fb delay, ps
+     - 51.5
+     - 69.3
+     - 40.7
+
+Only M = 4 to 11 divides correctly, so the logic must write only 6 to 10.
+
+Closed loop
+-----------
+
+The loop bench tunes the oscillator to 4 GHz at the running corner, trims vctrl on the open-loop feedback rate, and then
+closes the loop with every block as transistors, the reference placed 50 ps off the feedback edge and vc preset to the
+tuned value. The phase error is taken at the detector's inputs for each reference cycle.
+
+.. list-table:: loop bench, N = 16, band 8, pump code 5
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - largest phase error over the last ten cycles, ps
+     - 3.26
+   * - change of phase error across the last ten cycles, ps
+     - 0.80
+   * - first error, ps
+     - 50.4
+   * - time to stay within 10 ps, ns
+     - 148
+   * - output frequency, GHz
+     - 3.9999
+   * - reference cycles simulated
+     - 75
+   * - transistors, CPU seconds of the closed run
+     - 289, 1606
+
+The error crosses zero near 17 ns, undershoots to -28 ps near 50 ns and decays along the R1 C1 tail to -2.5 ps at
+300 ns (``doc/plots/lock_tt.png``). The whole bench took 44 minutes of wall time on a loaded machine, which is over the
+30 minutes a corner that the specification allows before the two-run form replaces it. This is a noiseless transient,
+so its residual error is no measure of random jitter.
+
+The loop was brought up on behavioural stand-ins (``model/spice/``), with blocks swapped for transistors one at a time.
+
+.. list-table:: bring-up at tt, 1 ps step, last ten of the simulated cycles
+   :header-rows: 1
+
+   * - transistor blocks
+     - phase error, ps
+     - drift, ps
+     - CPU s
+     - devices
+   * - none (stand-ins at the design point, Kvco 3 GHz/V, code 9, 75 cycles)
+     - 1.72
+     - 0.99
+     - 109
+     - 6
+   * - none (40 cycles)
+     - 7.82
+     - 1.09
+     - 56
+     - 6
+   * - lpf
+     - 7.82
+     - 1.10
+     - 51
+     - 12
+   * - lpf, bias
+     - 7.82
+     - 1.10
+     - 61
+     - 19
+   * - lpf, bias, pfd
+     - 9.70
+     - 0.04
+     - 205
+     - 73
+   * - lpf, bias, pfd, cp (30 cycles, still in the slow tail)
+     - 55.3
+     - 56.4
+     - 287
+     - 116
+   * - every block (signoff run, 75 cycles)
+     - 3.26
+     - 0.80
+     - 1606
+     - 289
+
+The steps with divm, div2 and buf alone as transistors were not finished.
+
+Jitter monitor
+--------------
+
+Each reference cycle the gate sets start on one edge of the clock under test and stop on the next, as levels. The
+coarse line delays start by D = k u, and the Vernier line compares the remaining interval Δ = P - D in 16 steps of
+s = τslow - τfast. Each sample is therefore one period P of the clock under test against the frozen delay, and the
+histogram of samples is the distribution of the period. The monitor reads the peak-to-peak period jitter as
+2√2 √(σ² - s²/12) from that histogram, which is exact for a sinusoidal period modulation, and reports the span of
+occupied bins beside it.
+
+.. list-table:: coarse line and Vernier, scratch runs
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - coarse unit u = (D63 - D0)/63, ps
+     - 7.95
+     - 10.46
+     - 6.64
+   * - coarse code 0 offset, ps
+     - -0.53
+     - -0.46
+     - -0.63
+   * - start/stop skew of the gate at 4 GHz, ps
+     - -0.10
+     - -0.26
+     - -0.03
+   * - gate idle power, µW
+     - 3.3
+     - 3.0
+     - 3.9
+   * - Vernier step s, ps
+     - 2.80
+     - 3.56
+     - 2.35
+   * - sense flop offset, ps
+     - -5.6
+     - -8.4
+     - not run
+
+.. list-table:: monitor bench, 4 GHz clock with 20 ps peak-to-peak sinusoidal period modulation at 9/28 of the reference
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - reading less 20 ps, ps
+     - -2.59
+   * - reading, ps
+     - 17.41
+   * - step from the in-place calibration, ps
+     - 2.587
+   * - step measured directly, ps
+     - 2.902
+   * - freeze code (predicted)
+     - 31 (31)
+   * - sampled codes, samples each
+     - 30 and 29, 14
+   * - histogram shift r between the codes, bins
+     - 3.07
+   * - span of occupied bins
+     - 7
+   * - transistors, CPU seconds of the whole bench
+     - 1,696, 2,824
+
+The two codes alternate every reference cycle, so each sees 14 evenly spaced phases of the modulation and the other
+code's phases fall halfway between them. The step is calibrated in place as s = T/(k r + m - 1/2), with r the
+least-squares slope of the mean bin against the code and m the mean bin at code k. The first attempt, with 10 samples
+at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remaining -2.6 ps comes from a local unit
+5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
+in-place calibration from one known period can see.
+
+The long run is split into two halves simulated at once, because the cycles are independent after each clear. It uses a
+2.5 ps maximum step, since 1.25 ps would not fit the bench's time limit.
+
+Port from the 90 nm original
+----------------------------
+
+The monitor follows the design of (VDL)²: A Jitter Measurement Built-In Self-Test Circuit For Phase Locked Loops
+(section 3, the DLL and the Vernier line, and section 4.1, post-processed calibration). The original has 60 Vernier
+cells with a 10 ps step and captures ±150 ps, for clocks of 100 to 500 MHz. Skovel's monitor has 16 cells with a step
+near 3 ps and a 48 ps window.
+
+The step was cut because a 4 GHz fabric clock has a period of 250 ps, so jitter of a few picoseconds is what matters,
+and a 7 nm inverter pair gives a 3 ps difference as easily as the 90 nm pair gave 10 ps. The window was cut from
+±150 ps to 48 ps because it only has to hold the period distribution of a locked clock, and the coarse line recentres
+the distribution. Sixteen cells keep the monitor near the device count that a transistor simulation can carry. The
+original's divide-by-2 made its measured interval one oscillator period. Here the gate's start and stop levels on
+consecutive edges do the same without the divider. The original calibrated the step from the DLL's count with a fixed
+2:1 ratio of element delays, while Skovel calibrates in place from the shift of the histogram between adjacent coarse
+codes, which needs no ratio that holds only at one corner. The coarse line selects taps of one line, so adjacent codes
+differ by exactly one unit, where the original used a binary line.
+
+Run time
+--------
+
+A BSIM-CMG device costs about 7 to 9 µs an iteration here.
+
+.. list-table:: CPU time of the longest runs at tt, read from ngspice's logs
+   :header-rows: 1
+
+   * - run
+     - transistors
+     - CPU s
+   * - loop, closed run of 300 ns
+     - 289
+     - 1,606
+   * - monitor, whole bench (long run in two halves)
+     - 1,696
+     - 2,824
+   * - osc, whole bench
+     - 53
+     - 317
+   * - spur, one lock run
+     - 124
+     - 60
+
+Not measured yet
+----------------
+
+Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. Power waits for a first
+run of the whole-IP bench. The reference spur at ff, the closed loop at ss and ff, the monitor at ss and ff, the
+mismatch run, the doubled wire loads and the corner crossings are listed in ``signoff/pending``.

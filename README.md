@@ -1,0 +1,101 @@
+# Skovel
+
+Skovel is an integer-N charge-pump PLL for the network-on-chip clock of a switch ASIC, on the ASAP7 predictive FinFET
+kit. It multiplies a 250 MHz reference by N = 12 to 20 (3.0 to 5.0 GHz in 0.5 GHz steps) at 0.7 V ±5 % over 0 to
+100 °C. It carries a built-in period-jitter monitor, a Vernier delay line behind a coarse delay-locked line, ported
+from a 90 nm design. Every analog block is a hand-written SPICE subcircuit simulated in ngspice 45. This is a
+pre-layout design, so every figure below comes from the schematic.
+
+The loop, its dividers and the monitor exist as first-cut transistors. The control logic, the real-number model, the
+noise budget and the OpenROAD flow are not built yet, and the sign-off verdict is SIGNOFF OPEN (see
+`signoff/pending`).
+
+## Block diagram
+
+```
+ ref 250 MHz ─────────────────────────────────────────────────────────► logic (not built yet)
+      │                                                                  │ band[3:0] icp[3:0] m[3:0] preset
+      ▼                                                                  ▼
+   ┌─────┐ up/dn ┌────┐  vc  ┌─────┐ vctrl ┌───────────┐ p1..p3 ┌─────┐
+   │ pfd ├──────►│ cp ├─────►│ lpf ├──────►│ vco       ├───────►│ buf ├──► out (20 fF)
+   └──▲──┘       └─▲──┘      └─────┘       │ 3-stage,  │        └┬───┬┘
+      │ fb         │ nbias pbias           │ 16 bands  │   div tap│   │mon tap
+      │       ┌────┴─┐                     └─────▲─────┘          ▼   │
+      │       │ bias ├───────────────────────────┘  pbias     ┌──────┐│  ┌──────┐
+      │       └──────┘                                        │ div2 ├┼─►│ divm ├──┐
+      │                                                       └──────┘│  └──────┘  │
+      └──────────────────────────────────────── fb (÷2M, M = 6..10) ◄─┼────────────┘
+                                                                      ▼
+ monitor: mon or ext ─► mon_gate ─► coarse_line (64 taps) ─► vernier (16 cells) ─► retime ─► q[15:0]
+```
+
+| cell | function | devices |
+|---|---|---|
+| `bias` | constant-gm reference with start-up, 2 µA unit mirrors | 7 |
+| `pfd` | tri-state detector from static flops and a NAND reset | 54 |
+| `cp` | current-steering pump, replica amplifier on the dump node, Icp = 2 µA × code | 43 |
+| `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 20 k and C3 48.9 f, switched vdd/2 preset | 6 |
+| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current | 30 |
+| `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
+| `div2` | TSPC divide-by-2 | 13 |
+| `divm` | synchronous down-counter, M = 6 to 10, retimed output | 112 |
+| `mon_gate` | clock select, start and stop levels on edges n and n + 1 | 88 |
+| `coarse_line` | 64-unit tapped line with a matched selection tree | 748 |
+| `vernier` | 16 cells, step near 3 ps, StrongARM sense flops | 496 |
+| `retime` | 16 static flops on the inverted reference | 260 |
+
+`cells/skovel_loop.sp` joins the loop's blocks and `cells/skovel.sp` adds the monitor.
+
+## Results
+
+Figures are from the schematic, each printed by the bench named in the last column, run as
+`signoff sim signoff/skovel.toml BENCH --corner CORNER`. The limits are the specification's.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency, GHz | ≤ 3.0 | 1.884 | 1.709 | 2.431 | osc |
+| highest frequency, GHz | ≥ 5.0 | 8.686 | 6.910 | 11.394 | osc |
+| adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | not run | not run | supply |
+| reference spur, dBc | ≤ -32 | -94.8 | -80.4 | no result (operating point fails) | spur |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.26 | not run | not run | loop |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.80 | not run | not run | loop |
+| monitor reading less 20 ps, ps | ±4 | -2.59 | not run | not run | monitor |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | no result | | | power |
+| lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
+
+Supporting figures from the same runs are in `doc/datasheet.rst`. The tuning curves at tt are in
+`doc/plots/tuning_tt.png` (osc, tt) and the lock transient in `doc/plots/lock_tt.png` (loop, tt).
+
+## Tools
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages in
+`requirements.txt`, GNU make, and `signoff`, the sign-off command that judges every row against the locked limits.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
+
+## Running
+
+The typical closed-loop lock, on transistors:
+
+    python3 -m pip install -r requirements.txt
+    make sim BENCH=loop CORNER=tt
+
+The tests, as CI runs them (unit tests of the measurement code, then the whole sign-off):
+
+    make check
+
+`bash .ci/run` installs the Python packages into `build/venv`, prints the pending list and runs `make check`. Long
+characterisation runs that CI leaves out are `make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier
+CORNER=tt`.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `cells/` | one subcircuit a block, and the top levels `skovel_loop.sp` and `skovel.sp` |
+| `benches/` | the command benches and their measurement code |
+| `model/spice/` | behavioural stand-ins used to bring the loop up |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | datasheet, design review, design failures and the logic's rules |
