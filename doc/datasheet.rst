@@ -93,15 +93,23 @@ Supply sensitivity
 
    * - figure
      - tt
+     - ss
+     - ff
    * - TIE peak-to-peak, ps
      - 8.13
+     - 8.41
+     - 8.83
    * - Kvdd at 100 MHz, GHz/V
      - 0.92
+     - 0.87
+     - 1.08
    * - static Kvdd, GHz/V
      - 1.33
+     - 1.76
+     - 1.24
 
-Scratch runs at ss and ff gave 8.41 and 8.83 ps of TIE. The static Kvdd at ss is 1.76 GHz/V, above the plan's 1.5 GHz/V,
-and comes mostly from the bias cell.
+The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The bias filter on the floor
+current keeps the sensitivity at 100 MHz lower.
 
 Bias and charge pump
 --------------------
@@ -232,8 +240,9 @@ tuned value. The phase error is taken at the detector's inputs for each referenc
      - 289, 1606
 
 The error crosses zero near 17 ns, undershoots to -28 ps near 50 ns and decays along the R1 C1 tail to -2.5 ps at
-300 ns (``doc/plots/lock_tt.png``). The whole bench took 44 minutes of wall time on a loaded machine, which is over the
-30 minutes a corner that the specification allows before the two-run form replaces it. This is a noiseless transient,
+300 ns (``doc/plots/lock_tt.png``). The whole bench took 44 minutes of wall time on a loaded machine and 57 minutes in
+a whole CI run, which is over the 30 minutes a corner that the specification allows before the two-run form replaces
+it. In that CI run the loop at ss and ff had not finished after 60 minutes, so the bench is now given 100 minutes. This is a noiseless transient,
 so its residual error is no measure of random jitter.
 
 The loop was brought up on behavioural stand-ins (``model/spice/``), with blocks swapped for transistors one at a time.
@@ -331,31 +340,47 @@ occupied bins beside it.
 
    * - figure
      - tt
+     - ss
+     - ff
    * - reading less 20 ps, ps
      - -2.59
+     - -3.04
+     - -0.80
    * - reading, ps
      - 17.41
+     - 16.96
+     - 19.20
    * - step from the in-place calibration, ps
      - 2.587
+     - 3.133
+     - 2.310
    * - step measured directly, ps
      - 2.902
+     - 3.523
+     - 2.384
    * - freeze code (predicted)
      - 31 (31)
-   * - sampled codes, samples each
-     - 30 and 29, 14
-   * - histogram shift r between the codes, bins
-     - 3.07
+     - 24 (24)
+     - 36 (36)
+   * - coarse unit, average and near the freeze code, ps
+     - 8.17, 8.57
+     - 10.63, 11.26
+     - 6.92, 7.01
    * - span of occupied bins
      - 7
+     - 6
+     - 8
    * - transistors, CPU seconds of the whole bench
      - 1,696, 2,824
+     - 1,696, 3,878
+     - 1,696, 3,978
 
 The two codes alternate every reference cycle, so each sees 14 evenly spaced phases of the modulation and the other
 code's phases fall halfway between them. The step is calibrated in place as s = T/(k r + m - 1/2), with r the
 least-squares slope of the mean bin against the code and m the mean bin at code k. The first attempt, with 10 samples
 at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remaining -2.6 ps comes from a local unit
 5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
-in-place calibration from one known period can see.
+in-place calibration from one known period can see. The margin is thinnest at ss (-3.0 ps against -4 ps).
 
 The long run is split into two halves simulated at once, because the cycles are independent after each clear. It uses a
 2.5 ps maximum step, since 1.25 ps would not fit the bench's time limit.
@@ -405,6 +430,6 @@ A BSIM-CMG device costs about 7 to 9 µs an iteration here.
 Not measured yet
 ----------------
 
-Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. Power waits for a first
-run of the whole-IP bench. The reference spur at ff, the closed loop at ss and ff, the monitor at ss and ff, the
-mismatch run, the doubled wire loads and the corner crossings are listed in ``signoff/pending``.
+Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. The whole-IP power bench
+stops with an ngspice error. The reference spur at ff, the mismatch run, the doubled wire loads and the corner crossings
+are listed in ``signoff/pending``. The closed loop at ss and ff is judged by CI with the longer time limit.

@@ -56,15 +56,16 @@ Figures are from the schematic, each printed by the bench named in the last colu
 | lowest frequency, GHz | ≤ 3.0 | 1.884 | 1.709 | 2.431 | osc |
 | highest frequency, GHz | ≥ 5.0 | 8.686 | 6.910 | 11.394 | osc |
 | adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
-| supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | not run | not run | supply |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | 8.41 | 8.83 | supply |
 | reference spur, dBc | ≤ -32 | -94.8 | -80.4 | no result (operating point fails) | spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.26 | not run | not run | loop |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.80 | not run | not run | loop |
-| monitor reading less 20 ps, ps | ±4 | -2.59 | not run | not run | monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | no result | | | power |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.26 | not shown | not shown | loop |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.80 | not shown | not shown | loop |
+| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | monitor |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | no result (ngspice error) | | | power |
 | lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
 
-Supporting figures from the same runs are in `doc/datasheet.rst`. The tuning curves at tt are in
+The loop at ss and ff had not finished after 60 minutes in the first whole CI run, so it is not shown yet. The bench is
+now given 100 minutes a corner. Supporting figures from the same runs are in `doc/datasheet.rst`. The tuning curves at tt are in
 `doc/plots/tuning_tt.png` (osc, tt) and the lock transient in `doc/plots/lock_tt.png` (loop, tt).
 
 ## Tools
