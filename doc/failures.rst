@@ -115,6 +115,11 @@ Slow preset of C1
    Presetting only vc left C1 charging through R1, with a time constant of at least 144 ns at ss. A second pass gate
    now presets C1 directly.
 
+Port list read from the netlist
+   The spur bench copies the VCO's input device from the netlist under test, and its parser broke because the netlist
+   that signoff writes turns ``params: wire=1`` into ``wire=1`` on the subcircuit line. The parser now skips every
+   token that holds an equals sign.
+
 Monitor
 -------
 
@@ -131,6 +136,14 @@ Start and stop skew from inner-node history
    The slave's clock devices sat at the output and the inner stack node was charged differently in the two gate flops,
    giving 1.3 ps of skew at 4 GHz and 2.2 ps at 5 GHz at ss. Clock devices now sit at the rails and data devices at
    the output, and the skew is under 0.4 ps at every corner.
+
+Transient run twice
+   ngspice -b runs the netlist's .tran a second time after a .control block. The coarse-line decks end the control
+   block with quit.
+
+Slow convergence with kit buffers
+   The same 2 ns coarse-line deck took 44,000 iterations with kit buffers against 5,000 without. The cause was not
+   found. The monitor benches set abstol=1e-10, which cut the iterations by three to four times.
 
 Power-up glitch read as an edge
    From a zero start, a power-up glitch travels down the 65-unit line and was measured as its delay. The benches wait
@@ -220,3 +233,8 @@ Stand-in faults
    The divide-by-2 stand-in rested at mid-level and now reads its state as a logic level. The stand-in flops rippled
    through overlapping enables and the stand-in detector set on fb's falling edge. Both now have non-overlapping
    thresholds and 5 ps output edges.
+
+Whole-IP power run
+   The power bench, with about 1,700 devices and the monitor idle, stops with an ngspice error in its monitor run at
+   tt. The cause is not found yet, so the power row has no figure.
+
