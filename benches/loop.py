@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +13,12 @@ import waves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "buf", "div2", "divm")
+# the settling run of the two-run form takes these four as one phase-domain stand-in
+OSC_BLOCKS = ("vco", "buf", "div2", "divm")
+PHASE_MODEL = "osc_div"
+OSC_NETS = ("p1", "p2", "p3", "div", "clk2", "clk2b")
+# the filter's capacitor nodes inside the lpf cell, and their names as seen from the bench
+FILTER_NODES = {"series": "xloop.xlpf.series", "vc": "xloop.vc", "vctrl": "vctrl"}
 TARGET_GHZ = 4.0
 REFERENCE = 4e-9
 RATIO = 8
@@ -22,10 +29,17 @@ WINDOW = 10
 SETTLED_PS = 10.0
 OPEN_CYCLES = 4
 FIRST_EDGE = 0.4e-9
+# the transistor ring is still 0.5 % fast of its final rate 16 ns after a 60 ns warm-up, so the run that starts
+# in lock on transistors warms up for twice as long; the stand-in settles within the shorter one
 WARMUPS = (60e-9, 62e-9, 61e-9)
+RING_WARMUPS = (120e-9, 122e-9, 121e-9)
 MAX_ERROR = 200e-12
 TRIMS = 2
 TRIM_LIMIT = 1e-3
+# the transistor run starts in lock with fb 20 ps late: twice the lock limit, so the correction stands
+# well above the detector's static offset, and a tenth of the half period that would slip a cycle
+TR_CYCLES = 10
+TR_ERROR_PS = 20.0
 
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                         r"timestep too small|no simulations run|unable to open|undefined parameter|"
@@ -112,6 +126,8 @@ def loop_netlist(workdir, models, params):
     # swapped blocks take their stand-in's subcircuit and parameters, for bring-up only
     with open(os.path.join(ROOT, "cells", "skovel_loop.sp")) as handle:
         lines = handle.read().splitlines()
+    if PHASE_MODEL in models:
+        lines = phase_domain(lines, params.get(PHASE_MODEL, {}))
     for index, line in enumerate(lines):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -125,6 +141,26 @@ def loop_netlist(workdir, models, params):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
+
+
+def phase_domain(lines, params):
+    """The loop's lines with the oscillator, buffer and dividers replaced by the phase-domain stand-in."""
+    kept, dropped = [], set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x") and any(word in OSC_BLOCKS for word in words[1:]):
+            dropped.add(next(word for word in words[1:] if word in OSC_BLOCKS))
+            continue
+        # the wire loads of the nets that only those blocks drove go with them
+        if len(words) > 2 and words[0].lower().startswith("c") and words[1] in OSC_NETS:
+            continue
+        kept.append(line)
+    if dropped != set(OSC_BLOCKS):
+        raise ValueError(f"loop netlist: no instance of {', '.join(sorted(set(OSC_BLOCKS) - dropped))}")
+    extra = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    instance = f"Xosc vctrl band3 band2 band1 band0 m3 m2 m1 m0 out fb mon vdd vss {PHASE_MODEL}_model {extra}"
+    return kept[:end] + [instance.rstrip()] + kept[end:]
 
 
 def pump_code(kvco_ghz_per_v):
@@ -170,7 +206,10 @@ def deck(title, workdir, models, params, band, code, source, hold, start, contro
         lines.append(f"vhold{index} {node} 0 {value:.6g}")
     if start:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap", *control,
+    # with the default 1 pA the kit buffer's leakage at a rail input takes some 16 Newton iterations a
+    # time point; 100 pA is far below any pump or bias current and brings it to 2
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap abstol=1e-10 chgtol=1e-16",
+              *control,
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -179,7 +218,7 @@ def transient(step, stop, data):
     # every node is held at its warm-up voltage in the operating point, which therefore converges
     # uic is avoided because the device charges then start from zero and the ring restarts slow
     return [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-            f"wrdata {data} v(ref) v(fb) v(vctrl) v(xloop.vc) v(out) v(xloop.up) v(xloop.dn)",
+            f"wrdata {data} v(ref) v(fb) v(vctrl) v(xloop.vc) v(xloop.xlpf.series) v(out) v(xloop.up) v(xloop.dn)",
             "rusage all", "listing expand"]
 
 
@@ -188,14 +227,14 @@ def warm_up(workdir, models, params, band, code, vctrl, step, wire, length):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # the divider transistors give no operating point, so the supply ramps from zero
-    # the bias and the ring settle within some 60 ns of the ramp
+    # the bias and the ring take some 60 ns after the ramp to come near their final rate
     # ref follows fb through the kit buffer, so the detector and the pump run as in lock
     source = "bsrc src 0 V = v(fb)"
     control = [f"tran {step:.4g} {length:.6g} {length - 20 * step:.6g} {step:.4g}", "set filetype=ascii",
                "write warm.raw"]
     # vc and the filter's series node are held as well, so the pump and its amplifier settle where they run
     held = {"xloop.vc": vctrl, "xloop.xlpf.series": vctrl}
-    ramp = not {"div2", "divm"} <= set(models)
+    ramp = PHASE_MODEL in models or not {"div2", "divm"} <= set(models)
     text = deck("warm-up", workdir, models, params, band, code, source, held, {}, control, wire, ramp=ramp)
     run_deck(workdir, "warm", text)
     state = {name: value for name, value in last_point(os.path.join(workdir, "warm.raw")).items()
@@ -239,13 +278,13 @@ def held_at(state, vctrl):
     return dict(state, **{"vctrl": vctrl, "xloop.vc": vctrl, "xloop.xlpf.series": vctrl})
 
 
-def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire):
+def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, warmups=WARMUPS):
     """Warm-up state, fb rising edges and ref buffer delay of the loop held open at vctrl, trimmed to 4 GHz."""
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # a warm-up that ends in a detector pulse or just before an fb edge is made longer
     probe = [1e-9 + REFERENCE * k for k in range(OPEN_CYCLES)]
-    for length in WARMUPS:
+    for length in warmups:
         try:
             state = warm_up(workdir, models, params, band, code, vctrl, step, wire, length)
         except WarmUpError:
@@ -283,8 +322,12 @@ def bias_point(workdir):
     return dict(vpbias=float(found["pbias"]), vnbias=float(found["nbias"]))
 
 
-def measure_lock(path, vdd, cycles):
-    """Phase error and vctrl at every ref edge of a closed-loop run, and the lock figures."""
+def measure_lock(path, vdd, cycles, fb_ratio=None):
+    """Phase error and vctrl at every ref edge of a closed-loop run, and the lock figures.
+
+    fout is read from the out edges of the last window, or as fb_ratio times the fb rate where out is not
+    modelled. vctrl is read at each ref edge, and the filter's nodes a quarter period ahead of it, between
+    pump pulses, for the charge."""
     data = waves.read_wrdata(path)
     for name in ("v(ref)", "v(fb)", "v(vctrl)", "v(out)"):
         if name not in data:
@@ -292,25 +335,140 @@ def measure_lock(path, vdd, cycles):
     ref_edges = edges_of(data, "v(ref)", vdd)
     if ref_edges.size != cycles:
         raise ValueError(f"{path}: {ref_edges.size} ref edges, expected {cycles}")
-    errors = phase_errors(ref_edges, edges_of(data, "v(fb)", vdd))
+    fb_edges = edges_of(data, "v(fb)", vdd)
+    errors = phase_errors(ref_edges, fb_edges)
     phase_error, drift = lock_figures(errors)
     out_edges = edges_of(data, "v(out)", vdd)
-    out_edges = out_edges[out_edges >= ref_edges[-WINDOW]]
-    return dict(ref_edges=ref_edges, errors=errors, phase_error=phase_error, drift=drift,
+    if fb_ratio is None:
+        fout = waves.frequency(out_edges[out_edges >= ref_edges[-WINDOW]])
+    else:
+        fout = fb_ratio * waves.frequency(fb_edges[fb_edges >= ref_edges[-WINDOW] - REFERENCE / 2])
+    return dict(ref_edges=ref_edges, fb_edges=fb_edges, out_edges=out_edges, errors=errors,
+                phase_error=phase_error, drift=drift,
                 vctrl=np.interp(ref_edges, data["time"], data["v(vctrl)"]),
-                fout=waves.frequency(out_edges),
-                settle=settling_time(ref_edges - ref_edges[0], errors, SETTLED_PS * 1e-12))
+                quiet={node: np.interp(ref_edges - REFERENCE / 4, data["time"], data[f"v({name})"])
+                       for node, name in FILTER_NODES.items() if f"v({name})" in data},
+                fout=fout, settle=settling_time(ref_edges - ref_edges[0], errors, SETTLED_PS * 1e-12))
+
+
+def filter_caps(netlist):
+    """Capacitance to vss at the filter's nodes, from the lpf subcircuit of a netlist, without cap_scale.
+
+    cap_scale multiplies every capacitor alike, so the sign of a change of charge does not depend on it."""
+    caps, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lpf"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not words[0].lower().startswith("c") or len(words) < 4:
+            continue
+        nodes = [word.lower() for word in words[1:3]]
+        if "vss" not in nodes:
+            continue
+        node = nodes[1 - nodes.index("vss")]
+        if node in FILTER_NODES:
+            caps[node] = caps.get(node, 0.0) + spice_number(words[3])
+    missing = set(FILTER_NODES) - set(caps)
+    if missing:
+        raise ValueError(f"no capacitor to vss at {', '.join(sorted(missing))} in the lpf subcircuit")
+    return caps
+
+
+def spice_number(text):
+    """The leading number of a SPICE value such as {12p*cap_scale} or 48.9f."""
+    found = re.match(r"\{?\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?(?=[\s*}]|$)", text.strip(), re.I)
+    if not found:
+        raise ValueError(f"value {text!r} is not a number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(found.group(1)) * scale.get((found.group(2) or "").lower(), 1.0)
+
+
+def filter_charge(caps, quiet):
+    """Charge held by the filter at each quiet sample; its change across a cycle is the pump's net charge."""
+    missing = set(caps) - set(quiet)
+    if missing:
+        raise ValueError(f"no voltage for filter node {', '.join(sorted(missing))}")
+    return sum(caps[node] * np.asarray(quiet[node], dtype=float) for node in caps)
+
+
+def edges_per_period(fb_edges, out_edges):
+    """Out rising edges in each fb period [fb_k, fb_k+1)."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if fb_edges.size < 2:
+        raise ValueError(f"{fb_edges.size} fb edges: no whole fb period")
+    if out_edges.size == 0:
+        raise ValueError("no out edges")
+    return np.array([np.count_nonzero((out_edges >= start) & (out_edges < stop))
+                     for start, stop in zip(fb_edges[:-1], fb_edges[1:])])
+
+
+def correction(errors, charge, threshold=SETTLED_PS * 1e-12):
+    """Cycles whose error is at least threshold, and how many of them the pump corrects in the wrong sense.
+
+    With fb late (error > 0) the pump must add charge to the filter over that cycle, raising vctrl, and with fb
+    early remove it; the oscillator gain is positive (the pump code refuses any other), so this speeds a late fb.
+    The charge is read a quarter period ahead of each ref edge, so the last cycle has no step and is not judged."""
+    errors = np.asarray(errors, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if errors.size < 2 or charge.size != errors.size:
+        raise ValueError(f"{errors.size} errors and {charge.size} charge samples: need two or more of each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charge))):
+        raise ValueError("error or charge that is not finite")
+    steps = np.diff(charge)
+    judged = np.abs(errors[:-1]) >= threshold
+    if not np.any(judged):
+        raise ValueError(f"no cycle with an error of {threshold * 1e12:g} ps or more, so no correction can be judged")
+    wrong = np.sign(steps[judged]) != np.sign(errors[:-1][judged])
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong)), steps
 
 
 def edges_of(data, name, vdd):
     return waves.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
+def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles, error_ps, fb_ratio=None,
+                warmups=WARMUPS):
+    """Warm-up, open-loop trim and the closed run from a phase error; lock figures and the run's cost."""
+    os.makedirs(workdir, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    start, fb_open, delay, vctrl, offset = open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire,
+                                                     warmups)
+
+    # ref leads the first fb edge by the phase error and then runs at exactly 250 MHz
+    first = fb_open[0] - error_ps * 1e-12
+    if first - delay < FIRST_EDGE:
+        raise ValueError(f"first fb edge at {fb_open[0] * 1e9:.3f} ns leaves no room for a ref edge ahead of it")
+    targets = first + REFERENCE * np.arange(cycles)
+    stop = targets[-1] + REFERENCE / 2
+    log = run_deck(workdir, "closed", deck("closed loop", workdir, models, params, band, code,
+                                           reference_source(targets - delay), {}, start,
+                                           transient(step, stop, "closed.txt"), wire))
+    cpu, devices = log_figures(log)
+    lock = measure_lock(os.path.join(workdir, "closed.txt"), vdd, cycles, fb_ratio=fb_ratio)
+    with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v"])
+        for cycle, (edge, error, level) in enumerate(zip(lock["ref_edges"], lock["errors"], lock["vctrl"])):
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}"])
+    return dict(lock, cpu=cpu, devices=devices, offset=offset)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--form", choices=("two", "one"), default="two",
+                        help="two: settling run with the phase-domain oscillator and dividers, then ten cycles on "
+                             "transistors started in lock; one: the whole settling on transistors")
     parser.add_argument("--models", default="", help="blocks replaced by their stand-ins, for bring-up")
     parser.add_argument("--cycles", type=int, default=75)
     parser.add_argument("--error-ps", type=float, default=50.0)
+    parser.add_argument("--tr-error-ps", type=float, default=TR_ERROR_PS)
     parser.add_argument("--step", type=float, default=1e-12)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
@@ -323,10 +481,12 @@ def main(argv=None):
     unknown = models - set(BLOCKS)
     if unknown:
         parser.error(f"no stand-in for {', '.join(sorted(unknown))}")
+    for error in (args.error_ps, args.tr_error_ps):
+        if abs(error) > MAX_ERROR * 1e12:
+            parser.error(f"initial phase error above {MAX_ERROR * 1e12:g} ps")
     workdir = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # band and control voltage for the target
+    # band and control voltage for the target, from the oscillator runs of this corner
     if args.band is None or args.vctrl is None:
         import ring
         tuned = ring.tune(os.path.join(workdir, "tune"), TARGET_GHZ, wire=args.wire)
@@ -336,48 +496,71 @@ def main(argv=None):
     if args.kvco is not None:
         kvco = args.kvco
     code = pump_code(kvco) if args.pump_code is None else args.pump_code
-    params = {"vco": dict(fmid=TARGET_GHZ * 1e9, kvco=kvco * 1e9, vmid=vctrl, bandmid=band)}
+    # the stand-ins' tuning line is the one fitted at this corner's lock point
+    fitted = dict(fmid=TARGET_GHZ * 1e9, kvco=kvco * 1e9, vmid=vctrl, bandmid=band)
+    params = {"vco": fitted, PHASE_MODEL: fitted}
     if "bias" in models:
         params["bias"] = bias_point(workdir)
 
-    start, fb_open, delay, vctrl, offset = open_loop(workdir, models, params, band, code, vctrl, kvco, args.step,
-                                                     args.wire)
-
-    # closed loop: ref leads the first fb edge by the phase error and then runs at exactly 250 MHz
-    if abs(args.error_ps) > MAX_ERROR * 1e12:
-        parser.error(f"initial phase error above {MAX_ERROR * 1e12:g} ps")
-    first = fb_open[0] - args.error_ps * 1e-12
-    if first - delay < FIRST_EDGE:
-        raise ValueError(f"first fb edge at {fb_open[0] * 1e9:.3f} ns leaves no room for a ref edge ahead of it")
-    targets = first + REFERENCE * np.arange(args.cycles)
-    stop = targets[-1] + REFERENCE / 2
-    log = run_deck(workdir, "closed", deck("closed loop", workdir, models, params, band, code,
-                                           reference_source(targets - delay), {}, start,
-                                           transient(args.step, stop, "closed.txt"), args.wire))
-    cpu, devices = log_figures(log)
-
-    lock = measure_lock(os.path.join(workdir, "closed.txt"), vdd, args.cycles)
-    with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v"])
-        for cycle, (edge, error, level) in enumerate(zip(lock["ref_edges"], lock["errors"], lock["vctrl"])):
-            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}"])
-
-    print(f"phase_error_ps = {lock['phase_error'] * 1e12:.3f}")
-    print(f"phase_drift_ps = {lock['drift'] * 1e12:.3f}")
-    print(f"first_error_ps = {lock['errors'][0] * 1e12:.3f}")
-    if lock["settle"] is not None:
-        print(f"settle_ns = {lock['settle'] * 1e9:.1f}")
-    print(f"open_loop_offset_pct = {offset * 100:.3f}")
+    common = dict(params=params, band=band, code=code, vctrl=vctrl, kvco=kvco, step=args.step, wire=args.wire)
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
-    print(f"vctrl_v = {lock['vctrl'][-1]:.4f}")
-    print(f"fout_ghz = {lock['fout'] / 1e9:.5f}")
-    print(f"cycles = {args.cycles}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"devices = {devices}")
+    print(f"form = {1 if args.form == 'one' else 2}")
+    if args.form == "one":
+        lock = closed_loop(workdir, models, cycles=args.cycles, error_ps=args.error_ps, **common)
+        print_lock("", lock, args.cycles)
+        print(f"phase_error_ps = {lock['phase_error'] * 1e12:.3f}")
+        print(f"phase_drift_ps = {lock['drift'] * 1e12:.3f}")
+        return 0
+
+    # the two runs are independent, so they run side by side, each in its own folder
+    settle_models = (models - set(OSC_BLOCKS)) | {PHASE_MODEL}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(closed_loop, os.path.join(workdir, "settle"), settle_models, cycles=args.cycles,
+                               error_ps=args.error_ps, fb_ratio=2 * RATIO, **common)
+        started = pool.submit(closed_loop, os.path.join(workdir, "transistor"), models, cycles=TR_CYCLES,
+                              error_ps=args.tr_error_ps, warmups=RING_WARMUPS, **common)
+        settle, transistor = settling.result(), started.result()
+
+    # settling run: detector, pump, filter and bias on transistors, oscillator and dividers as the stand-in
+    print_lock("settle_", settle, args.cycles)
+    # transistor run: every block on transistors, ten cycles from lock with fb late by the start error
+    print_lock("tr_", transistor, TR_CYCLES)
+    counts = edges_per_period(transistor["fb_edges"], transistor["out_edges"])
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        caps = filter_caps(handle.read())
+    judged, wrong, steps = correction(transistor["errors"], filter_charge(caps, transistor["quiet"]))
+    print(f"tr_out_edges_min = {counts.min()}")
+    print(f"tr_out_edges_max = {counts.max()}")
+    print(f"tr_last_error_ps = {transistor['errors'][-1] * 1e12:.3f}")
+    print(f"tr_first_charge_fc = {steps[0] * 1e15:.4f}")
+    print(f"tr_judged_cycles = {judged}")
+    print(f"tr_wrong_sign_cycles = {wrong}")
+    if counts.min() != 2 * RATIO or counts.max() != 2 * RATIO:
+        raise ValueError(f"transistor run: {counts.min()} to {counts.max()} out edges a fb period, "
+                         f"expected {2 * RATIO}")
+    if wrong:
+        raise ValueError(f"transistor run: the pump corrects {wrong} of {judged} cycles in the wrong sense")
+
+    # the rows' figures: lock reached and held in the settling run, with the transistor run's count and sign shown
+    print(f"phase_error_ps = {settle['phase_error'] * 1e12:.3f}")
+    print(f"phase_drift_ps = {settle['drift'] * 1e12:.3f}")
     return 0
+
+
+def print_lock(prefix, lock, cycles):
+    print(f"{prefix}first_error_ps = {lock['errors'][0] * 1e12:.3f}")
+    print(f"{prefix}max_error_ps = {lock['phase_error'] * 1e12:.3f}")
+    print(f"{prefix}drift_ps = {lock['drift'] * 1e12:.3f}")
+    if lock["settle"] is not None:
+        print(f"{prefix}settle_ns = {lock['settle'] * 1e9:.1f}")
+    print(f"{prefix}open_loop_offset_pct = {lock['offset'] * 100:.3f}")
+    print(f"{prefix}vctrl_v = {lock['vctrl'][-1]:.4f}")
+    print(f"{prefix}fout_ghz = {lock['fout'] / 1e9:.5f}")
+    print(f"{prefix}cycles = {cycles}")
+    print(f"{prefix}cpu_s = {lock['cpu']:.1f}")
+    print(f"{prefix}devices = {lock['devices']}")
 
 
 if __name__ == "__main__":

@@ -215,35 +215,78 @@ Only M = 4 to 11 divides correctly, so the logic must write only 6 to 10.
 Closed loop
 -----------
 
-The loop bench tunes the oscillator to 4 GHz at the running corner, trims vctrl on the open-loop feedback rate, and then
-closes the loop with every block as transistors, the reference placed 50 ps off the feedback edge and vc preset to the
-tuned value. The phase error is taken at the detector's inputs for each reference cycle.
+The closed loop is shown in the specification's two-run form, because every block on transistors from a 50 ps error
+takes 27 to 34 minutes of CPU at tt and did not finish within 100 minutes at ss and ff. Both runs start from the band
+and vctrl that the bench's own oscillator runs find for 4 GHz at the running corner, with vctrl trimmed on the
+open-loop feedback rate. The phase error is taken at the detector's inputs for each reference cycle, as fb less ref.
 
-.. list-table:: loop bench, N = 16, band 8, pump code 5
+- The settling run keeps the detector, pump, filter and bias as transistors. The oscillator, buffer and both dividers
+  are one phase-domain stand-in (``model/spice/osc_div_model.sp``) whose tuning line is fitted at the lock point by
+  the same oscillator runs. It starts 50 ps off and runs 75 reference cycles. The rows lock and lock_drift take its
+  last ten cycles.
+- The transistor run has every block as transistors. It warms up for 120 ns, starts in lock with fb 20 ps late and
+  runs ten cycles. Each fb period must hold 2M = 16 output edges, and in every cycle with an error of 10 ps or more the
+  filter's charge must move in the sense that corrects it (up for a late fb). The charge is read from the filter's
+  node voltages a quarter period before each reference edge, with the capacitors taken from the netlist.
+
+.. list-table:: loop bench, N = 16 (``signoff sim signoff/skovel.toml loop --corner CORNER``)
    :header-rows: 1
 
    * - figure
      - tt
-   * - largest phase error over the last ten cycles, ps
-     - 3.26
-   * - change of phase error across the last ten cycles, ps
-     - 0.80
-   * - first error, ps
-     - 50.4
-   * - time to stay within 10 ps, ns
-     - 148
-   * - output frequency, GHz
+     - ss
+     - ff
+   * - band, pump code, Kvco GHz/V
+     - 8, 5, 5.96
+     - 10, 5, 4.96
+     - 4, 4, 6.20
+   * - settling run, largest phase error over the last ten cycles, ps
+     - 3.62
+     - 6.50
+     - 2.06
+   * - settling run, change across the last ten cycles, ps
+     - 0.40
+     - 0.40
+     - 0.60
+   * - settling run, time to stay within 10 ps, ns
+     - 108
+     - 124
+     - 136
+   * - settling run, output frequency, GHz (2M times the fb rate)
+     - 4.0000
+     - 4.0000
      - 3.9999
-   * - reference cycles simulated
-     - 75
-   * - transistors, CPU seconds of the closed run
-     - 289, 1606
+   * - transistor run, error at the start and after ten cycles, ps
+     - 20.1, 1.7
+     - 20.0, -0.6
+     - 20.0, 5.0
+   * - transistor run, output edges a fb period
+     - 16
+     - 16
+     - 16
+   * - transistor run, cycles judged, corrected in the wrong sense
+     - 5, 0
+     - 5, 0
+     - 6, 0
+   * - transistor run, net pump charge in the first cycle, fC
+     - 0.224
+     - 0.241
+     - 0.211
+   * - CPU seconds of the closed runs (settling 118 devices, transistor 289)
+     - 504, 247
+     - 495, 236
+     - 520, 240
 
-The error crosses zero near 17 ns, undershoots to -28 ps near 50 ns and decays along the R1 C1 tail to -2.5 ps at
-300 ns (``doc/plots/lock_tt.png``). The whole bench took 44 minutes of wall time on a loaded machine and 57 minutes in
-a whole CI run, which is over the 30 minutes a corner that the specification allows before the two-run form replaces
-it. In that CI run the loop at ss and ff had not finished after 60 minutes, so the bench is now given 100 minutes. This is a noiseless transient,
-so its residual error is no measure of random jitter.
+Both runs at tt are plotted in ``doc/plots/lock_settle_tt.png`` and ``doc/plots/lock_transistor_tt.png``. The first
+cycle's charge agrees with Icp times the error (code 5 is about 10 µA, times 20 ps, is 0.2 fC). The
+transistor run's error falls smoothly from 20 ps without overshoot, and the settling run's residual error decays along
+the R1 C1 tail. The two runs go side by side, so the bench takes about 20 minutes of wall time a corner, of which 2.5
+minutes are the oscillator runs. This is a noiseless transient, so its residual error is no measure of random jitter.
+
+An earlier one-run form, every block on transistors for 75 cycles from 50 ps, met both rows at tt (3.26 ps, drift
+0.80 ps, 1,606 CPU seconds for the closed run). Its transient is in ``doc/plots/lock_tt.png`` and is kept as
+``python3 benches/loop.py --form one`` under ``signoff sim``'s environment. It warms up for 60 ns only, so the ring
+was still speeding up, and the error undershot to -28 ps near 50 ns.
 
 The loop was brought up on behavioural stand-ins (``model/spice/``), with blocks swapped for transistors one at a time.
 
@@ -414,9 +457,15 @@ A BSIM-CMG device costs about 7 to 9 µs an iteration here.
    * - run
      - transistors
      - CPU s
-   * - loop, closed run of 300 ns
+   * - loop, one-run form, closed run of 300 ns
      - 289
      - 1,606
+   * - loop, settling run, closed run of 300 ns
+     - 118
+     - 504
+   * - loop, transistor run, closed run of 42 ns
+     - 289
+     - 247
    * - monitor, whole bench (long run in two halves)
      - 1,696
      - 2,824
@@ -432,4 +481,4 @@ Not measured yet
 
 Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. The whole-IP power bench
 stops with an ngspice error. The reference spur at ff, the mismatch run, the doubled wire loads and the corner crossings
-are listed in ``signoff/pending``. The closed loop at ss and ff is judged by CI with the longer time limit.
+are listed in ``signoff/pending``.

@@ -82,8 +82,11 @@ First review
      - monitor row fails by time-out
      - The bench predicts the freeze code, climbs from 4 codes below it and samples a short sequence. Every bench sets
        its minutes.
-     - CPU time and device count of the first monitor and loop runs are in the datasheet. The loop bench took
-       44 minutes of wall time at tt, over the 30 minutes of the specification, so the two-run form is still open.
+     - CPU time and device count of the first monitor and loop runs are in the datasheet. The whole settling on
+       transistors took 27 to 34 minutes of CPU at tt and timed out at ss and ff, so the loop bench now uses the
+       two-run form: a settling run with the phase-domain oscillator and dividers (118 devices, about 500 CPU s) and
+       ten cycles on transistors started in lock (289 devices, about 240 CPU s), side by side, about 20 minutes a
+       corner.
 
 Second review
 -------------

@@ -234,6 +234,32 @@ Stand-in faults
    through overlapping enables and the stand-in detector set on fb's falling edge. Both now have non-overlapping
    thresholds and 5 ps output edges.
 
+Loop time-out at ss and ff in CI
+   With every block on transistors from a 50 ps error, 75 cycles took 27 to 34 minutes of CPU at tt, and at ss and ff
+   the bench had not finished after 100 minutes in CI, so the rows lock and lock_drift had no value there. The bench
+   now uses the specification's two-run form. The settling run keeps the detector, pump, filter and bias as
+   transistors and replaces the oscillator, buffer and dividers by one phase-domain stand-in fitted to the corner's
+   tuning runs, and a second run of ten cycles on transistors alone starts in lock with fb 20 ps late and must show
+   2M output edges a reference cycle and a correction of the right sign. The two run side by side.
+
+Transistor run not in lock after a 60 ns warm-up
+   The first transistor runs started 20 ps late and ran to -35 ps at tt and -79 ps at ss within ten cycles, although
+   the pump pushed the right way every cycle. The ring was still speeding up after the 60 ns warm-up (its period fell
+   from 250.6 to 249.4 ps over 16 ns at ss at a fixed vctrl). The transistor run now warms up for 120 ns, after which
+   the period moves by less than 0.02 ps over 16 ns, and the error falls smoothly from 20 ps.
+
+Correction judged on vctrl
+   Read between pulses, vctrl fell in some cycles with fb still late, because the charge of each pulse moves from C2
+   to C1 through R1 with a time constant near one reference period, and each pulse was smaller than the last. The
+   correction is now judged on the filter's charge, C1, C2 and C3 times their node voltages, whose change over a cycle
+   is the pump's net charge.
+
+Kit buffer at a rail input
+   In the settling run's decks the kit reference buffer, driven from exactly 0 V, took some 16 Newton iterations a
+   time point with the default abstol of 1 pA, and the operating point failed without a supply ramp. Every loop deck
+   now sets abstol to 100 pA and chgtol to 1e-16 C, which brings it to two iterations a time point. 100 pA is far below
+   any pump or bias current.
+
 Whole-IP power run
    The power bench, with about 1,700 devices and the monitor idle, stops with an ngspice error in its monitor run at
    tt. The cause is not found yet, so the power row has no figure.

@@ -178,3 +178,154 @@ def test_last_point_garbled(tmp_path, cut):
     path.write_text(RAW.replace(cut, ""))
     with pytest.raises(ValueError):
         loop.last_point(path)
+
+
+def test_measure_lock_fout_from_fb(tmp_path):
+    # out is not modelled in the settling run: fout is 2M times the fb rate, here 16 x 250 MHz
+    lock = loop.measure_lock(write_run(tmp_path / "run.txt", np.full(12, 2e-12)), VDD, 12, fb_ratio=16)
+    assert lock["fout"] == pytest.approx(4e9, rel=1e-6)
+    lock = loop.measure_lock(write_run(tmp_path / "run.txt", np.full(12, 2e-12)), VDD, 12, fb_ratio=18)
+    assert lock["fout"] == pytest.approx(4.5e9, rel=1e-6)
+
+
+def test_measure_lock_quiet_filter_nodes(tmp_path):
+    # only vctrl is written by write_run, so only it is sampled between pulses
+    lock = loop.measure_lock(write_run(tmp_path / "run.txt", np.full(12, 2e-12), vctrl=0.41), VDD, 12)
+    assert set(lock["quiet"]) == {"vctrl"}
+    assert lock["quiet"]["vctrl"] == pytest.approx(np.full(12, 0.41))
+
+
+LPF = """* filter
+.subckt lpf vc vctrl preset presetb vdd vss
+R1 vc series {10k*res_scale}
+C1 series vss {12p*cap_scale}
+C2 vc vss {0.4p*cap_scale}
+R3 vc vctrl {20k*res_scale}
+C3 vctrl vss {48.9f*cap_scale} ; reason
+Cw_series series vss {0.15f*cap_scale}
+Cw_mid mid vss {0.15f*cap_scale}
+.ends
+.subckt other a vss
+C9 series vss 1p
+.ends
+"""
+
+
+def test_filter_caps():
+    caps = loop.filter_caps(LPF)
+    assert caps == pytest.approx({"series": 12.15e-12, "vc": 0.4e-12, "vctrl": 48.9e-15})
+
+
+def test_filter_caps_missing_node_or_bad_value():
+    with pytest.raises(ValueError):
+        loop.filter_caps(LPF.replace("C2 vc vss", "C2 vc vdd"))
+    with pytest.raises(ValueError):
+        loop.filter_caps(LPF.replace("{0.4p*cap_scale}", "{cap_scale*0.4p}"))
+    with pytest.raises(ValueError):
+        loop.filter_caps("")
+
+
+def test_spice_number():
+    assert loop.spice_number("{12p*cap_scale}") == pytest.approx(12e-12)
+    assert loop.spice_number("48.9f") == pytest.approx(48.9e-15)
+    assert loop.spice_number("1.5e-16") == pytest.approx(1.5e-16)
+    assert loop.spice_number("2meg") == pytest.approx(2e6)
+    assert loop.spice_number("3m") == pytest.approx(3e-3)
+    with pytest.raises(ValueError):
+        loop.spice_number("{res}")
+
+
+def test_filter_charge():
+    caps = {"series": 12e-12, "vc": 0.4e-12}
+    quiet = {"series": np.array([0.35, 0.36]), "vc": np.array([0.40, 0.30])}
+    # 12p x 10 mV up, 0.4p x 100 mV down: 0.08 pC net
+    assert np.diff(loop.filter_charge(caps, quiet))[0] == pytest.approx(0.08e-12)
+    with pytest.raises(ValueError):
+        loop.filter_charge(caps, {"series": quiet["series"]})
+
+
+def test_edges_per_period():
+    fb = 1e-9 + PERIOD * np.arange(4)
+    out = 0.9e-9 + 250e-12 * np.arange(60)
+    assert list(loop.edges_per_period(fb, out)) == [16, 16, 16]
+    # one edge missing in the second period, one extra in the third
+    out = np.sort(np.append(np.delete(out, 22), 1e-9 + 2 * PERIOD + 100e-12))
+    assert list(loop.edges_per_period(fb, out)) == [16, 15, 17]
+
+
+def test_edges_per_period_needs_edges():
+    with pytest.raises(ValueError):
+        loop.edges_per_period([1e-9], 1e-9 + 250e-12 * np.arange(20))
+    with pytest.raises(ValueError):
+        loop.edges_per_period(1e-9 + PERIOD * np.arange(3), [])
+
+
+def test_correction_right_sense_both_signs():
+    # fb late by 20 ps, corrected and overshooting to -12 ps: only cycles of 10 ps or more are judged
+    errors = np.array([20, 14, 6, -4, -12, -11, -8]) * 1e-12
+    vctrl = 0.35 + np.array([0, 2, 3, 3.2, 3.1, 2.5, 2.0]) * 1e-3  # a charge in any unit
+    judged, wrong, steps = loop.correction(errors, vctrl)
+    assert (judged, wrong) == (4, 0)
+    assert steps[0] == pytest.approx(2e-3)
+    # the mirror image, fb early
+    judged, wrong, steps = loop.correction(-errors, 0.7 - vctrl)
+    assert (judged, wrong) == (4, 0)
+    assert steps[0] == pytest.approx(-2e-3)
+
+
+def test_correction_wrong_sense():
+    errors = np.array([20, 16, 12, 9, 7]) * 1e-12
+    rising = 0.35 + np.array([0, 2, 3, 4, 4]) * 1e-3
+    assert loop.correction(errors, 0.7 - rising)[:2] == (3, 3)
+    assert loop.correction(-errors, rising)[:2] == (3, 3)
+    # one cycle wrong among three judged
+    assert loop.correction(errors, 0.35 + np.array([0, 2, 1, 4, 4]) * 1e-3)[:2] == (3, 1)
+    # a pump that does nothing corrects nothing
+    assert loop.correction(errors, np.full(5, 0.35))[:2] == (3, 3)
+
+
+def test_correction_threshold():
+    # 9 ps is inside the lock limit and is not judged; the last cycle has no step
+    errors = np.array([9, -9, 9, 30]) * 1e-12
+    with pytest.raises(ValueError):
+        loop.correction(errors, np.full(4, 0.35))
+    assert loop.correction(errors, np.full(4, 0.35), threshold=5e-12)[:2] == (3, 3)
+
+
+def test_correction_bad_input():
+    with pytest.raises(ValueError):
+        loop.correction([20e-12], [0.35])
+    with pytest.raises(ValueError):
+        loop.correction([20e-12, 10e-12], [0.35])
+    with pytest.raises(ValueError):
+        loop.correction([20e-12, np.nan], [0.35, 0.36])
+
+
+LOOP_LINES = [".subckt skovel_loop ref fb vdd vss",
+              "Xbias pbias nbias vdd vss bias",
+              "Xpfd ref fb up upb dn dnb vdd vss pfd",
+              "Xvco vctrl band3 band2 band1 band0 pbias p1 p2 p3 vdd vss vco wire={wire}",
+              "Xbuf p1 p2 p3 out div mon vdd vss buf",
+              "Xdiv2 div clk2 clk2b vdd vss div2",
+              "Xdivm clk2 m3 m2 m1 m0 fb vdd vss divm",
+              "Cw_up up vss {0.15f*cap_scale}",
+              "Cw_div div vss {0.15f*cap_scale}",
+              "Cw_clk2b clk2b vss {0.15f*cap_scale}",
+              ".ends skovel_loop"]
+
+
+def test_phase_domain_swaps_the_four_blocks():
+    lines = loop.phase_domain(LOOP_LINES, dict(fmid=4e9, kvco=5e9))
+    text = "\n".join(lines)
+    for gone in ("Xvco", "Xbuf", "Xdiv2", "Xdivm", "Cw_div", "Cw_clk2b"):
+        assert gone not in text
+    for kept in ("Xbias", "Xpfd", "Cw_up"):
+        assert kept in text
+    assert lines[-2] == ("Xosc vctrl band3 band2 band1 band0 m3 m2 m1 m0 out fb mon vdd vss osc_div_model "
+                         "fmid=4e+09 kvco=5e+09")
+    assert lines[-1] == ".ends skovel_loop"
+
+
+def test_phase_domain_missing_block():
+    with pytest.raises(ValueError):
+        loop.phase_domain([line for line in LOOP_LINES if not line.startswith("Xdiv2")], {})

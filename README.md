@@ -58,15 +58,22 @@ Figures are from the schematic, each printed by the bench named in the last colu
 | adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
 | supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | 8.41 | 8.83 | supply |
 | reference spur, dBc | ≤ -32 | -94.8 | -80.4 | no result (operating point fails) | spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.26 | not shown | not shown | loop |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.80 | not shown | not shown | loop |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.62 | 6.50 | 2.06 | loop, settling run |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.40 | 0.40 | 0.60 | loop, settling run |
+| lock, output edges a fb period, transistor run | 16 | 16 | 16 | 16 | loop, transistor run |
+| lock, cycles corrected in the wrong sense, transistor run | 0 | 0 of 5 | 0 of 5 | 0 of 6 | loop, transistor run |
 | monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | no result (ngspice error) | | | power |
 | lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
 
-The loop at ss and ff had not finished after 60 minutes in the first whole CI run, so it is not shown yet. The bench is
-now given 100 minutes a corner. Supporting figures from the same runs are in `doc/datasheet.rst`. The tuning curves at tt are in
-`doc/plots/tuning_tt.png` (osc, tt) and the lock transient in `doc/plots/lock_tt.png` (loop, tt).
+The closed loop is shown in the specification's two-run form, because the whole settling on transistors takes over
+30 minutes a corner. The settling run keeps the detector, pump, filter and bias as transistors, with the oscillator and
+dividers as a phase-domain stand-in fitted to the corner's own oscillator runs, and settles from a 50 ps error over 75
+reference cycles. The transistor run has every block as transistors for ten cycles, started in lock with fb 20 ps late,
+and shows the right count and a correction of the right sign. Supporting figures from the same runs are in
+`doc/datasheet.rst`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (osc, tt), and the two lock runs at tt in
+`doc/plots/lock_settle_tt.png` and `doc/plots/lock_transistor_tt.png` (loop, tt). `doc/plots/lock_tt.png` is an earlier
+one-run transient with every block as transistors at tt (3.26 ps, drift 0.80 ps).
 
 ## Tools
 
@@ -77,7 +84,7 @@ the pending list.
 
 ## Running
 
-The typical closed-loop lock, on transistors:
+The typical closed-loop lock (the settling run and the transistor run):
 
     python3 -m pip install -r requirements.txt
     make sim BENCH=loop CORNER=tt
@@ -96,7 +103,7 @@ CORNER=tt`.
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `skovel_loop.sp` and `skovel.sp` |
 | `benches/` | the command benches and their measurement code |
-| `model/spice/` | behavioural stand-ins used to bring the loop up |
+| `model/spice/` | behavioural stand-ins: the phase-domain oscillator and dividers of the loop's settling run, and those used to bring the loop up |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | datasheet, design review, design failures and the logic's rules |
