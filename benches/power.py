@@ -9,6 +9,11 @@ import loop
 import waves
 
 CYCLES = 3
+RAMP = 200e-12
+IDLE = 2e-9
+# with the default 1 pA the kit buffer's leakage at a rail input takes many Newton iterations a
+# time point; 100 pA is far below any pump or bias current
+TOLERANCES = "abstol=1e-10 chgtol=1e-16"
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -26,18 +31,23 @@ def mean_power(time, current, vdd, start, stop):
 
 
 def monitor_state(workdir, clock, wire):
-    # the idle monitor has an operating point of its own, with its clock held where the loop left it
+    # the idle monitor powers up on its own, with its clock ending where the loop left it
+    # the whole monitor's operating point goes to NaN although each block's converges, so the supply
+    # ramps from zero instead and the state is taken once the line has settled
     outputs = " ".join(f"q{k}" for k in range(16))
     text = "\n".join(["* idle monitor", f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {os.path.join(loop.ROOT, 'cells', 'monitor.sp')}",
-                      "vdd vdd 0 {vdd}", f"vclock clock 0 {clock:.6g}",
+                      f"vdd vdd 0 PWL(0 0 {RAMP:.4g} {{vdd}})", f"vclock clock 0 PWL(0 0 {RAMP:.4g} {clock:.6g})",
                       f"xmonitor clock 0 0 0 vdd 0 0 0 0 0 0 vdd {outputs} vdd 0 monitor wire={wire:g}",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 2p", "wrdata monitor.txt all",
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"option method=trap {TOLERANCES}",
+                      f"tran 1p {IDLE:.4g} {IDLE - 20e-12:.4g} 1p uic", "wrdata monitor.txt all",
                       "quit", ".endc", ".end", ""])
     loop.run_deck(workdir, "monitor", text)
     data = waves.read_wrdata(os.path.join(workdir, "monitor.txt"))
-    return {f"xip.{name}": float(values[0]) for name, values in data.items() if name.startswith("xmonitor.")
+    if data["time"][-1] < IDLE * (1 - 1e-9):
+        raise ValueError(f"monitor.txt ends at {data['time'][-1]:.4g} s")
+    return {f"xip.{name}": float(values[-1]) for name, values in data.items() if name.startswith("xmonitor.")
             and "#" not in name}
 
 
@@ -68,9 +78,11 @@ def deck(workdir, band, code, held, ref_source, refb_source, stop, step, wire):
              "* monitor idle: disarmed and held clear, internal clock selected, code zero",
              f"xip ref refb {codes} 0 vdd 0 0 0 vdd 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
              "cout out 0 20f",
+             "* every ip node is held at its warm-up or power-up voltage in the operating point",
+             "* uic is avoided, because the device charges then start from zero and the ring restarts slow",
              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items())),
-             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
-             f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic", "wrdata power.txt v(ref) v(fb) i(vdd)",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"option method=trap {TOLERANCES}",
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "wrdata power.txt v(ref) v(fb) i(vdd)",
              "rusage all", "listing expand", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -26,6 +26,11 @@ STEP = 1e-12
 HARMONICS = 40
 SAMPLES_PER_CYCLE = 4000
 MINIMUM_CYCLES = 2
+# the pump's replica amplifier slews for about 100 ns after power-up
+RAMP = 200e-12
+POWER_UP = 300e-9
+POWER_UP_STEP = 20e-12
+SETTLED = 1e-3
 COLUMNS = ("v(vc)", "v(vctrl)", "v(xlpf.series)", "v(up)", "v(dn)", "i(vdetector)")
 
 
@@ -131,17 +136,23 @@ def vco_input(netlist):
     return copied
 
 
-def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, operating_point=False):
+def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, power_up=False):
     code = [(PUMP_CODE >> k) & 1 for k in (3, 2, 1, 0)]
+    if power_up:
+        supply = f"PWL(0 0 {RAMP:.4g} {{vdd}})"
+        ref = fb = "0"
+    else:
+        supply = "{vdd}"
+        ref, fb = clock(0.0, cycles), clock(offset, cycles)
     lines = [
         "* pfd, pump and filter in lock",
         f".include {header}",
         f".include {netlist_path}",
-        "vsupply vdd 0 {vdd}",
-        "vdetector vdd_pfd 0 {vdd}",
-        "vclocks vdd_clk 0 {vdd}",
-        f"vref ref_in 0 {clock(0.0, cycles)}",
-        f"vfb fb_in 0 {clock(offset, cycles)}",
+        f"vsupply vdd 0 {supply}",
+        f"vdetector vdd_pfd 0 {supply}",
+        f"vclocks vdd_clk 0 {supply}",
+        f"vref ref_in 0 {ref}",
+        f"vfb fb_in 0 {fb}",
         "xref 0 vdd_clk ref_in ref BUFx2_ASAP7_75t_R",
         "xfb 0 vdd_clk fb_in fb BUFx2_ASAP7_75t_R",
         "xbias pbias nbias vdd 0 bias",
@@ -152,18 +163,22 @@ def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, 
         "",
         "* wire load between blocks",
         *(f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in ("pbias", "nbias", "up", "upb", "dn", "dnb", "vc")),
-        f".ic v(vc)={vctrl:.6g} v(xlpf.series)={vctrl:.6g} v(vctrl)={vctrl:.6g}",
     ]
+    if power_up:
+        lines.append(f"vholdvc vc 0 PWL(0 0 {RAMP:.4g} {vctrl:.6g})")
+    else:
+        lines.append(f".ic v(vc)={vctrl:.6g} v(xlpf.series)={vctrl:.6g} v(vctrl)={vctrl:.6g}")
     if start:
         lines.append(f".include {start}")
-    stop = FIRST_EDGE + cycles * PERIOD
-    if operating_point:
-        # the kit buffer's milliohm wires can leave the plain operating point singular, so a
-        # strongly shunted one is solved first and seeds the real one through .nodeset
-        control = ["option rshunt=1e8", "op", "wrnodev nodes.txt"]
+
+    # with the default 1 pA the kit buffer's leakage at a rail input takes many Newton iterations a
+    # time point; 100 pA is far below any pump or bias current
+    options = "option method=trap abstol=1e-10 chgtol=1e-16"
+    if power_up:
+        control = [options, f"tran {STEP:.3g} {POWER_UP:.4g} 0 {POWER_UP_STEP:.3g}", "wrnodev nodes.txt"]
     else:
-        control = ["set wr_singlescale", "set wr_vecnames", "option method=trap",
-                   f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+        stop = FIRST_EDGE + cycles * PERIOD
+        control = ["set wr_singlescale", "set wr_vecnames", options, f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
                    "wrdata lock.txt " + " ".join(COLUMNS), "rusage totiter"]
     return "\n".join([*lines, ".control", *control, "quit", ".endc", ".end", ""])
 
@@ -181,17 +196,36 @@ def simulate(workdir, name, text):
 
 
 def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
-    simulate(workdir, "seed", lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, operating_point=True))
+    """Initial conditions for every node but the filter's, from a power-up with vc held and the clocks at rest.
+
+    An operating point does not serve: in it the detector sits metastable with up and dn at mid-rail,
+    which leaves the pump's sinks off, and at ff it goes to NaN in the kit buffers."""
     source = os.path.join(workdir, "nodes.txt")
+    if os.path.exists(source):
+        os.remove(source)
+    simulate(workdir, "seed", lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, power_up=True))
     if not os.path.isfile(source):
-        raise ring.SimulationError("the seed operating point wrote no node voltages")
+        raise ring.SimulationError("the power-up wrote no node voltages")
     with open(source) as handle:
         found = [line for line in handle if line.startswith(".ic ")]
-    if not found:
-        raise ring.SimulationError("the seed operating point has no node voltages")
-    path = os.path.join(workdir, "nodeset.inc")
+    values = {}
+    for line in found:
+        match = re.match(r"\.ic v\((\S+)\) = (\S+)$", line.strip())
+        if not match:
+            raise ValueError(f"garbled line in the power-up's node voltages: {line.strip()}")
+        values[match.group(1)] = float(match.group(2))
+    if "xcp.dump" not in values or not all(map(math.isfinite, values.values())):
+        raise ValueError("the power-up's node voltages lack the pump's dump node or are not finite")
+    if abs(values["xcp.dump"] - vctrl) > SETTLED:
+        raise ValueError(f"the pump's replica amplifier has not settled after the power-up: dump "
+                         f"{values['xcp.dump']:.4f} V against vc {vctrl:.4f} V")
+
+    kept = [line for line in found if not re.match(r"\.ic v\((vc|vctrl|xlpf\.series)\) ", line)]
+    if len(kept) != len(found) - 3:
+        raise ValueError("the power-up's node voltages lack a filter node")
+    path = os.path.join(workdir, "start.inc")
     with open(path, "w") as handle:
-        handle.writelines(".nodeset " + line[4:] for line in found)
+        handle.writelines(kept)
     return path
 
 

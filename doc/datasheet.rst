@@ -155,29 +155,35 @@ gives a 43 ps pulse at tt. Each output pair is matched by a 56 nm pass gate stan
 holds R1 10 kOhm, C1 12 pF, C2 0.4 pF, R3 20 kOhm and C3 48.9 fF (50 fF less the VCO's input), with a preset that
 switches a two-resistor vdd/2 divider onto vc and C1.
 
-.. list-table:: spur bench: detector, pump (code 9) and filter in steady lock with equal inputs, oscillator gain measured first
+.. list-table:: spur bench: detector, pump and filter in steady lock with equal inputs, oscillator gain measured first
    :header-rows: 1
 
    * - figure
      - tt
      - ss
+     - ff
    * - reference spur, dBc
-     - -94.75
-     - -80.43
+     - -95.15
+     - -80.38
+     - -103.5
    * - vctrl ripple at 250 MHz, µV
-     - 1.54
-     - 9.60
+     - 1.47
+     - 9.66
+     - 0.54
    * - static phase offset that zeroes the net charge, ps
-     - -2.15
+     - -2.14
      - -3.53
+     - -1.51
    * - shortest up or down pulse, ps
      - 43.1
-     - 60.1
+     - 60.0
+     - 33.4
    * - detector power, µW
      - 1.06
      - 0.99
+     - 1.24
 
-At ff the bench's lock run finds no operating point with the kit reference buffers, so it gives no figure there.
+The lock runs start every node but the three filter nodes from the end of a 300 ns power-up with vc held at vctrl.
 
 Dividers
 --------
@@ -476,9 +482,27 @@ A BSIM-CMG device costs about 7 to 9 µs an iteration here.
      - 124
      - 60
 
+Power
+-----
+
+.. list-table:: power bench, whole IP near lock at 4 GHz with the monitor idle, tt
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - total supply power, mW
+     - 0.554
+   * - phase error over the three measured cycles, ps
+     - +0.46, -2.64, -9.85
+   * - transistors, CPU seconds of the power run
+     - 1,885, 755
+
+The loop is near lock but not settled in this run (fb moves earlier by a few picoseconds a cycle), which changes the
+average supply current by far less than the margin to the 14 mW limit. The ring and buffer alone draw 0.49 mW near
+3.9 GHz in the tuning runs. The bench took 24 minutes of wall time.
+
 Not measured yet
 ----------------
 
-Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. The whole-IP power bench
-stops with an ngspice error. The reference spur at ff, the mismatch run, the doubled wire loads and the corner crossings
-are listed in ``signoff/pending``.
+Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. The mismatch run, the
+doubled wire loads and the corner crossings are listed in ``signoff/pending``.

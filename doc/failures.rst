@@ -89,12 +89,21 @@ Detector, filter and spur bench
 
 Operating point with kit buffers
    With the kit buffer's milliohm wires the plain operating point goes to NaN on the first iteration, depending on node
-   order. The spur bench solves a seed operating point with rshunt=1e8 and passes it as .nodeset lines to the real
-   run. This works at tt and ss. At ff it had not been shown to work when the bench was first written.
+   order. The spur bench first solved a seed operating point with rshunt=1e8 and passed it as .nodeset lines to the
+   real run. This worked at tt and ss. At ff the lock run's operating point still went to NaN in the reference buffer
+   with the filter nodes held, also with abstol at 100 pA.
+
+Shunted seed point metastable
+   The shunted seed point left the detector metastable (up and dn at 0.41 V) and the pump's replica amplifier with its
+   sinks off, which took about 100 ns to recover, longer than the 33 ns lock run. At ff the down current stayed near
+   zero and the offset search failed. The seed is now a 300 ns power-up with the supplies ramped over 200 ps, vc held
+   at vctrl and the clocks at rest, and every node but the three filter nodes is held at its end in the lock runs.
+   The bench fails if the pump's dump node ends more than 1 mV from vc (50 to 60 µV is seen). ff now gives -103.5 dBc.
 
 Time step collapse from a cold start
    Starting the lock run with uic, or from a supply ramp, dropped the step to about 0.02 ps in quiet intervals and the
-   run stalled. Gear integration and xmu=0.45 did not help, so the bench starts from the seeded operating point.
+   run stalled with the default abstol of 1 pA. Gear integration and xmu=0.45 did not help. With abstol at 100 pA the
+   power-up seed runs at a 20 ps maximum step, and the lock runs start from its end.
 
 Shunt resistance in the result
    Keeping rshunt=1e10 in the lock run moved the static offset from -2.1 to -6.2 ps and the spur to -69 dBc at tt.
@@ -261,6 +270,10 @@ Kit buffer at a rail input
    any pump or bias current.
 
 Whole-IP power run
-   The power bench, with about 1,700 devices and the monitor idle, stops with an ngspice error in its monitor run at
-   tt. The cause is not found yet, so the power row has no figure.
+   The power bench, with about 1,900 devices and the monitor idle, stopped in its idle-monitor operating point (every
+   node NaN, first at the gate's selb), although each monitor block converges alone. The idle state now comes from a
+   200 ps supply ramp and 2 ns of settling.
 
+Power run started with uic
+   Started with uic, the ring restarted slow, fb fell 0.5 to 1 ns behind ref, and a start-up glitch on ref was read as
+   an edge. Every node is now held at its warm-up or power-up voltage in the operating point, as in the loop bench.

@@ -57,13 +57,13 @@ Figures are from the schematic, each printed by the bench named in the last colu
 | highest frequency, GHz | ≥ 5.0 | 8.686 | 6.910 | 11.394 | osc |
 | adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
 | supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | 8.41 | 8.83 | supply |
-| reference spur, dBc | ≤ -32 | -94.8 | -80.4 | no result (operating point fails) | spur |
+| reference spur, dBc | ≤ -32 | -95.2 | -80.4 | -103.5 | spur |
 | lock, phase error over the last ten cycles, ps | ≤ 10 | 3.62 | 6.50 | 2.06 | loop, settling run |
 | lock, drift over the last ten cycles, ps | ≤ 2 | 0.40 | 0.40 | 0.60 | loop, settling run |
 | lock, output edges a fb period, transistor run | 16 | 16 | 16 | 16 | loop, transistor run |
 | lock, cycles corrected in the wrong sense, transistor run | 0 | 0 of 5 | 0 of 5 | 0 of 6 | loop, transistor run |
 | monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | no result (ngspice error) | | | power |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.554 | | | power |
 | lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
 
 The closed loop is shown in the specification's two-run form, because the whole settling on transistors takes over
