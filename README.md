@@ -4,7 +4,8 @@ Skovel is an integer-N charge-pump PLL for the network-on-chip clock of a switch
 kit. It multiplies a 250 MHz reference by N = 12 to 20 (3.0 to 5.0 GHz in 0.5 GHz steps) at 0.7 V ±5 % over 0 to
 100 °C. It carries a built-in period-jitter monitor, a Vernier delay line behind a coarse delay-locked line, ported
 from a 90 nm design. Every analog block is a hand-written SPICE subcircuit simulated in ngspice 45. This is a
-pre-layout design, so every figure below comes from the schematic.
+pre-layout design, so every figure below comes from the schematic. The lock rows come from the loop's settling run,
+in which the oscillator and dividers are a phase-domain stand-in fitted at each corner, as the table names.
 
 The loop, its dividers and the monitor exist as first-cut transistors. The control logic, the real-number model, the
 noise budget and the OpenROAD flow are not built yet, and the sign-off verdict is SIGNOFF OPEN (see
