@@ -8,9 +8,12 @@ active-low reset, one module a file under ``rtl/``.
 Sequencer
 ---------
 
-After reset the sequencer waits 16 cycles for the bias, runs the band search, closes the loop with the band's pump code
+After reset the sequencer waits 50 cycles (200 ns), runs the band search, closes the loop with the band's pump code
 from the register table and waits for lock. The wait has a 2 us time-out, after which it searches once more and then
 reports FAIL. On loss of lock it searches again.
+
+The wait covers the start-up seen in the transistor runs. After a supply ramp the ring is still 0.5 % fast of its final
+rate 60 ns later and within 0.02 % after 120 ns, and the pump's replica amplifier takes about 100 ns to settle.
 
 A write of M clears LOCKED and restarts the band search, because the new ratio can need a different band and pump code
 even when no cycle is slipped.
