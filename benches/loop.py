@@ -29,7 +29,7 @@ WINDOW = 10
 SETTLED_PS = 10.0
 OPEN_CYCLES = 4
 FIRST_EDGE = 0.4e-9
-# the transistor ring is still 0.5 % fast of its final rate 16 ns after a 60 ns warm-up, so the run that starts
+# the transistor ring still speeds up by 0.5 % over the 16 ns after a 60 ns warm-up, so the run that starts
 # in lock on transistors warms up for twice as long; the stand-in settles within the shorter one
 WARMUPS = (60e-9, 62e-9, 61e-9)
 RING_WARMUPS = (120e-9, 122e-9, 121e-9)

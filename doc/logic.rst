@@ -12,8 +12,8 @@ After reset the sequencer waits 50 cycles (200 ns), runs the band search, closes
 from the register table and waits for lock. The wait has a 2 us time-out, after which it searches once more and then
 reports FAIL. On loss of lock it searches again.
 
-The wait covers the start-up seen in the transistor runs. After a supply ramp the ring is still 0.5 % fast of its final
-rate 60 ns later and within 0.02 % after 120 ns, and the pump's replica amplifier takes about 100 ns to settle.
+The wait covers the start-up seen in the transistor runs. After a supply ramp the ring still speeds up by 0.5 % over
+16 ns at 60 ns, and by less than 0.01 % at 120 ns, and the pump's replica amplifier takes about 100 ns to settle.
 
 A write of M clears LOCKED and restarts the band search, because the new ratio can need a different band and pump code
 even when no cycle is slipped.
