@@ -455,7 +455,9 @@ differ by exactly one unit, where the original used a binary line.
 Run time
 --------
 
-A BSIM-CMG device costs about 7 to 9 µs an iteration here.
+A BSIM-CMG device costs about 7 to 9 µs an iteration here. A whole ``.ci/run`` on a clean clone with every bench at
+every corner took 44 minutes of wall time on 8 cores, of which the sign-off's bench runs took 2,610 s. The monitor
+halves set that time.
 
 .. list-table:: CPU time of the longest runs at tt, read from ngspice's logs
    :header-rows: 1
@@ -472,9 +474,9 @@ A BSIM-CMG device costs about 7 to 9 µs an iteration here.
    * - loop, transistor run, closed run of 42 ns
      - 289
      - 247
-   * - monitor, whole bench (long run in two halves)
+   * - monitor, whole bench (long run in two halves), first run and in the whole CI run
      - 1,696
-     - 2,824
+     - 2,824 and 4,004
    * - osc, whole bench
      - 53
      - 317
