@@ -37,7 +37,7 @@ MAX_ERROR = 200e-12
 TRIMS = 2
 TRIM_LIMIT = 1e-3
 # the transistor run starts in lock with fb 20 ps late: twice the lock limit, so the correction stands
-# well above the detector's static offset, and a tenth of the half period that would slip a cycle
+# well above the detector's static offset, and a hundredth of the half period that would slip a cycle
 TR_CYCLES = 10
 TR_ERROR_PS = 20.0
 

@@ -228,7 +228,8 @@ open-loop feedback rate. The phase error is taken at the detector's inputs for e
 
 - The settling run keeps the detector, pump, filter and bias as transistors. The oscillator, buffer and both dividers
   are one phase-domain stand-in (``model/spice/osc_div_model.sp``) whose tuning line is fitted at the lock point by
-  the same oscillator runs. It starts 50 ps off and runs 75 reference cycles. The rows lock and lock_drift take its
+  the same oscillator runs, and whose fb reaches the detector through a kit buffer in place of the counter's retiming
+  flop. It starts 50 ps off and runs 75 reference cycles. The rows lock and lock_drift take its
   last ten cycles.
 - The transistor run has every block as transistors. It warms up for 120 ns, starts in lock with fb 20 ps late and
   runs ten cycles. Each fb period must hold 2M = 16 output edges, and in every cycle with an error of 10 ps or more the
@@ -247,17 +248,17 @@ open-loop feedback rate. The phase error is taken at the detector's inputs for e
      - 10, 5, 4.96
      - 4, 4, 6.20
    * - settling run, largest phase error over the last ten cycles, ps
-     - 3.62
-     - 6.50
-     - 2.06
+     - 2.42
+     - 5.59
+     - 0.90
    * - settling run, change across the last ten cycles, ps
-     - 0.40
-     - 0.40
-     - 0.60
+     - 0.39
+     - 0.39
+     - 0.59
    * - settling run, time to stay within 10 ps, ns
-     - 108
-     - 124
-     - 136
+     - 92
+     - 104
+     - 116
    * - settling run, output frequency, GHz (2M times the fb rate)
      - 4.0000
      - 4.0000
@@ -278,10 +279,10 @@ open-loop feedback rate. The phase error is taken at the detector's inputs for e
      - 0.224
      - 0.241
      - 0.211
-   * - CPU seconds of the closed runs (settling 118 devices, transistor 289)
-     - 504, 247
-     - 495, 236
-     - 520, 240
+   * - CPU seconds of the closed runs (settling 124 devices, transistor 289)
+     - 462, 215
+     - 470, 209
+     - 461, 204
 
 Both runs at tt are plotted in ``doc/plots/lock_settle_tt.png`` and ``doc/plots/lock_transistor_tt.png``. The first
 cycle's charge agrees with Icp times the error (code 5 is about 10 µA, times 20 ps, is 0.2 fC). The
@@ -469,11 +470,11 @@ halves set that time.
      - 289
      - 1,606
    * - loop, settling run, closed run of 300 ns
-     - 118
-     - 504
+     - 124
+     - 462
    * - loop, transistor run, closed run of 42 ns
      - 289
-     - 247
+     - 215
    * - monitor, whole bench (long run in two halves), first run and in the whole CI run
      - 1,696
      - 2,824 and 4,004

@@ -68,15 +68,15 @@ First review
        least 7.8 %.
      - blocks monitor_accuracy
      - The stop path runs through the same selection path, always bypassed.
-     - monitor bench prints its calibration error. At tt it was -18 % in the first attempt and is -11 % now
-       (``doc/failures.rst``, monitor accuracy).
+     - monitor bench prints its calibration error. At tt it was -18 % in the first attempt and is -10.9 % now, with
+       -11.1 % at ss and -3.1 % at ff in the last whole CI run (``doc/failures.rst``, monitor accuracy).
    * - R8
      - A span reading is quantised by a whole step and T/k is biased low, together -4.4 ps at ss.
      - blocks monitor_accuracy
      - In-place calibration s = T/(k r + m) and the reading 2 sqrt(2) sqrt(sigma^2 - s^2/12), span reported beside it.
        The built calibration takes the bin centre, s = T/(k r + m - 1/2).
-     - ``tests/test_monitor_readout.py`` on synthetic thermometer codes passes. The monitor bench at tt meets the
-       row after the second attempt (-2.6 ps). ss and ff are run by CI.
+     - ``tests/test_monitor_readout.py`` on synthetic thermometer codes passes. The monitor bench meets the row after
+       the second attempt, -2.59, -3.04 and -0.80 ps at tt, ss and ff in the last whole CI run.
    * - R9
      - About 1,000 devices for 240 to 320 ns is 40 to 70 minutes a corner, so the row fails by time-out.
      - monitor row fails by time-out
@@ -84,8 +84,8 @@ First review
        its minutes.
      - CPU time and device count of the first monitor and loop runs are in the datasheet. The whole settling on
        transistors took 27 to 34 minutes of CPU at tt and timed out at ss and ff, so the loop bench now uses the
-       two-run form: a settling run with the phase-domain oscillator and dividers (118 devices, about 500 CPU s) and
-       ten cycles on transistors started in lock (289 devices, about 240 CPU s), side by side, about 20 minutes a
+       two-run form: a settling run with the phase-domain oscillator and dividers (124 devices, about 460 CPU s) and
+       ten cycles on transistors started in lock (289 devices, about 210 CPU s), side by side, about 20 minutes a
        corner.
 
 Second review

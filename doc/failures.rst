@@ -263,6 +263,12 @@ Correction judged on vctrl
    correction is now judged on the filter's charge, C1, C2 and C3 times their node voltages, whose change over a cycle
    is the pump's net charge.
 
+Stand-in fb from an ideal source
+   The first settling runs drove the detector's fb input straight from the stand-in's behavioural source, with no
+   output stage behind it. fb now passes through a kit buffer in place of the counter's retiming flop. The settled
+   error moved by about 1 ps at each corner (3.62 to 2.42 ps at tt, 6.50 to 5.59 ps at ss, 2.06 to 0.90 ps at ff),
+   because the detector's static offset depends on the edges it is given.
+
 Kit buffer at a rail input
    In the settling run's decks the kit reference buffer, driven from exactly 0 V, took some 16 Newton iterations a
    time point with the default abstol of 1 pA, and the operating point failed without a supply ramp. Every loop deck

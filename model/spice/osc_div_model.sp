@@ -20,7 +20,9 @@ Cphase phase vss 1p
 Rphase phase vss 1t
 
 * fb rises when the phase passes phase0 plus a whole number; sharp = 100 gives an edge of about 14 ps at 250 MHz
-Bfb fb vss V = v(vdd,vss)/2*(1 + tanh({sharp}*sin(2*pi*(v(phase,vss) - {phase0}))))
+* the detector sees fb through a kit buffer, a real output stage in place of the counter's retiming flop
+Bfb fb_ideal vss V = v(vdd,vss)/2*(1 + tanh({sharp}*sin(2*pi*(v(phase,vss) - {phase0}))))
+Xfb vss vdd fb_ideal fb BUFx2_ASAP7_75t_R
 
 * the 4 GHz outputs are not modelled: out and mon rest at vss, and the bench takes fout as 2M times the fb rate
 Rout out vss 1k

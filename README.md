@@ -50,7 +50,8 @@ noise budget and the OpenROAD flow are not built yet, and the sign-off verdict i
 ## Results
 
 Figures are from the schematic, each printed by the bench named in the last column, run as
-`signoff sim signoff/skovel.toml BENCH --corner CORNER`. The limits are the specification's.
+`signoff sim signoff/skovel.toml BENCH --corner CORNER`, and the same figures came out of the last whole `.ci/run`.
+The limits are the specification's, except the two marked as the loop bench's own checks, which fail the bench.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -59,10 +60,10 @@ Figures are from the schematic, each printed by the bench named in the last colu
 | adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
 | supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | 8.41 | 8.83 | supply |
 | reference spur, dBc | ≤ -32 | -95.2 | -80.4 | -103.5 | spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 3.62 | 6.50 | 2.06 | loop, settling run |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.40 | 0.40 | 0.60 | loop, settling run |
-| lock, output edges a fb period, transistor run | 16 | 16 | 16 | 16 | loop, transistor run |
-| lock, cycles corrected in the wrong sense, transistor run | 0 | 0 of 5 | 0 of 5 | 0 of 6 | loop, transistor run |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.42 | 5.59 | 0.90 | loop, settling run |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.39 | 0.39 | 0.59 | loop, settling run |
+| lock, output edges a fb period, transistor run | 16 (bench check) | 16 | 16 | 16 | loop, transistor run |
+| lock, cycles corrected in the wrong sense, transistor run | 0 (bench check) | 0 of 5 | 0 of 5 | 0 of 6 | loop, transistor run |
 | monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | 0.554 | | | power |
 | lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
