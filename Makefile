@@ -1,15 +1,28 @@
 CONFIG := signoff/skovel.toml
 CORNER ?= tt
+RTL := $(sort $(wildcard rtl/*.sv))
+RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test signoff sim sweep clean
+.PHONY: all check test rtl signoff sim sweep cold-start clean
 
 all: test
 
-# the project's test command: unit tests, then the whole sign-off
-check: test signoff
+# the project's test command: unit tests, the logic and model build, then the whole sign-off
+check: test rtl signoff
 
 test:
 	python3 -m pytest -q tests
+
+# lint every module as its own top, compile and synthesise the control logic, compile the models
+rtl:
+	@for top in $(basename $(notdir $(RTL))); do \
+	  verilator --lint-only -Wall -Irtl --top-module $$top $(RTL) || exit 1; \
+	done
+	mkdir -p build/rtl
+	iverilog -g2012 -Irtl -s skovel_ctrl -o build/rtl/skovel_ctrl.vvp $(RTL)
+	yosys -q -l build/rtl/yosys.log -p "read_slang -Irtl $(RTL); synth -top skovel_ctrl"
+	! grep -q '^Warning' build/rtl/yosys.log
+	iverilog -g2012 -s pll_model -s monitor_model -o build/rtl/models.vvp $(RNM)
 
 signoff:
 	signoff run $(CONFIG)
@@ -17,6 +30,10 @@ signoff:
 # one bench at one corner while designing: make sim BENCH=osc CORNER=ss
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# cold start and the band drift case in the model, typical set
+cold-start:
+	python3 benches/cold_start.py --drift --workdir build/cold_start
 
 clean:
 	rm -rf build

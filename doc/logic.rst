@@ -1,50 +1,387 @@
 Control logic
 =============
 
-The control logic is not built yet. This page holds the rules that it must keep, so that the logic bench can be
-written against them. The logic is synthesisable SystemVerilog clocked by the 250 MHz reference with one asynchronous
-active-low reset, one module a file under ``rtl/``.
+The control logic starts the loop, keeps it in lock and runs the jitter monitor. It is synthesisable SystemVerilog
+under ``rtl/``, one module a file, clocked by the 250 MHz reference with one asynchronous active-low reset. The reset
+is asserted at once and released through two flops (``reset_sync``). Only the Gray counter of the lock detector runs
+on fb, and it takes the raw reset, because its first count is used 50 cycles after release.
+
+.. list-table:: modules
+   :header-rows: 1
+
+   * - module
+     - function
+   * - ``skovel_ctrl``
+     - top level, pump code of the band in use
+   * - ``sequencer``
+     - preset wait, band search, wait for lock with time-out, retry and FAIL
+   * - ``band_search``
+     - counter-based binary search with the final b and b + 1 count
+   * - ``lock_detect``
+     - Gray counter on fb (``gray_counter``), two falling-edge synchroniser stages (``sync_flop``), windows and
+       running total
+   * - ``regs``
+     - register block, band-to-pump table, error flags
+   * - ``monitor_fsm``
+     - monitor state machine, gate control and histogram
+   * - ``reset_sync``
+     - reset release in the reference domain
+
+The reset values of the pump table come from ``rtl/pump_table.svh``, which ``benches/model.py`` generates from the
+typical corner's pump and oscillator benches.
+
+Ports
+-----
+
+.. list-table:: ports of ``skovel_ctrl``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``ref_clk``
+     - in
+     - 1
+     - 250 MHz reference, clocks every flop but the Gray counter
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``fb``
+     - in
+     - 1
+     - divided feedback clock, at the reference rate in lock
+   * - ``band``
+     - out
+     - 4
+     - oscillator band, 15 fastest
+   * - ``icp``
+     - out
+     - 4
+     - pump code, the table entry of ``band``
+   * - ``m``
+     - out
+     - 4
+     - divide ratio of the counter, 6 to 10
+   * - ``preset``
+     - out
+     - 1
+     - high holds vc and C1 at vdd/2 with the loop open
+   * - ``hit``
+     - in
+     - 16
+     - retimed Vernier thermometer (q of the retime cell)
+   * - ``coarse_code``
+     - out
+     - 6
+     - coarse line code
+   * - ``arm``
+     - out
+     - 1
+     - enables the monitor gate
+   * - ``clear``
+     - out
+     - 1
+     - clears the gate's start and stop levels
+   * - ``sel_ext``
+     - out
+     - 1
+     - the monitor measures the external clock
+   * - ``reg_we``, ``reg_addr``, ``reg_wdata``
+     - in
+     - 1, 6, 16
+     - register write, taken at a rising edge of ``ref_clk``
+   * - ``reg_rdata``
+     - out
+     - 16
+     - register read data of ``reg_addr``, combinational
+   * - ``locked``
+     - out
+     - 1
+     - LOCKED
+   * - ``fail``
+     - out
+     - 1
+     - FAIL
 
 Sequencer
 ---------
 
-After reset the sequencer waits 50 cycles (200 ns), runs the band search, closes the loop with the band's pump code
-from the register table and waits for lock. The wait has a 2 us time-out, after which it searches once more and then
-reports FAIL. On loss of lock it searches again.
+.. list-table:: sequencer states
+   :header-rows: 1
 
-The wait covers the start-up seen in the transistor runs. After a supply ramp the ring still speeds up by 0.5 % over
-16 ns at 60 ns, and by less than 0.01 % at 120 ns, and the pump's replica amplifier takes about 100 ns to settle.
+   * - state
+     - preset
+     - outputs and action
+     - next
+   * - PRESET
+     - high
+     - waits 50 cycles (200 ns)
+     - SEARCH
+   * - SEARCH
+     - high
+     - band search
+     - LOCK_WAIT when it ends within 4 counts of 64, otherwise a failure
+   * - LOCK_WAIT
+     - low
+     - loop closed with the band's pump code, lock detector enabled, 500-cycle (2 us) time-out
+     - LOCKED on lock, a failure at the time-out
+   * - LOCKED
+     - low
+     - ``locked`` high
+     - PRESET on loss of lock, a failure if the loss comes within 500 cycles of lock
+   * - FAILED
+     - high
+     - ``fail`` high, band held
+     - PRESET on a legal write of M
 
-A write of M clears LOCKED and restarts the band search, because the new ratio can need a different band and pump code
-even when no cycle is slipped.
+Reset enters PRESET, so the reset wait and the preset wait of every later search are the same 50 cycles. The wait
+covers the start-up seen in the transistor runs. After a supply ramp the ring still speeds up by 0.5 % over 16 ns at
+60 ns, and by less than 0.01 % at 120 ns, and the pump's replica amplifier takes about 100 ns to settle. On a search
+after loss of lock, vc may start at a rail, and the same wait lets the preset pull it back to vdd/2.
+
+The first failure starts one more search from PRESET. The second failure enters FAILED, where the loop stays open at
+vdd/2 rather than pushing vctrl into a rail. A lock that has held for 500 cycles restores the retry, so a loop that
+loses lock later gets two searches again. A lock that is lost within 500 cycles counts as a failure. This is what
+makes a loop pinned 0.5 % slow end in FAIL, because a 96-cycle count cannot see an error of 0.5 % (one slip in 200
+cycles) and lock can be declared before the first slip.
+
+A legal write of M clears LOCKED and FAIL and restarts from PRESET in every state, because the new ratio can need
+a different band and pump code even when no cycle is slipped.
 
 Band search
 -----------
 
-The loop is opened with vc preset to vdd/2. For bit 3 down to 0 the bit is set, 8 cycles are waited and fb edges are
-counted for 64 reference cycles. The bit is kept if the count is below 64. Binary search ends on the highest band below
-the target, so the last step counts bands b and b + 1 and keeps the one whose count is nearer 64. The search fails if
-that count is more than 4 away from 64.
+The search runs with the loop open and vc preset to vdd/2. For bit 3 down to 0 the bit is set, 8 cycles are waited
+and fb edges are counted for 64 reference cycles. The bit is kept if the count is below 64. Binary search ends on the
+highest band b below the target, so the last step compares the counts of b and b + 1 and keeps the one nearer 64,
+with b on a tie. The count of b is the one taken when its last bit was kept, and the count of b + 1 the one of
+bit 0 when that bit was dropped. One more count is taken when either is missing, that is when bit 0 was kept (b odd,
+except b = 15, which has no b + 1) or when no bit was kept (b = 0). The search fails when the kept count is more than
+4 from 64, which happens when the target lies below band 0 or beyond band 15 at vdd/2.
+
+A search takes 4 or 5 counts of 72 cycles (1.15 or 1.44 us).
 
 Lock detection
 --------------
 
-The feedback clock only clocks a 4-bit Gray counter. The reference domain samples it on the falling edge of the
-reference, 2 ns from the aligned edges in lock, through two-flop synchronisers, and the flow times that path as a
-half-cycle path.
+The feedback clock only clocks a 4-bit Gray counter. The reference domain samples it on the falling edge, 2 ns from
+the aligned edges in lock, through two ``sync_flop`` stages, and converts it to binary. The difference between
+consecutive samples is the number of fb edges in that reference cycle, correct up to 15 edges a cycle (band 15 at
+its top and M = 6 gives about 3). The path into the first stage must be timed as a half-cycle path.
 
-Lock is declared after three 32-cycle windows that each count exactly 32. From then on a signed running total of fb
-edges less reference cycles is kept, and loss of lock is reported when it moves by two. A slow frequency error, such as
-a loop pinned 1.2 % low, is caught this way although its windows alternate between 31 and 32.
+While the loop is closed, the cycles are grouped into 32-cycle windows from the moment the loop closes. Lock is
+declared after three windows in a row that each count exactly 32. From then on a signed running total of fb edges
+less reference cycles is kept, and loss of lock is reported when it reaches +2 or -2, or after two windows in a row
+that do not count 32. A slow error, such as a loop pinned 1.2 % low whose windows alternate between 31 and 32, is
+caught by the running total.
 
-Monitor state machine
----------------------
+Monitor
+-------
 
-The monitor arms only while the loop is locked. It drops to IDLE and clears on loss of lock or a write of M. In DLL the
-coarse code climbs from 0 by one step a reference cycle and freezes on the first change of hit[0] from 1 to 0. A hit[0]
-of 0 at code 0 is an error, and the code saturates at 0 and 63. It then backs off to put the Vernier interval near the
-centre of the window and takes one sample a reference cycle into 17 bins of 12 bits. It recentres by one code and
-clears when a sample reads all ones or all zeros.
+.. list-table:: monitor states
+   :header-rows: 1
 
-Every bin stops counting when any bin reaches 4,095. A done flag is then set and the histogram is held until it is
-cleared, so a reading taken later is never one of saturated or wrapped bins.
+   * - state
+     - code
+     - action
+     - next
+   * - IDLE
+     - held
+     - ``arm`` low, ``clear`` high
+     - DLL on a write of RUN while LOCKED
+   * - DLL
+     - from MON_START, up one a cycle, saturates at 63
+     - looks for the first change of hit[0] from 1 to 0 and freezes at the code of that sample
+     - CENTRE, or IDLE with an error flag
+   * - CENTRE
+     - frozen code less one, then down one a step, saturates at 0
+     - backs off until a sample has at least 7 ones of 16, near the window's centre at 8
+     - VDL
+   * - VDL
+     - up one on a sample of 16 ones, down one on a sample of 0 ones
+     - one sample a cycle into bin = number of ones (0 to 16), histogram cleared on each recentre
+     - stays
+
+Each armed reference cycle gives one sample. ``arm`` is high in every state but IDLE, and ``clear`` is held high in
+IDLE and pulsed high in the first half of every armed cycle. The pulse is the exclusive-or of a flop that toggles on
+the rising edge and its copy on the falling edge, so it has no glitch. The gate takes its two edges after the falling
+edge, the retime cell loads the result at the next falling edge and the logic registers it at the rising edge after
+that. A sample therefore belongs to the code driven two rising edges before it is registered, and the state machine
+carries every cycle's code along until its sample arrives. After a change of code in CENTRE or VDL the two samples
+still in flight are dropped, so a step takes three cycles.
+
+A first sample with hit[0] = 0 (at code 0 unless MON_START is set) sets START_ERROR and returns to IDLE without a
+freeze, because the step calibration would then divide by zero. A sample with hit[0] = 1 at code 63 sets
+RANGE_ERROR and returns to IDLE.
+
+The histogram has 17 bins of 12 bits. When any bin reaches 4,095 every bin stops counting and DONE is set. The
+histogram is held until CLEAR is written, so a reading taken later is never one of saturated or wrapped bins. With
+HOLD set the code never moves in VDL and samples outside the window count in bins 0 and 16.
+
+The monitor arms only while LOCKED. A write of RUN at any other time is refused and sets ARM_REFUSED. Loss of lock or
+a legal write of M drops the monitor to IDLE, clears the histogram and DONE and sets the code to 0. A write of RUN = 0
+returns to IDLE and keeps the histogram for reading.
+
+Registers
+---------
+
+Registers are 16 bits wide. A write is taken at the rising edge of ``ref_clk`` where ``reg_we`` is high, and
+``reg_rdata`` shows the register at ``reg_addr`` without a clock. Unused addresses and bits read 0 and ignore writes.
+
+.. list-table:: register map
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 0x00
+     - M
+     - rw
+     - 8
+     - [3:0] divide ratio M, N = 2M. A write outside 6 to 10 is refused and sets M_REFUSED. A legal write restarts
+       the search.
+   * - 0x01
+     - STATUS
+     - r
+     - 0x0n80
+     - [0] LOCKED, [1] FAIL, [7:4] band, [11:8] pump code in use, [14:12] sequencer state (0 PRESET, 1 SEARCH,
+       2 LOCK_WAIT, 3 LOCKED, 4 FAILED)
+   * - 0x02
+     - ERRORS
+     - r, write 1 to clear
+     - 0
+     - [0] M_REFUSED, [1] PUMP_REFUSED, [2] ARM_REFUSED, [3] START_ERROR, [4] RANGE_ERROR
+   * - 0x03
+     - MON_CTRL
+     - rw
+     - 0
+     - [0] RUN (write 1 to arm, 0 to stop, reads 1 while not IDLE), [1] SEL_EXT, [2] HOLD, [3] CLEAR (write 1,
+       reads 0)
+   * - 0x04
+     - MON_START
+     - rw
+     - 0
+     - [5:0] first code of the DLL climb
+   * - 0x05
+     - MON_STATUS
+     - r
+     - 0
+     - [1:0] monitor state (0 IDLE, 1 DLL, 2 CENTRE, 3 VDL), [2] DONE, [8:3] coarse code, [14:9] frozen code
+   * - 0x10 to 0x1F
+     - PUMP0 to PUMP15
+     - rw
+     - ``PUMP_TABLE_RESET``
+     - [3:0] pump code of band 0 to 15. Code 0 would leave the loop without current and is refused with
+       PUMP_REFUSED.
+   * - 0x20 to 0x30
+     - HIST0 to HIST16
+     - r
+     - 0
+     - [11:0] histogram bin 0 to 16
+
+In reset STATUS shows band 8 and, as n, that band's entry of the pump table.
+
+Build
+-----
+
+Every module passes ``verilator --lint-only -Wall`` as its own top with no warning and no waiver, compiles in Icarus
+(``iverilog -g2012``) and is synthesised by Yosys (``read_slang``, ``synth -top skovel_ctrl``) without a warning.
+``make rtl`` runs the three.
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic.py``, bench ``logic``) builds ``benches/logic/tb_logic.sv`` around ``skovel_ctrl``,
+``pll_model`` and ``monitor_model`` in Icarus and runs every case in its own simulation with the typical parameter set
+``model/rnm/params_tt.txt`` and fixed seeds. It prints ``failures`` (failed cases), ``reset_unknowns`` and the CPU
+time, and stops with an error when a build or a run fails or a case's result line is missing or garbled.
+
+In the bench the first synchroniser stage is replaced by a model (``benches/logic/sync_flop_model.sv``) that returns
+the old or the new value at random when its data changes within 15 ps of its clock edge. Cases that do not exercise
+the loop drive fb from the bench, with each edge within +-3 ps of a reference edge, and idle the model by stopping
+its reference and pinning its oscillator low. A pinned oscillator gives a fixed fb whatever the loop does, so the
+clamped cases of R2 and C3 generate that fb in the bench.
+
+.. list-table:: cases, with the result of the last run (``failures = 0``, ``reset_unknowns = 0``)
+   :header-rows: 1
+
+   * - case
+     - stimulus and check
+     - result
+   * - r1_step_10, r1_step_50, r1_step_90
+     - oscillator scaled so that the target lies at 10, 50 and 90 % of the step from band 14 to band 15 at vdd/2;
+       lock within 750 cycles on band 14, either, and 15, vctrl inside [0.2, 0.5] V 150 cycles later
+     - bands 14, 14 and 15, vctrl 0.359, 0.390 and 0.344 V
+   * - r1_below_band0_1, r1_below_band0_4
+     - target 1 % and 4 % below band 0 at vdd/2; lock on band 0 with vctrl inside the window
+     - locked, vctrl 0.345 and 0.324 V
+   * - r1_beyond_band15
+     - target 1 % above band 15 at vdd - 0.2 V; FAIL and never LOCKED
+     - FAIL after 693 cycles
+   * - r2_clamp_0p5, r2_clamp_1p5
+     - fb 0.5 % and 1.5 % slow from reset; FAIL, no LOCKED held for 500 cycles, and no LOCKED at all at 1.5 %
+     - FAIL after 1,701 and 1,693 cycles; at 0.5 % LOCKED twice for at most 289 cycles
+   * - r2_drift
+     - after lock the oscillator is pinned at the target and drifts down by 1 %/us; loss flagged after the first
+       slip and within 64 cycles of the second, counted by the bench at the falling edge
+     - slips at cycles 159 and 275, flagged at 279
+   * - r3_synchroniser
+     - bench fb at +-3 ps, random synchroniser model; no loss over 10,000 cycles, then two missing fb edges flagged
+       within 64 cycles
+     - no loss, flagged after 7 cycles
+   * - c3_slow_0p5, c3_slow_1p2
+     - after lock fb runs 0.5 % and 1.2 % slow; loss within 2/error + 64 cycles
+     - loss after 304 and 130 cycles
+   * - c4_m_up, c4_m_down
+     - locked at M = 8 with the monitor in VDL, then M = 9 and M = 7; LOCKED and the monitor cleared within 2
+       cycles, new search, new lock, vctrl inside the window
+     - band 9 at 0.392 V and band 6 at 0.379 V
+   * - c6_saturation
+     - external 4 GHz clock, VDL until DONE; exactly one bin at 4,095, bins unchanged 200 cycles later, CLEAR
+       clears DONE and counting resumes
+     - passes
+   * - r6_code_zero
+     - hit forced to 0; START_ERROR, monitor IDLE and disarmed
+     - passes
+   * - r6_arm_during_search
+     - RUN written during the band search; ARM_REFUSED, ``arm`` low through the search and after lock
+     - passes
+   * - r6_search_in_vdl
+     - three fb edges dropped while in VDL; loss of lock, monitor IDLE, histogram empty, gate held cleared through
+       the new search
+     - passes
+   * - m_refused
+     - M = 5 and M = 11 written while locked, then pump code 0; M, lock, STATUS and table unchanged, error flags set
+       and cleared by writing 1
+     - passes
+   * - ref_stop
+     - after lock the reference stops low for 1 us; loss within 64 cycles of its return, then LOCKED again within
+       1,000 cycles without FAIL
+     - loss after 6 cycles, locked again after 515 cycles
+   * - monitor_dll
+     - own 4 GHz clock, climb from MON_START = 20; the climb starts at 20, the frozen code equals the code of the
+       first 1 to 0 change of hit[0] that the bench sees, and the histogram mean lies between bins 4 and 12
+     - frozen at 32, mean bin 7.0
+   * - monitor_recentre
+     - external clock whose period moves from 250 to 280 ps in VDL; the code moves up, the histogram restarts and
+       bins 0 and 16 stay empty
+     - code 30 to 31
+
+The bench took 127 to 182 CPU s in three runs on a shared machine, most of it in the closed-loop model at
+about 2.5 CPU s a microsecond. The ref_stop case alone takes about 26 s, because the model's pump then rests at its
+headroom and switches on and off at every refresh of the filter.
+
+A reference that stops is recovered by the ordinary rules. The Gray counter keeps running on fb, so the first
+samples after the reference returns show a count far from one edge a cycle, the running total reports loss of lock
+and the sequencer searches again.
+
+The reset test (``benches/logic/tb_reset.sv``) resets ``skovel_ctrl`` with fb running and every input known, and
+checks all 40 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
+108 clocks after release, with ``reg_rdata`` read at all 64 addresses at three of those moments. A bit that is X or Z
+at any check counts once in ``reset_unknowns``.
+
+The planted fault ``tests/faults/logic_window_31.patch`` makes the lock detector take a window of 31 as good.

@@ -1,0 +1,735 @@
+`timescale 1ps/1fs
+module tb_logic;
+
+  localparam real REF_PERIOD = 4000.0;
+  localparam int LOCK_LIMIT = 750;
+  localparam int STABLE = 100;
+
+  // register map
+  localparam logic [5:0] ADDR_M = 6'h00;
+  localparam logic [5:0] ADDR_STATUS = 6'h01;
+  localparam logic [5:0] ADDR_ERRORS = 6'h02;
+  localparam logic [5:0] ADDR_MON_CTRL = 6'h03;
+  localparam logic [5:0] ADDR_MON_START = 6'h04;
+  localparam logic [5:0] ADDR_MON_STATUS = 6'h05;
+  localparam logic [5:0] ADDR_PUMP = 6'h10;
+  localparam logic [5:0] ADDR_HIST = 6'h20;
+
+  // monitor control bits
+  localparam logic [15:0] RUN = 16'h0001;
+  localparam logic [15:0] EXTERNAL = 16'h0002;
+  localparam logic [15:0] CLEAR = 16'h0008;
+
+  // clocks
+  logic ref_clk = 1'b0;
+  logic ref_run = 1'b1;
+  logic ext_clk = 1'b0;
+  logic ext_run = 1'b0;
+  real ext_period = 250.0;
+  real ext_jitter = 0.0;
+  integer seed = 5;
+
+  always #(REF_PERIOD / 2) ref_clk = ref_run ? !ref_clk : 1'b0;
+
+  always begin
+    if (!ext_run) @(posedge ext_run);
+    #(ext_period / 2 + ext_jitter * ($itor($random(seed) % 1001) / 1000.0));
+    ext_clk = !ext_clk;
+  end
+
+  // design and models
+  logic rst_n = 1'b1;
+  logic reg_we = 1'b0;
+  logic [5:0] reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  wire [15:0] reg_rdata;
+  wire [3:0] band, icp, m;
+  wire preset, arm, clear, sel_ext, locked, fail;
+  wire [5:0] coarse_code;
+  wire pll_fb, clk_out;
+  wire [15:0] monitor_hit;
+
+  // cases that do not exercise the loop idle the model: its reference stops and its oscillator is pinned low
+  logic model_run = 1'b1;
+  wire model_ref = ref_clk && model_run;
+  wire model_preset = preset || !model_run;
+
+  logic bench_fb = 1'b0;
+  logic use_bench_fb = 1'b0;
+  integer swallow = 0;
+
+  logic [15:0] bench_hit = '0;
+  logic use_bench_hit = 1'b0;
+
+  wire fb = use_bench_fb ? bench_fb : pll_fb;
+  wire [15:0] hit = use_bench_hit ? bench_hit : monitor_hit;
+
+  pll_model pll (
+    .ref_clk(model_ref),
+    .band(band),
+    .icp(icp),
+    .m(m),
+    .preset(model_preset),
+    .locked(locked),
+    .fb(pll_fb),
+    .clk_out(clk_out)
+  );
+
+  monitor_model monitor (
+    .ref_clk(ref_clk),
+    .clk(clk_out),
+    .ext_clk(ext_clk),
+    .sel_ext(sel_ext),
+    .arm(arm),
+    .clear(clear),
+    .coarse_code(coarse_code),
+    .hit(monitor_hit)
+  );
+
+  skovel_ctrl dut (
+    .ref_clk(ref_clk),
+    .rst_n(rst_n),
+    .fb(fb),
+    .band(band),
+    .icp(icp),
+    .m(m),
+    .preset(preset),
+    .hit(hit),
+    .coarse_code(coarse_code),
+    .arm(arm),
+    .clear(clear),
+    .sel_ext(sel_ext),
+    .reg_we(reg_we),
+    .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata),
+    .locked(locked),
+    .fail(fail)
+  );
+
+  // feedback from the bench: edges on an ideal grid of fb_period, started on the reference edges, each moved by
+  // up to +-fb_jitter; a change of fb_period keeps the phase
+  real fb_period = REF_PERIOD;
+  real fb_jitter = 3.0;
+  real fb_ideal = REF_PERIOD / 2;
+
+  always begin
+    real offset;
+    if (!use_bench_fb) @(posedge use_bench_fb);
+    offset = fb_jitter * $itor($random(seed) % 1001) / 1000.0;
+    fb_ideal = fb_ideal + fb_period;
+    #(fb_ideal + offset - $realtime);
+    if (swallow > 0) swallow = swallow - 1;
+    else begin
+      bench_fb = 1'b1;
+      #(fb_period / 2);
+      bench_fb = 1'b0;
+    end
+  end
+
+  // lock history
+  integer cycle = 0;
+  integer locked_since = -1;
+  integer longest_locked = 0;
+  integer lock_events = 0;
+  integer loss_events = 0;
+  integer first_lock_cycle = -1;
+
+  always @(posedge ref_clk) begin
+    cycle = cycle + 1;
+    if (locked && locked_since < 0) begin
+      locked_since = cycle;
+      lock_events = lock_events + 1;
+      if (first_lock_cycle < 0) first_lock_cycle = cycle;
+    end
+    if (!locked && locked_since >= 0) begin
+      if (cycle - locked_since > longest_locked) longest_locked = cycle - locked_since;
+      locked_since = -1;
+      loss_events = loss_events + 1;
+    end
+  end
+
+  function automatic integer held_now();
+    return locked_since >= 0 ? cycle - locked_since : 0;
+  endfunction
+
+  // edges of fb against the reference, counted by the bench itself and compared at the falling edge, where a
+  // count that differs by n means a phase slip of n - 1/2 to n + 1/2 cycles
+  integer true_ref = 0;
+  integer true_fb = 0;
+  logic true_count = 1'b0;
+
+  always @(posedge ref_clk) if (true_count) true_ref = true_ref + 1;
+  always @(posedge fb) if (true_count) true_fb = true_fb + 1;
+
+  // samples of the climb as the design receives them: at a rising edge the retimed hit belongs to the cycle
+  // two edges back
+  logic [5:0] code_last;
+  logic climb_last;
+  logic seen_one = 1'b0;
+  integer expected_freeze = -1;
+  integer first_climb_code = -1;
+
+  always @(posedge ref_clk) begin
+    if (arm && dut.monitor.state == 2'd1 && first_climb_code < 0) first_climb_code = coarse_code;
+    if (!climb_last) seen_one = 1'b0;
+    else if (hit[0]) seen_one = 1'b1;
+    else if (seen_one && expected_freeze < 0) expected_freeze = code_last;
+    code_last <= coarse_code;
+    climb_last <= arm && dut.monitor.state == 2'd1;
+  end
+
+  // parameters of the model
+  real volts [0:15];
+  real table_hz [0:15][0:15];
+  integer points;
+  real vctrl_low, vctrl_high, preset_v, coarse_unit, coarse_offset;
+
+  function automatic real band_hz(input integer b, input real v);
+    integer k;
+    real x;
+    x = v < volts[0] ? volts[0] : (v > volts[points - 1] ? volts[points - 1] : v);
+    k = 0;
+    while (k < points - 2 && x > volts[k + 1]) k = k + 1;
+    return table_hz[b][k] + (table_hz[b][k + 1] - table_hz[b][k]) * (x - volts[k]) / (volts[k + 1] - volts[k]);
+  endfunction
+
+  function automatic real target_hz(input integer divide);
+    return 2.0 * divide * 1.0e12 / REF_PERIOD;
+  endfunction
+
+  // register access, driven away from the sampling edge
+  task automatic write_reg(input logic [5:0] addr, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_we = 1'b1;
+    reg_addr = addr;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [5:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic cycles(input integer count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic reset_dut();
+    rst_n = 1'b0;
+    cycles(4);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    cycle = 0;
+    locked_since = -1;
+    longest_locked = 0;
+    lock_events = 0;
+    loss_events = 0;
+    first_lock_cycle = -1;
+  endtask
+
+  task automatic wait_for(input integer limit, input logic want_locked, output logic reached);
+    integer waited;
+    waited = 0;
+    reached = 1'b0;
+    while (waited < limit && !reached) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+      reached = want_locked ? locked : fail;
+    end
+  endtask
+
+  task automatic wait_loss(input integer limit, output integer waited);
+    waited = 0;
+    while (waited < limit && locked) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+    end
+    if (locked) waited = -1;
+  endtask
+
+  task automatic wait_monitor(input logic [1:0] want, input integer limit, output logic reached);
+    logic [15:0] value;
+    integer waited;
+    waited = 0;
+    reached = 1'b0;
+    while (waited < limit && !reached) begin
+      read_reg(ADDR_MON_STATUS, value);
+      reached = value[1:0] == want;
+      waited = waited + 1;
+    end
+  endtask
+
+  // results
+  string case_name;
+
+  task automatic finish_case(input logic passed, input string reason);
+    $display("CASE %s %s %s", case_name, passed ? "PASS" : "FAIL", reason);
+    $finish;
+  endtask
+
+  task automatic idle_model();
+    model_run = 1'b0;
+    pll.pin_hz = 100.0e6;
+    use_bench_fb = 1'b1;
+  endtask
+
+  task automatic cold_lock(output logic ok);
+    logic reached;
+    reset_dut();
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    ok = reached && !fail;
+  endtask
+
+  task automatic check_window(output logic in_window, output string text);
+    in_window = pll.vctrl >= vctrl_low && pll.vctrl <= vctrl_high;
+    text = $sformatf("band %0d, vctrl %.3f V in [%.3f, %.3f]", band, pll.vctrl, vctrl_low, vctrl_high);
+  endtask
+
+  // cases
+  task automatic r1_target(input real scale, input integer low_band, input integer high_band);
+    logic ok, in_window;
+    string text;
+    pll.freq_scale = scale;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, $sformatf("no lock within %0d cycles (fail %0b, band %0d)", LOCK_LIMIT, fail, band));
+    cycles(150);
+    check_window(in_window, text);
+    if (!locked) finish_case(1'b0, "lock not held");
+    if (band < low_band || band > high_band)
+      finish_case(1'b0, $sformatf("band %0d outside %0d to %0d", band, low_band, high_band));
+    if (!in_window) finish_case(1'b0, {"vctrl outside the window: ", text});
+    finish_case(1'b1, $sformatf("locked in %0d cycles, %s", first_lock_cycle, text));
+  endtask
+
+  task automatic r1_beyond();
+    logic reached;
+    pll.freq_scale = target_hz(8) / (1.01 * band_hz(15, vctrl_high));
+    reset_dut();
+    wait_for(3000, 1'b0, reached);
+    if (!reached) finish_case(1'b0, "no FAIL within 3000 cycles");
+    if (lock_events != 0) finish_case(1'b0, $sformatf("LOCKED asserted %0d times", lock_events));
+    finish_case(1'b1, $sformatf("FAIL after %0d cycles, band %0d, never locked", cycle, band));
+  endtask
+
+  task automatic r2_clamp(input real error);
+    logic reached;
+    // a pinned oscillator gives a fixed fb whatever the loop does, so the bench generates it
+    idle_model();
+    fb_period = REF_PERIOD / (1.0 - error);
+    reset_dut();
+    wait_for(4000, 1'b0, reached);
+    if (locked_since >= 0 && held_now() > longest_locked) longest_locked = held_now();
+    if (!reached) finish_case(1'b0, $sformatf("no FAIL within 4000 cycles, LOCKED %0d times", lock_events));
+    // a 96-cycle count cannot see 0.5 %, so a lock may be declared and must then fall before it counts as held
+    if (longest_locked >= 500)
+      finish_case(1'b0, $sformatf("LOCKED held for %0d cycles", longest_locked));
+    if (error > 0.01 && lock_events != 0) finish_case(1'b0, $sformatf("LOCKED asserted %0d times", lock_events));
+    finish_case(1'b1, $sformatf("FAIL after %0d cycles, LOCKED %0d times, longest %0d cycles", cycle, lock_events,
+                                longest_locked));
+  endtask
+
+  task automatic r2_drift();
+    logic ok;
+    real start_time, elapsed;
+    integer one_slip, two_slips, flagged, slip;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock before the drift");
+    cycles(STABLE);
+    @(negedge ref_clk);
+    pll.pin_hz = target_hz(8);
+    start_time = $realtime;
+    true_ref = 0;
+    true_fb = 0;
+    true_count = 1'b1;
+    one_slip = -1;
+    two_slips = -1;
+    flagged = -1;
+    for (int k = 1; k <= 2000 && flagged < 0; k++) begin
+      @(negedge ref_clk);
+      elapsed = ($realtime - start_time) * 1.0e-6;
+      pll.pin_hz = target_hz(8) * (1.0 - 0.01 * elapsed);
+      slip = true_ref - true_fb;
+      if (slip < 0) slip = -slip;
+      if (slip >= 1 && one_slip < 0) one_slip = k;
+      if (slip >= 2 && two_slips < 0) two_slips = k;
+      if (!locked) flagged = k;
+    end
+    if (flagged < 0) finish_case(1'b0, "drift of 1 %/us never flagged");
+    if (one_slip < 0 || flagged < one_slip)
+      finish_case(1'b0, $sformatf("flagged at cycle %0d before any slip", flagged));
+    if (two_slips >= 0 && flagged > two_slips + 64)
+      finish_case(1'b0, $sformatf("flagged at cycle %0d, %0d after the second slip", flagged, flagged - two_slips));
+    finish_case(1'b1, $sformatf("slips at cycles %0d and %0d, flagged at %0d", one_slip, two_slips, flagged));
+  endtask
+
+  task automatic r3_sync(input integer span);
+    logic ok;
+    integer waited;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock on the bench feedback");
+    loss_events = 0;
+    cycles(span);
+    if (loss_events != 0 || !locked)
+      finish_case(1'b0, $sformatf("%0d losses of lock in %0d cycles", loss_events, span));
+    swallow = 2;
+    wait_loss(64, waited);
+    if (waited < 0) finish_case(1'b0, $sformatf("two missing fb edges not flagged after %0d quiet cycles", span));
+    finish_case(1'b1, $sformatf({"no loss in %0d cycles, %0d random resolutions, ",
+                                 "two missing edges flagged after %0d cycles"},
+                                span, dut.detector.first_stage.random_resolutions, waited));
+  endtask
+
+  task automatic c3_slow(input real error);
+    logic ok;
+    integer waited, limit;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    cycles(STABLE);
+    fb_period = REF_PERIOD / (1.0 - error);
+    limit = $rtoi(2.0 / error) + 64;
+    wait_loss(limit, waited);
+    if (waited < 0) finish_case(1'b0, $sformatf("no loss of lock within %0d cycles", limit));
+    finish_case(1'b1, $sformatf("loss reported after %0d cycles (limit %0d)", waited, limit));
+  endtask
+
+  task automatic c4_m_step(input integer divide);
+    logic ok, reached, in_window;
+    logic [15:0] value;
+    string text;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock at M = 8");
+    write_reg(ADDR_MON_CTRL, RUN);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL before the write");
+    write_reg(ADDR_M, 16'(divide));
+    cycles(2);
+    if (locked) finish_case(1'b0, "LOCKED still set after the write of M");
+    if (!preset) finish_case(1'b0, "no new search after the write of M");
+    if (arm || !clear) finish_case(1'b0, "monitor still armed after the write of M");
+    if (m != 4'(divide)) finish_case(1'b0, $sformatf("m reads %0d", m));
+    read_reg(ADDR_MON_STATUS, value);
+    if (value[1:0] != 2'd0) finish_case(1'b0, "monitor not IDLE after the write of M");
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, $sformatf("no new lock at M = %0d", divide));
+    cycles(150);
+    check_window(in_window, text);
+    if (!in_window || !locked) finish_case(1'b0, {"after the new search: ", text});
+    finish_case(1'b1, $sformatf("M = %0d relocked, %s", divide, text));
+  endtask
+
+  task automatic c6_saturation();
+    logic ok, reached, full;
+    logic [15:0] value, status;
+    integer first [0:16];
+    integer total, full_bins, waited;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    ext_period = 250.0;
+    ext_jitter = 0.4;
+    ext_run = 1'b1;
+    write_reg(ADDR_MON_CTRL, RUN | EXTERNAL);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL");
+    full = 1'b0;
+    waited = 0;
+    while (!full && waited < 9000) begin
+      cycles(100);
+      waited = waited + 100;
+      read_reg(ADDR_MON_STATUS, status);
+      full = status[2];
+    end
+    if (!full) finish_case(1'b0, "done flag not set after 9000 cycles of VDL");
+    if (!locked) finish_case(1'b0, "lock lost during the run");
+    total = 0;
+    full_bins = 0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      first[b] = value;
+      total = total + value;
+      if (value == 16'd4095) full_bins = full_bins + 1;
+      if (value > 16'd4095) finish_case(1'b0, $sformatf("bin %0d reads %0d", b, value));
+    end
+    if (full_bins != 1) finish_case(1'b0, $sformatf("%0d bins at 4095", full_bins));
+    cycles(200);
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      if (value != 16'(first[b]))
+        finish_case(1'b0, $sformatf("bin %0d moved from %0d to %0d after done", b, first[b], value));
+    end
+    write_reg(ADDR_MON_CTRL, RUN | EXTERNAL | CLEAR);
+    read_reg(ADDR_MON_STATUS, status);
+    if (status[2]) finish_case(1'b0, "done flag not cleared");
+    // counting resumes at once, so the bins hold at most the samples of the read-out cycles
+    value = 0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), status);
+      value = value + status;
+    end
+    if (value > 16'd20) finish_case(1'b0, $sformatf("%0d samples 18 cycles after clear", value));
+    if (value == 16'd0) finish_case(1'b0, "no counting after clear");
+    finish_case(1'b1, $sformatf("one bin at 4095 of %0d samples, held for 200 cycles, cleared and counting again",
+                                total));
+  endtask
+
+  task automatic r6_code_zero();
+    logic ok;
+    logic [15:0] value;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    use_bench_hit = 1'b1;
+    bench_hit = '0;
+    write_reg(ADDR_MON_CTRL, RUN);
+    cycles(12);
+    read_reg(ADDR_ERRORS, value);
+    if (!value[3]) finish_case(1'b0, "no error for hit[0] = 0 at code 0");
+    read_reg(ADDR_MON_STATUS, value);
+    if (value[1:0] != 2'd0) finish_case(1'b0, $sformatf("monitor in state %0d, not IDLE", value[1:0]));
+    if (arm) finish_case(1'b0, "monitor still armed");
+    finish_case(1'b1, "error flagged, monitor back in IDLE without a freeze");
+  endtask
+
+  task automatic r6_arm_during_search();
+    logic reached;
+    logic [15:0] value;
+    integer armed;
+    idle_model();
+    reset_dut();
+    cycles(80);
+    if (!preset || locked) finish_case(1'b0, "not in band search at cycle 80");
+    write_reg(ADDR_MON_CTRL, RUN);
+    armed = 0;
+    reached = 1'b0;
+    for (int k = 0; k < LOCK_LIMIT && !reached; k++) begin
+      @(posedge ref_clk);
+      if (arm) armed = armed + 1;
+      reached = locked;
+    end
+    read_reg(ADDR_ERRORS, value);
+    if (!value[2]) finish_case(1'b0, "no error for arming during band search");
+    if (armed != 0) finish_case(1'b0, $sformatf("armed for %0d cycles before lock", armed));
+    if (!reached) finish_case(1'b0, "no lock after the refused request");
+    cycles(20);
+    if (arm) finish_case(1'b0, "refused request armed the monitor after lock");
+    finish_case(1'b1, "request refused with the error flag, monitor stayed IDLE through the search");
+  endtask
+
+  task automatic r6_search_in_vdl();
+    logic ok, reached;
+    logic [15:0] value;
+    integer waited, total, armed;
+    idle_model();
+    ext_run = 1'b1;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    write_reg(ADDR_MON_CTRL, RUN | EXTERNAL);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL");
+    cycles(40);
+    swallow = 3;
+    wait_loss(64, waited);
+    if (waited < 0) finish_case(1'b0, "three missing fb edges without loss of lock");
+    cycles(1);
+    read_reg(ADDR_MON_STATUS, value);
+    if (value[1:0] != 2'd0) finish_case(1'b0, "monitor not IDLE after loss of lock");
+    total = 0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      total = total + value;
+    end
+    if (total != 0) finish_case(1'b0, $sformatf("histogram holds %0d samples after loss of lock", total));
+    armed = 0;
+    reached = 1'b0;
+    for (int k = 0; k < LOCK_LIMIT && !reached; k++) begin
+      @(posedge ref_clk);
+      if (arm || !clear) armed = armed + 1;
+      reached = locked;
+    end
+    if (armed != 0) finish_case(1'b0, $sformatf("gate armed or released for %0d cycles during the search", armed));
+    finish_case(1'b1, $sformatf("loss after %0d cycles dropped the monitor to IDLE and cleared it", waited));
+  endtask
+
+  task automatic m_refused();
+    logic ok;
+    logic [15:0] value, entry;
+    integer divide;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    for (int i = 0; i < 2; i++) begin
+      divide = i == 0 ? 5 : 11;
+      write_reg(ADDR_M, 16'(divide));
+      cycles(2);
+      read_reg(ADDR_M, value);
+      if (value != 16'd8 || m != 4'd8) finish_case(1'b0, $sformatf("M = %0d accepted", divide));
+      if (!locked || preset) finish_case(1'b0, $sformatf("M = %0d restarted the search", divide));
+      read_reg(ADDR_STATUS, value);
+      if (value[0] != 1'b1 || value[14:12] != 3'd3)
+        finish_case(1'b0, $sformatf("STATUS reads %h after M = %0d", value, divide));
+      read_reg(ADDR_ERRORS, value);
+      if (!value[0]) finish_case(1'b0, $sformatf("no error flag for M = %0d", divide));
+      write_reg(ADDR_ERRORS, 16'h0001);
+      read_reg(ADDR_ERRORS, value);
+      if (value[0]) finish_case(1'b0, "error flag not cleared by writing 1");
+    end
+    read_reg(ADDR_PUMP + 6'd3, value);
+    write_reg(ADDR_PUMP + 6'd3, 16'd0);
+    read_reg(ADDR_PUMP + 6'd3, entry);
+    if (entry != value) finish_case(1'b0, "pump code 0 accepted");
+    read_reg(ADDR_ERRORS, value);
+    if (!value[1]) finish_case(1'b0, "no error flag for pump code 0");
+    finish_case(1'b1, "M = 5 and M = 11 refused with the error flag, M and lock unchanged, pump code 0 refused");
+  endtask
+
+  task automatic ref_stop();
+    logic ok, reached;
+    integer waited, restarted;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    cycles(STABLE);
+    ref_run = 1'b0;
+    #(1.0e6);
+    ref_run = 1'b1;
+    wait_loss(64, waited);
+    if (waited < 0) finish_case(1'b0, "no loss of lock within 64 cycles of the restart");
+    restarted = cycle;
+    wait_for(1000, 1'b1, reached);
+    if (!reached || fail) finish_case(1'b0, $sformatf("no new lock within 1000 cycles (fail %0b)", fail));
+    finish_case(1'b1, $sformatf("loss after %0d cycles, locked again %0d cycles after the restart", waited,
+                                cycle - restarted));
+  endtask
+
+  task automatic monitor_dll();
+    logic ok, reached;
+    logic [15:0] value;
+    integer frozen, total;
+    real period, low, high, mean;
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    write_reg(ADDR_MON_START, 16'd20);
+    write_reg(ADDR_MON_CTRL, RUN);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL");
+    if (first_climb_code != 20) finish_case(1'b0, $sformatf("climb started at code %0d, not at MON_START = 20",
+                                                             first_climb_code));
+    read_reg(ADDR_MON_STATUS, value);
+    frozen = value[14:9];
+    if (frozen != expected_freeze)
+      finish_case(1'b0, $sformatf("froze at code %0d, the first 1 to 0 change of hit[0] came at code %0d", frozen,
+                                  expected_freeze));
+    period = 1.0e12 / target_hz(8);
+    low = coarse_offset + (frozen - 1) * coarse_unit;
+    high = coarse_offset + frozen * coarse_unit;
+    cycles(200);
+    total = 0;
+    mean = 0.0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      total = total + value;
+      mean = mean + b * value;
+    end
+    if (total < 150) finish_case(1'b0, $sformatf("%0d samples in 200 cycles", total));
+    mean = mean / total;
+    if (mean < 4.0 || mean > 12.0) finish_case(1'b0, $sformatf("histogram mean at bin %.2f, off centre", mean));
+    finish_case(1'b1, $sformatf({"climbed from 20, froze at code %0d (%.2f to %.2f ps for %.2f ps), ",
+                                 "%0d samples, mean bin %.2f"}, frozen, low, high, period, total, mean));
+  endtask
+
+  task automatic monitor_recentre();
+    logic ok, reached;
+    logic [15:0] value;
+    integer code, total;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    ext_period = 250.0;
+    ext_run = 1'b1;
+    write_reg(ADDR_MON_CTRL, RUN | EXTERNAL);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL");
+    cycles(100);
+    read_reg(ADDR_MON_STATUS, value);
+    code = value[8:3];
+    ext_period = 280.0;
+    cycles(60);
+    read_reg(ADDR_MON_STATUS, value);
+    if (value[1:0] != 2'd3) finish_case(1'b0, "monitor left VDL");
+    if (value[8:3] <= code) finish_case(1'b0, $sformatf("code %0d did not move up from %0d", value[8:3], code));
+    total = 0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      if ((b == 0 || b == 16) && value != 0)
+        finish_case(1'b0, $sformatf("bin %0d holds %0d out-of-window samples", b, value));
+      total = total + value;
+    end
+    // without the clear the histogram would hold more than 160 samples here
+    if (total == 0 || total > 100) finish_case(1'b0, $sformatf("%0d samples after the recentre", total));
+    read_reg(ADDR_MON_STATUS, value);
+    finish_case(1'b1, $sformatf("code moved from %0d to %0d, histogram restarted with %0d samples", code, value[8:3],
+                                total));
+  endtask
+
+  // dispatch
+  initial begin
+    real f14, f15;
+    #1 rst_n = 1'b0;
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("ERROR no +case=NAME");
+      $finish(2);
+    end
+    void'($value$plusargs("seed=%d", seed));
+    points = $rtoi(rnm::param("vco_points"));
+    for (int k = 0; k < points; k++) volts[k] = rnm::param($sformatf("vco_v_%0d", k));
+    for (int b = 0; b < 16; b++)
+      for (int k = 0; k < points; k++) table_hz[b][k] = rnm::param($sformatf("vco_f_%0d_%0d", b, k));
+    vctrl_low = rnm::param("vctrl_low");
+    vctrl_high = rnm::param("vctrl_high");
+    preset_v = rnm::param("preset_v");
+    coarse_unit = rnm::param("coarse_unit_s") * 1.0e12;
+    coarse_offset = rnm::param("coarse_offset_s") * 1.0e12;
+    f14 = band_hz(14, preset_v);
+    f15 = band_hz(15, preset_v);
+
+    if (case_name == "r1_step_10") r1_target(target_hz(8) / (f14 + 0.1 * (f15 - f14)), 14, 14);
+    else if (case_name == "r1_step_50") r1_target(target_hz(8) / (f14 + 0.5 * (f15 - f14)), 14, 15);
+    else if (case_name == "r1_step_90") r1_target(target_hz(8) / (f14 + 0.9 * (f15 - f14)), 15, 15);
+    else if (case_name == "r1_below_band0_1") r1_target(target_hz(8) / (0.99 * band_hz(0, preset_v)), 0, 0);
+    else if (case_name == "r1_below_band0_4") r1_target(target_hz(8) / (0.96 * band_hz(0, preset_v)), 0, 0);
+    else if (case_name == "r1_beyond_band15") r1_beyond();
+    else if (case_name == "r2_clamp_0p5") r2_clamp(0.005);
+    else if (case_name == "r2_clamp_1p5") r2_clamp(0.015);
+    else if (case_name == "r2_drift") r2_drift();
+    else if (case_name == "r3_synchroniser") r3_sync(10000);
+    else if (case_name == "c3_slow_0p5") c3_slow(0.005);
+    else if (case_name == "c3_slow_1p2") c3_slow(0.012);
+    else if (case_name == "c4_m_up") c4_m_step(9);
+    else if (case_name == "c4_m_down") c4_m_step(7);
+    else if (case_name == "c6_saturation") c6_saturation();
+    else if (case_name == "r6_code_zero") r6_code_zero();
+    else if (case_name == "r6_arm_during_search") r6_arm_during_search();
+    else if (case_name == "r6_search_in_vdl") r6_search_in_vdl();
+    else if (case_name == "m_refused") m_refused();
+    else if (case_name == "ref_stop") ref_stop();
+    else if (case_name == "monitor_dll") monitor_dll();
+    else if (case_name == "monitor_recentre") monitor_recentre();
+    else begin
+      $display("ERROR unknown case %s", case_name);
+      $finish(2);
+    end
+  end
+
+  // watchdog by simulated cycles
+  initial begin
+    #(REF_PERIOD * 30000);
+    finish_case(1'b0, "watchdog: case ran past 30000 reference cycles");
+  end
+
+endmodule

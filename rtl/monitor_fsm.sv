@@ -1,0 +1,219 @@
+module monitor_fsm (
+  input  logic ref_clk,
+  input  logic reset_n,
+  input  logic locked,
+  input  logic restart,
+  input  logic run_request,
+  input  logic stop_request,
+  input  logic clear_request,
+  input  logic hold,
+  input  logic [5:0] start_code,
+  input  logic [15:0] hit,
+  output logic arm,
+  output logic clear,
+  output logic [5:0] coarse_code,
+  output logic [1:0] state_code,
+  output logic done,
+  output logic [5:0] frozen_code,
+  output logic arm_refused,
+  output logic start_error,
+  output logic range_error,
+  output logic [16:0][11:0] histogram
+);
+
+  localparam int CENTRE_ONES = 7;
+  localparam logic [5:0] TOP_CODE = 6'd63;
+  localparam logic [11:0] BIN_FULL = 12'd4095;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    DLL,
+    CENTRE,
+    VDL
+  } state_t;
+
+  state_t state;
+  state_t state_next;
+  logic [15:0] hit_sample;
+  logic [1:0] sample_valid;
+  logic [1:0][5:0] sample_code;
+  logic first_sample;
+  logic flush;
+  logic [4:0] ones;
+  logic usable;
+  logic drop;
+  logic hit_first;
+  logic [5:0] sample_code_last;
+
+  assign state_code = state;
+  assign usable = sample_valid[1];
+  assign hit_first = hit_sample[0];
+  assign sample_code_last = sample_code[1];
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < 16; i++) ones = ones + {4'b0, hit_sample[i]};
+  end
+
+  // the gate's clear is a pulse in the high phase of every armed cycle, so one sample is taken each cycle
+  logic toggle_rise;
+  logic toggle_fall;
+  logic arm_fall;
+
+  assign clear = !arm_fall || (toggle_rise ^ toggle_fall);
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      toggle_fall <= 1'b0;
+      arm_fall <= 1'b0;
+    end else begin
+      toggle_fall <= toggle_rise;
+      arm_fall <= arm;
+    end
+  end
+
+  assign drop = !locked || restart;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      toggle_rise <= 1'b0;
+      arm <= 1'b0;
+    end else begin
+      toggle_rise <= toggle_rise ^ (state_next != IDLE);
+      arm <= state_next != IDLE;
+    end
+  end
+
+  // the retime cell loads a sample at the falling edge after its cycle and the input flop takes it at the next
+  // rising edge, so every cycle's code is carried along for two cycles until its sample arrives
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      hit_sample <= '0;
+      sample_valid <= '0;
+      sample_code <= '0;
+    end else begin
+      hit_sample <= hit;
+      sample_valid <= {sample_valid[0] && !flush, arm && !flush};
+      sample_code <= {sample_code[0], coarse_code};
+    end
+  end
+
+  // state machine
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= IDLE;
+      coarse_code <= '0;
+      frozen_code <= '0;
+      first_sample <= 1'b0;
+      done <= 1'b0;
+      histogram <= '0;
+      arm_refused <= 1'b0;
+      start_error <= 1'b0;
+      range_error <= 1'b0;
+    end else begin
+      arm_refused <= 1'b0;
+      start_error <= 1'b0;
+      range_error <= 1'b0;
+      state <= state_next;
+
+      if (drop && state != IDLE) begin
+        histogram <= '0;
+        done <= 1'b0;
+        coarse_code <= '0;
+      end else if (clear_request) begin
+        histogram <= '0;
+        done <= 1'b0;
+      end
+
+      case (state)
+        IDLE: begin
+          if (run_request && !locked) arm_refused <= 1'b1;
+          if (state_next == DLL) begin
+            coarse_code <= start_code;
+            first_sample <= 1'b1;
+          end
+        end
+
+        DLL: begin
+          if (!drop && !stop_request) begin
+            if (coarse_code != TOP_CODE) coarse_code <= coarse_code + 6'd1;
+            if (usable) begin
+              first_sample <= 1'b0;
+              if (!hit_sample[0]) begin
+                if (first_sample) start_error <= 1'b1;
+                else begin
+                  frozen_code <= sample_code[1];
+                  coarse_code <= sample_code[1] == '0 ? '0 : sample_code[1] - 6'd1;
+                end
+              end else if (sample_code[1] == TOP_CODE) range_error <= 1'b1;
+            end
+          end
+        end
+
+        CENTRE: begin
+          if (!drop && !stop_request && usable && state_next == CENTRE) coarse_code <= coarse_code - 6'd1;
+          if (!drop && state_next == VDL) begin
+            histogram <= '0;
+            done <= 1'b0;
+          end
+        end
+
+        VDL: begin
+          if (!drop && !stop_request && usable && !clear_request) begin
+            if (!hold && ones == 5'd16 && coarse_code != TOP_CODE) begin
+              coarse_code <= coarse_code + 6'd1;
+              histogram <= '0;
+              done <= 1'b0;
+            end else if (!hold && ones == 5'd0 && coarse_code != '0) begin
+              coarse_code <= coarse_code - 6'd1;
+              histogram <= '0;
+              done <= 1'b0;
+            end else if (!done) begin
+              // every bin stops together once one of them is full
+              histogram[ones] <= histogram[ones] + 12'd1;
+              if (histogram[ones] == BIN_FULL - 12'd1) done <= 1'b1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // next state and flush of samples taken at an old code
+  always_comb begin
+    state_next = state;
+    flush = 1'b0;
+    case (state)
+      IDLE: if (run_request && locked && !restart) state_next = DLL;
+
+      DLL: begin
+        if (drop || stop_request) state_next = IDLE;
+        else if (usable && !hit_first) begin
+          if (first_sample) state_next = IDLE;
+          else state_next = CENTRE;
+          flush = 1'b1;
+        end else if (usable && sample_code_last == TOP_CODE) state_next = IDLE;
+      end
+
+      CENTRE: begin
+        if (drop || stop_request) state_next = IDLE;
+        else if (usable) begin
+          if (ones >= 5'(CENTRE_ONES) || coarse_code == '0) state_next = VDL;
+          flush = 1'b1;
+        end
+      end
+
+      VDL: begin
+        if (drop || stop_request) state_next = IDLE;
+        else if (usable && !hold && !clear_request &&
+                 ((ones == 5'd16 && coarse_code != TOP_CODE) || (ones == 5'd0 && coarse_code != '0)))
+          flush = 1'b1;
+      end
+
+      default: state_next = IDLE;
+    endcase
+  end
+
+endmodule

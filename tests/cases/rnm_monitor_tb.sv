@@ -1,0 +1,39 @@
+`timescale 1fs/1fs
+
+module rnm_monitor_tb;
+
+  logic ref_clk = 1'b0;
+  logic ext_clk = 1'b0;
+  logic arm = 1'b0;
+  logic clear = 1'b1;
+  logic [5:0] code = 6'd28;
+  logic [15:0] hit;
+  int code_value = 28;
+
+  monitor_model u_monitor (
+    .ref_clk(ref_clk), .clk(1'b0), .ext_clk(ext_clk), .sel_ext(1'b1), .arm(arm), .clear(clear),
+    .coarse_code(code), .hit(hit)
+  );
+
+  always #2_000_000 ref_clk = ~ref_clk;
+  always #125_000 ext_clk = ~ext_clk;
+
+  // one sample a reference cycle: clear, arm, read after the retime
+  initial begin
+    void'($value$plusargs("code=%d", code_value));
+    code = 6'(code_value);
+    repeat (3) begin
+      @(posedge ref_clk);
+      #400_000 clear = 1'b0;
+      #100_000 arm = 1'b1;
+      @(negedge ref_clk);
+      #1_000 arm = 1'b0;
+      @(posedge ref_clk);
+      clear = 1'b1;
+    end
+    $display("hit = %0d", $countones(hit));
+    $display("thermometer = %0d", hit == (16'hffff >> (16 - $countones(hit))));
+    $finish;
+  end
+
+endmodule
