@@ -9,9 +9,30 @@ Nmd pg pg vdd vdd pmos_lvt nfin=36 l=42n
 Nmt vring pg vdd vdd pmos_lvt nfin=144 l=42n ; wide for headroom at ss, long against supply pull
 
 * floor current, 190 bias units, most of the ring current
-Rpb pbias pf {20k*res_scale} ; filters supply and bias ripple above 30 MHz
-Cpf pf vdd {0.25p*cap_scale}
+* noise of the bias cell and of rpb reaches the ring through nfix, so the gate filter sits near 40 kHz, two
+* decades below the loop bandwidth; the capacitor to vdd holds the gate-source voltage under ripple
+Rpb pbias pf {1meg*res_scale} ; large for low noise above the pole, small enough that gate leakage moves pf under 1 mV
+Cpf pf vdd {4p*cap_scale} ; with rpb a 4 us time constant
 Nfix vring pf vdd vdd pmos_lvt nfin=380 l=84n ; same density as the 2 uA unit
+
+* fast settle after power-up
+* a 4 us filter would leave the floor current wrong for microseconds after a supply ramp, so for about
+* 45 ns (0.69 rt ct) a five-fold copy of the bias cell's two branches drives pf directly; it is then
+* switched off and draws nothing
+Rt vdd ton {650k*res_scale} ; timer, ton rises from 0 at power-up
+Ct ton vss {0.1p*cap_scale}
+Ntn fast ton vss vss nmos_lvt nfin=1 l=84n ; two inverters give a sharp release
+Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n
+Nrn ready fast vss vss nmos_lvt nfin=1 l=84n
+Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n
+Nlp lp pbias vdd vdd pmos_lvt nfin=100 l=84n ; copies the bias mirror, 100 uA
+Nlen nloc ready lp vdd pmos_slvt nfin=64 l=21n ; wide, so its drop barely moves the copy's current
+Nln nloc nloc vss vss nmos_lvt nfin=100 l=84n ; local nbias
+Nrw rep nloc rw vss nmos_lvt nfin=400 l=84n ; copies the degenerated device
+Rrw rw vss {560*res_scale} ; a fifth of the bias resistor
+Nrep rep rep vdd vdd pmos_lvt nfin=100 l=84n ; copies the pbias diode, so rep sits at pbias
+Nsw pf fast rep vss nmos_slvt nfin=32 l=21n ; wide for a fast settle, then held off by a negative gate-source voltage
+
 Cring vring vss {200f*cap_scale} ; holds the ring supply through a cycle
 
 * ring, twice the minimum length for lower flicker, wide so vring stays near 0.45 V
@@ -72,6 +93,13 @@ Cw_p3 p3 vss {0.15f*cap_scale*wire}
 Cw_pg pg vss {0.15f*cap_scale}
 Cw_vs vs vss {0.15f*cap_scale}
 Cw_pf pf vss {0.15f*cap_scale}
+Cw_ton ton vss {0.15f*cap_scale}
+Cw_fast fast vss {0.15f*cap_scale}
+Cw_ready ready vss {0.15f*cap_scale}
+Cw_lp lp vss {0.15f*cap_scale}
+Cw_nloc nloc vss {0.15f*cap_scale}
+Cw_rep rep vss {0.15f*cap_scale}
+Cw_rw rw vss {0.15f*cap_scale}
 Cw_vring vring vss {0.15f*cap_scale}
 Cw_on3 on3 vss {0.15f*cap_scale}
 Cw_on2 on2 vss {0.15f*cap_scale}
