@@ -1,7 +1,9 @@
 import argparse
 import csv
+import importlib.util
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,11 +31,25 @@ WINDOW = 10
 SETTLED_PS = 10.0
 OPEN_CYCLES = 4
 FIRST_EDGE = 0.4e-9
-# the transistor ring still speeds up by 0.5 % over the 16 ns after a 60 ns warm-up, so the run that starts
-# in lock on transistors warms up for twice as long; the stand-in settles within the shorter one
-WARMUPS = (60e-9, 62e-9, 61e-9)
-RING_WARMUPS = (120e-9, 122e-9, 121e-9)
+# warm-up: a power-up from a supply ramp, then a restart whose operating point settles the bias, the
+# oscillator's own bias and timer, the pump and the filter, so the floor current's 4 us gate filter starts
+# where it would be long after power-up
+POWER_UP = 10e-9
+POWER_UP_STEP = 1e-12
+WARM_UP = 20e-9
+SETTLED_BLOCKS = ("xloop.xbias.", "xloop.xvco.", "xloop.xcp.", "xloop.xlpf.", "xloop.pbias", "xloop.nbias")
+EXTENSIONS = 2
+EXTENSION = 1.5e-9
 MAX_ERROR = 200e-12
+# the one run: every block on transistors; at 2 ps a run stops within a few ns with the time step too small
+ONE_RUN_CORNERS = ("tt",)
+ONE_STEP = 1.5e-12
+ONE_CYCLES = 45
+ONE_ERROR_PS = 30.0
+# the two-run form
+TWO_STEP = 1e-12
+TWO_CYCLES = 75
+TWO_ERROR_PS = 50.0
 TRIMS = 2
 TRIM_LIMIT = 1e-3
 # the transistor run starts in lock with fb 20 ps late: twice the lock limit, so the correction stands
@@ -47,10 +63,6 @@ _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupte
 
 
 class SimulationError(RuntimeError):
-    pass
-
-
-class WarmUpError(ValueError):
     pass
 
 
@@ -94,13 +106,12 @@ def settling_time(times, errors, limit):
     return float(times[outside[-1] + 1])
 
 
-def log_figures(log):
-    """CPU seconds and transistor count from an ngspice log with rusage and an expanded listing."""
-    cpu = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
-    if not cpu:
-        raise ValueError("no analysis time in the log")
+def device_count(log):
+    """Transistors in an ngspice log with an expanded listing."""
     devices = re.findall(r"^\s*\d+ : n\S* ", log, re.M)
-    return float(cpu[-1]), len(devices)
+    if not devices:
+        raise ValueError("no transistor in the listing")
+    return len(devices)
 
 
 def check_log(log, returncode):
@@ -111,15 +122,22 @@ def check_log(log, returncode):
 
 
 def run_deck(workdir, name, text):
+    """The log of one ngspice run and its CPU seconds."""
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+
+    # ngspice's own analysis time is elapsed time, so the CPU time is read from the process
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(log)
-    check_log(log, done.returncode)
-    return log
+    check_log(log, process.returncode)
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def loop_netlist(workdir, models, params):
@@ -222,29 +240,28 @@ def transient(step, stop, data):
             "rusage all", "listing expand"]
 
 
-def warm_up(workdir, models, params, band, code, vctrl, step, wire, length):
-    """Node voltages at the end of a power-up with vctrl held and the detector cleared."""
+def warm_up(workdir, models, params, band, code, vctrl, step, wire, length, start=None):
+    """Node voltages at the end of a power-up with vctrl held, its CPU seconds, and whether the detector ends idle.
+
+    Given the state at the end of an earlier warm-up as start, it goes on from there for length."""
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # the divider transistors give no operating point, so the supply ramps from zero
-    # the bias and the ring take some 60 ns after the ramp to come near their final rate
+    # the divider transistors give no operating point, so a power-up ramps the supply from zero
     # ref follows fb through the kit buffer, so the detector and the pump run as in lock
     source = "bsrc src 0 V = v(fb)"
     control = [f"tran {step:.4g} {length:.6g} {length - 20 * step:.6g} {step:.4g}", "set filetype=ascii",
-               "write warm.raw"]
+               "write warm.raw", "rusage all"]
     # vc and the filter's series node are held as well, so the pump and its amplifier settle where they run
     held = {"xloop.vc": vctrl, "xloop.xlpf.series": vctrl}
-    ramp = PHASE_MODEL in models or not {"div2", "divm"} <= set(models)
-    text = deck("warm-up", workdir, models, params, band, code, source, held, {}, control, wire, ramp=ramp)
-    run_deck(workdir, "warm", text)
+    ramp = start is None and (PHASE_MODEL in models or not {"div2", "divm"} <= set(models))
+    text = deck("warm-up", workdir, models, params, band, code, source, held, start or {}, control, wire, ramp=ramp)
+    cpu = run_deck(workdir, "warm", text)[1]
     state = {name: value for name, value in last_point(os.path.join(workdir, "warm.raw")).items()
              if "#" not in name and name != "src"}
     for name in ("fb", "vctrl", "xloop.up", "xloop.dn"):
         if name not in state:
             raise ValueError(f"warm-up: no voltage for {name}")
-    if max(state["xloop.up"], state["xloop.dn"]) > vdd / 2:
-        raise WarmUpError("warm-up ends inside a detector pulse")
-    return state
+    return state, cpu, max(state["xloop.up"], state["xloop.dn"]) <= vdd / 2
 
 
 def last_point(path):
@@ -274,28 +291,41 @@ def last_point(path):
     return state
 
 
+def restarted(state, vctrl):
+    """held_at, less the nodes of the blocks that the restart's operating point settles."""
+    return held_at({name: value for name, value in state.items() if not name.startswith(SETTLED_BLOCKS)}, vctrl)
+
+
 def held_at(state, vctrl):
-    return dict(state, **{"vctrl": vctrl, "xloop.vc": vctrl, "xloop.xlpf.series": vctrl})
+    # the ref buffer's warm-up state follows fb, not the run's reference source, so it is left to the
+    # operating point; a stale state inside it can stop a run with the time step too small
+    kept = {name: value for name, value in state.items() if name != "ref" and not name.startswith("xref.")}
+    return dict(kept, **{"vctrl": vctrl, "xloop.vc": vctrl, "xloop.xlpf.series": vctrl})
 
 
-def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, warmups=WARMUPS):
+def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire):
     """Warm-up state, fb rising edges and ref buffer delay of the loop held open at vctrl, trimmed to 4 GHz."""
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # a warm-up that ends in a detector pulse or just before an fb edge is made longer
+    # a warm-up that ends in a detector pulse or just before an fb edge goes on for part of a period
     probe = [1e-9 + REFERENCE * k for k in range(OPEN_CYCLES)]
-    for length in warmups:
-        try:
-            state = warm_up(workdir, models, params, band, code, vctrl, step, wire, length)
-        except WarmUpError:
+    cost = dict(warm=0.0, open=0.0)
+    state, cost["warm"], idle = warm_up(workdir, models, params, band, code, vctrl, POWER_UP_STEP, wire, POWER_UP)
+    for extension in range(EXTENSIONS + 1):
+        start = restarted(state, vctrl) if extension == 0 else held_at(state, vctrl)
+        state, cpu, idle = warm_up(workdir, models, params, band, code, vctrl, step, wire,
+                                   WARM_UP if extension == 0 else EXTENSION, start=start)
+        cost["warm"] += cpu
+        if not idle:
             continue
 
         # the ring drifts after the tuning window, so vctrl is trimmed on the open-loop rate
         for trim in range(TRIMS + 1):
             start = held_at(state, vctrl)
-            run_deck(workdir, "open", deck("open loop", workdir, models, params, band, code,
-                                           reference_source(probe), {"vctrl": vctrl}, start,
-                                           transient(step, probe[-1] + REFERENCE, "open.txt"), wire))
+            cost["open"] += run_deck(workdir, "open", deck("open loop", workdir, models, params, band, code,
+                                                           reference_source(probe), {"vctrl": vctrl}, start,
+                                                           transient(step, probe[-1] + REFERENCE, "open.txt"),
+                                                           wire))[1]
             data = waves.read_wrdata(os.path.join(workdir, "open.txt"))
             ref_open = edges_of(data, "v(ref)", vdd)
             fb_open = edges_of(data, "v(fb)", vdd)
@@ -307,8 +337,8 @@ def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, warm
             vctrl -= offset * TARGET_GHZ / kvco
         delay = float(np.mean(ref_open - np.array(probe)))
         if fb_open[0] - delay >= FIRST_EDGE + EDGE + MAX_ERROR:
-            return start, fb_open, delay, vctrl, offset
-    raise ValueError("no warm-up length leaves the detector idle and room for a ref edge")
+            return start, fb_open, delay, vctrl, offset, cost
+    raise ValueError(f"no warm-up of {EXTENSIONS + 1} lengths leaves the detector idle and room for a ref edge")
 
 
 def bias_point(workdir):
@@ -316,7 +346,7 @@ def bias_point(workdir):
                       f".include {os.environ['SIGNOFF_NETLIST']}", "vdd vdd 0 {vdd}",
                       "xbias pbias nbias vdd 0 bias", ".control", "op",
                       "print v(pbias) v(nbias)", "quit", ".endc", ".end", ""])
-    found = dict(re.findall(r"^v\((pbias|nbias)\) = ([-+0-9.eE]+)", run_deck(workdir, "bias", text), re.M))
+    found = dict(re.findall(r"^v\((pbias|nbias)\) = ([-+0-9.eE]+)", run_deck(workdir, "bias", text)[0], re.M))
     if set(found) != {"pbias", "nbias"}:
         raise ValueError("bias point not printed")
     return dict(vpbias=float(found["pbias"]), vnbias=float(found["nbias"]))
@@ -355,18 +385,9 @@ def filter_caps(netlist):
     """Capacitance to vss at the filter's nodes, from the lpf subcircuit of a netlist, without cap_scale.
 
     cap_scale multiplies every capacitor alike, so the sign of a change of charge does not depend on it."""
-    caps, inside = {}, False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "lpf"
-            continue
-        if words[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if not inside or not words[0].lower().startswith("c") or len(words) < 4:
+    caps = {}
+    for words in lpf_lines(netlist):
+        if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         nodes = [word.lower() for word in words[1:3]]
         if "vss" not in nodes:
@@ -429,17 +450,118 @@ def correction(errors, charge, threshold=SETTLED_PS * 1e-12):
     return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong)), steps
 
 
+def lpf_lines(netlist):
+    """Split lines of the lpf subcircuit in a netlist."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lpf"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            yield words
+
+
+def filter_values(netlist, res_scale, cap_scale):
+    """R1, C1, C2, R3 and C3 of the lpf subcircuit at the corner's resistor and capacitor scale."""
+    caps = filter_caps(netlist)
+    resistors = {}
+    for words in lpf_lines(netlist):
+        if not words[0].lower().startswith("r") or len(words) < 4:
+            continue
+        ends = {word.lower() for word in words[1:3]}
+        name = {frozenset(("vc", "series")): "r1", frozenset(("vc", "vctrl")): "r3"}.get(frozenset(ends))
+        if name is None:
+            continue
+        if name in resistors:
+            raise ValueError(f"more than one resistor for {name} in the lpf subcircuit")
+        resistors[name] = spice_number(words[3])
+    missing = {"r1", "r3"} - set(resistors)
+    if missing:
+        raise ValueError(f"no {', '.join(sorted(missing))} in the lpf subcircuit")
+    return dict(r1=resistors["r1"] * res_scale, c1=caps["series"] * cap_scale, c2=caps["vc"] * cap_scale,
+                r3=resistors["r3"] * res_scale, c3=caps["vctrl"] * cap_scale)
+
+
+def pump_current(workdir, code):
+    """Icp at a pump code, from the model bench's pump runs at this corner."""
+    path = os.path.join(ROOT, "benches", "model.py")
+    if not os.path.isfile(path):
+        raise ValueError(f"no model bench at {os.path.relpath(path, ROOT)}")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    currents = module.pump_currents(workdir)
+    if code not in currents:
+        raise ValueError(f"no pump current for code {code}")
+    current = float(currents[code])
+    if not current > 0:
+        raise ValueError(f"pump current {current:g} A at code {code}")
+    return current
+
+
+def linear_response(lock, icp, kvco_hz, filter):
+    """The linear loop at a run's operating point, and its error at the run's ref edges after the run's first error."""
+    # the repository root goes first, so that model is the package and not the model bench
+    if ROOT not in sys.path[:1]:
+        sys.path.insert(0, ROOT)
+    from model import loop as linear
+
+    model = linear.Loop(icp, kvco_hz, 2 * RATIO, fref_hz=1 / REFERENCE, **filter)
+    times = lock["ref_edges"] - lock["ref_edges"][0]
+    return model, times, model.phase_step_error(float(lock["errors"][0]), times)
+
+
+def step_error(times, errors, model_times, model_errors, period=REFERENCE):
+    """Largest |run less model| over the reference cycles as a share of the step (the run's first error), in %,
+    and the cycle where it falls. Both responses must hold the same cycles, one reference period apart."""
+    arrays = [np.asarray(values, dtype=float) for values in (times, errors, model_times, model_errors)]
+    times, errors, model_times, model_errors = arrays
+    if any(values.ndim != 1 for values in arrays) or len({values.size for values in arrays}) != 1:
+        raise ValueError("run and model must give one error at each of the same cycles")
+    if times.size < 2:
+        raise ValueError(f"{times.size} cycles: need two or more")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ValueError("time or error that is not finite")
+    if np.any(np.abs(times - model_times) > 1e-12):
+        raise ValueError("run and model are sampled at different times")
+    if np.any(np.abs(np.diff(times) - period) > 0.01 * period):
+        raise ValueError("cycles are not one reference period apart: a cycle is missing or extra")
+    step = errors[0]
+    if abs(step) < 1e-12:
+        raise ValueError("the run starts with no phase step")
+    if abs(model_errors[0] - step) > 0.01 * abs(step):
+        raise ValueError(f"the model starts at {model_errors[0] * 1e12:.2f} ps, the run at {step * 1e12:.2f} ps")
+    difference = np.abs(errors - model_errors)
+    worst = int(np.argmax(difference))
+    return float(100 * difference[worst] / abs(step)), worst
+
+
+def write_lock(path, lock, model_errors=None):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v"] +
+                        (["model_error_ps"] if model_errors is not None else []))
+        for cycle, (edge, error, level) in enumerate(zip(lock["ref_edges"], lock["errors"], lock["vctrl"])):
+            model = [f"{model_errors[cycle] * 1e12:.3f}"] if model_errors is not None else []
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}"] + model)
+
+
 def edges_of(data, name, vdd):
     return waves.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles, error_ps, fb_ratio=None,
-                warmups=WARMUPS):
+def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles, error_ps, fb_ratio=None):
     """Warm-up, open-loop trim and the closed run from a phase error; lock figures and the run's cost."""
     os.makedirs(workdir, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    start, fb_open, delay, vctrl, offset = open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire,
-                                                     warmups)
+    start, fb_open, delay, vctrl, offset, cost = open_loop(workdir, models, params, band, code, vctrl, kvco, step,
+                                                           wire)
 
     # ref leads the first fb edge by the phase error and then runs at exactly 250 MHz
     first = fb_open[0] - error_ps * 1e-12
@@ -447,29 +569,26 @@ def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cy
         raise ValueError(f"first fb edge at {fb_open[0] * 1e9:.3f} ns leaves no room for a ref edge ahead of it")
     targets = first + REFERENCE * np.arange(cycles)
     stop = targets[-1] + REFERENCE / 2
-    log = run_deck(workdir, "closed", deck("closed loop", workdir, models, params, band, code,
-                                           reference_source(targets - delay), {}, start,
-                                           transient(step, stop, "closed.txt"), wire))
-    cpu, devices = log_figures(log)
+    log, cpu = run_deck(workdir, "closed", deck("closed loop", workdir, models, params, band, code,
+                                                reference_source(targets - delay), {}, start,
+                                                transient(step, stop, "closed.txt"), wire))
+    devices = device_count(log)
     lock = measure_lock(os.path.join(workdir, "closed.txt"), vdd, cycles, fb_ratio=fb_ratio)
-    with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v"])
-        for cycle, (edge, error, level) in enumerate(zip(lock["ref_edges"], lock["errors"], lock["vctrl"])):
-            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}"])
-    return dict(lock, cpu=cpu, devices=devices, offset=offset)
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    return dict(lock, cpu=cpu, devices=devices, offset=offset, workdir=workdir, warm_cpu=cost["warm"],
+                open_cpu=cost["open"])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=("two", "one"), default="two",
-                        help="two: settling run with the phase-domain oscillator and dividers, then ten cycles on "
-                             "transistors started in lock; one: the whole settling on transistors")
+    parser.add_argument("--form", choices=("one", "two"),
+                        help="one: the whole settling on transistors (default at tt); two: settling run with the "
+                             "phase-domain oscillator and dividers, then ten cycles on transistors started in lock")
     parser.add_argument("--models", default="", help="blocks replaced by their stand-ins, for bring-up")
-    parser.add_argument("--cycles", type=int, default=75)
-    parser.add_argument("--error-ps", type=float, default=50.0)
+    parser.add_argument("--cycles", type=int)
+    parser.add_argument("--error-ps", type=float)
     parser.add_argument("--tr-error-ps", type=float, default=TR_ERROR_PS)
-    parser.add_argument("--step", type=float, default=1e-12)
+    parser.add_argument("--step", type=float)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--kvco", type=float, help="oscillator gain in GHz/V, for the stand-in and the pump code")
@@ -481,10 +600,11 @@ def main(argv=None):
     unknown = models - set(BLOCKS)
     if unknown:
         parser.error(f"no stand-in for {', '.join(sorted(unknown))}")
-    for error in (args.error_ps, args.tr_error_ps):
+    for error in (args.error_ps or 0.0, args.tr_error_ps):
         if abs(error) > MAX_ERROR * 1e12:
             parser.error(f"initial phase error above {MAX_ERROR * 1e12:g} ps")
     workdir = os.environ["SIGNOFF_DIR"]
+    form = args.form or ("one" if os.environ["SIGNOFF_CORNER"] in ONE_RUN_CORNERS else "two")
 
     # band and control voltage for the target, from the oscillator runs of this corner
     if args.band is None or args.vctrl is None:
@@ -502,51 +622,91 @@ def main(argv=None):
     if "bias" in models:
         params["bias"] = bias_point(workdir)
 
-    common = dict(params=params, band=band, code=code, vctrl=vctrl, kvco=kvco, step=args.step, wire=args.wire)
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
-    print(f"form = {1 if args.form == 'one' else 2}")
-    if args.form == "one":
-        lock = closed_loop(workdir, models, cycles=args.cycles, error_ps=args.error_ps, **common)
-        print_lock("", lock, args.cycles)
+    print(f"form = {1 if form == 'one' else 2}")
+    if form == "one":
+        cycles = args.cycles or ONE_CYCLES
+        lock = closed_loop(os.path.join(workdir, "one"), models, params, band, code, vctrl, kvco,
+                           args.step or ONE_STEP, args.wire, cycles, args.error_ps or ONE_ERROR_PS)
+        print_lock("", lock, cycles)
+        if not models & set(OSC_BLOCKS):
+            count_edges("", lock)
+        print(f"run_cpu_s = {lock['warm_cpu'] + lock['open_cpu'] + lock['cpu']:.1f}")
         print(f"phase_error_ps = {lock['phase_error'] * 1e12:.3f}")
         print(f"phase_drift_ps = {lock['drift'] * 1e12:.3f}")
+        compare("", lock, code, kvco, workdir)
+        print_bench_cpu()
         return 0
 
     # the two runs are independent, so they run side by side, each in its own folder
+    common = dict(params=params, band=band, code=code, vctrl=vctrl, kvco=kvco, step=args.step or TWO_STEP,
+                  wire=args.wire)
+    cycles = args.cycles or TWO_CYCLES
     settle_models = (models - set(OSC_BLOCKS)) | {PHASE_MODEL}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, os.path.join(workdir, "settle"), settle_models, cycles=args.cycles,
-                               error_ps=args.error_ps, fb_ratio=2 * RATIO, **common)
+        settling = pool.submit(closed_loop, os.path.join(workdir, "settle"), settle_models, cycles=cycles,
+                               error_ps=args.error_ps or TWO_ERROR_PS, fb_ratio=2 * RATIO, **common)
         started = pool.submit(closed_loop, os.path.join(workdir, "transistor"), models, cycles=TR_CYCLES,
-                              error_ps=args.tr_error_ps, warmups=RING_WARMUPS, **common)
+                              error_ps=args.tr_error_ps, **common)
         settle, transistor = settling.result(), started.result()
 
     # settling run: detector, pump, filter and bias on transistors, oscillator and dividers as the stand-in
-    print_lock("settle_", settle, args.cycles)
+    print_lock("settle_", settle, cycles)
     # transistor run: every block on transistors, ten cycles from lock with fb late by the start error
     print_lock("tr_", transistor, TR_CYCLES)
-    counts = edges_per_period(transistor["fb_edges"], transistor["out_edges"])
+    count_edges("tr_", transistor)
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         caps = filter_caps(handle.read())
     judged, wrong, steps = correction(transistor["errors"], filter_charge(caps, transistor["quiet"]))
-    print(f"tr_out_edges_min = {counts.min()}")
-    print(f"tr_out_edges_max = {counts.max()}")
     print(f"tr_last_error_ps = {transistor['errors'][-1] * 1e12:.3f}")
     print(f"tr_first_charge_fc = {steps[0] * 1e15:.4f}")
     print(f"tr_judged_cycles = {judged}")
     print(f"tr_wrong_sign_cycles = {wrong}")
-    if counts.min() != 2 * RATIO or counts.max() != 2 * RATIO:
-        raise ValueError(f"transistor run: {counts.min()} to {counts.max()} out edges a fb period, "
-                         f"expected {2 * RATIO}")
     if wrong:
         raise ValueError(f"transistor run: the pump corrects {wrong} of {judged} cycles in the wrong sense")
 
     # the rows' figures: lock reached and held in the settling run, with the transistor run's count and sign shown
     print(f"phase_error_ps = {settle['phase_error'] * 1e12:.3f}")
     print(f"phase_drift_ps = {settle['drift'] * 1e12:.3f}")
+    # the model is held against the settling run, the only one that starts from a step and settles
+    compare("settle_", settle, code, kvco, workdir)
+    print_bench_cpu()
     return 0
+
+
+def print_bench_cpu():
+    # every simulation is a child process, the oscillator and pump runs included
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+def count_edges(prefix, lock):
+    counts = edges_per_period(lock["fb_edges"], lock["out_edges"])
+    print(f"{prefix}out_edges_min = {counts.min()}")
+    print(f"{prefix}out_edges_max = {counts.max()}")
+    if counts.min() != 2 * RATIO or counts.max() != 2 * RATIO:
+        raise ValueError(f"{prefix.rstrip('_') or 'one'} run: {counts.min()} to {counts.max()} out edges a fb period, "
+                         f"expected {2 * RATIO}")
+
+
+def compare(prefix, lock, code, kvco, workdir):
+    """The linear model against a run's response to its phase step; the row's figure is step_error_pct."""
+    icp = pump_current(os.path.join(workdir, "pump"), code)
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        filter = filter_values(handle.read(), float(os.environ["SIGNOFF_RES_SCALE"]),
+                               float(os.environ["SIGNOFF_CAP_SCALE"]))
+    model, times, model_errors = linear_response(lock, icp, kvco * 1e9, filter)
+    pct, worst = step_error(times, lock["errors"], times, model_errors)
+    write_lock(os.path.join(lock["workdir"], "lock.csv"), lock, model_errors)
+    print(f"model_icp_ua = {icp * 1e6:.3f}")
+    print(f"model_crossover_mhz = {model.crossover_hz() / 1e6:.3f}")
+    print(f"model_phase_margin_deg = {model.phase_margin_deg():.2f}")
+    print(f"{prefix}step_error_cycle = {worst}")
+    if prefix:
+        print(f"{prefix}step_error_pct = {pct:.2f}")
+    print(f"step_error_pct = {pct:.2f}")
 
 
 def print_lock(prefix, lock, cycles):

@@ -1,7 +1,9 @@
 import os
 import re
+import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -41,6 +43,25 @@ PAIR_LEAD = 100e-12
 STEP = 1.25e-12
 MAX_STEP = 2.5e-12
 
+# ext runs in a burst from two edges before each start edge to two after its stop edge and rests low for
+# the rest of the cycle. The gate, the line and the Vernier see the same edges as from a free-running
+# clock while they measure, and the long run need not follow the ten idle periods of every cycle.
+BURST_BEFORE = 2
+BURST_AFTER = 2
+
+# the long run is cut into pieces where nothing switches. Every source edge and the whole burst lie in
+# pieces with the fine step, and the gaps between them leave the step to the truncation error. Each
+# piece starts from an operating point with every node held at the voltage that the last one left.
+QUIET_MARGIN = 50e-12
+FINE_TAIL = 90e-12
+RETIME_SETTLE = 0.2e-9
+
+# with the default chgtol a step of 5 ps or more diverges in the kit buffers' femtofarad parasitic nodes.
+# With 1e-16 a 10 ps step still diverged there at ff, in a quiet piece as well as on an edge, so the
+# quiet pieces stop at 5 ps and no source moves in them.
+QUIET_MAX_STEP = 5e-12
+QUIET_OPTIONS = "abstol=1e-10 chgtol=1e-16"
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
@@ -50,11 +71,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def pwl(points):
+def pwl(points, window=None):
+    if window is not None:
+        # the source as seen from a piece of the run that starts at window[0]
+        begin, end = window
+        times, values = zip(*points)
+        later = [(moment - begin, level) for moment, level in points if begin < moment]
+        inside = [point for point in later if point[0] <= end - begin]
+        points = [(0.0, float(np.interp(begin, times, values)))] + inside + later[len(inside):len(inside) + 1]
     return "PWL(" + " ".join(f"{moment:.6e} {level:.6g}" for moment, level in points) + ")"
 
 
-def levels(changes, initial, vdd):
+def levels(changes, initial, vdd, window=None):
     # (time, 0 or 1) changes, each taking one edge time
     points = [(0.0, initial * vdd)]
     level = initial
@@ -65,7 +93,7 @@ def levels(changes, initial, vdd):
             raise ValueError(f"level change at {moment:.4e} s is out of order")
         points += [(moment, level * vdd), (moment + EDGE, new * vdd)]
         level = new
-    return pwl(points)
+    return pwl(points, window)
 
 
 def driven(net, source):
@@ -79,41 +107,43 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def code_sources(schedule, vdd):
+def code_sources(schedule, vdd, window=None):
     # schedule: (time, code) pairs, first at time 0
     lines = []
     for index, bit in enumerate(range(5, -1, -1)):
         changes = [(moment, code_bits(code)[index]) for moment, code in schedule[1:]]
-        lines += driven(f"c{bit}", levels(changes, code_bits(schedule[0][1])[index], vdd))
+        lines += driven(f"c{bit}", levels(changes, code_bits(schedule[0][1])[index], vdd, window))
     return lines
 
 
-def deck_head(title, env):
+def deck_head(title, env, options="abstol=1e-10"):
     return [
         title,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         # a 1 pA current tolerance costs four times the iterations for no change in the edges
-        ".option klu abstol=1e-10",
+        f".option klu {options}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
     ]
 
 
-def deck_tail(stop, vectors, data):
-    return [
+def deck_tail(stop, vectors, data, max_step=MAX_STEP, start="uic", state=None):
+    # the bistable flops give no operating point of their own, so a run starts from zero under clear
+    # (uic) or from an operating point with every node held by .ic
+    lines = [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        # the bistable flops give no operating point, so every run starts from zero under clear
-        f"tran {STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e} uic",
+        f"tran {STEP:.4e} {stop:.6e} 0 {max_step:.4e} {start}".rstrip(),
         f"wrdata {data} " + " ".join(f"v({vector})" for vector in vectors),
-        "listing e",
-        "rusage everything",
-        ".endc",
-        ".end",
     ]
+    if state:
+        lines.append(f"wrnodev {state}")
+    if start == "uic":
+        lines.append("listing e")
+    return lines + ["rusage everything", ".endc", ".end"]
 
 
 def launch(folder, name, lines):
@@ -142,7 +172,7 @@ def finish(folder, name, job, stop):
     result = waves.read_wrdata(os.path.join(folder, f"{name}.txt"))
     if result["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{name}: transient ended at {result['time'][-1]:.4e} s, not {stop:.4e} s")
-    result["cpu_s"] = cpu_seconds(text)
+    result["analysis_s"] = analysis_seconds(text)
     result["devices"] = device_count(text)
     return result
 
@@ -151,7 +181,8 @@ def simulate(folder, name, lines, stop):
     return finish(folder, name, launch(folder, name, lines), stop)
 
 
-def cpu_seconds(text):
+def analysis_seconds(text):
+    # ngspice counts the wall time of its analyses, so this is CPU time only on an idle core
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not found:
         raise RuntimeError("ngspice log has no analysis time")
@@ -221,7 +252,7 @@ def edge_pairs(env, folder, name, pairs, slot):
             "delta": stop_d - start_d,
             "bits": bits,
         })
-    return measured
+    return measured, result["analysis_s"]
 
 
 def line_delays(env, folder, codes, name, unit=12e-12):
@@ -266,14 +297,46 @@ def ext_clock(cycles, phase):
     return edges, picked[:cycles]
 
 
-def ext_source(edges, vdd):
+def burst(picked):
+    kept = set()
+    for start in picked:
+        kept.update(range(start - BURST_BEFORE, start + 2 + BURST_AFTER))
+    return kept
+
+
+def ext_source(edges, vdd, kept=None, window=None):
     points = [(0.0, 0.0)]
     for index in range(len(edges) - 1):
         rise, fall = edges[index], (edges[index] + edges[index + 1]) / 2
-        if rise <= EDGE:
+        if rise <= EDGE or (kept is not None and index not in kept):
             continue
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return pwl(points)
+    return pwl(points, window)
+
+
+def pieces(edges, picked, first, last):
+    # (begin, end, fine) pieces of the cycles first to last - 1, in the run's own time
+    local = edges - first * REFERENCE
+    found, begin = [], 0.0
+    for cycle in range(first, last):
+        start = (cycle - first) * REFERENCE
+        if local[picked[cycle] - BURST_BEFORE] < begin + QUIET_MARGIN:
+            raise RuntimeError(f"the burst of cycle {cycle} starts before its fine piece")
+
+        # a quiet gap after the burst's last fall
+        index = picked[cycle] + 1 + BURST_AFTER
+        after_burst = (local[index] + local[index + 1]) / 2 + EDGE + FINE_TAIL
+        if not after_burst < start + RETIME - 2 * QUIET_MARGIN:
+            raise RuntimeError(f"the burst of cycle {cycle} reaches the retime edge")
+
+        for end, fine in ((after_burst, True), (start + RETIME - QUIET_MARGIN, False),
+                          (start + RETIME + RETIME_SETTLE, True), (start + ARM_END - QUIET_MARGIN, False)):
+            found.append((begin, end, fine))
+            begin = end
+
+    # the arm and retime falls, the read and the next clear
+    found.append((begin, (last - first) * REFERENCE, True))
+    return found
 
 
 def predict_freeze(delays, threshold, periods, first_code):
@@ -310,7 +373,7 @@ def sample_order(codes):
     return [codes[index % len(codes)] for index in range(len(codes) * SAMPLES_PER_CODE)]
 
 
-def monitor_deck(env, codes, edges, offset):
+def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abstol=1e-10", state=None):
     # codes of the local cycles; the ext edges are global, shifted by the offset
     vdd = float(env["SIGNOFF_VDD"])
     clear, arm, retime, schedule = [], [], [], [(0.0, codes[0])]
@@ -324,16 +387,18 @@ def monitor_deck(env, codes, edges, offset):
         retime += [(begin + RETIME, 1), (begin + REFERENCE - 2 * EDGE, 0)]
     outputs = " ".join(f"q{cell}" for cell in range(WIDTH))
 
-    lines = deck_head("monitor bench: whole monitor", env)
+    lines = deck_head("monitor bench: whole monitor", env, options)
     lines.append(f".include {TOP_CELL}")
-    lines += driven("ext", ext_source(edges - offset, vdd))
-    lines += driven("clk", levels([], 0, vdd))
-    lines += driven("sel_ext", levels([], 1, vdd))
-    lines += driven("arm", levels(arm, 0, vdd))
-    lines += driven("clear", levels(clear, 1, vdd))
-    lines += driven("retime_clk", levels(retime, 0, vdd))
-    lines += code_sources(schedule, vdd)
+    lines += driven("ext", ext_source(edges - offset, vdd, kept, window))
+    lines += driven("clk", levels([], 0, vdd, window))
+    lines += driven("sel_ext", levels([], 1, vdd, window))
+    lines += driven("arm", levels(arm, 0, vdd, window))
+    lines += driven("clear", levels(clear, 1, vdd, window))
+    lines += driven("retime_clk", levels(retime, 0, vdd, window))
+    lines += code_sources(schedule, vdd, window)
     lines.append(f"Xmonitor clk ext sel_ext arm clear c5 c4 c3 c2 c1 c0 retime_clk {outputs} vdd vss monitor")
+    if state:
+        lines.append(f".include {state}")
 
     # input stage of a logic flop on every output
     for cell in range(WIDTH):
@@ -345,6 +410,43 @@ def monitor_deck(env, codes, edges, offset):
     return lines, vectors
 
 
+def chain(env, folder, name, schedule_codes, edges, picked, first, last):
+    # one half of the long run, piece by piece, joined into one record
+    kept = burst(picked)
+    offset = first * REFERENCE
+    parts, analysis, devices, state = [], 0.0, 0, None
+    for number, (begin, end, fine) in enumerate(pieces(edges, picked, first, last)):
+        piece = f"{name}_{number:02d}"
+        options, max_step = ("abstol=1e-10", MAX_STEP) if fine else (QUIET_OPTIONS, QUIET_MAX_STEP)
+        lines, vectors = monitor_deck(env, schedule_codes[first:last], edges, offset, kept, (begin, end), options,
+                                      state)
+        ending = os.path.join(folder, f"{piece}.ic")
+        if os.path.exists(ending):
+            os.remove(ending)
+        start = "uic" if state is None else ""
+        tail = deck_tail(end - begin, vectors, f"{piece}.txt", max_step, start, f"{piece}.ic")
+        result = simulate(folder, piece, lines + tail, end - begin)
+        if not os.path.isfile(ending):
+            raise RuntimeError(f"{piece}: no node voltages were written")
+        analysis += result["analysis_s"]
+        devices = max(devices, result["devices"])
+        result["time"] = result["time"] + begin
+        parts.append({key: value for key, value in result.items() if key not in ("analysis_s", "devices")})
+        state = f"{piece}.ic"
+    return join(parts), analysis, devices
+
+
+def join(parts):
+    # each piece repeats the last point of the one before
+    if not parts:
+        raise RuntimeError("no pieces to join")
+    for earlier, later in zip(parts, parts[1:]):
+        if set(later) != set(earlier) or abs(later["time"][0] - earlier["time"][-1]) > 1e-14:
+            raise RuntimeError(f"a piece starting at {later['time'][0]:.6e} s does not continue the one before")
+    return {key: np.concatenate([part[key][1 if index else 0:] for index, part in enumerate(parts)])
+            for key in parts[0]}
+
+
 def monitor_run(env, folder, climb_codes, codes, phase):
     # cycles are independent after each clear, so the run is cut in two halves that run at once
     vdd = float(env["SIGNOFF_VDD"])
@@ -354,19 +456,17 @@ def monitor_run(env, folder, climb_codes, codes, phase):
     middle = cycles // 2
 
     # the clear at the start of every cycle covers the settling from zero
-    parts = [("monitor_first", 0, middle, 0), ("monitor_second", middle, cycles, 0)]
-    jobs = []
-    for name, first, last, settle in parts:
-        lines, vectors = monitor_deck(env, schedule_codes[first:last], edges, first * REFERENCE)
-        stop_time = (last - first) * REFERENCE
-        jobs.append((name, first, last, settle, stop_time, launch(folder, name, lines + deck_tail(stop_time, vectors, f"{name}.txt"))))
+    parts = [("monitor_first", 0, middle), ("monitor_second", middle, cycles)]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(chain, env, folder, name, schedule_codes, edges, picked, first, last)
+                for name, first, last in parts]
+        results = [run.result() for run in runs]
 
-    samples, cpu, devices = [None] * cycles, 0.0, 0
-    for name, first, last, settle, stop_time, job in jobs:
-        result = finish(folder, name, job, stop_time)
-        cpu += result["cpu_s"]
-        devices = max(devices, result["devices"])
-        for local in range(settle, last - first):
+    samples, analysis, devices = [None] * cycles, 0.0, 0
+    for (name, first, last), (result, run_analysis, run_devices) in zip(parts, results):
+        analysis += run_analysis
+        devices = max(devices, run_devices)
+        for local in range(last - first):
             cycle, begin = first + local, local * REFERENCE
             bits = [level_at(result, f"q{cell}", begin + READ, vdd) for cell in range(WIDTH)]
             start_d = rising_in(result, "xmonitor.start_d", begin + ARM_START, begin + RETIME, vdd)
@@ -379,20 +479,28 @@ def monitor_run(env, folder, climb_codes, codes, phase):
             }
     if any(sample is None for sample in samples):
         raise RuntimeError("a cycle of the monitor run was not read")
-    return samples, cpu, devices
+    return samples, analysis, devices
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
+    cpu_start = children_cpu()
 
     # (a) coarse line, loaded by the vernier, one edge pair of one period a code
-    ends = {entry["code"]: entry["delay"] for entry in line_delays(env, folder, [0, TOP_CODE], "line_ends")}
+    pairs, analysis_ends = line_delays(env, folder, [0, TOP_CODE], "line_ends")
+    ends = {entry["code"]: entry["delay"] for entry in pairs}
     unit = (ends[TOP_CODE] - ends[0]) / TOP_CODE
     estimate = int(np.ceil((PERIOD - ends[0]) / unit))
     near = [code for code in range(estimate - 6, estimate + 4) if 0 < code < TOP_CODE]
-    pairs = line_delays(env, folder, near, "line_near", unit)
+    pairs, analysis_near = line_delays(env, folder, near, "line_near", unit)
+    cpu_lines = children_cpu() - cpu_start
     delays = {entry["code"]: entry["delay"] for entry in pairs} | ends
 
     # codes past the measured ones, for the climb only, at the mean step of the measured ones
@@ -429,7 +537,8 @@ def main():
     codes = sampling_codes(delays, edges[0], step, freeze)
     print(f"climb {climb_codes}, freeze margin {closest * 1e12:.2f} ps, samples at {codes}", file=sys.stderr)
 
-    samples, cpu, devices = monitor_run(env, folder, climb_codes, codes, phase)
+    samples, analysis, devices = monitor_run(env, folder, climb_codes, codes, phase)
+    cpu_long = children_cpu() - cpu_start - cpu_lines
 
     # freeze check: h0 falls first at the predicted code, and the frozen code brackets the period
     # (the coarse delays are the measured ones, because the line need not be linear in its code)
@@ -465,7 +574,10 @@ def main():
     print(f"direct_step_ps = {direct_step * 1e12:.4f}")
     print(f"calibration_error_pct = {(reading.step_ps / (direct_step * 1e12) - 1) * 100:.3f}")
     print(f"sampled_pp_ps = {2 * np.sqrt(2) * true_periods.std() * 1e12:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_lines_s = {cpu_lines:.1f}")
+    print(f"cpu_long_s = {cpu_long:.1f}")
+    print(f"cpu_s = {cpu_lines + cpu_long:.1f}")
+    print(f"analysis_s = {analysis_ends + analysis_near + analysis:.1f}")
     print(f"devices = {devices}")
     if failures:
         raise RuntimeError("; ".join(failures))

@@ -68,13 +68,13 @@ def test_lock_figures_take_the_largest_magnitude(order):
     tail = np.array([1.0, -6.0, 2.0, 0.5, 3.0, -1.0, 0.0, 2.5, -0.5, 1.5])[::order] * 1e-12
     errors = np.concatenate([[50e-12, 30e-12], tail])
     worst, drift = loop.lock_figures(errors)
-    assert worst == pytest.approx(6e-12)
-    assert drift == pytest.approx(abs(tail[-1] - tail[0]))
+    assert worst == pytest.approx(6e-12, rel=1e-6, abs=1e-18)
+    assert drift == pytest.approx(abs(tail[-1] - tail[0]), rel=1e-6, abs=1e-18)
 
 
 def test_lock_figures_ignore_cycles_before_the_window():
     errors = np.concatenate([[-80e-12], np.full(10, 2e-12)])
-    assert loop.lock_figures(errors) == pytest.approx((2e-12, 0.0))
+    assert loop.lock_figures(errors) == pytest.approx((2e-12, 0.0), rel=1e-6, abs=1e-18)
 
 
 def test_lock_figures_need_ten_cycles():
@@ -130,17 +130,17 @@ def test_measure_lock_missing_column(tmp_path):
         loop.measure_lock(path, VDD, 1)
 
 
-def test_log_figures():
+def test_device_count():
     log = "\n".join(["Total analysis time (seconds) = 12.5",
                      "    93 : n.xloop.xvco.nn1 xloop.p2 xloop.p1 0 0 nmos_lvt nfin=4",
                      "    94 : n.xloop.xvco.np1 xloop.p2 xloop.p1 xloop.xvco.vring vdd pmos_lvt nfin=6",
                      "    95 : c.xloop.cw_vc xloop.vc 0 1.5e-16"])
-    assert loop.log_figures(log) == (12.5, 2)
+    assert loop.device_count(log) == 2
 
 
-def test_log_figures_without_time():
+def test_device_count_without_listing():
     with pytest.raises(ValueError):
-        loop.log_figures("    93 : n.xloop.nn1 a b 0 0 nmos_lvt nfin=4\n")
+        loop.device_count("Total analysis time (seconds) = 12.5\n    95 : c.xloop.cw_vc xloop.vc 0 1.5e-16\n")
 
 
 RAW = """Title: test
@@ -213,7 +213,8 @@ C9 series vss 1p
 
 def test_filter_caps():
     caps = loop.filter_caps(LPF)
-    assert caps == pytest.approx({"series": 12.15e-12, "vc": 0.4e-12, "vctrl": 48.9e-15})
+    # 12 pF and the 0.15 fF wire load at the series node
+    assert caps == pytest.approx({"series": 12.00015e-12, "vc": 0.4e-12, "vctrl": 48.9e-15}, rel=1e-6, abs=1e-18)
 
 
 def test_filter_caps_missing_node_or_bad_value():
@@ -226,9 +227,9 @@ def test_filter_caps_missing_node_or_bad_value():
 
 
 def test_spice_number():
-    assert loop.spice_number("{12p*cap_scale}") == pytest.approx(12e-12)
-    assert loop.spice_number("48.9f") == pytest.approx(48.9e-15)
-    assert loop.spice_number("1.5e-16") == pytest.approx(1.5e-16)
+    assert loop.spice_number("{12p*cap_scale}") == pytest.approx(12e-12, rel=1e-6, abs=1e-18)
+    assert loop.spice_number("48.9f") == pytest.approx(48.9e-15, rel=1e-6, abs=1e-18)
+    assert loop.spice_number("1.5e-16") == pytest.approx(1.5e-16, rel=1e-6, abs=1e-18)
     assert loop.spice_number("2meg") == pytest.approx(2e6)
     assert loop.spice_number("3m") == pytest.approx(3e-3)
     with pytest.raises(ValueError):
@@ -239,7 +240,7 @@ def test_filter_charge():
     caps = {"series": 12e-12, "vc": 0.4e-12}
     quiet = {"series": np.array([0.35, 0.36]), "vc": np.array([0.40, 0.30])}
     # 12p x 10 mV up, 0.4p x 100 mV down: 0.08 pC net
-    assert np.diff(loop.filter_charge(caps, quiet))[0] == pytest.approx(0.08e-12)
+    assert np.diff(loop.filter_charge(caps, quiet))[0] == pytest.approx(0.08e-12, rel=1e-6, abs=1e-18)
     with pytest.raises(ValueError):
         loop.filter_charge(caps, {"series": quiet["series"]})
 
@@ -329,3 +330,112 @@ def test_phase_domain_swaps_the_four_blocks():
 def test_phase_domain_missing_block():
     with pytest.raises(ValueError):
         loop.phase_domain([line for line in LOOP_LINES if not line.startswith("Xdiv2")], {})
+
+
+def test_filter_values_scaled():
+    values = loop.filter_values(LPF, res_scale=1.2, cap_scale=0.9)
+    expected = dict(r1=12e3, c1=12.00015e-12 * 0.9, c2=0.36e-12, r3=24e3, c3=48.9e-15 * 0.9)
+    assert values == pytest.approx(expected, rel=1e-6, abs=1e-18)
+
+
+def test_filter_values_missing_or_doubled_resistor():
+    with pytest.raises(ValueError):
+        loop.filter_values(LPF.replace("R3 vc vctrl", "R3 vc other"), 1.0, 1.0)
+    with pytest.raises(ValueError):
+        loop.filter_values(LPF.replace("R1 vc series", "R1 vc vctrl"), 1.0, 1.0)
+
+
+def responses(worst_cycle=7, worst_ps=6.0, cycles=20):
+    times = PERIOD * np.arange(cycles)
+    model = 50e-12 * np.exp(-np.arange(cycles) / 5.0)
+    run = model + 1e-12 * np.sin(np.arange(cycles))
+    run[worst_cycle] = model[worst_cycle] + worst_ps * 1e-12
+    return times, run, model
+
+
+@pytest.mark.parametrize("cycle, sign", [(3, 1), (12, -1)])
+def test_step_error_known_pair(cycle, sign):
+    times, run, model = responses(worst_cycle=cycle, worst_ps=6.0 * sign)
+    pct, worst = loop.step_error(times, run, times, model)
+    # 6 ps against a 50 ps step, wherever it falls and whichever way
+    assert pct == pytest.approx(12.0)
+    assert worst == cycle
+
+
+def test_step_error_order_of_the_largest():
+    times, run, model = responses(worst_cycle=4, worst_ps=5.0)
+    run[9] = model[9] - 7e-12
+    assert loop.step_error(times, run, times, model) == pytest.approx((14.0, 9))
+    run[4], run[9] = model[4] + 7e-12, model[9] - 5e-12
+    assert loop.step_error(times, run, times, model) == pytest.approx((14.0, 4))
+
+
+def test_step_error_model_of_the_wrong_sign():
+    times, run, model = responses(worst_ps=0.0)
+    run[0] = model[0]
+    with pytest.raises(ValueError):
+        loop.step_error(times, run, times, -model)
+    # a model that starts right and then swings the wrong way is far off
+    flipped = np.concatenate([model[:1], -model[1:]])
+    assert loop.step_error(times, run, times, flipped)[0] > 100
+
+
+def test_step_error_negative_step():
+    times, run, model = responses(worst_cycle=5, worst_ps=4.0)
+    assert loop.step_error(times, -run, times, -model) == pytest.approx((8.0, 5))
+
+
+def test_step_error_misaligned_or_missing_cycles():
+    times, run, model = responses()
+    with pytest.raises(ValueError):
+        loop.step_error(times, run, times + PERIOD / 2, model)
+    with pytest.raises(ValueError):
+        loop.step_error(times, run, times[:-1], model[:-1])
+    with pytest.raises(ValueError):
+        loop.step_error(np.delete(times, 6), np.delete(run, 6), np.delete(times, 6), np.delete(model, 6))
+    with pytest.raises(ValueError):
+        loop.step_error(times, run, times, np.roll(model, 1))
+
+
+def test_step_error_garbled_input():
+    times, run, model = responses()
+    run[3] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_error(times, run, times, model)
+    with pytest.raises(ValueError):
+        loop.step_error([], [], [], [])
+    with pytest.raises(ValueError):
+        loop.step_error(times, np.zeros(times.size), times, np.zeros(times.size))
+
+
+def test_linear_response_at_the_run_edges():
+    ref = 1e-9 + PERIOD * np.arange(30)
+    lock = dict(ref_edges=ref, errors=np.full(30, 50e-12))
+    filter = dict(r1=10e3, c1=12e-12, c2=0.4e-12, r3=20e3, c3=50e-15)
+    model, times, errors = loop.linear_response(lock, 10e-6, 6e9, filter)
+    assert times == pytest.approx(PERIOD * np.arange(30))
+    assert errors[0] == pytest.approx(50e-12, rel=1e-6, abs=1e-18)
+    # a late fb is pulled in, and overshoots once the loop has crossed over near 6 MHz
+    assert errors[10] < 25e-12
+    assert errors.min() < 0
+    assert model.n == 16
+
+
+def test_write_lock_with_model(tmp_path):
+    lock = dict(ref_edges=np.array([1e-9, 5e-9]), errors=np.array([50e-12, 40e-12]), vctrl=np.array([0.35, 0.36]))
+    loop.write_lock(tmp_path / "lock.csv", lock, np.array([50e-12, 41.5e-12]))
+    lines = (tmp_path / "lock.csv").read_text().splitlines()
+    assert lines[0] == "cycle,time_ns,phase_error_ps,vctrl_v,model_error_ps"
+    assert lines[2] == "1,5.0000,40.000,0.36000,41.500"
+
+
+def test_restart_state_leaves_the_settled_blocks_to_the_operating_point():
+    state = {"fb": 0.7, "xloop.p1": 0.1, "xloop.xdivm.s0": 0.7, "xloop.xvco.pf": 0.36, "xloop.xvco.ton": 0.2,
+             "xloop.xbias.start": 0.0, "xloop.pbias": 0.37, "xloop.xcp.tail": 0.2, "xloop.xlpf.mid": 0.35,
+             "xloop.xlpf.series": 0.30, "xloop.vc": 0.31, "vctrl": 0.32, "ref": 0.7, "xref.n_m0_g": 0.7}
+    start = loop.restarted(state, 0.35)
+    assert start == {"fb": 0.7, "xloop.p1": 0.1, "xloop.xdivm.s0": 0.7, "vctrl": 0.35, "xloop.vc": 0.35,
+                     "xloop.xlpf.series": 0.35}
+    held = loop.held_at(state, 0.35)
+    assert held["xloop.xvco.pf"] == 0.36 and held["xloop.xlpf.series"] == 0.35
+    assert "ref" not in held and "xref.n_m0_g" not in held

@@ -137,11 +137,13 @@ def test_params_list_matches_typical(typical):
 
 def test_params_reader_rejects(tmp_path):
     text = open(TYPICAL).read()
+    vdd_line = re.compile(r"^vdd\s+\S+\n", re.M)
+    assert len(vdd_line.findall(text)) == 1
     broken = tmp_path / "broken.txt"
-    broken.write_text(text.replace("vdd                 0.7", "vdd                 0.7.1"))
+    broken.write_text(vdd_line.sub("vdd 0.7.1\n", text))
     with pytest.raises(ValueError, match="expected a name and a number"):
         cold_start.read_params(str(broken))
-    broken.write_text(text.replace("vdd                 0.7\n", ""))
+    broken.write_text(vdd_line.sub("", text))
     with pytest.raises(ValueError, match="missing"):
         cold_start.read_params(str(broken))
     broken.write_text(text + "vdd 0.7\n")
