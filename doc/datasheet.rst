@@ -16,9 +16,14 @@ Oscillator and buffer
 Three current-starved slvt inverters (96 and 128 fins, 42 nm) run from a virtual supply fed by a PMOS tail. An NMOS
 V-to-I with a 2.5 kOhm source resistor sets the tuning part of the tail current through a 1:4 mirror. A floor current of
 190 bias units from ``pbias`` carries most of the ring current, so the ring always starts and its range does not rest on
-the resistor. Each ring node carries a binary bank of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS
-devices, and band 15 (every capacitor off) is fastest. The buffer puts one equal inverter on each ring node, drives the
-20 fF output from the first and takes the divider and monitor taps from the other two.
+the resistor. The floor's gate is filtered by 1 MOhm and 4 pF to vdd, a 40 kHz pole two decades below the loop
+bandwidth, so the noise of the bias cell and of the resistor stays out of the ring, and the capacitor to vdd holds the
+gate-source voltage under supply ripple. For about 45 ns after power-up (32 ns at ff, 59 ns at ss) a timed five-fold
+copy of the bias cell's two branches drives the gate directly, so the floor current is within 0.002 % of its final
+value 50 ns after a supply ramp. The copy then switches off and draws no current. Each ring node carries a binary bank
+of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS devices, and band 15 (every capacitor off) is fastest. The
+buffer puts one equal inverter on each ring node, drives the 20 fF output from the first and takes the divider and
+monitor taps from the other two.
 
 .. list-table:: osc bench, 16 bands by 7 points of vctrl over [0.2, vdd - 0.2] V
    :header-rows: 1
@@ -28,37 +33,41 @@ devices, and band 15 (every capacitor off) is fastest. The buffer puts one equal
      - ss
      - ff
    * - lowest frequency (band 0), GHz
-     - 1.884
-     - 1.709
-     - 2.431
+     - 1.888
+     - 1.711
+     - 2.435
    * - highest frequency (band 15), GHz
-     - 8.686
-     - 6.910
-     - 11.394
+     - 8.715
+     - 6.924
+     - 11.434
    * - smallest overlap of adjacent bands, % of the lower band's span
-     - 74.3
-     - 65.6
-     - 79.3
+     - 74.4
+     - 65.7
+     - 79.4
    * - bank ratio f15/f0 at mid-window
      - 3.16
      - 3.15
      - 2.99
    * - narrowest band span, % of its centre
-     - ±17.1
-     - ±10.9
-     - ±20.2
+     - ±17.2
+     - ±11.0
+     - ±20.3
    * - band and vctrl for 4 GHz
-     - 8, 0.367 V
-     - 10, 0.322 V
-     - 4, 0.375 V
+     - 8, 0.364 V
+     - 10, 0.320 V
+     - 4, 0.372 V
    * - Kvco at 4 GHz, GHz/V
-     - 5.96
-     - 4.96
-     - 6.20
+     - 6.00
+     - 4.99
+     - 6.25
    * - oscillator and buffer power at 4 GHz, mW
-     - 0.51
-     - 0.42
-     - 0.65
+     - 0.507
+     - 0.427
+     - 0.650
+   * - CPU seconds of the bench
+     - 479
+     - 522
+     - 397
 
 Kvco is about twice the 3 GHz/V of the plan's design point, because each band must span at least 10 % at ss. The loop
 keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 5 at tt.
@@ -96,20 +105,21 @@ Supply sensitivity
      - ss
      - ff
    * - TIE peak-to-peak, ps
-     - 8.13
-     - 8.41
-     - 8.83
+     - 4.82
+     - 5.55
+     - 5.34
    * - Kvdd at 100 MHz, GHz/V
-     - 0.92
-     - 0.87
-     - 1.08
+     - 0.58
+     - 0.64
+     - 0.65
    * - static Kvdd, GHz/V
-     - 1.33
-     - 1.76
-     - 1.24
+     - 1.35
+     - 1.77
+     - 1.26
 
-The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The bias filter on the floor
-current keeps the sensitivity at 100 MHz lower.
+The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The 40 kHz filter on the
+floor current's gate keeps the sensitivity at 100 MHz lower. The first cut, with a 32 MHz filter, gave 8.13, 8.41 and
+8.83 ps.
 
 Bias and charge pump
 --------------------
@@ -221,20 +231,36 @@ Only M = 4 to 11 divides correctly, so the logic must write only 6 to 10.
 Closed loop
 -----------
 
-The closed loop is shown in the specification's two-run form, because every block on transistors from a 50 ps error
-takes 27 to 34 minutes of CPU at tt and did not finish within 100 minutes at ss and ff. Both runs start from the band
-and vctrl that the bench's own oscillator runs find for 4 GHz at the running corner, with vctrl trimmed on the
-open-loop feedback rate. The phase error is taken at the detector's inputs for each reference cycle, as fb less ref.
+At tt the loop bench runs the closed loop with every block as transistors. At ss and ff it uses the specification's
+two-run form. Every run starts from the band and vctrl that the bench's own oscillator runs find for 4 GHz at the
+running corner, with vctrl trimmed on the open-loop feedback rate, and with the band's pump code. The phase error is
+taken at the detector's inputs for each reference cycle, as fb less ref.
 
-- The settling run keeps the detector, pump, filter and bias as transistors. The oscillator, buffer and both dividers
-  are one phase-domain stand-in (``model/spice/osc_div_model.sp``) whose tuning line is fitted at the lock point by
-  the same oscillator runs, and whose fb reaches the detector through a kit buffer in place of the counter's retiming
-  flop. It starts 50 ps off and runs 75 reference cycles. The rows lock and lock_drift take its
-  last ten cycles.
-- The transistor run has every block as transistors. It warms up for 120 ns, starts in lock with fb 20 ps late and
-  runs ten cycles. Each fb period must hold 2M = 16 output edges, and in every cycle with an error of 10 ps or more the
-  filter's charge must move in the sense that corrects it (up for a late fb). The charge is read from the filter's
-  node voltages a quarter period before each reference edge, with the capacitors taken from the netlist.
+Each run warms up in two parts. A 10 ns power-up from a supply ramp starts the ring and the dividers, which have no
+operating point of their own. The run then restarts from an operating point that keeps the state of the ring, buffer,
+dividers and detector and solves the bias, the oscillator's own bias and power-up timer, the pump and the filter, so
+the floor current's 4 us gate filter starts where it would be long after power-up. The ring period is within 0.05 ps
+of its final value 12 ns after the restart, and the restart runs for 20 ns.
+
+- The one run (tt) has every block as transistors. It starts 30 ps off and runs 45 reference cycles at a 1.5 ps
+  maximum step. The rows lock_typical, lock_typical_drift, lock and lock_drift take its last ten cycles, and each fb
+  period must hold 2M = 16 output edges.
+- The settling run (ss, ff) keeps the detector, pump, filter and bias as transistors. The oscillator, buffer and both
+  dividers are one phase-domain stand-in (``model/spice/osc_div_model.sp``) fitted at the lock point by the same
+  oscillator runs, whose fb reaches the detector through a kit buffer. It starts 50 ps off and runs 75 cycles at a
+  1 ps step, and the rows lock and lock_drift take its last ten cycles.
+- The transistor run (ss, ff) has every block as transistors. It starts in lock with fb 20 ps late and runs ten
+  cycles. Each fb period must hold 16 output edges, and in every cycle with an error of 10 ps or more the filter's
+  charge must move in the sense that corrects it (up for a late fb). The charge is read from the filter's node
+  voltages, with the capacitors taken from the netlist.
+
+The row model_agreement compares the linear loop of ``model/loop.py`` with the run that settles from a phase step,
+which is the one run at tt and the settling run at ss and ff. The model takes that run's operating point: the pump
+current at the band's code from the model bench's pump runs, Kvco from the oscillator runs, N = 16, and R1, C1, C2, R3
+and C3 of the lpf cell at the corner's scale. It starts from the run's first error and is read at the run's reference
+edges. The figure is the largest difference over the run as a share of that first error. In every run the transistor
+error begins to fall about one cycle before the model's, and it settles a few picoseconds from the model's, because
+the detector's static offset is not modelled.
 
 .. list-table:: loop bench, N = 16 (``signoff sim signoff/skovel.toml loop --corner CORNER``)
    :header-rows: 1
@@ -244,56 +270,68 @@ open-loop feedback rate. The phase error is taken at the detector's inputs for e
      - ss
      - ff
    * - band, pump code, Kvco GHz/V
-     - 8, 5, 5.96
-     - 10, 5, 4.96
-     - 4, 4, 6.20
-   * - settling run, largest phase error over the last ten cycles, ps
-     - 2.42
-     - 5.59
-     - 0.90
-   * - settling run, change across the last ten cycles, ps
-     - 0.39
-     - 0.39
-     - 0.59
-   * - settling run, time to stay within 10 ps, ns
-     - 92
-     - 104
+     - 8, 4, 6.001
+     - 10, 5, 4.994
+     - 4, 4, 6.249
+   * - run that settles, initial error, ps
+     - one run, 29.95
+     - settling run, 50.00
+     - settling run, 50.01
+   * - largest phase error over the last ten cycles, ps
+     - 2.888
+     - 5.719
+     - 1.061
+   * - change across the last ten cycles, ps
+     - 0.689
+     - 0.412
+     - 0.656
+   * - time to stay within 10 ps, ns
+     - 32
+     - 32
      - 116
-   * - settling run, output frequency, GHz (2M times the fb rate)
-     - 4.0000
-     - 4.0000
-     - 3.9999
+   * - output frequency, GHz
+     - 3.99992 (output edges)
+     - 3.99995 (2M times the fb rate)
+     - 3.9999 (2M times the fb rate)
+   * - output edges a fb period
+     - 16
+     - 16 (transistor run)
+     - 16 (transistor run)
    * - transistor run, error at the start and after ten cycles, ps
-     - 20.1, 1.7
-     - 20.0, -0.6
-     - 20.0, 5.0
-   * - transistor run, output edges a fb period
-     - 16
-     - 16
-     - 16
+     - not run
+     - 19.96, 2.71
+     - 20.00, 12.74
    * - transistor run, cycles judged, corrected in the wrong sense
+     - not run
      - 5, 0
-     - 5, 0
-     - 6, 0
+     - 9, 0
    * - transistor run, net pump charge in the first cycle, fC
-     - 0.224
-     - 0.241
-     - 0.211
-   * - CPU seconds of the closed runs (settling 124 devices, transistor 289)
-     - 462, 215
-     - 470, 209
-     - 461, 204
+     - not run
+     - 0.2385
+     - 0.2144
+   * - model, Icp µA, crossover MHz, phase margin degrees
+     - 7.946, 4.708, 61.94
+     - 10.135, 5.776, 61.60
+     - 9.244, 4.733, 58.84
+   * - model against the run, largest difference, % of the step (cycle)
+     - 10.82 (3)
+     - 14.98 (4)
+     - 10.39 (3)
+   * - CPU seconds of the closed runs
+     - 946.5 (299 devices, 181 ns)
+     - settling 597.5, transistor 282.2
+     - settling 636.7, transistor 318.6
 
-Both runs at tt are plotted in ``doc/plots/lock_settle_tt.png`` and ``doc/plots/lock_transistor_tt.png``. The first
-cycle's charge agrees with Icp times the error (code 5 is about 10 µA, times 20 ps, is 0.2 fC). The
-transistor run's error falls smoothly from 20 ps without overshoot, and the settling run's residual error decays along
-the R1 C1 tail. The two runs go side by side, so the bench takes about 20 minutes of wall time a corner, of which 2.5
-minutes are the oscillator runs. This is a noiseless transient, so its residual error is no measure of random jitter.
+The pump code at tt is 4, from round(9 x 3 / Kvco) with Kvco 6.001 GHz/V, which lies at the rounding boundary (4.499).
+The one run at tt is plotted with the model's response in ``doc/plots/lock_tt.png``, and the settling and transistor
+runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. At ff the transistor run's
+error falls more slowly than with the first cut's oscillator (12.7 ps after ten cycles against 5.0 ps), and every
+judged cycle is corrected in the right sense. These are noiseless transients, so their residual error is no measure of
+random jitter.
 
-An earlier one-run form, every block on transistors for 75 cycles from 50 ps, met both rows at tt (3.26 ps, drift
-0.80 ps, 1,606 CPU seconds for the closed run). Its transient is in ``doc/plots/lock_tt.png`` and is kept as
-``python3 benches/loop.py --form one`` under ``signoff sim``'s environment. It warms up for 60 ns only, so the ring
-was still speeding up, and the error undershot to -28 ps near 50 ns.
+ngspice's statistics show that ss, ff and tt take the same time points and iterations for a simulated nanosecond
+(10,038 points and 2.98 to 3.12 iterations a point for 10 ns at a 1 ps step, none rejected). The one run at ss and ff
+is therefore not slower per nanosecond than at tt. It was not run at ss or ff here, and the two-run form stays there.
 
 The loop was brought up on behavioural stand-ins (``model/spice/``), with blocks swapped for transistors one at a time.
 

@@ -26,29 +26,33 @@ First review
      - blocks lock_time
      - The last step counts bands b and b + 1 and keeps the one nearer 64. The search fails if that count is off by
        more than 4.
-     - Logic bench with the target at 10, 50 and 90 % of the top step, below band 0 and beyond band 15. Model cold
-       start at ss with N = 20 and at ff with N = 12. Open (logic and model not built).
+     - Logic bench: the targets at 10, 50 and 90 % of the top step lock on bands 14, 14 and 15, 1 % and 4 % below
+       band 0 lock on band 0, and 1 % beyond band 15 ends in FAIL. The model bench's cold start at every N and
+       corner (lock_time). Closed.
    * - R2
      - A loop 0.5 % low counts 31, 32, 32, 32 and is declared locked while it slips. At 1.5 % low the sequencer waits
        forever.
      - blocks logic_bench
      - Lock after three windows of exactly 32, loss after two bad windows in a row, and a 2 us time-out with one more
        search before FAIL. C3 below tightens the loss rule.
-     - Logic bench with the oscillator clamped 0.5 % and 1.5 % low and a drift after lock. Open (logic not built).
+     - Logic bench: clamped 0.5 % low, LOCKED never holds for 500 cycles and the second loss ends in FAIL; 1.5 % low
+       never locks; a drift after lock is flagged. Closed.
    * - R3
      - In lock the fb and ref edges coincide, so a synchroniser on the ref edge reads window boundaries at random and
        drops lock about every 0.5 us.
      - latent loss of lock
      - The Gray counter on fb is sampled on the falling ref edge, 2 ns from the aligned edges, and timed as a
        half-cycle path.
-     - Logic bench with a random synchroniser model near its edge. Open (logic not built).
+     - Logic bench: no loss of lock over 10,000 cycles with fb at ref +-3 ps and a synchroniser that returns old or
+       new at random within 15 ps of its edge, and two missing edges flagged after 7 cycles. Closed.
    * - R4
      - The first filter values gave 51.3 degrees with the detector delay at tt and under 50 degrees at ss.
      - blocks phase_margin
      - R1 10 k, C1 12 p, C2 0.4 p, R3 20 k, C3 50 f, Icp 18 uA at Kvco 3 GHz/V. Icp per corner comes from the pump
        bench.
-     - Known-answer test of the linear loop model and the model's margin and bandwidth rows. Open (model not built).
-       The filter values are in ``cells/lpf.sp``.
+     - ``tests/test_model_loop.py`` reproduces the plan's 62.0 degrees, 5.28 MHz crossover and 8.34 MHz bandwidth,
+       and 55.8 degrees and 5.05 MHz for the first filter without the delay (the review's 5.85 MHz was not
+       reproduced). The model bench's phase_margin and bandwidth rows at every corner. Closed.
    * - R5
      - A bank ratio of 2.35 against a ring spread of 1.83 leaves band 0 at ff above 3.0 GHz.
      - blocks range_low or range_high
@@ -62,7 +66,8 @@ First review
      - Start and stop are levels set by edges n and n + 1 and cleared after the retime. Freeze only on a 1 to 0 change
        of hit[0]. The monitor stays idle until lock.
      - monitor bench prints the freeze code and checks that the frozen period lies between the measured D(k - 1) and
-       D(k), with (k - 1) u and k u printed beside it. Run at tt (freeze at 31 as predicted). Logic cases open.
+       D(k), with (k - 1) u and k u printed beside it (freeze at 31, 24 and 36 as predicted). Logic bench cases for
+       hit[0] = 0 at code 0, arming during band search and a search during VDL pass. Closed.
    * - R7
      - The start path carried six multiplexer delays at code 0 and the stop path none, which skews calibration by at
        least 7.8 %.
@@ -82,11 +87,10 @@ First review
      - monitor row fails by time-out
      - The bench predicts the freeze code, climbs from 4 codes below it and samples a short sequence. Every bench sets
        its minutes.
-     - CPU time and device count of the first monitor and loop runs are in the datasheet. The whole settling on
-       transistors took 27 to 34 minutes of CPU at tt and timed out at ss and ff, so the loop bench now uses the
-       two-run form: a settling run with the phase-domain oscillator and dividers (124 devices, about 460 CPU s) and
-       ten cycles on transistors started in lock (289 devices, about 210 CPU s), side by side, about 20 minutes a
-       corner.
+     - CPU time and device count of the monitor and loop runs are in the datasheet. The loop bench runs every block
+       on transistors at tt (1,292 CPU s for warm-up, trim and closed run) and the two-run form at ss and ff. The
+       monitor bench sets its minutes and finishes at every corner, but its cost is still above what a 2-core CI run
+       allows (F5 below).
 
 Second review
 -------------
@@ -106,7 +110,8 @@ Second review
      - latent loss of lock
      - Size each band's span for the search residual plus the full supply and temperature drift, and add a model case
        that locks at one extreme and moves to the other.
-     - Open (model not built).
+     - The model case band_drift_case locks at one supply and temperature extreme and moves to the other. vctrl
+       leaves the window at every N, so this stays open with F2.
    * - C2
      - At a major carry of a binary coarse line, codes 32 and 31 use different buffers, so mismatch moves the
        calibration ratio r by about 11 % at one sigma.
@@ -121,13 +126,14 @@ Second review
      - latent wrong lock
      - Keep a signed running total of fb edges less reference cycles from the declaration of lock and report loss when
        it moves by two.
-     - Logic bench with a 0.5 % error. Open (logic not built).
+     - Logic bench: 0.5 % and 1.2 % slow after lock, loss reported after 304 and 130 cycles. Closed.
    * - C4
      - A write of M from 8 to 9 at tt moves vctrl above the window in the old band, without a cycle slip, so LOCKED
        stays set with the old band and pump code.
      - latent wrong lock
      - Every write of M clears LOCKED and restarts the band search.
-     - Logic bench with single-step changes of M in both directions. Open (logic not built).
+     - Logic bench: M = 9 relocks on band 9 at vctrl 0.392 V and M = 7 on band 6 at 0.379 V, each after a new
+       search. Closed.
    * - C5
      - With modulation at exactly fref/8, eight samples a code repeat the same four phases, so r reads 2.5 instead of
        2.69 and the reading is 4.1 ps off before any mismatch.
@@ -141,4 +147,77 @@ Second review
      - 12-bit histogram bins fill in 16 us on a quiet clock, after which saturation or wrapping corrupts the reading.
      - wrong reading
      - Stop every bin together when one reaches 4,095, set a done flag and hold until cleared.
-     - Logic bench. Open (logic not built).
+     - Logic bench case c6_saturation. Closed.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review: netlists, benches, datasheet, failure notes, the lock and tuning
+plots, and short runs of the divider and the oscillator. Each finding below is a failing case in that tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - F1
+     - The floor current (about 369 uA in Nfix at tt) has its gate filtered by Rpb 20 kOhm and Cpf 0.25 pF, a pole
+       near 32 MHz, above the loop's crossover near 6 MHz. Its noise acts like about 118 nV/sqrt(Hz) on vctrl and
+       alone integrates to 9 to 17 ps rms against the 5 ps row.
+     - blocks random_jitter
+     - The floor's gate filter is now 1 MOhm and 4 pF to vdd, a 40 kHz pole, and a timed copy of the bias cell drives
+       the gate for about 45 ns after power-up so the floor current still settles within 50 ns. The noise budget
+       names the floor, its filter resistor and the bias as sources.
+     - ``.noise`` of the floor path gives 8 pA/sqrt(Hz) at 10 MHz against 132. The model bench's noise budget
+       (random_jitter) at tt, ss and ff, with the floor at about 1 ps and its filter at about 1.2 ps. Closed.
+   * - F2
+     - The ring's frequency rises with temperature, three quarters of it from the bias current, so vctrl moves about
+       175 mV from 0 to 100 °C at one band. A search at one extreme that then heats or cools leaves the pump's window.
+     - latent loss of lock
+     - Cut the frequency's temperature coefficient and run the crossings. Not made yet.
+     - The model case band_drift_case (``make cold-start``) shows vctrl leaving the window at every N in both
+       directions. Open, listed in ``signoff/pending``.
+   * - F3
+     - The monitor row is taken at one favourable modulation phase and rate. At 5/11 of the reference a run of the
+       same bench at tt read 12.0 ps for 20 ps, because the in-place calibration takes the modulation for a shift
+       between codes.
+     - blocks monitor_accuracy
+     - A step calibration that the clock's own jitter cannot bias, the worst of several rates and phases, and the
+       monitor under its own state machine. Not made yet.
+     - Open. The monitor row is still taken at 9/28 of the reference and one phase.
+   * - F4
+     - Every bench tied the filter's preset low, so the vdd/2 network, the precharge of C1 and the release were never
+       simulated, and the lock runs started with vctrl trimmed to the exact frequency.
+     - cold start unverified
+     - A transistor bench of the preset (``benches/preset.py``) gives vc against vdd/2, the settling time and the step
+       at release, and the model bench fits the preset's time constant and resistance that the cold start uses.
+     - preset bench at tt, ss and ff (vc 2.08, 0.15 and 3.51 mV from vdd/2, settled to 1 mV in 267, 371 and
+       187 ns). The model's lock_time row starts from the preset. At ss the preset settles after the search's first
+       count, which stays listed (preset_first_count).
+   * - F5
+     - A clean-clone ``.ci/run`` took 352 CPU minutes, most of it the monitor bench (2,824 to 3,978 CPU s a corner).
+       On a 2-core machine that is near 3 hours, past CI's 120 minutes.
+     - submissions fail to land
+     - ``.ci/run`` prints its CPU time. The monitor's long run is split into pieces, with a 5 ps step where nothing
+       switches and a burst of the clock under test around the measured pair, from 221,704 to 166,781 Newton
+       iterations at tt with the same figures.
+     - The CPU total printed by ``.ci/run``. Open: the monitor bench still takes about 2,500 CPU s a corner, and
+       the whole run stays above 200 CPU minutes (listed as monitor_run_time).
+   * - F6
+     - lock_typical is the row for lock on transistors at tt, but its figure came from the settling run, whose
+       oscillator, buffer and dividers are a phase-domain stand-in.
+     - lock row not on transistors
+     - At tt the loop bench runs every block on transistors from a 30 ps error for 45 cycles at a 1.5 ps step after a
+       10 ns power-up and an operating-point restart. ss and ff keep the two-run form.
+     - loop bench at tt: 2.888 ps, drift 0.689 ps, 1,292 CPU s for warm-up, trim and closed run. ngspice's
+       statistics show no extra cost a nanosecond at ss. Closed.
+   * - F7
+     - The monitor bench keeps the clock's edges at least 40 ps after arm and the edge before 25 ps ahead, so the gate
+       is never shown with an edge at arm, and a 20 ps modulation at a fifth of the reference cannot be run.
+     - monitor reading unverified for most modulations
+     - Show the gate with an edge swept across arm and give the own loop's margin. Not made yet.
+     - Open.

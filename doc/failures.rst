@@ -41,6 +41,28 @@ TIE inflated by a slow bias filter
 Too few edges in the slowest bands
    Band 0 at ss gave only 3 edges in a 1.8 ns window. Bands 0 to 3 now run for 3.0 ns.
 
+Floor-current noise above the loop bandwidth
+   The floor current's gate filter of 20 kOhm and 0.25 pF (a 32 MHz pole) passed 132 pA/sqrt(Hz) to the ring at
+   10 MHz, from the filter resistor (92), the bias cell (about 93) and Nfix itself (8), about 17 ps rms of estimated
+   jitter at tt. The filter is now 1 MOhm and 4 pF (40 kHz), which leaves 8 pA/sqrt(Hz) and about 1.6 ps.
+
+Anti-parallel diodes as a fast-settle path
+   Four-fin slvt diodes across the 1 MOhm resistor left the floor current 99.9 % low at 60 ns and 83 % low at 1 us
+   after a supply ramp, because the bias cell's 20 uA cannot discharge 4 pF and the diodes stop conducting 0.1 to
+   0.2 V early. A timed copy of the bias cell now drives the gate for the first 45 ns.
+
+PMOS pass device to the floor gate
+   A PMOS switch from the bias copy stalled near 0.37 V for lack of gate drive, and its leakage from a floating node
+   moved the gate by 4.4 mV. An NMOS switch held at -0.37 V gate-source leaks 26 uV at ff and 100 °C.
+
+Offset of the bias copy
+   A sink mirrored with its drain 0.1 V above the bias diode left the floor gate 1.8 mV off at ff (2.7 % of the
+   floor current). Copying both bias branches, resistor included, brings the error to 0.1 %.
+
+A larger floor filter
+   A 2 MOhm filter resistor would cut its noise to about 0.85 ps, but gate leakage then leaves a floor residual of
+   0.3 to 0.8 % that drifts over 8 us. The 1 MOhm value was kept.
+
 Bias and charge pump
 --------------------
 
@@ -207,6 +229,33 @@ Monitor accuracy, attempt 2
    The rest of the error comes from a local unit 5 % above the line's average, the Vernier's first cell switching
    6.5 ps early and uneven Vernier cells, none of which the in-place calibration can see.
 
+Truncation-error steps in the long run
+   With a 10 to 20 ps maximum step and chgtol 1e-16 over the whole long run, the first cycle's interval at tt read
+   12.54 ps against 14.16 ps at the fixed 2.5 ps step, and iterations fell by only 15 to 35 %, because the line's edges
+   then ran at about 2 ps with a fifth of the points rejected. The long run keeps the fixed step wherever a source or
+   the measured pair moves.
+
+Divergence at a larger step
+   With the default chgtol, any maximum step of 5 ps or more ended in "timestep too small" at a kit buffer's input gate
+   within the first 100 ps. A ramped supply, gear, itl4=50 and forced 2.5 ps steps for the first 60 ps did not help.
+   With chgtol 1e-16 a 10 ps step diverged on the retime edge at tt and between edges at ff. The quiet pieces of the
+   long run use a 5 ps step, and no source moves in them.
+
+Restart from node voltages
+   wrnodev writes only circuit nodes, so a restart with uic left the devices' internal nodes at zero and put a 34 mV
+   glitch on the next node. Each piece of the long run starts from an operating point with every node held by .ic,
+   which restarts within 7 uV.
+
+Idle edges of the clock under test
+   With a free-running clock under test, the quiet stretch of a cycle took 1,900 iterations against 620 with a burst of
+   six periods around the measured pair, because every idle edge through the kit buffer needs fine steps.
+
+Monitor bench cost (finding F5)
+   Pieces, quiet stretches at 5 ps and the burst cut the bench from 221,704 to 166,781 Newton iterations at tt (about
+   3,300 to about 2,500 CPU s a corner at the idle rate), against about 900 s that a 2-core CI run needs. The fine
+   pieces hold 104,000 of those iterations, and their step decides what is measured, so the rest of the cut needs a
+   different measurement scheme. It stays open.
+
 Closed loop
 -----------
 
@@ -228,7 +277,10 @@ Tuning about 1 % off in steady state
    loop bench trims vctrl on the open-loop feedback rate, at most twice, to within 0.1 %.
 
 Time step too small at 2 ps
-   Always reported at the kit reference buffer's nodes. The loop bench uses a 1 ps maximum step.
+   Runs of the whole loop at 2 or 3 ps stopped within 1.4 to 7.4 ns with the time step too small, with trap, with
+   damped trap (xmu 0.45) and with gear. It was reported at whatever drives ref (the kit buffer's gate node or a plain
+   inverter pair) or at the copy of fb in the warm-up. A 1.5 ps step runs and moves the ring period by 0.007 % against
+   1 ps, which the trim absorbs. The one run uses 1.5 ps and the two-run form 1 ps.
 
 Metastable detector at the operating point
    The detector's latches solved to a metastable point (up = dn = 0.39 V). The warm-up lets ref follow fb through the
@@ -283,3 +335,123 @@ Whole-IP power run
 Power run started with uic
    Started with uic, the ring restarted slow, fb fell 0.5 to 1 ns behind ref, and a start-up glitch on ref was read as
    an edge. Every node is now held at its warm-up or power-up voltage in the operating point, as in the loop bench.
+
+Floor filter unsettled by a power-up
+   The oscillator's 4 us gate filter on the floor current would take microseconds to settle after a supply ramp, and
+   its fast-settle copy releases at about 45 ns. The loop's warm-up now powers up for 10 ns and restarts from an
+   operating point that solves the bias, the oscillator's bias and timer, the pump and the filter, keeping the ring,
+   buffer, divider and detector state. The ring period is within 0.05 ps of its final value 12 ns later. This replaces
+   the 60 and 120 ns warm-ups.
+
+Whole warm-up repeated
+   A warm-up that ended inside a detector pulse or too close to an fb edge was repeated from power-up with its trims,
+   which could triple the cost of a corner. It now runs on for 1.5 ns, twice at most.
+
+Elapsed time reported as CPU time
+   ngspice's "Total analysis time" follows wall time (15.5 s against 13.2 s of user CPU alone, 40.7 s beside three
+   other runs). The loop and monitor benches read the CPU time of each ngspice process from the operating system.
+
+Loop cost at ss (finding F6)
+   The one run at ss was said to take over 100 minutes against 27 to 34 at tt. ngspice's statistics show that ss, ff
+   and tt take the same points and iterations for a simulated nanosecond (10,038 points and 2.98 to 3.12 iterations a
+   point for 10 ns at 1 ps, none rejected), so there is no stiff node or step-control problem at ss. The excess came
+   from elapsed-time limits on a loaded machine and from repeated whole warm-ups. The two-run form stays at ss and ff.
+
+Lock run too long from 50 ps
+   The R1 C1 tail keeps the drift across the last ten cycles near 1.7 to 1.9 ps for 40 to 50 cycles after a 50 ps
+   error. The one run starts 30 ps off, three times the lock limit, and runs 45 cycles.
+
+Loose test tolerances
+   Ten pytest.approx checks on picosecond and picofarad values used pytest's default absolute tolerance of 1e-12, so
+   they could not fail, and two of their expected capacitances were wrong (12.15 pF where the netlist gives
+   12.00015 pF). Each check now sets its tolerance.
+
+Model and preset
+----------------
+
+Preset run stalled
+   The preset bench's first 20 ns had not finished after 2 minutes, because the kit buffers' leakage stalls ngspice at
+   the default abstol. abstol 100 pA and chgtol 1e-16 C bring 600 ns to about 13 s.
+
+Preset network fit
+   Fitting two conductances to the preset transient's currents gave 28 kOhm for vc, because vc and C1 move together.
+   DC injections into both nodes, with the row sums of the conductance matrix, give 10.5 kOhm and 63 ns at tt.
+
+Monitor runs in the model bench
+   The whole-line, gate and 16-cell Vernier runs each took 4 to 7 CPU minutes, too long for every corner. At the
+   corners the model bench measures one octet of the line and 4 Vernier cells, and writes the line's offset and the
+   gate's skew as 0. The typical set made by ``signoff sim signoff/skovel.toml tables --corner tt`` has the whole line.
+
+Pump code tie
+   Equal distances to the design point were decided by float rounding. Ties now go to the smaller current.
+
+Random jitter at ss, attempt 1
+   With the pump table at the plan's design point (18 uA at 3 GHz/V and N = 16), band 10 at ss took code 4 from the
+   typical table, a loop bandwidth of 7.4 MHz, and the noise budget gave 5.19 ps against 5 ps. R3 (2.86 ps), R1, the
+   ring's PMOS devices and the tail mirror lead, and all of them fall as the loop widens. The design point was raised
+   by a third (24 uA at 3 GHz/V), which gives code 6 at band 10, 4.52 ps at ss in a run of the budget alone, and
+   bandwidths of 11.0 to 11.7 MHz at tt.
+
+Control logic
+-------------
+
+Lock declared on a loop 0.5 % slow
+   Three exact 32-cycle windows cannot see one slip in 200 cycles, so a loop pinned 0.5 % slow was declared locked
+   twice, for at most 289 cycles, before the running total dropped it. A lock lost within 500 cycles now counts as a
+   failed attempt, so the second one ends in FAIL.
+
+Freeze check one code late
+   The logic bench first read the retimed hit at the falling edge, where the retime cell loads it, paired each sample
+   with the next code and expected a freeze at code 33 where the logic froze at 32. The bench now reads at the rising
+   edge, as the logic does.
+
+Reset that starts low
+   A reset line that starts low never gives a falling edge, so the asynchronous resets first acted at the first clock
+   edge and the fb counter stayed unknown. The benches start reset high and pull it low at 1 ps.
+
+Pump on during the band search
+   The pump ran the band's code while the preset held vc, and its current through the 4.3 kOhm preset path moved vc
+   between 0.320 and 0.396 V in the model at tt, which shifted the search's counts by up to 2. The logic now drives
+   pump code 0 while preset is high.
+
+Real-number model
+-----------------
+
+Time read inside a package function
+   Calling $realtime inside a package function printed thousands of vpip_scope_from_handle errors in Icarus. Each
+   module now reads the time itself.
+
+Slow filter refresh
+   Publishing vc and vctrl at every 10 uV took 49 s for 2.3 us while the pump acted through the preset. Thresholds of
+   0.1 and 0.5 mV took 9 s with the same lock point (0.21 ps apart).
+
+Delayed assignments in Verilator
+   Verilator takes the right-hand side of a delayed non-blocking assignment when the delay ends and keeps only the
+   last pending one, so the detector model never reset. Each block now has one timer, constant per-edge delayed
+   assignments and blocking delays in the detector.
+
+Level-sensitive Vernier block
+   Verilator runs a block on a bare level list as combinational logic, so the Vernier model took its start time at
+   stop and read 2 ones instead of 12. Edge events fixed it.
+
+M written too early
+   M written on the first cycle after reset release was lost in the logic's two-flop reset synchroniser, so every N
+   locked at M = 8. The cold start writes M 4 cycles later and checks it in the log.
+
+Drift case shifted the wrong way
+   The first band drift case shifted the tuning table by the vctrl movement instead of its negative, so vctrl moved
+   the wrong way. The shift is now the negative movement, with a test.
+
+Noise budget
+------------
+
+Kick phases clustered
+   Kicks scheduled on the nominal 4 GHz period fell into 8 phases because the ring ran 0.16 % slow. A short run now
+   measures the period before the kicks are placed.
+
+Time step too small at the kicks
+   Kick breakpoints a few femtoseconds off the 1 ps grid stalled the solver. Kick times are rounded to the step.
+
+Pump noise overstated
+   Holding the dump node in .noise opened the replica loop and gave the amplifier's 550 pA/sqrt(Hz) of flicker at
+   10 kHz. The idle-state noise of the dump node times its admittance gives 0.25 pA/sqrt(Hz) at 10 kHz.

@@ -2,19 +2,20 @@
 
 Skovel is an integer-N charge-pump PLL for the network-on-chip clock of a switch ASIC, on the ASAP7 predictive FinFET
 kit. It multiplies a 250 MHz reference by N = 12 to 20 (3.0 to 5.0 GHz in 0.5 GHz steps) at 0.7 V ±5 % over 0 to
-100 °C. It carries a built-in period-jitter monitor, a Vernier delay line behind a coarse delay-locked line, ported
-from a 90 nm design. Every analog block is a hand-written SPICE subcircuit simulated in ngspice 45. This is a
-pre-layout design, so every figure below comes from the schematic. The lock rows come from the loop's settling run,
-in which the oscillator and dividers are a phase-domain stand-in fitted at each corner, as the table names.
+100 °C. It calibrates itself: after reset its control logic presets the loop filter, searches the oscillator's 16 bands,
+closes the loop with the band's pump code and declares lock. It carries a built-in period-jitter monitor, a Vernier
+delay line behind a coarse delay-locked line, ported from a 90 nm design. Every analog block is a hand-written SPICE
+subcircuit simulated in ngspice 45, the control logic is synthesisable SystemVerilog, and every block has a
+real-number model fitted at each corner. This is a pre-layout design, so every transistor figure below comes from the
+schematic, and the lock time, bandwidth, phase margin and random jitter come from the model.
 
-The loop, its dividers and the monitor exist as first-cut transistors. The control logic, the real-number model, the
-noise budget and the OpenROAD flow are not built yet, and the sign-off verdict is SIGNOFF OPEN (see
-`signoff/pending`).
+The OpenROAD flow of the logic, the mismatch run, the doubled wire loads and the corner crossings are not built yet,
+and the sign-off verdict is SIGNOFF OPEN (see `signoff/pending`).
 
 ## Block diagram
 
 ```
- ref 250 MHz ─────────────────────────────────────────────────────────► logic (not built yet)
+ ref 250 MHz ─────────────────────────────────────────────────────────► logic (rtl/skovel_ctrl)
       │                                                                  │ band[3:0] icp[3:0] m[3:0] preset
       ▼                                                                  ▼
    ┌─────┐ up/dn ┌────┐  vc  ┌─────┐ vctrl ┌───────────┐ p1..p3 ┌─────┐
@@ -36,7 +37,7 @@ noise budget and the OpenROAD flow are not built yet, and the sign-off verdict i
 | `pfd` | tri-state detector from static flops and a NAND reset | 54 |
 | `cp` | current-steering pump, replica amplifier on the dump node, Icp = 2 µA × code | 43 |
 | `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 20 k and C3 48.9 f, switched vdd/2 preset | 6 |
-| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current | 30 |
+| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current behind a 40 kHz gate filter | 40 |
 | `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
 | `div2` | TSPC divide-by-2 | 13 |
 | `divm` | synchronous down-counter, M = 6 to 10, retimed output | 112 |
@@ -53,59 +54,75 @@ Figures are from the schematic, each printed by the bench named in the last colu
 `signoff sim signoff/skovel.toml BENCH --corner CORNER`, and the same figures came out of the last whole `.ci/run`.
 The limits are the specification's, except the two marked as the loop bench's own checks, which fail the bench.
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | ≤ 3.0 | 1.884 | 1.709 | 2.431 | osc |
-| highest frequency, GHz | ≥ 5.0 | 8.686 | 6.910 | 11.394 | osc |
-| adjacent band overlap, % | ≥ 10 | 74.3 | 65.6 | 79.3 | osc |
-| supply-induced jitter, ps TIE pp | ≤ 25 | 8.13 | 8.41 | 8.83 | supply |
-| reference spur, dBc | ≤ -32 | -95.2 | -80.4 | -103.5 | spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.42 | 5.59 | 0.90 | loop, settling run |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.39 | 0.39 | 0.59 | loop, settling run |
-| lock, output edges a fb period, transistor run | 16 (bench check) | 16 | 16 | 16 | loop, transistor run |
-| lock, cycles corrected in the wrong sense, transistor run | 0 (bench check) | 0 of 5 | 0 of 5 | 0 of 6 | loop, transistor run |
-| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.554 | | | power |
-| lock time, bandwidth, phase margin, random jitter | | model not built | | | model |
+| lowest frequency, GHz | ≤ 3.0 | 1.888 | 1.711 | 2.435 | schematic, osc |
+| highest frequency, GHz | ≥ 5.0 | 8.715 | 6.924 | 11.434 | schematic, osc |
+| adjacent band overlap, % | ≥ 10 | 74.4 | 65.7 | 79.4 | schematic, osc |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 4.82 | 5.55 | 5.34 | schematic, supply |
+| reference spur, dBc | ≤ -32 | SPURTT | SPURSS | SPURFF | schematic, spur |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.888 | 5.719 | 1.061 | schematic, loop (one run at tt, settling run at ss and ff) |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.689 | 0.412 | 0.656 | schematic, loop (same runs) |
+| lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
+| lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 5 | 0 of 9 | schematic, loop (transistor run) |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 10.82 | 14.98 | 10.39 | model and schematic, loop |
+| lock time from cold start, worst N, µs | ≤ 3 | LTTT | LTSS | LTFF | model, model |
+| closed-loop bandwidth, MHz | 4 to 20 | BWTT | BWSS | BWFF | model, model |
+| phase margin, degrees | ≥ 50 | PMTT | PMSS | PMFF | model, model |
+| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | RJTT | RJSS | RJFF | model and noise budget, model |
+| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | schematic, monitor |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | POWTT | | | schematic, power |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 
-The closed loop is shown in the specification's two-run form, because the whole settling on transistors takes over
-30 minutes a corner. The settling run keeps the detector, pump, filter and bias as transistors, with the oscillator and
-dividers as a phase-domain stand-in fitted to the corner's own oscillator runs, and settles from a 50 ps error over 75
-reference cycles. The transistor run has every block as transistors for ten cycles, started in lock with fb 20 ps late,
-and shows the right count and a correction of the right sign. Supporting figures from the same runs are in
-`doc/datasheet.rst`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (osc, tt), and the two lock runs at tt in
-`doc/plots/lock_settle_tt.png` and `doc/plots/lock_transistor_tt.png` (loop, tt). `doc/plots/lock_tt.png` is an earlier
-one-run transient with every block as transistors at tt (3.26 ps, drift 0.80 ps).
+Each figure was printed by the bench named in the last column, run as `signoff sim signoff/skovel.toml BENCH --corner
+CORNER`, and the same figures came out of the last whole `.ci/run`. The limits are the specification's, except the two
+marked as the loop bench's own checks, which fail the bench. The model rows hold at every N = 12 to 20, and the table
+gives the worst. Random jitter is an estimate from the oscillator's simulated impulse sensitivity and the devices'
+noise from `.noise`, with the reference taken as noiseless. It is not a measured jitter.
+
+At tt the closed loop runs with every block as transistors from a 30 ps error for 45 reference cycles. At ss and ff it
+uses the specification's two-run form: a settling run with a phase-domain oscillator and dividers fitted to the
+corner's oscillator runs, and ten cycles on transistors alone started in lock. The model's phase-step response is
+compared with the run that settles. The tuning curves at tt are in `doc/plots/tuning_tt.png` (osc, tt), the lock
+transients in `doc/plots/lock_tt.png` (loop, tt), `doc/plots/lock_settle_ss.png` and
+`doc/plots/lock_transistor_ss.png` (loop, ss), and the phase noise by source in `doc/plots/phase_noise_tt.png` (the
+noise budget at tt). Supporting figures are in `doc/datasheet.rst`, the logic's ports and registers in `doc/logic.rst`.
 
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, GNU make, and `signoff`, the sign-off command that judges every row against the locked limits.
+`requirements.txt`, Icarus Verilog, Verilator and Yosys, GNU make, and `signoff`, the sign-off command that judges every
+row against the locked limits.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
 ## Running
 
-The typical closed-loop lock (the settling run and the transistor run):
+The typical closed-loop lock, every block as transistors:
 
     python3 -m pip install -r requirements.txt
     make sim BENCH=loop CORNER=tt
 
-The tests, as CI runs them (unit tests of the measurement code, then the whole sign-off):
+The tests, as CI runs them (unit tests of the measurement code and the models, the logic's lint, compile and
+synthesis, then the whole sign-off):
 
     make check
 
-`bash .ci/run` installs the Python packages into `build/venv`, prints the pending list and runs `make check`. Long
-characterisation runs that CI leaves out are `make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier
-CORNER=tt`.
+`bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time. The model's cold start at N = 12 to 20
+with the band drift case is `make cold-start`. The rtl's pump table and the typical model parameters are regenerated
+with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
+`make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `skovel_loop.sp` and `skovel.sp` |
-| `benches/` | the command benches and their measurement code |
+| `rtl/` | the control logic, one module a file, with the generated pump table |
+| `benches/` | the command benches and their measurement code, and the logic and cold-start testbenches |
+| `model/` | the linear loop (`loop.py`), the noise budget (`noise.py`) and the real-number models (`rnm/`) |
 | `model/spice/` | behavioural stand-ins: the phase-domain oscillator and dividers of the loop's settling run, and those used to bring the loop up |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurement code and the models, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures and the logic's rules |
