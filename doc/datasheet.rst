@@ -381,6 +381,201 @@ The loop was brought up on behavioural stand-ins (``model/spice/``), with blocks
 
 The steps with divm, div2 and buf alone as transistors were not finished.
 
+Loop dynamics from the model
+----------------------------
+
+The model bench characterises every block at the running corner through the same netlist as the transistor benches:
+the oscillator's 16 bands at 4 points of vctrl (fitted by a quadratic through the nearest three), the pump currents of
+codes 1 to 15, the filter from the netlist at the corner's scale, the detector's delay and reset pulse, the dividers'
+delay, the oscillator's start, the preset, and the monitor's coarse unit and Vernier step. It writes these as the
+real-number models' parameters. For each ratio it emulates the band search at the preset voltage and evaluates the
+exact linear loop of ``model/loop.py``, which holds the pump, R1 in series with C1, C2 across, R3 into C3, the
+detector's exp(-sT/2) delay, Kvco/s and 1/N, with the Kvco where the band reaches N × 250 MHz and the pump code that
+the rtl's reset table gives that band. Lock time comes from the cold start of ``rtl/`` around the real-number models.
+
+The pump table is made at tt and holds, for each band, the code whose Icp·Kvco/N is nearest 24 µA × 3 GHz/V / 16, a
+third above the plan's design point, because the noise budget is led by sources that the loop suppresses below its
+bandwidth. The same table serves every corner, as on the chip after reset.
+
+.. list-table:: model bench (``signoff sim signoff/skovel.toml model --corner CORNER``), N = 12, 14, 16, 18, 20
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band chosen by the search
+     - 4, 7, 8, 10, 11
+     - 7, 8, 10, 11, 12
+     - 0, 2, 4, 6, 7
+   * - Kvco at the target, GHz/V
+     - 4.36, 5.33, 5.93, 6.87, 7.52
+     - 3.65, 4.16, 4.91, 5.26, 5.45
+     - 4.76, 5.48, 6.21, 7.09, 7.53
+   * - pump code from the table, Icp µA
+     - 6 at every N, 11.9
+     - 6 at every N, 12.1
+     - 9, 7, 6, 6, 6; 20.7, 16.1, 13.8, 13.8, 13.8
+   * - closed-loop bandwidth, MHz
+     - 11.04, 11.66, 11.30, 11.69, 11.49
+     - 11.58, 11.26, 11.71, 11.05, 10.18
+     - 17.89, 13.05, 10.88, 11.07, 10.52
+   * - phase margin, degrees
+     - 61.3, 61.0, 61.2, 61.0, 61.1
+     - 60.0, 60.3, 59.9, 60.5, 61.2
+     - 58.7, 60.4, 60.6, 60.6, 60.6
+   * - lock time from cold start, µs
+     - 1.79, 1.79, 1.92, 2.08, 1.79
+     - 1.79, 1.79, 2.08, 2.08, 1.79
+     - 2.21, 2.08, 2.08, 2.08, 2.21
+   * - CPU seconds of the bench, with the noise budget
+     - 546
+     - 543
+     - 565
+
+Lock time runs from the release of reset to LOCKED. It is made of the reset wait (0.22 µs, the 50-cycle preset wait
+restarted by the write of M four cycles after reset), the band search (four trials of 72 reference cycles, and a fifth
+when band b + 1 has not been counted, 1.18 or 1.47 µs), the settling (0 or one lost 32-cycle window) and the three
+windows of lock detection (0.38 µs). The phase error is within 10 ps 0.25 to 0.53 µs after the loop closes, which
+overlaps the detection. At ss the preset reaches 1 mV of vdd/2 only 371 ns after it is set, after the search's first
+count at 232 ns, so that count sees vc 8.6 mV off (about 1 % in frequency). This is listed in ``signoff/pending``.
+
+The bandwidth is highest at ff for N = 12 (17.9 MHz against the 20 MHz limit), where the tt table's code for band 0
+meets the fast corner's larger pump current.
+
+.. list-table:: preset bench (``signoff sim signoff/skovel.toml preset --corner CORNER``, run by hand)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - vc against vdd/2 at the end of the preset, mV
+     - 2.08
+     - 0.15
+     - 3.51
+   * - time to settle within 1 mV, ns
+     - 267
+     - 371
+     - 187
+   * - offset at the search's first count (232 ns), mV
+     - 2.1
+     - 8.6
+     - 0.25
+   * - step on vctrl at release, mV
+     - 0.002
+     - 0.031
+     - 0.001
+
+Random jitter (estimate)
+------------------------
+
+Random jitter is an estimate from simulated sensitivities and device noise, made by ``model/noise.py`` inside the model
+bench at N = 16 (4 GHz) on the band and pump code of the search. ngspice has no periodic noise analysis and its devices
+are silent in transient, so no jitter is measured. The oscillator's impulse sensitivity comes from 30 charge kicks of
+1 fC spread over one cycle in one transient. The device noise comes from ``.noise`` at 16 bias points over the cycle,
+with white noise taken through the rms of the sensitivity and flicker through its mean. The tail path (floor current,
+its filter resistor, bias, tail mirror, V-to-I, start-up copy) is taken as the current noise into the ring supply
+through the measured tail gain. The pump's noise comes from ``.noise`` of the pump cell gated by its on-time, R1 and
+R3 from 4kTR through the exact filter transfers, and the dividers, detector and buffer from an estimate of kT/C at
+their switching nodes. Each source is shaped by the linear loop and integrated from 10 kHz to 125 MHz. The reference
+is taken as noiseless.
+
+.. list-table:: noise budget by source, ps rms from 10 kHz to 125 MHz at 4 GHz (model bench)
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ss
+     - ff
+   * - R3
+     - 2.38
+     - 2.46
+     - 2.12
+   * - R1
+     - 1.55
+     - 1.57
+     - 1.40
+   * - tail mirror
+     - 1.56
+     - 1.50
+     - 1.44
+   * - ring PMOS devices
+     - 1.49
+     - 1.85
+     - 1.26
+   * - pump
+     - 1.29
+     - 1.28
+     - 1.11
+   * - floor current's filter resistor
+     - 1.01
+     - 0.85
+     - 1.11
+   * - V-to-I
+     - 0.97
+     - 1.04
+     - 0.85
+   * - floor current device
+     - 0.94
+     - 1.06
+     - 0.82
+   * - ring NMOS devices
+     - 0.75
+     - 1.11
+     - 0.60
+   * - bank, bias, dividers and detector, buffer, others
+     - 0.26
+     - 0.31
+     - 0.22
+   * - total, root sum of squares
+     - 4.22
+     - 4.48
+     - 3.79
+
+The total meets the 5 ps row at every corner and misses the 4 ps stretch row at tt and ss. The first cut's floor
+filter (a 32 MHz pole) put about 17 ps of estimate into the floor path alone. The phase noise by source at tt is
+plotted in ``doc/plots/phase_noise_tt.png`` (``benches/plot_noise.py`` on the spectra of the model bench's run at tt).
+The time-domain cross-check with seeded noise sources was not run.
+
+Control logic
+-------------
+
+The control logic (``rtl/``, described in ``doc/logic.rst``) runs on the reference. Its self-checking bench closes the
+loop around the real-number models with the typical parameter set and runs 22 cases, among them a target beyond band
+15 where calibration cannot succeed. It ends with no failure, and the Icarus reset test with no unknown output
+(``signoff sim signoff/skovel.toml logic``, 102 to 164 CPU s). Every module passes Verilator's lint with every warning
+on, compiles in Icarus and synthesises in Yosys (``make rtl``).
+
+Real-number models
+------------------
+
+Every analog block has a real-number model in SystemVerilog under ``model/rnm/``, run in Icarus Verilog (and, for the
+monitor and the cold start, in Verilator). The models read their parameters from the file given by ``+params=FILE``,
+whose names are listed in ``model/rnm/parameters.txt``, and a missing name, a garbled value or a repeated name stops
+the run. The filter is solved exactly between events from the modes of its RC network, with the preset as a second
+network. The oscillator interpolates its tuning table linearly in vctrl. A rail crossed, an unknown code, M outside 6
+to 10 or a supply outside 0.665 to 0.735 V stops a run. vctrl outside [0.2, vdd - 0.2] V while LOCKED, or outside
+the fitted table, is reported as a warning, because the band drift case must pass through it.
+
+.. list-table:: band drift case in the model (``make cold-start``), tuning table shifted by the band 8 vctrl movement at tt
+   :header-rows: 1
+
+   * - move after lock, without a new search
+     - vctrl at lock, V
+     - vctrl at the end, V
+   * - 0 °C and 0.665 V to 100 °C and 0.735 V
+     - 0.324 to 0.379
+     - 0.134 to 0.189
+   * - 100 °C and 0.735 V to 0 °C and 0.665 V
+     - 0.329 to 0.378
+     - 0.519 to 0.585
+
+vctrl leaves the window at every N in both directions, so the frequency's temperature coefficient must be cut. The
+shift uses the band 8 figures at tt (vdd -5 % +8 mV, +5 % -7 mV, 100 °C -135 mV, 0 °C +40 mV) for every band. LOCKED
+holds in the model, which is optimistic, because below 0.2 V the model extends the table linearly while the V-to-I
+gain of the circuit falls.
+
 Jitter monitor
 --------------
 
@@ -458,10 +653,10 @@ occupied bins beside it.
      - 7
      - 6
      - 8
-   * - transistors, CPU seconds of the whole bench
-     - 1,696, 2,824
-     - 1,696, 3,878
-     - 1,696, 3,978
+   * - transistors, Newton iterations of the whole bench
+     - 1,696, 166,781
+     - 1,696, 168,247
+     - 1,696, 170,370
 
 The two codes alternate every reference cycle, so each sees 14 evenly spaced phases of the modulation and the other
 code's phases fall halfway between them. The step is calibrated in place as s = T/(k r + m - 1/2), with r the
@@ -470,8 +665,15 @@ at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remain
 5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
 in-place calibration from one known period can see. The margin is thinnest at ss (-3.0 ps against -4 ps).
 
-The long run is split into two halves simulated at once, because the cycles are independent after each clear. It uses a
-2.5 ps maximum step, since 1.25 ps would not fit the bench's time limit.
+The long run is split into two halves simulated at once, because the cycles are independent after each clear. Each half
+runs as a chain of 65 pieces, and each piece starts from an operating point with every node held at the voltage that
+the previous piece ended at. Every source edge, the clear and the measured pair lie in pieces with a 2.5 ps maximum
+step, since 1.25 ps would not fit the bench's time limit. The two stretches of each cycle where nothing switches,
+before and after the retime edge, are taken at up to 5 ps with a charge tolerance of 1e-16 C. The clock under test runs
+as a burst of six periods in each reference cycle, from two periods before the start edge to two after the stop edge,
+and is held low for the other ten. Against one run of each half with a free-running clock, no sample changed its bin
+and no interval moved by more than 0.03 ps at tt. The bench took 3,216 to 3,258 CPU s a corner on a loaded machine,
+about 2,500 s at the idle rate of the first run, against about 3,300 s before.
 
 Port from the 90 nm original
 ----------------------------
@@ -545,5 +747,5 @@ average supply current by far less than the margin to the 14 mW limit. The ring 
 Not measured yet
 ----------------
 
-Lock time, bandwidth, phase margin and random jitter wait for the model and the noise budget. The mismatch run, the
-doubled wire loads and the corner crossings are listed in ``signoff/pending``.
+The mismatch run, the doubled wire loads, the corner crossings and the logic's OpenROAD flow are listed in
+``signoff/pending``, with the design items still open.

@@ -389,8 +389,8 @@ Random jitter at ss, attempt 1
    With the pump table at the plan's design point (18 uA at 3 GHz/V and N = 16), band 10 at ss took code 4 from the
    typical table, a loop bandwidth of 7.4 MHz, and the noise budget gave 5.19 ps against 5 ps. R3 (2.86 ps), R1, the
    ring's PMOS devices and the tail mirror lead, and all of them fall as the loop widens. The design point was raised
-   by a third (24 uA at 3 GHz/V), which gives code 6 at band 10, 4.52 ps at ss in a run of the budget alone, and
-   bandwidths of 11.0 to 11.7 MHz at tt.
+   by a third (24 uA at 3 GHz/V), which gives code 6 at band 10. The model bench then gives 4.22, 4.48 and 3.79 ps at
+   tt, ss and ff, with bandwidths of 10.2 to 17.9 MHz and phase margins of 58.7 degrees or more.
 
 Control logic
 -------------

@@ -28,7 +28,8 @@ on fb, and it takes the raw reset, because its first count is used 50 cycles aft
      - reset release in the reference domain
 
 The reset values of the pump table come from ``rtl/pump_table.svh``, which ``benches/model.py`` generates from the
-typical corner's pump and oscillator benches.
+typical corner's pump and oscillator benches (``signoff sim signoff/skovel.toml tables --corner tt``). Each band's code
+puts Icp·Kvco/N nearest 24 µA × 3 GHz/V / 16 for the ratio that the band serves.
 
 Ports
 -----
@@ -59,7 +60,8 @@ Ports
    * - ``icp``
      - out
      - 4
-     - pump code, the table entry of ``band``
+     - pump code, the table entry of ``band`` while the loop is closed and 0 while ``preset`` is high, so that no
+       pump current flows through the preset switch during the band search
    * - ``m``
      - out
      - 4

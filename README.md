@@ -66,10 +66,10 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
 | lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 5 | 0 of 9 | schematic, loop (transistor run) |
 | model against transistors, phase-step response, % of the step | ≤ 20 | 10.82 | 14.98 | 10.39 | model and schematic, loop |
-| lock time from cold start, worst N, µs | ≤ 3 | LTTT | LTSS | LTFF | model, model |
-| closed-loop bandwidth, MHz | 4 to 20 | BWTT | BWSS | BWFF | model, model |
-| phase margin, degrees | ≥ 50 | PMTT | PMSS | PMFF | model, model |
-| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | RJTT | RJSS | RJFF | model and noise budget, model |
+| lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
+| closed-loop bandwidth over N, MHz | 4 to 20 | 11.04 to 11.69 | 10.18 to 11.71 | 10.52 to 17.89 | model, model |
+| phase margin, degrees | ≥ 50 | 61.0 | 59.9 | 58.7 | model, model |
+| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.48 | 3.79 | model and noise budget, model |
 | monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | schematic, monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | POWTT | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
