@@ -108,18 +108,19 @@ def main(argv=None):
     tuned = ring.tune(os.path.join(workdir, "tune"), loop.TARGET_GHZ, wire=args.wire)
     band, kvco = tuned["band"], tuned["kvco_ghz_per_v"]
     code = loop.pump_code(kvco)
-    start, fb_open, delay, vctrl, _ = loop.open_loop(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
-                                                      args.step, args.wire)
+    start, fb_open, delay, vctrl, _, _ = loop.open_loop(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
+                                                         args.step, args.wire)
 
     # ref placed on the fb edges, so the loop runs in lock from the start
     # the power is averaged over the whole reference cycles between the first and last ref edge
     targets = fb_open[0] + loop.REFERENCE * np.arange(CYCLES + 1)
     stop = targets[-1]
     held = ip_state(start, monitor_state(workdir, start["mon"], args.wire))
-    log = loop.run_deck(workdir, "power", deck(workdir, band, code, held,
-                                               loop.reference_source(targets[:-1] - delay),
-                                               inverted_source(targets[:-1] - delay), stop, args.step, args.wire))
-    cpu, devices = loop.log_figures(log)
+    log, cpu = loop.run_deck(workdir, "power", deck(workdir, band, code, held,
+                                                    loop.reference_source(targets[:-1] - delay),
+                                                    inverted_source(targets[:-1] - delay), stop, args.step,
+                                                    args.wire))
+    devices = loop.device_count(log)
 
     data = waves.read_wrdata(os.path.join(workdir, "power.txt"))
     for name in ("v(ref)", "v(fb)", "i(vdd)"):

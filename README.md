@@ -60,7 +60,7 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | highest frequency, GHz | ≥ 5.0 | 8.715 | 6.924 | 11.434 | schematic, osc |
 | adjacent band overlap, % | ≥ 10 | 74.4 | 65.7 | 79.4 | schematic, osc |
 | supply-induced jitter, ps TIE pp | ≤ 25 | 4.82 | 5.55 | 5.34 | schematic, supply |
-| reference spur, dBc | ≤ -32 | SPURTT | SPURSS | SPURFF | schematic, spur |
+| reference spur, dBc | ≤ -32 | -94.92 | -80.33 | -104.05 | schematic, spur |
 | lock, phase error over the last ten cycles, ps | ≤ 10 | 2.888 | 5.719 | 1.061 | schematic, loop (one run at tt, settling run at ss and ff) |
 | lock, drift over the last ten cycles, ps | ≤ 2 | 0.689 | 0.412 | 0.656 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
