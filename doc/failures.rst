@@ -332,6 +332,11 @@ Whole-IP power run
    node NaN, first at the gate's selb), although each monitor block converges alone. The idle state now comes from a
    200 ps supply ramp and 2 ns of settling.
 
+Power bench behind the loop bench
+   The power bench builds on the loop bench's warm-up and run helpers. When their returns changed (the open-loop
+   warm-up also returns its cost, and each run returns its CPU time), a whole CI run stopped the power bench with "too
+   many values to unpack" while every unit test passed. The bench follows the new returns.
+
 Power run started with uic
    Started with uic, the ring restarted slow, fb fell 0.5 to 1 ns behind ref, and a start-up glitch on ref was read as
    an edge. Every node is now held at its warm-up or power-up voltage in the operating point, as in the loop bench.
