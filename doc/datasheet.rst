@@ -173,20 +173,20 @@ switches a two-resistor vdd/2 divider onto vc and C1.
      - ss
      - ff
    * - reference spur, dBc
-     - -95.15
-     - -80.38
-     - -103.5
+     - -94.92
+     - -80.33
+     - -104.05
    * - vctrl ripple at 250 MHz, µV
-     - 1.47
-     - 9.66
-     - 0.54
+     - 1.50
+     - 9.64
+     - 0.50
    * - static phase offset that zeroes the net charge, ps
      - -2.14
-     - -3.53
+     - -3.52
      - -1.51
    * - shortest up or down pulse, ps
      - 43.1
-     - 60.0
+     - 60.1
      - 33.4
    * - detector power, µW
      - 1.06
@@ -696,53 +696,69 @@ differ by exactly one unit, where the original used a binary line.
 Run time
 --------
 
-A BSIM-CMG device costs about 7 to 9 µs an iteration here. A whole ``.ci/run`` on a clean clone with every bench at
-every corner took 44 minutes of wall time on 8 cores, of which the sign-off's bench runs took 2,610 s. The monitor
-halves set that time.
+A BSIM-CMG device costs about 7 to 9 µs an iteration here. The CPU seconds below were read from the operating system
+for each bench's simulations in the whole ``.ci/run`` on a clean clone, on 8 cores with the benches running side by
+side, which raises the CPU time of each by up to a third against an idle machine.
 
-.. list-table:: CPU time of the longest runs at tt, read from ngspice's logs
+.. list-table:: CPU seconds of each bench in the whole CI run
    :header-rows: 1
 
-   * - run
-     - transistors
-     - CPU s
-   * - loop, one-run form, closed run of 300 ns
-     - 289
-     - 1,606
-   * - loop, settling run, closed run of 300 ns
-     - 124
-     - 462
-   * - loop, transistor run, closed run of 42 ns
-     - 289
-     - 215
-   * - monitor, whole bench (long run in two halves), first run and in the whole CI run
-     - 1,696
-     - 2,824 and 4,004
-   * - osc, whole bench
-     - 53
-     - 317
-   * - spur, one lock run
-     - 124
-     - 60
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - osc
+     - 554
+     - 541
+     - 570
+   * - supply
+     - 287
+     - 277
+     - 265
+   * - model (and again under the filter fault)
+     - about 550
+     - about 550
+     - about 550
+   * - loop (tt one run; ss and ff two-run form)
+     - 1,913
+     - 2,146
+     - 2,070
+   * - monitor
+     - 3,411
+     - 3,420
+     - 3,454
+   * - power
+     - 1,193 (power run)
+     -
+     -
+   * - logic
+     - 107
+     -
+     -
+
+The monitor bench is the largest share, and the whole run stays above the 200 CPU minutes that a 2-core machine allows
+within CI's 120 minutes. This is listed in ``signoff/pending`` (monitor_run_time).
 
 Power
 -----
 
-.. list-table:: power bench, whole IP near lock at 4 GHz with the monitor idle, tt
+.. list-table:: power bench, whole IP in lock at 4 GHz with the monitor idle, tt
    :header-rows: 1
 
    * - figure
      - tt
    * - total supply power, mW
-     - 0.554
-   * - phase error over the three measured cycles, ps
-     - +0.46, -2.64, -9.85
+     - 0.557
+   * - largest phase error over the three measured cycles, ps
+     - 0.047
+   * - band, pump code, vctrl
+     - 8, 4, 0.365 V
    * - transistors, CPU seconds of the power run
-     - 1,885, 755
+     - 1,895, 1,193
 
-The loop is near lock but not settled in this run (fb moves earlier by a few picoseconds a cycle), which changes the
-average supply current by far less than the margin to the 14 mW limit. The ring and buffer alone draw 0.49 mW near
-3.9 GHz in the tuning runs. The bench took 24 minutes of wall time.
+The run starts from the loop bench's warm-up and open-loop trim, with the reference placed on the fb edges, so the loop
+is in lock over the three measured cycles. The logic's power is not included, because the logic has not been through
+the flow. The ring and buffer alone draw 0.51 mW at 4 GHz in the tuning runs.
 
 Not measured yet
 ----------------

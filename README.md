@@ -71,7 +71,7 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | phase margin, degrees | ≥ 50 | 61.0 | 59.9 | 58.7 | model, model |
 | random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.48 | 3.79 | model and noise budget, model |
 | monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | schematic, monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | POWTT | | | schematic, power |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.557 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 
 Each figure was printed by the bench named in the last column, run as `signoff sim signoff/skovel.toml BENCH --corner
