@@ -716,9 +716,9 @@ side, which raises the CPU time of each by up to a third against an idle machine
      - 277
      - 265
    * - model (and again under the filter fault)
-     - about 550
-     - about 550
-     - about 550
+     - 616
+     - 553
+     - 577
    * - loop (tt one run; ss and ff two-run form)
      - 1,913
      - 2,146
