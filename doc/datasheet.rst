@@ -736,8 +736,9 @@ side, which raises the CPU time of each by up to a third against an idle machine
      -
      -
 
-The monitor bench is the largest share, and the whole run stays above the 200 CPU minutes that a 2-core machine allows
-within CI's 120 minutes. This is listed in ``signoff/pending`` (monitor_run_time).
+The whole run took 434 CPU minutes and 62 minutes of wall time, the faults included. The monitor bench is the largest
+share, and the whole run stays far above the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes. This
+is listed in ``signoff/pending`` (monitor_run_time).
 
 Power
 -----

@@ -205,8 +205,9 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - ``.ci/run`` prints its CPU time. The monitor's long run is split into pieces, with a 5 ps step where nothing
        switches and a burst of the clock under test around the measured pair, from 221,704 to 166,781 Newton
        iterations at tt with the same figures.
-     - The CPU total printed by ``.ci/run``. Open: the monitor bench still takes about 2,500 CPU s a corner, and
-       the whole run stays above 200 CPU minutes (listed as monitor_run_time).
+     - The CPU total printed by ``.ci/run``: 434 CPU minutes on a clean clone. Open: the monitor bench still takes
+       about 3,400 CPU s a corner beside the other benches, and the whole run stays far above 200 CPU minutes
+       (listed as monitor_run_time).
    * - F6
      - lock_typical is the row for lock on transistors at tt, but its figure came from the settling run, whose
        oscillator, buffer and dividers are a phase-domain stand-in.
