@@ -20,11 +20,11 @@ Nfix vring pf vdd vdd pmos_lvt nfin=380 l=84n ; same density as the 2 uA unit
 * 45 ns (0.69 rt ct) a five-fold copy of the bias cell's two branches drives pf directly; it is then
 * switched off and draws nothing
 Rt vdd ton {650k*res_scale} ; timer, ton rises from 0 at power-up
-Ct ton vss {0.1p*cap_scale}
+Ct ton vss {0.1p*cap_scale} ; 65 ns with rt, past the ring's start
 Ntn fast ton vss vss nmos_lvt nfin=1 l=84n ; two inverters give a sharp release
-Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n
-Nrn ready fast vss vss nmos_lvt nfin=1 l=84n
-Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n
+Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n ; minimum, the inverters only drive two gates
+Nrn ready fast vss vss nmos_lvt nfin=1 l=84n ; minimum, drives the enable gate alone
+Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives the enable gate alone
 Nlp lp pbias vdd vdd pmos_lvt nfin=100 l=84n ; copies the bias mirror, 100 uA
 Nlen nloc ready lp vdd pmos_slvt nfin=64 l=21n ; wide, so its drop barely moves the copy's current
 Nln nloc nloc vss vss nmos_lvt nfin=100 l=84n ; local nbias
