@@ -32,29 +32,45 @@ CODE_CHANGE = 0.2e-9
 ARM_START = 0.5e-9
 ARM_END = 3.6e-9
 RETIME = 2e-9
-READ = 3.8e-9
 EXT_LEAD = 135e-12
 
-# short runs
+# line runs
 SETTLE = 0.3e-9
 PAIR_LEAD = 100e-12
+LINE_REST = 0.9e-9
+LINE_HANG = 0.4e-9
+
+# the vernier decides within about 44 coarse units of its inputs at every corner
+VERNIER_UNITS = 44
 
 # a 1.25 ps step would put the run past its time limit, and 5 ps steps stall in the kit buffer's parasitics
 STEP = 1.25e-12
 MAX_STEP = 2.5e-12
 
-# ext runs in a burst from two edges before each start edge to two after its stop edge and rests low for
-# the rest of the cycle. The gate, the line and the Vernier see the same edges as from a free-running
-# clock while they measure, and the long run need not follow the ten idle periods of every cycle.
-BURST_BEFORE = 2
-BURST_AFTER = 2
+# ext runs as the start and stop edges alone and rests low for the rest of the cycle. The gate needs arm
+# latched while ext is low and then the two edges. An edge after the stop edge reaches only the gate's
+# clock once both flops are set, and earlier edges moved no interval by more than 0.005 ps at tt.
+BURST_BEFORE = 0
+BURST_AFTER = 0
 
-# the long run is cut into pieces where nothing switches. Every source edge and the whole burst lie in
-# pieces with the fine step, and the gaps between them leave the step to the truncation error. Each
-# piece starts from an operating point with every node held at the voltage that the last one left.
+# every cycle is independent after its clear, apart from the decisions its cells hold from the cycle before.
+# Each sample starts from a ready state shared by every cycle with the same code pair, with those decisions
+# copied in. The ready states come from the first cycle, whose end is simulated in full, and are taken
+# READY_MARGIN ahead of the earliest start edge of the run.
+READY_MARGIN = 30e-12
+RECODE_SETTLE = 0.15e-9
+
+# a sample run ends SPAN_UNITS coarse units after its start edge, when the line and the vernier are quiet,
+# and the retime edge is run from that state. The quiet stretch between them is skipped because no node moves.
+SPAN_UNITS = 80
+QUIET_GUARD = 30e-12
+REST_VOLTAGE = 1e-3
+HANG_CHUNK = 0.2e-9
 QUIET_MARGIN = 50e-12
-FINE_TAIL = 90e-12
-RETIME_SETTLE = 0.2e-9
+RETIME_SETTLE = 0.1e-9
+
+# ngspice runs at once, one thread each
+WORKERS = int(os.environ.get("MONITOR_WORKERS", "2"))
 
 # with the default chgtol a step of 5 ps or more diverges in the kit buffers' femtofarad parasitic nodes.
 # With 1e-16 a 10 ps step still diverged there at ff, in a quiet piece as well as on an edge, so the
@@ -210,22 +226,12 @@ def rising_in(result, net, begin, end, vdd):
     return float(inside[0])
 
 
-# coarse line and vernier alone, one edge pair a slot
-def edge_pairs(env, folder, name, pairs, slot):
+def line_deck(env, name, schedule, starts, stops, window=None):
     vdd = float(env["SIGNOFF_VDD"])
-    starts, stops, schedule = [], [], [(0.0, pairs[0][0])]
-    for index, (code, separation) in enumerate(pairs):
-        begin = SETTLE + index * slot
-        if index:
-            schedule.append((begin + CODE_CHANGE / 4, code))
-        starts += [(begin + PAIR_LEAD, 1), (begin + slot / 2, 0)]
-        stops += [(begin + PAIR_LEAD + separation, 1), (begin + slot / 2, 0)]
-    stop_time = SETTLE + slot * len(pairs)
     hits = " ".join(f"h{cell}" for cell in range(WIDTH))
-
     lines = deck_head(f"monitor bench: {name}", env)
-    lines += driven("start", levels(starts, 0, vdd)) + driven("stop", levels(stops, 0, vdd))
-    lines += code_sources(schedule, vdd)
+    lines += driven("start", levels(starts, 0, vdd, window)) + driven("stop", levels(stops, 0, vdd, window))
+    lines += code_sources(schedule, vdd, window)
     lines += [
         "Xline start stop c5 c4 c3 c2 c1 c0 start_d stop_d vdd vss coarse_line",
         f"Xvernier start_d stop_d {hits} vdd vss vernier",
@@ -233,31 +239,125 @@ def edge_pairs(env, folder, name, pairs, slot):
         "Cw_stop_d stop_d vss {0.15f*cap_scale}",
     ]
     lines += [f"Cw_h{cell} h{cell} vss {{0.15f*cap_scale}}" for cell in range(WIDTH)]
-    vectors = ["start", "stop", "start_d", "stop_d"] + [f"h{cell}" for cell in range(WIDTH)]
-    result = simulate(folder, name, lines + deck_tail(stop_time, vectors, f"{name}.txt"), stop_time)
-
-    measured = []
-    for index, (code, separation) in enumerate(pairs):
-        begin = SETTLE + index * slot
-        middle = begin + slot / 2
-        start = rising_in(result, "start", begin, middle, vdd)
-        stop = rising_in(result, "stop", begin, middle, vdd)
-        start_d = rising_in(result, "start_d", begin, middle, vdd)
-        stop_d = rising_in(result, "stop_d", begin, middle, vdd)
-        # the last cells resolve late, so the hits are read at the end of the slot
-        bits = [level_at(result, f"h{cell}", begin + slot - EDGE, vdd) for cell in range(WIDTH)]
-        measured.append({
-            "code": code,
-            "delay": (start_d - start) - (stop_d - stop),
-            "delta": stop_d - start_d,
-            "bits": bits,
-        })
-    return measured, result["analysis_s"]
+    return lines
 
 
-def line_delays(env, folder, codes, name, unit=12e-12):
-    slot = 2 * (PAIR_LEAD + PERIOD + 1.2 * max(codes) * unit + 50e-12)
-    return edge_pairs(env, folder, name, [(code, PERIOD) for code in codes], slot)
+LINE_VECTORS = ["start", "stop", "start_d", "stop_d"] + [f"h{cell}" for cell in range(WIDTH)]
+LINE_SETTLING = [f"h{cell}" for cell in range(WIDTH)] + ["xvernier.end_start", "xvernier.end_stop"]
+
+
+def pair_span(code, separation, unit):
+    # the pair, the longer of its two paths through the line, and the vernier deciding, which takes about
+    # as long as 44 coarse units at every corner
+    return PAIR_LEAD + max(separation, 1.2 * code * unit) + VERNIER_UNITS * unit
+
+
+def line_pair(env, folder, name, first_code, previous, code, separation, unit, state):
+    # from rest under the first code: the previous code, then the pair's own code change as in a slot
+    schedule, begin = [(0.0, first_code)], 0.0
+    if previous != first_code:
+        schedule.append((EDGE, previous))
+        begin = RECODE_SETTLE
+    schedule.append((begin + CODE_CHANGE / 4, code))
+    starts, stops = [(begin + PAIR_LEAD, 1)], [(begin + PAIR_LEAD + separation, 1)]
+    stop_time = begin + pair_span(code, separation, unit)
+    lines = line_deck(env, name, schedule, starts, stops) + [f".include {state}"]
+    tail = deck_tail(stop_time, LINE_VECTORS + LINE_SETTLING, f"{name}.txt", MAX_STEP, "", f"{name}.ic")
+    result = simulate(folder, name, lines + tail, stop_time)
+    return settle_pair(env, folder, name, result, schedule, starts, stops), begin
+
+
+def settle_pair(env, folder, name, result, schedule, starts, stops):
+    # more time while a hit or the end of the vernier still moves, up to the falling edges of a chained slot
+    vdd = float(env["SIGNOFF_VDD"])
+    keys = ["time"] + [f"v({net})" for net in LINE_VECTORS + LINE_SETTLING]
+    state, limit = f"{name}.ic", result["time"][-1] + LINE_HANG
+    for number in range(1, int(round(LINE_HANG / HANG_CHUNK)) + 1):
+        if not unsettled(result, vdd, LINE_SETTLING):
+            break
+        begin = result["time"][-1]
+        window = (begin, min(begin + HANG_CHUNK, limit))
+        piece = f"{name}_hang{number}"
+        lines = line_deck(env, piece, schedule, starts, stops, window) + [f".include {state}"]
+        tail = deck_tail(window[1] - begin, LINE_VECTORS + LINE_SETTLING, f"{piece}.txt", MAX_STEP, "", f"{piece}.ic")
+        more = simulate(folder, piece, lines + tail, window[1] - begin)
+        more["time"] = more["time"] + begin
+        analysis = result["analysis_s"] + more["analysis_s"]
+        result = {key: np.concatenate([result[key], more[key][1:]]) for key in keys}
+        result["analysis_s"], state = analysis, f"{piece}.ic"
+    return result
+
+
+def unsettled(result, vdd, nets):
+    # nets that crossed half the supply or still moved within the guard time. A sense flop whose second input
+    # turned off its discharge path during the decision rests away from the rails, which is a settled state.
+    time, end = result["time"], result["time"][-1]
+    found = []
+    for net in nets:
+        value = result[f"v({net})"]
+        moved = np.concatenate([waves.crossings(time, value, vdd / 2, kind) for kind in ("rise", "fall")])
+        drift = abs(value[-1] - np.interp(end - QUIET_GUARD, time, value))
+        if (len(moved) and moved.max() > end - QUIET_GUARD) or drift > REST_VOLTAGE:
+            found.append(net)
+    return found
+
+
+def pair_reading(name, result, begin, vdd):
+    end = result["time"][-1]
+    moving = unsettled(result, vdd, LINE_SETTLING)
+    if moving:
+        raise RuntimeError(f"{name}: {', '.join(moving)} not at rest at the end")
+    start = rising_in(result, "start", begin, end, vdd)
+    stop = rising_in(result, "stop", begin, end, vdd)
+    start_d = rising_in(result, "start_d", begin, end, vdd)
+    stop_d = rising_in(result, "stop_d", begin, end, vdd)
+    bits = [level_at(result, f"h{cell}", end, vdd) for cell in range(WIDTH)]
+    return (start_d - start) - (stop_d - stop), stop_d - start_d, bits
+
+
+def first_pair(env, folder, name, code, separation, unit):
+    # straight after the power-up, as the first slot of a chained run
+    schedule, starts, stops = [(0.0, code)], [(SETTLE + PAIR_LEAD, 1)], [(SETTLE + PAIR_LEAD + separation, 1)]
+    stop_time = SETTLE + pair_span(code, separation, unit)
+    lines = line_deck(env, name, schedule, starts, stops)
+    tail = deck_tail(stop_time, LINE_VECTORS + LINE_SETTLING, f"{name}.txt", MAX_STEP, "uic", f"{name}.ic")
+    result = simulate(folder, name, lines + tail, stop_time)
+    return settle_pair(env, folder, name, result, schedule, starts, stops), SETTLE
+
+
+def line_rest(env, folder, code):
+    # the line at rest after the power-up, the start of every pair but the first
+    name = "line_rest"
+    stop_time = SETTLE + LINE_REST
+    lines = line_deck(env, name, [(0.0, code)], [], [])
+    result = simulate(folder, name, lines + deck_tail(stop_time, ["start_d", "stop_d"], f"{name}.txt", MAX_STEP, "uic",
+                                                      f"{name}.ic"), stop_time)
+    return (f"{name}.ic", code), result["analysis_s"]
+
+
+# coarse line and vernier alone, one edge pair a run
+def edge_pairs(env, folder, name, pairs, unit, rest=None):
+    vdd = float(env["SIGNOFF_VDD"])
+    analysis = 0.0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        first = pool.submit(first_pair, env, folder, f"{name}_00", *pairs[0], unit)
+        if rest is None:
+            rest, analysis = pool.submit(line_rest, env, folder, pairs[0][0]).result()
+        jobs = [(index, pool.submit(line_pair, env, folder, f"{name}_{index:02d}", rest[1], pairs[index - 1][0],
+                                    code, separation, unit, rest[0]))
+                for index, (code, separation) in enumerate(pairs) if index]
+        runs = [(0, *first.result())] + [(index, *job.result()) for index, job in jobs]
+
+    measured = [None] * len(pairs)
+    for index, result, begin in runs:
+        delay, delta, bits = pair_reading(f"{name}_{index:02d}", result, begin, vdd)
+        measured[index] = {"code": pairs[index][0], "delay": delay, "delta": delta, "bits": bits}
+        analysis += result["analysis_s"]
+    return measured, analysis, rest
+
+
+def line_delays(env, folder, codes, name, unit=12e-12, rest=None):
+    return edge_pairs(env, folder, name, [(code, PERIOD) for code in codes], unit, rest)
 
 
 def step_fit(pairs):
@@ -314,31 +414,6 @@ def ext_source(edges, vdd, kept=None, window=None):
     return pwl(points, window)
 
 
-def pieces(edges, picked, first, last):
-    # (begin, end, fine) pieces of the cycles first to last - 1, in the run's own time
-    local = edges - first * REFERENCE
-    found, begin = [], 0.0
-    for cycle in range(first, last):
-        start = (cycle - first) * REFERENCE
-        if local[picked[cycle] - BURST_BEFORE] < begin + QUIET_MARGIN:
-            raise RuntimeError(f"the burst of cycle {cycle} starts before its fine piece")
-
-        # a quiet gap after the burst's last fall
-        index = picked[cycle] + 1 + BURST_AFTER
-        after_burst = (local[index] + local[index + 1]) / 2 + EDGE + FINE_TAIL
-        if not after_burst < start + RETIME - 2 * QUIET_MARGIN:
-            raise RuntimeError(f"the burst of cycle {cycle} reaches the retime edge")
-
-        for end, fine in ((after_burst, True), (start + RETIME - QUIET_MARGIN, False),
-                          (start + RETIME + RETIME_SETTLE, True), (start + ARM_END - QUIET_MARGIN, False)):
-            found.append((begin, end, fine))
-            begin = end
-
-    # the arm and retime falls, the read and the next clear
-    found.append((begin, (last - first) * REFERENCE, True))
-    return found
-
-
 def predict_freeze(delays, threshold, periods, first_code):
     # h0 stays high while the period is longer than the coarse delay plus the cell 0 offset
     margins = []
@@ -373,10 +448,14 @@ def sample_order(codes):
     return [codes[index % len(codes)] for index in range(len(codes) * SAMPLES_PER_CODE)]
 
 
-def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abstol=1e-10", state=None):
-    # codes of the local cycles; the ext edges are global, shifted by the offset
+def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abstol=1e-10", state=None,
+                 prior=None, extra=()):
+    # codes of the local cycles; the ext edges are global, shifted by the offset. prior is a (time, code)
+    # pair: the code sources hold that code until the time and then take codes[0].
     vdd = float(env["SIGNOFF_VDD"])
     clear, arm, retime, schedule = [], [], [], [(0.0, codes[0])]
+    if prior is not None:
+        schedule = [(0.0, prior[1]), (prior[0], codes[0])]
     for cycle, code in enumerate(codes):
         begin = cycle * REFERENCE
         if cycle:
@@ -406,80 +485,249 @@ def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abs
                   f"Nload_p{cell} load{cell} q{cell} vdd vdd pmos_rvt nfin=2 l=21n",
                   f"Cw_q{cell} q{cell} vss {{0.15f*cap_scale}}",
                   f"Cw_load{cell} load{cell} vss {{0.15f*cap_scale}}"]
-    vectors = ["xmonitor.start_d", "xmonitor.stop_d"] + [f"q{cell}" for cell in range(WIDTH)]
+    vectors = ["xmonitor.start_d", "xmonitor.stop_d"] + [f"q{cell}" for cell in range(WIDTH)] + list(extra)
     return lines, vectors
 
 
-def chain(env, folder, name, schedule_codes, edges, picked, first, last):
-    # one half of the long run, piece by piece, joined into one record
-    kept = burst(picked)
-    offset = first * REFERENCE
-    parts, analysis, devices, state = [], 0.0, 0, None
-    for number, (begin, end, fine) in enumerate(pieces(edges, picked, first, last)):
-        piece = f"{name}_{number:02d}"
-        options, max_step = ("abstol=1e-10", MAX_STEP) if fine else (QUIET_OPTIONS, QUIET_MAX_STEP)
-        lines, vectors = monitor_deck(env, schedule_codes[first:last], edges, offset, kept, (begin, end), options,
-                                      state)
-        ending = os.path.join(folder, f"{piece}.ic")
-        if os.path.exists(ending):
-            os.remove(ending)
-        start = "uic" if state is None else ""
-        tail = deck_tail(end - begin, vectors, f"{piece}.txt", max_step, start, f"{piece}.ic")
-        result = simulate(folder, piece, lines + tail, end - begin)
-        if not os.path.isfile(ending):
-            raise RuntimeError(f"{piece}: no node voltages were written")
-        analysis += result["analysis_s"]
-        devices = max(devices, result["devices"])
-        result["time"] = result["time"] + begin
-        parts.append({key: value for key, value in result.items() if key not in ("analysis_s", "devices")})
-        state = f"{piece}.ic"
-    return join(parts), analysis, devices
+# nets that must be at rest before a run skips ahead to the retime edge. A sense flop that meets its two
+# edges within its aperture can hang between the rails for hundreds of picoseconds, and it keeps the time
+# up to the retime edge that the cycle gives it.
+SETTLING = [f"xmonitor.h{cell}" for cell in range(WIDTH)] + [
+    "xmonitor.xcoarse.tap64", "xmonitor.xvernier.end_start", "xmonitor.xvernier.end_stop"] + [
+    f"xmonitor.xvernier.xcell{cell}.xsense.{side}" for cell in range(WIDTH) for side in ("outa", "outb")]
 
 
-def join(parts):
-    # each piece repeats the last point of the one before
-    if not parts:
-        raise RuntimeError("no pieces to join")
-    for earlier, later in zip(parts, parts[1:]):
-        if set(later) != set(earlier) or abs(later["time"][0] - earlier["time"][-1]) > 1e-14:
-            raise RuntimeError(f"a piece starting at {later['time'][0]:.6e} s does not continue the one before")
-    return {key: np.concatenate([part[key][1 if index else 0:] for index, part in enumerate(parts)])
-            for key in parts[0]}
+def run_piece(env, folder, name, timeline, window, fine=True, state=None, prior=None, extra=()):
+    # one piece of a timeline (codes, edges, offset, kept), in the timeline's own time
+    codes, edges, offset, kept = timeline
+    begin, end = window
+    if not end > begin:
+        raise RuntimeError(f"{name}: empty window {begin:.4e} s to {end:.4e} s")
+    options, max_step = ("abstol=1e-10", MAX_STEP) if fine else (QUIET_OPTIONS, QUIET_MAX_STEP)
+    lines, vectors = monitor_deck(env, codes, edges, offset, kept, window, options, state, prior, extra)
+    ending = os.path.join(folder, f"{name}.ic")
+    if os.path.exists(ending):
+        os.remove(ending)
+    start = "uic" if state is None else ""
+    tail = deck_tail(end - begin, vectors, f"{name}.txt", max_step, start, f"{name}.ic")
+    result = simulate(folder, name, lines + tail, end - begin)
+    if not os.path.isfile(ending):
+        raise RuntimeError(f"{name}: no node voltages were written")
+    result["time"] = result["time"] + begin
+    result["state"] = f"{name}.ic"
+    return result
 
 
-def monitor_run(env, folder, climb_codes, codes, phase):
-    # cycles are independent after each clear, so the run is cut in two halves that run at once
+def sample_reading(name, sample, retimed, start_edge, vdd, settled=None):
+    # start and stop through the line, and q after the retime edge. After a skip the run before it must be at
+    # rest and q must equal its hits.
+    end = sample["time"][-1]
+    start_d = rising_in(sample, "xmonitor.start_d", start_edge, end, vdd)
+    stop_d = rising_in(sample, "xmonitor.stop_d", start_edge, end, vdd)
+    bits = [level_at(retimed, f"q{cell}", retimed["time"][-1], vdd) for cell in range(WIDTH)]
+    if settled is not None:
+        moving = unsettled(settled, vdd, SETTLING)
+        if moving:
+            raise RuntimeError(f"{name}: {', '.join(moving)} not at rest before the retime skip")
+        hits = [level_at(settled, f"xmonitor.h{cell}", settled["time"][-1], vdd) for cell in range(WIDTH)]
+        if bits != hits:
+            raise RuntimeError(f"{name}: q {bits} differs from the hits {hits}")
+    return bits, stop_d - start_d
+
+
+def bit_nets(cell):
+    # every node that holds a cell's last decision between cycles: the sense flop's latch and tail, the
+    # hit, and the retime flop with its q and load
+    sense = [f"xmonitor.xvernier.xcell{cell}.xsense.{node}" for node in ("qb", "sa", "sb", "tail")]
+    retime = [f"xmonitor.xretime.xflop{cell}.{node}"
+              for node in ("master", "master_b", "hold_n1", "hold_p1", "slave", "hold_n2", "hold_p2")]
+    return [f"xmonitor.h{cell}"] + sense + retime + [f"q{cell}", f"load{cell}"]
+
+
+def read_state(path):
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.ic v\((\S+)\) = (\S+)", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise RuntimeError(f"{path}: no node voltages")
+    return found
+
+
+def with_bits(folder, state, bits, name, vdd):
+    # the ready state with the last cycle's decisions, copied cell by cell from a cell of the ready state that
+    # holds the same bit. A sense flop that meets its edges within its aperture resolves according to the
+    # load that its own latch puts on it, so a sample must start from the decisions of the cycle before.
+    voltages = read_state(os.path.join(folder, state))
+    held = [int(voltages[f"xmonitor.h{cell}"] > vdd / 2) for cell in range(WIDTH)]
+    for cell in range(WIDTH):
+        if held[cell] == bits[cell]:
+            continue
+        donors = [other for other in range(WIDTH) if held[other] == bits[cell]]
+        if donors:
+            donor = min(donors, key=lambda other: abs(other - cell))
+            for target, source in zip(bit_nets(cell), bit_nets(donor)):
+                voltages[target] = voltages[source]
+            continue
+
+        # no cell to copy: the latch nodes at the rails, and the inner nodes settle within picoseconds
+        high, low = bits[cell] * vdd, (1 - bits[cell]) * vdd
+        for node, value in ((f"xmonitor.h{cell}", high), (f"xmonitor.xvernier.xcell{cell}.xsense.qb", low),
+                            (f"xmonitor.xretime.xflop{cell}.master", high),
+                            (f"xmonitor.xretime.xflop{cell}.master_b", low),
+                            (f"xmonitor.xretime.xflop{cell}.slave", low), (f"q{cell}", high), (f"load{cell}", low)):
+            voltages[node] = value
+    path = f"{name}.ic"
+    with open(os.path.join(folder, path), "w") as handle:
+        handle.write(f"* {state} with the hits {''.join(map(str, bits))}\n")
+        handle.writelines(f".ic v({node}) = {value:.9g}\n" for node, value in voltages.items())
+    return path
+
+
+def first_cycle(env, folder, code, edges, picked, span):
+    # the first cycle runs from zero under clear, through its whole cycle, as the start of every ready state
     vdd = float(env["SIGNOFF_VDD"])
+    timeline = ([code], edges, 0.0, burst(picked[:1]))
+    start_edge = float(edges[picked[0]])
+    sample = run_piece(env, folder, "cycle00_sample", timeline, (0.0, start_edge + span), extra=SETTLING)
+    fine = bool(unsettled(sample, vdd, SETTLING))
+    rest = run_piece(env, folder, "cycle00_rest", timeline, (start_edge + span, RETIME - QUIET_MARGIN),
+                     fine, sample["state"])
+    retimed = run_piece(env, folder, "cycle00_retime", timeline, (RETIME - QUIET_MARGIN, RETIME + RETIME_SETTLE),
+                        True, rest["state"])
+    bits, delta = sample_reading("cycle00", sample, retimed, start_edge - EDGE, vdd)
+    return bits, delta, fine, retimed["state"], [sample, rest, retimed]
+
+
+def cycle_end(env, folder, first_code, code, edges, picked, state):
+    # the first cycle's quiet end with the code of a later cycle, set right after the retime edge
+    timeline = ([code], edges, 0.0, burst(picked[:1]))
+    begin, runs = RETIME + RETIME_SETTLE, []
+    if code != first_code:
+        runs.append(run_piece(env, folder, f"end{code:02d}_recode", timeline, (begin, begin + RECODE_SETTLE), True,
+                              state, (begin + EDGE, first_code)))
+        begin, state = begin + RECODE_SETTLE, runs[-1]["state"]
+    runs.append(run_piece(env, folder, f"end{code:02d}_quiet", timeline, (begin, ARM_END - QUIET_MARGIN), False,
+                          state))
+    return runs[-1]["state"], runs
+
+
+def ready_state(env, folder, pair, edges, ready, state):
+    # arm and retime falls, the clear, and the code change of a code pair, up to the ready time
+    timeline = (list(pair), edges, 0.0, set())
+    run = run_piece(env, folder, f"ready{pair[0]:02d}_{pair[1]:02d}", timeline,
+                    (ARM_END - QUIET_MARGIN, REFERENCE + ready), True, state)
+    return run["state"], [run]
+
+
+def sample_cycle(env, folder, cycle, pair, edges, picked, ready, state, span):
+    # the burst, the line and the vernier from a ready state, then more of the cycle while a flop still decides
+    vdd = float(env["SIGNOFF_VDD"])
+    offset = (cycle - 1) * REFERENCE
+    timeline = (list(pair), edges, offset, burst(picked[cycle:cycle + 1]))
+    start_edge = float(edges[picked[cycle]]) - offset
+    name = f"cycle{cycle:02d}"
+    begin, last = REFERENCE + ready, REFERENCE + RETIME - QUIET_MARGIN
+    runs = [run_piece(env, folder, f"{name}_sample", timeline, (begin, start_edge + span), True, state,
+                      extra=SETTLING)]
+    while runs[-1]["time"][-1] < last and unsettled(runs[-1], vdd, SETTLING):
+        begin = runs[-1]["time"][-1]
+        runs.append(run_piece(env, folder, f"{name}_hang{len(runs)}", timeline, (begin, min(begin + HANG_CHUNK, last)),
+                              True, runs[-1]["state"], extra=SETTLING))
+    return runs
+
+
+def skips(runs):
+    return runs[-1]["time"][-1] < REFERENCE + RETIME - QUIET_MARGIN - EDGE
+
+
+def retime_cycle(env, folder, cycle, pair, edges, picked, runs):
+    vdd = float(env["SIGNOFF_VDD"])
+    offset = (cycle - 1) * REFERENCE
+    timeline = (list(pair), edges, offset, burst(picked[cycle:cycle + 1]))
+    start_edge = float(edges[picked[cycle]]) - offset
+    name = f"cycle{cycle:02d}"
+    retimed = run_piece(env, folder, f"{name}_retime", timeline,
+                        (REFERENCE + RETIME - QUIET_MARGIN, REFERENCE + RETIME + RETIME_SETTLE), True,
+                        runs[-1]["state"])
+    bits, delta = sample_reading(name, runs[0], retimed, start_edge - EDGE, vdd, runs[-1] if skips(runs) else None)
+    return bits, delta, len(runs) > 1, runs + [retimed]
+
+
+def ready_time(edges, picked):
+    # one ready time for every cycle after the first, ahead of its first burst edge
+    first_edges = np.array([edges[picked[cycle] - BURST_BEFORE] - cycle * REFERENCE
+                            for cycle in range(1, len(picked))])
+    if not len(first_edges):
+        raise RuntimeError("no cycle after the first")
+    ready = float(first_edges.min()) - READY_MARGIN
+    if not ready > 0:
+        raise RuntimeError(f"a burst starts {first_edges.min() * 1e12:.1f} ps into its cycle, before the clear")
+    return ready
+
+
+def monitor_run(env, folder, climb_codes, codes, phase, unit):
     schedule_codes = climb_codes + sample_order(codes)
     cycles = len(schedule_codes)
     edges, picked = ext_clock(cycles, phase)
-    middle = cycles // 2
 
-    # the clear at the start of every cycle covers the settling from zero
-    parts = [("monitor_first", 0, middle), ("monitor_second", middle, cycles)]
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(chain, env, folder, name, schedule_codes, edges, picked, first, last)
-                for name, first, last in parts]
-        results = [run.result() for run in runs]
+    ready = ready_time(edges, picked)
+    pairs = sorted({(schedule_codes[cycle - 1], schedule_codes[cycle]) for cycle in range(1, cycles)})
 
-    samples, analysis, devices = [None] * cycles, 0.0, 0
-    for (name, first, last), (result, run_analysis, run_devices) in zip(parts, results):
-        analysis += run_analysis
-        devices = max(devices, run_devices)
-        for local in range(last - first):
-            cycle, begin = first + local, local * REFERENCE
-            bits = [level_at(result, f"q{cell}", begin + READ, vdd) for cell in range(WIDTH)]
-            start_d = rising_in(result, "xmonitor.start_d", begin + ARM_START, begin + RETIME, vdd)
-            stop_d = rising_in(result, "xmonitor.stop_d", begin + ARM_START, begin + RETIME, vdd)
-            samples[cycle] = {
-                "code": schedule_codes[cycle],
-                "bits": bits,
-                "period": float(edges[picked[cycle] + 1] - edges[picked[cycle]]),
-                "delta": stop_d - start_d,
-            }
+    samples, runs = [None] * cycles, []
+    span = SPAN_UNITS * unit
+    bits, delta, late, state, first_runs = first_cycle(env, folder, schedule_codes[0], edges, picked, span)
+    runs += first_runs
+    samples[0] = (bits, delta, late)
+
+    # the ready states of the code pairs, then the samples in order, each from the ready state of its code
+    # pair with the decisions of the cycle before, and its retime edge beside the next sample
+    vdd = float(env["SIGNOFF_VDD"])
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ends = {code: pool.submit(cycle_end, env, folder, schedule_codes[0], code, edges, picked, state)
+                for code in sorted({pair[0] for pair in pairs})}
+        readies = {}
+        for code, job in ends.items():
+            end_state, end_runs = job.result()
+            runs += end_runs
+            for pair in pairs:
+                if pair[0] == code:
+                    readies[pair] = pool.submit(ready_state, env, folder, pair, edges, ready, end_state)
+
+        retimes, last = {}, bits
+        for cycle in range(1, cycles):
+            pair = (schedule_codes[cycle - 1], schedule_codes[cycle])
+            ready_file, ready_runs = readies[pair].result()
+            start = with_bits(folder, ready_file, last, f"cycle{cycle:02d}_ready", vdd)
+            cycle_runs = sample_cycle(env, folder, cycle, pair, edges, picked, ready, start, span)
+            retimes[cycle] = pool.submit(retime_cycle, env, folder, cycle, pair, edges, picked, cycle_runs)
+            if skips(cycle_runs):
+                last = [level_at(cycle_runs[-1], f"xmonitor.h{cell}", cycle_runs[-1]["time"][-1], vdd)
+                        for cell in range(WIDTH)]
+            else:
+                last = retimes[cycle].result()[0]
+        runs += [run for job in readies.values() for run in job.result()[1]]
+        for cycle, job in retimes.items():
+            bits, delta, late, cycle_runs = job.result()
+            runs += cycle_runs
+            samples[cycle] = (bits, delta, late)
+
     if any(sample is None for sample in samples):
         raise RuntimeError("a cycle of the monitor run was not read")
-    return samples, analysis, devices
+    found = []
+    for cycle, (bits, delta, late) in enumerate(samples):
+        found.append({
+            "code": schedule_codes[cycle],
+            "bits": bits,
+            "period": float(edges[picked[cycle] + 1] - edges[picked[cycle]]),
+            "delta": delta,
+            "late": late,
+        })
+    analysis = sum(run["analysis_s"] for run in runs)
+    devices = max(run["devices"] for run in runs)
+    return found, analysis, devices, len(runs)
 
 
 def children_cpu():
@@ -494,12 +742,12 @@ def main():
     cpu_start = children_cpu()
 
     # (a) coarse line, loaded by the vernier, one edge pair of one period a code
-    pairs, analysis_ends = line_delays(env, folder, [0, TOP_CODE], "line_ends")
+    pairs, analysis_ends, rest = line_delays(env, folder, [0, TOP_CODE], "line_ends")
     ends = {entry["code"]: entry["delay"] for entry in pairs}
     unit = (ends[TOP_CODE] - ends[0]) / TOP_CODE
     estimate = int(np.ceil((PERIOD - ends[0]) / unit))
     near = [code for code in range(estimate - 6, estimate + 4) if 0 < code < TOP_CODE]
-    pairs, analysis_near = line_delays(env, folder, near, "line_near", unit)
+    pairs, analysis_near, _ = line_delays(env, folder, near, "line_near", unit, rest)
     cpu_lines = children_cpu() - cpu_start
     delays = {entry["code"]: entry["delay"] for entry in pairs} | ends
 
@@ -537,7 +785,7 @@ def main():
     codes = sampling_codes(delays, edges[0], step, freeze)
     print(f"climb {climb_codes}, freeze margin {closest * 1e12:.2f} ps, samples at {codes}", file=sys.stderr)
 
-    samples, analysis, devices = monitor_run(env, folder, climb_codes, codes, phase)
+    samples, analysis, devices, runs = monitor_run(env, folder, climb_codes, codes, phase, unit)
     cpu_long = children_cpu() - cpu_start - cpu_lines
 
     # freeze check: h0 falls first at the predicted code, and the frozen code brackets the period
@@ -556,7 +804,8 @@ def main():
                                    PERIOD * 1e12, samples_per_code=SAMPLES_PER_CODE)
     true_periods = np.array([entry["period"] for entry in measured])
     for entry in measured:
-        print(f"code {entry['code']} delta {entry['delta'] * 1e12:7.2f} ps bin {sum(entry['bits']):2d}", file=sys.stderr)
+        print(f"code {entry['code']} delta {entry['delta'] * 1e12:7.2f} ps bin {sum(entry['bits']):2d}"
+              + (" (late)" if entry["late"] else ""), file=sys.stderr)
 
     direct_step, _ = step_fit([(sum(entry["bits"]), entry["delta"]) for entry in samples])
 
@@ -579,6 +828,8 @@ def main():
     print(f"cpu_s = {cpu_lines + cpu_long:.1f}")
     print(f"analysis_s = {analysis_ends + analysis_near + analysis:.1f}")
     print(f"devices = {devices}")
+    print(f"long_runs = {runs}")
+    print(f"late_samples = {sum(entry['late'] for entry in samples)}")
     if failures:
         raise RuntimeError("; ".join(failures))
 

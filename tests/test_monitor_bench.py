@@ -23,9 +23,11 @@ def rises(source):
     return times[1:][(levels[1:] > VDD / 2) & (levels[:-1] < VDD / 2)] - monitor.EDGE
 
 
-def test_burst_spans_each_pair():
-    kept = monitor.burst([2, 18])
-    assert kept == set(range(0, 6)) | set(range(16, 22))
+def test_burst_spans_each_pair(monkeypatch):
+    assert monitor.burst([2, 18]) == {2, 3, 18, 19}
+    monkeypatch.setattr(monitor, "BURST_BEFORE", 1)
+    monkeypatch.setattr(monitor, "BURST_AFTER", 2)
+    assert monitor.burst([2, 18]) == set(range(1, 6)) | set(range(17, 22))
 
 
 def test_ext_source_keeps_only_burst_edges():
@@ -68,46 +70,132 @@ def test_window_shifts_a_source_to_its_piece():
     assert levels[0] == pytest.approx(0.35) and times[1] == pytest.approx(0.005e-9)
 
 
-def test_pieces_keep_every_source_edge_fine():
-    edges, picked = monitor.ext_clock(4, 0.7)
-    found = monitor.pieces(edges, picked, 1, 4)
-    assert [fine for _, _, fine in found] == [True, False, True, False] * 3 + [True]
-    assert found[0][0] == 0.0 and found[-1][1] == pytest.approx(3 * monitor.REFERENCE)
-    assert all(found[index][1] == found[index + 1][0] for index in range(len(found) - 1))
+def test_ready_time_leads_the_earliest_burst():
+    edges, picked = monitor.ext_clock(6, 0.7)
+    ready = monitor.ready_time(edges, picked)
+    first = [edges[picked[cycle] - monitor.BURST_BEFORE] - cycle * monitor.REFERENCE for cycle in range(1, 6)]
+    assert ready == pytest.approx(min(first) - monitor.READY_MARGIN, abs=1e-16)
 
-    # clear, code, arm and retime edges of every cycle, and every ext edge of the burst
-    local = edges - monitor.REFERENCE
-    moments = []
-    for number in range(3):
-        start = number * monitor.REFERENCE
-        moments += [start + moment for moment in (monitor.CODE_CHANGE, monitor.CLEAR_END, monitor.ARM_START,
-                                                  monitor.ARM_END, monitor.RETIME, monitor.REFERENCE - 2 * monitor.EDGE)]
-        moments.append(start)
-        for index in range(picked[1 + number] - monitor.BURST_BEFORE, picked[1 + number] + 2 + monitor.BURST_AFTER):
-            moments += [local[index], (local[index] + local[index + 1]) / 2]
-    for moment in moments:
-        inside = [(begin, end) for begin, end, fine in found if begin <= moment <= end + monitor.EDGE]
-        assert inside and all(fine for begin, end, fine in found if begin <= moment <= end + monitor.EDGE)
-        begin, end = inside[0]
-        assert moment - begin > monitor.QUIET_MARGIN - 1e-15 or begin == 0.0
-        assert end - moment - monitor.EDGE > monitor.QUIET_MARGIN - 1e-15 or end == found[-1][1]
-
-    index = picked[1] + 1 + monitor.BURST_AFTER
-    assert found[0][1] == pytest.approx((local[index] + local[index + 1]) / 2 + monitor.EDGE + monitor.FINE_TAIL)
+    # the ready state lies after the clear has ended and before every burst edge of a later cycle
+    assert monitor.CLEAR_END + monitor.EDGE < ready < min(first)
 
 
-def test_pieces_refuse_a_burst_past_the_retime_edge(monkeypatch):
-    monkeypatch.setattr(monitor, "BURST_AFTER", 6)
-    edges, picked = monitor.ext_clock(2, 0.0)
-    with pytest.raises(RuntimeError, match="retime"):
-        monitor.pieces(edges, picked, 0, 2)
+def test_ready_time_refuses_a_burst_before_the_clear(monkeypatch):
+    monkeypatch.setattr(monitor, "BURST_BEFORE", 3)
+    edges, picked = monitor.ext_clock(4, 0.0)
+    with pytest.raises(RuntimeError, match="before the clear"):
+        monitor.ready_time(edges, picked)
+    with pytest.raises(RuntimeError):
+        monitor.ready_time(edges, picked[:1])
 
 
-def test_pieces_refuse_a_burst_that_starts_before_its_fine_piece(monkeypatch):
-    monkeypatch.setattr(monitor, "BURST_BEFORE", 5)
-    edges, picked = monitor.ext_clock(3, 0.0)
-    with pytest.raises(RuntimeError, match="before its fine piece"):
-        monitor.pieces(edges, picked, 1, 3)
+def ramp(time, moment, rising=True):
+    value = np.clip((time - moment) / 10e-12 + 0.5, 0.0, 1.0) * VDD
+    return value if rising else VDD - value
+
+
+def sample_records(start_d, stop_d, hits, late=None):
+    time = np.linspace(0.0, 1e-9, 2001)
+    sample = {"time": time, "v(xmonitor.start_d)": ramp(time, start_d), "v(xmonitor.stop_d)": ramp(time, stop_d)}
+    for cell, bit in enumerate(hits):
+        sample[f"v(xmonitor.h{cell})"] = np.full_like(time, VDD * bit)
+    for net in monitor.SETTLING[monitor.WIDTH:]:
+        sample[f"v({net})"] = ramp(time, 0.6e-9 if net != late else 0.99e-9)
+    retime_time = np.linspace(0.0, 0.15e-9, 301)
+    retimed = {"time": retime_time}
+    for cell, bit in enumerate(hits):
+        retimed[f"v(q{cell})"] = np.full_like(retime_time, VDD * bit)
+    return sample, retimed
+
+
+def test_sample_reading_gives_the_interval_and_the_bits():
+    hits = [1] * 6 + [0] * 10
+    sample, retimed = sample_records(0.30e-9, 0.3123e-9, hits)
+    bits, delta = monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD, sample)
+    assert bits == hits
+    assert delta == pytest.approx(12.3e-12, abs=0.05e-12)
+
+    # stop ahead of start reads a negative interval
+    sample, retimed = sample_records(0.3123e-9, 0.30e-9, hits)
+    _, delta = monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD, sample)
+    assert delta == pytest.approx(-12.3e-12, abs=0.05e-12)
+
+
+def test_sample_reading_refuses_a_net_still_moving():
+    sample, retimed = sample_records(0.30e-9, 0.31e-9, [1] * 6 + [0] * 10, late="xmonitor.xcoarse.tap64")
+    with pytest.raises(RuntimeError, match="tap64 not at rest"):
+        monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD, sample)
+
+    # without the skip the retimed q alone counts
+    bits, _ = monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD)
+    assert sum(bits) == 6
+
+
+def test_unsettled_finds_a_hanging_sense_flop():
+    sample, _ = sample_records(0.30e-9, 0.31e-9, [1] * 6 + [0] * 10)
+    assert monitor.unsettled(sample, VDD, monitor.SETTLING) == []
+
+    # a flop resting between the rails is settled, one drifting there is not
+    sample["v(xmonitor.xvernier.xcell6.xsense.outb)"][-400:] = 0.25
+    assert monitor.unsettled(sample, VDD, monitor.SETTLING) == []
+    sample["v(xmonitor.xvernier.xcell10.xsense.outa)"][-400:] = np.linspace(0.57, 0.55, 400)
+    assert monitor.unsettled(sample, VDD, monitor.SETTLING) == ["xmonitor.xvernier.xcell10.xsense.outa"]
+
+
+def test_with_bits_copies_a_cell_holding_the_other_bit(tmp_path):
+    held = [1] * 5 + [0] * 11
+    lines = ["* state"]
+    for cell, bit in enumerate(held):
+        for number, node in enumerate(monitor.bit_nets(cell)):
+            lines.append(f".ic v({node}) = {(0.7 if bit else 0.0) + 0.001 * number + 0.0001 * cell:.6g}")
+    lines.append(".ic v(xmonitor.start_d) = 0.1")
+    (tmp_path / "ready.ic").write_text("\n".join(lines) + "\n")
+
+    wanted = [1] * 7 + [0] * 9
+    name = monitor.with_bits(str(tmp_path), "ready.ic", wanted, "patched", VDD)
+    patched = monitor.read_state(str(tmp_path / name))
+    assert [int(patched[f"xmonitor.h{cell}"] > VDD / 2) for cell in range(16)] == wanted
+
+    # cells 5 and 6 take every node of cell 4, the nearest cell that holds a 1, and the rest stays
+    original = monitor.read_state(str(tmp_path / "ready.ic"))
+    for cell in (5, 6):
+        for node, donor in zip(monitor.bit_nets(cell), monitor.bit_nets(4)):
+            assert patched[node] == pytest.approx(original[donor])
+    assert all(patched[node] == original[node] for cell in (0, 4, 7, 15) for node in monitor.bit_nets(cell))
+    assert patched["xmonitor.start_d"] == 0.1
+
+
+def test_with_bits_without_a_donor_sets_the_rails(tmp_path):
+    lines = [f".ic v({node}) = 0" for cell in range(16) for node in monitor.bit_nets(cell)]
+    (tmp_path / "zeros.ic").write_text("\n".join(lines) + "\n")
+    name = monitor.with_bits(str(tmp_path), "zeros.ic", [1] + [0] * 15, "patched", VDD)
+    patched = monitor.read_state(str(tmp_path / name))
+    assert patched["xmonitor.h0"] == VDD and patched["q0"] == VDD
+    assert patched["xmonitor.xvernier.xcell0.xsense.qb"] == 0.0 and patched["load0"] == 0.0
+
+
+def test_read_state_refuses_an_empty_file(tmp_path):
+    (tmp_path / "empty.ic").write_text("* nothing\n")
+    with pytest.raises(RuntimeError, match="no node voltages"):
+        monitor.read_state(str(tmp_path / "empty.ic"))
+
+
+def test_sample_reading_refuses_q_unlike_the_hits():
+    sample, retimed = sample_records(0.30e-9, 0.31e-9, [1] * 6 + [0] * 10)
+    retimed["v(q6)"][:] = VDD
+    with pytest.raises(RuntimeError, match="differs"):
+        monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD, sample)
+    del sample["v(xmonitor.h3)"]
+    with pytest.raises(KeyError):
+        monitor.sample_reading("cycle", sample, retimed, 0.1e-9, VDD, sample)
+
+
+def test_pair_span_covers_the_longer_path():
+    unit = 8e-12
+    assert monitor.pair_span(10, monitor.PERIOD, unit) == pytest.approx(
+        monitor.PAIR_LEAD + monitor.PERIOD + monitor.VERNIER_UNITS * unit)
+    assert monitor.pair_span(63, monitor.PERIOD, unit) == pytest.approx(
+        monitor.PAIR_LEAD + 1.2 * 63 * unit + monitor.VERNIER_UNITS * unit)
 
 
 def test_analysis_seconds_takes_the_last_total():
@@ -126,23 +214,3 @@ def test_children_cpu_counts_a_finished_simulation_process():
     subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
     spent = monitor.children_cpu() - before
     assert 0.05 < spent < 30
-
-
-def test_join_drops_the_repeated_point():
-    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(q0)": np.array([0.0, 0.1, 0.2])}
-    second = {"time": np.array([2e-9, 3e-9]), "v(q0)": np.array([0.2, 0.7])}
-    joined = monitor.join([first, second])
-    assert np.array_equal(joined["time"], [0.0, 1e-9, 2e-9, 3e-9])
-    assert np.array_equal(joined["v(q0)"], [0.0, 0.1, 0.2, 0.7])
-
-
-@pytest.mark.parametrize("second", [
-    {"time": np.array([2.5e-9, 3e-9]), "v(q0)": np.array([0.2, 0.7])},
-    {"time": np.array([2e-9, 3e-9]), "v(q1)": np.array([0.2, 0.7])},
-])
-def test_join_refuses_a_gap_or_other_vectors(second):
-    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(q0)": np.array([0.0, 0.1, 0.2])}
-    with pytest.raises(RuntimeError):
-        monitor.join([first, second])
-    with pytest.raises(RuntimeError):
-        monitor.join([])
