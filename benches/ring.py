@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -14,10 +15,18 @@ SETTLE = 0.5e-9
 STOP = 2.3e-9
 STOP_LOW_BANDS = 3.0e-9
 LOW_BANDS = 4
-STEP = 1.0e-12
+# trap reads the frequency low by 1.3 to 3.2 times (f x step) squared, which at 2 ps is about 0.015 % at
+# 4 GHz and 0.1 % at the fastest point (band 15 at ff), against 0.004 % and 0.024 % at 1 ps
+STEP = 2.0e-12
 SECANT_STEPS = 8
 TOLERANCE = 1.0e-3
 KVCO_DELTA = 0.02
+# the loop rounds 27 / Kvco to its pump code, and at tt Kvco lies 0.005 to 0.016 % above the rounding edge
+# at 6.0; 2 ps reads Kvco 0.05 % low and flips the code, so Kvco keeps the 1 ps step
+KVCO_STEP = 1.0e-12
+# in the osc tables of every corner the reach from three points of a curve came within 6.2 mV of the
+# reach from seven
+REACH_MARGIN = 0.02
 
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                         r"timestep too small|no simulations run|unable to open|undefined parameter|"
@@ -81,7 +90,9 @@ def simulate(workdir, points, wire=1, stop=None, step=STEP, supply=None, vctrl_f
     """One transient per point (band, vctrl, vdd) in a single ngspice; supply is (amplitude, Hz) of a
     sinusoid on vdd. Returns the wrdata paths."""
     os.makedirs(workdir, exist_ok=True)
-    lines = ["set wr_singlescale", "set wr_vecnames", "option method=trap"]
+    # gmin stepping took 600 to 800 Newton iterations in every operating point; source stepping finds the
+    # same point (frequencies within 6 ppm) in about 80
+    lines = ["set wr_singlescale", "set wr_vecnames", "option method=trap gminsteps=0"]
     outputs = []
     for index, (band, vctrl, vdd) in enumerate(points):
         vdd = corner_vdd() if vdd is None else vdd
@@ -139,8 +150,8 @@ def measure(path, vdd=None, settle=SETTLE, minimum_edges=4):
     return waves.frequency(edges) / 1e9, current
 
 
-def sweep(workdir, points, wire=1, name="ring"):
-    paths = simulate(workdir, points, wire=wire, name=name)
+def sweep(workdir, points, wire=1, name="ring", step=STEP):
+    paths = simulate(workdir, points, wire=wire, step=step, name=name)
     results = []
     for (band, vctrl, vdd), path in zip(points, paths):
         results.append(measure(path, vdd))
@@ -151,26 +162,116 @@ def frequency(workdir, band, vctrl, vdd=None, wire=1):
     return sweep(workdir, [(band, vctrl, vdd)], wire=wire, name="point")[0][0]
 
 
+def reach(vctrl, freq, target):
+    """Control voltage at which one band's curve meets target, and whether it meets it inside the points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.size < 2 or vctrl.shape != freq.shape:
+        raise ValueError("need at least two points")
+    slope, offset = np.polyfit(vctrl, freq, 1)
+    if slope <= 0:
+        raise ValueError("frequency does not rise with vctrl")
+    inside = freq[0] <= target <= freq[-1]
+    return (float(np.interp(target, freq, vctrl)) if inside else (target - offset) / slope), inside
+
+
 def nearest_band(curves, target):
     """Band whose curve reaches target closest to mid-window; curves maps band -> (vctrl, f_ghz)."""
     best = None
     for band, (vctrl, freq) in sorted(curves.items()):
-        vctrl = np.asarray(vctrl, dtype=float)
-        freq = np.asarray(freq, dtype=float)
-        if vctrl.size < 2 or vctrl.shape != freq.shape:
-            raise ValueError(f"band {band}: need at least two points")
-        middle = 0.5 * (vctrl[0] + vctrl[-1])
-        slope, offset = np.polyfit(vctrl, freq, 1)
-        if slope <= 0:
-            raise ValueError(f"band {band}: frequency does not rise with vctrl")
-        inside = freq[0] <= target <= freq[-1]
-        reach = np.interp(target, freq, vctrl) if inside else (target - offset) / slope
-        distance = abs(reach - middle)
+        try:
+            point, _ = reach(vctrl, freq, target)
+        except ValueError as failure:
+            raise ValueError(f"band {band}: {failure}") from None
+        distance = abs(point - 0.5 * (vctrl[0] + vctrl[-1]))
         if best is None or distance < best[0]:
-            best = (distance, band, float(reach))
+            best = (distance, band, float(point))
     if best is None:
         raise ValueError("no band curves")
     return best[1], best[2]
+
+
+def holding(curves, target):
+    """Bands whose curve spans target.
+
+    Such a band reaches target inside the window, so nearer mid-window than any band that has to
+    extrapolate past an end, and nearest_band needs no other."""
+    return sorted(band for band, (_, freq) in curves.items() if min(freq) <= target <= max(freq))
+
+
+def refine(curves, target, more, margin=REACH_MARGIN):
+    """Curves nearest_band needs, with every point for the bands that may reach target nearest mid-window.
+
+    curves maps band -> (vctrl, f_ghz) on a few levels, and more(band) returns that band's curve on every
+    level. Bands are refined in order of their coarse distance from mid-window until the next one's
+    exceeds the best refined distance by margin."""
+    spanning = holding(curves, target)
+    if not spanning:
+        return dict(curves)
+
+    def distance(vctrl, freq):
+        return abs(reach(vctrl, freq, target)[0] - 0.5 * (vctrl[0] + vctrl[-1]))
+
+    chosen = {band: curves[band] for band in spanning}
+    best = math.inf
+    for band in sorted(spanning, key=lambda band: distance(*curves[band])):
+        if distance(*curves[band]) > best + margin:
+            break
+        chosen[band] = more(band)
+        best = min(best, distance(*chosen[band]))
+    return chosen
+
+
+def search_bands(workdir, target_ghz, wire=1):
+    """Window-end curves of the bands that span target_ghz, found by bisection on the band code.
+
+    Every curve rises with the code, so the bands that span a frequency are neighbours. All 16 bands
+    are swept instead when no band spans it or the measured ends break that order."""
+    low, high = window()
+    found = {}
+
+    def measure_end(band, level):
+        if (band, level) not in found:
+            found[band, level] = sweep(workdir, [(band, level, None)], wire=wire, name="bands")[0][0]
+        return found[band, level]
+
+    def curve(band):
+        return [low, high], [measure_end(band, low), measure_end(band, high)]
+
+    first = None
+    bottom, top = 0, 15
+    while bottom <= top and first is None:
+        band = (bottom + top) // 2
+        if measure_end(band, high) < target_ghz:
+            bottom = band + 1
+        elif measure_end(band, low) > target_ghz:
+            top = band - 1
+        else:
+            first = band
+
+    curves = {}
+    if first is not None:
+        curves[first] = curve(first)
+        band = first - 1
+        while band >= 0 and measure_end(band, high) >= target_ghz:
+            curves[band] = curve(band)
+            band -= 1
+        band = first + 1
+        while band <= 15 and measure_end(band, low) <= target_ghz:
+            curves[band] = curve(band)
+            band += 1
+
+    # bands in code order must rise at both ends
+    ends = sorted(found.items())
+    for level in (low, high):
+        row = [value for (band, at), value in ends if at == level]
+        if any(later <= earlier for earlier, later in zip(row, row[1:])):
+            curves = {}
+    if not curves:
+        points = [(band, level, None) for band in range(16) for level in (low, high)]
+        results = sweep(workdir, points, wire=wire, name="bands")
+        curves = {band: ([low, high], [results[2 * band][0], results[2 * band + 1][0]]) for band in range(16)}
+    return curves
 
 
 def secant(function, target, first, second, low, high, steps=SECANT_STEPS, tolerance=TOLERANCE):
@@ -195,10 +296,7 @@ def secant(function, target, first, second, low, high, steps=SECANT_STEPS, toler
 def tune(workdir, target_ghz, wire=1, curves=None):
     low, high = window()
     if curves is None:
-        levels = [low, high]
-        points = [(band, level, None) for band in range(16) for level in levels]
-        results = sweep(workdir, points, wire=wire, name="bands")
-        curves = {band: (levels, [results[2 * band + k][0] for k in range(2)]) for band in range(16)}
+        curves = search_bands(workdir, target_ghz, wire)
     band, guess = nearest_band(curves, target_ghz)
     guess = min(max(guess, low), high)
     currents = {}
@@ -211,10 +309,16 @@ def tune(workdir, target_ghz, wire=1, curves=None):
     other = guess + (0.02 if guess < 0.5 * (low + high) else -0.02)
     vctrl, f_ghz = secant(run, target_ghz, guess, other, low, high)
     power_mw = currents[vctrl] * corner_vdd() * 1e3
-    upper = run(vctrl + KVCO_DELTA)
-    lower = run(vctrl - KVCO_DELTA)
+    upper, lower = (sweep(workdir, [(band, vctrl + sign * KVCO_DELTA, None)], wire=wire, name="kvco",
+                          step=KVCO_STEP)[0][0] for sign in (1, -1))
     return dict(band=band, vctrl=vctrl, f_ghz=f_ghz, kvco_ghz_per_v=(upper - lower) / (2 * KVCO_DELTA),
                 power_mw=power_mw)
+
+
+def cpu_seconds():
+    """User and system time of every finished simulation this process started."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def band_span(freq):

@@ -30,6 +30,10 @@ MINIMUM_CYCLES = 2
 RAMP = 200e-12
 POWER_UP = 300e-9
 POWER_UP_STEP = 20e-12
+# the kit buffers need 20 ps steps through the supply ramp, which larger steps abort; once the detector has
+# settled nothing switches, so the power-up restarts from the node voltages at RAMP_RUN with 100 ps steps
+RAMP_RUN = 2e-9
+HOLD_STEP = 100e-12
 SETTLED = 1e-3
 COLUMNS = ("v(vc)", "v(vctrl)", "v(xlpf.series)", "v(up)", "v(dn)", "i(vdetector)")
 
@@ -136,13 +140,16 @@ def vco_input(netlist):
     return copied
 
 
-def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, power_up=False):
+def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, power_up=None):
+    """Deck of a lock run, or with power_up "ramp" or "hold" of the two parts of the power-up."""
     code = [(PUMP_CODE >> k) & 1 for k in (3, 2, 1, 0)]
-    if power_up:
+    if power_up == "ramp":
         supply = f"PWL(0 0 {RAMP:.4g} {{vdd}})"
-        ref = fb = "0"
     else:
         supply = "{vdd}"
+    if power_up:
+        ref = fb = "0"
+    else:
         ref, fb = clock(0.0, cycles), clock(offset, cycles)
     lines = [
         "* pfd, pump and filter in lock",
@@ -164,8 +171,10 @@ def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, 
         "* wire load between blocks",
         *(f"Cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in ("pbias", "nbias", "up", "upb", "dn", "dnb", "vc")),
     ]
-    if power_up:
+    if power_up == "ramp":
         lines.append(f"vholdvc vc 0 PWL(0 0 {RAMP:.4g} {vctrl:.6g})")
+    elif power_up == "hold":
+        lines.append(f"vholdvc vc 0 {vctrl:.6g}")
     else:
         lines.append(f".ic v(vc)={vctrl:.6g} v(xlpf.series)={vctrl:.6g} v(vctrl)={vctrl:.6g}")
     if start:
@@ -174,8 +183,10 @@ def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, 
     # with the default 1 pA the kit buffer's leakage at a rail input takes many Newton iterations a
     # time point; 100 pA is far below any pump or bias current
     options = "option method=trap abstol=1e-10 chgtol=1e-16"
-    if power_up:
-        control = [options, f"tran {STEP:.3g} {POWER_UP:.4g} 0 {POWER_UP_STEP:.3g}", "wrnodev nodes.txt"]
+    if power_up == "ramp":
+        control = [options, f"tran {STEP:.3g} {RAMP_RUN:.4g} 0 {POWER_UP_STEP:.3g}", "wrnodev ramp.txt"]
+    elif power_up == "hold":
+        control = [options, f"tran {STEP:.3g} {POWER_UP - RAMP_RUN:.4g} 0 {HOLD_STEP:.3g}", "wrnodev nodes.txt"]
     else:
         stop = FIRST_EDGE + cycles * PERIOD
         control = ["set wr_singlescale", "set wr_vecnames", options, f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
@@ -195,19 +206,31 @@ def simulate(workdir, name, text):
     return log
 
 
+def ic_lines(path):
+    if not os.path.isfile(path):
+        raise ring.SimulationError(f"the power-up wrote no node voltages to {os.path.basename(path)}")
+    with open(path) as handle:
+        found = [line for line in handle if line.startswith(".ic ")]
+    if not found:
+        raise ValueError(f"{path}: no node voltages")
+    return found
+
+
 def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
     """Initial conditions for every node but the filter's, from a power-up with vc held and the clocks at rest.
 
     An operating point does not serve: in it the detector sits metastable with up and dn at mid-rail,
     which leaves the pump's sinks off, and at ff it goes to NaN in the kit buffers."""
-    source = os.path.join(workdir, "nodes.txt")
-    if os.path.exists(source):
-        os.remove(source)
-    simulate(workdir, "seed", lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, power_up=True))
-    if not os.path.isfile(source):
-        raise ring.SimulationError("the power-up wrote no node voltages")
-    with open(source) as handle:
-        found = [line for line in handle if line.startswith(".ic ")]
+    ramp = os.path.join(workdir, "ramp.inc")
+    for part, start, source in (("ramp", None, "ramp.txt"), ("hold", ramp, "nodes.txt")):
+        source = os.path.join(workdir, source)
+        if os.path.exists(source):
+            os.remove(source)
+        simulate(workdir, part, lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, start, power_up=part))
+        found = ic_lines(source)
+        if part == "ramp":
+            with open(ramp, "w") as handle:
+                handle.writelines(line for line in found if not line.startswith(".ic v(vc) "))
     values = {}
     for line in found:
         match = re.match(r"\.ic v\((\S+)\) = (\S+)$", line.strip())
@@ -309,6 +332,7 @@ def main():
     print(f"dn_pulse_ps = {chosen['dn'] * 1e12:.2f}")
     print(f"pfd_power_uw = {chosen['power'] * 1e6:.3f}")
     print(f"detector_gain_ua = {gain * 1e6:.3f}")
+    print(f"cpu_s = {ring.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

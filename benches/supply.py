@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 
 import numpy as np
@@ -14,7 +13,6 @@ RIPPLE_V = 0.01
 RIPPLE_HZ = 100e6
 SETTLE = 20e-9
 CYCLES = 3
-STEP = 1e-12
 STATIC_DELTA = 0.01
 
 
@@ -37,7 +35,7 @@ def main():
 
     # supply sinusoid
     stop = SETTLE + CYCLES / RIPPLE_HZ
-    path = ring.simulate(workdir, [(band, vctrl, None)], wire=args.wire, stop=stop, step=STEP,
+    path = ring.simulate(workdir, [(band, vctrl, None)], wire=args.wire, stop=stop,
                          supply=(RIPPLE_V, RIPPLE_HZ), vctrl_filter=True, name="ripple")[0]
     data = waves.read_wrdata(path)
     time = data["time"]
@@ -57,7 +55,7 @@ def main():
         "band": band,
         "vctrl": vctrl,
         "kvco_ghz_per_v": point["kvco_ghz_per_v"],
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "cpu_s": ring.cpu_seconds(),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -132,3 +132,108 @@ def test_tone_short_or_garbled():
     value[3] = np.nan
     with pytest.raises(ValueError):
         ring.tone(time, value, 100e6)
+
+
+def fake_bands(monkeypatch, table, vdd=0.7):
+    """Runs ring.search_bands on straight-line curves; table maps band -> (f at 0.2 V, f at vdd - 0.2 V)."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    low, high = ring.window(vdd)
+    runs = []
+
+    def sweep(workdir, points, wire=1, name="ring", step=ring.STEP):
+        results = []
+        for band, vctrl, _ in points:
+            runs.append((band, vctrl))
+            f_low, f_high = table[band]
+            results.append((f_low + (f_high - f_low) * (vctrl - low) / (high - low), 1e-3))
+        return results
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    return runs
+
+
+def rising_table(scale=1.0):
+    return {band: (scale * 2.0 * 1.08 ** band, scale * 2.7 * 1.08 ** band) for band in range(16)}
+
+
+def full_choice(table, target, vdd=0.7):
+    low, high = ring.window(vdd)
+    return ring.nearest_band({band: ([low, high], list(ends)) for band, ends in table.items()}, target)
+
+
+@pytest.mark.parametrize("target", [2.1, 3.3, 4.0, 5.7, 8.0])
+def test_search_bands_matches_full_sweep(monkeypatch, target):
+    table = rising_table()
+    runs = fake_bands(monkeypatch, table)
+    curves = ring.search_bands("unused", target)
+    assert ring.nearest_band(curves, target) == pytest.approx(full_choice(table, target))
+    assert set(curves) == set(ring.holding(curves, target))
+    assert len(runs) < 20
+
+
+def test_search_bands_finds_every_holding_band(monkeypatch):
+    table = rising_table()
+    fake_bands(monkeypatch, table)
+    curves = ring.search_bands("unused", 4.0)
+    expected = [band for band, (f_low, f_high) in table.items() if f_low <= 4.0 <= f_high]
+    assert sorted(curves) == expected
+    assert len(expected) >= 3
+
+
+def test_search_bands_unreachable_target_sweeps_all(monkeypatch):
+    table = rising_table()
+    runs = fake_bands(monkeypatch, table)
+    curves = ring.search_bands("unused", 1.5)
+    assert sorted(curves) == list(range(16))
+    assert ring.nearest_band(curves, 1.5)[0] == 0
+    assert len(runs) >= 32
+
+
+def test_search_bands_out_of_order_sweeps_all(monkeypatch):
+    table = rising_table()
+    table[7], table[8] = table[8], table[7]
+    fake_bands(monkeypatch, table)
+    curves = ring.search_bands("unused", 4.0)
+    assert sorted(curves) == list(range(16))
+
+
+def test_holding():
+    curves = {3: ([0.2, 0.5], [3.0, 3.9]), 4: ([0.2, 0.5], [3.5, 4.4]), 5: ([0.2, 0.5], [4.1, 5.0])}
+    assert ring.holding(curves, 4.0) == [4]
+    assert ring.holding(curves, 3.6) == [3, 4]
+    assert ring.holding(curves, 6.0) == []
+
+
+def test_refine_follows_whole_curves():
+    fine = list(np.linspace(0.2, 0.5, 7))
+    whole = {
+        3: [3.30, 3.50, 3.70, 3.80, 3.90, 3.95, 4.05],
+        4: [3.60, 3.85, 3.97, 4.02, 4.12, 4.22, 4.32],
+        5: [3.75, 3.85, 3.93, 3.98, 4.10, 4.20, 4.30],
+        6: [4.10, 4.20, 4.30, 4.40, 4.50, 4.60, 4.70],
+    }
+    curves = {band: (fine[::3], freq[::3]) for band, freq in whole.items()}
+    refined = []
+
+    def more(band):
+        refined.append(band)
+        return fine, whole[band]
+
+    # band 4 looks nearest on three points, band 5 is nearest on seven, band 3 is far on both
+    chosen = ring.refine(curves, 4.0, more)
+    assert refined == [4, 5]
+    assert sorted(chosen) == [3, 4, 5]
+    expected = ring.nearest_band({band: (fine, freq) for band, freq in whole.items()}, 4.0)
+    assert expected[0] == 5
+    assert ring.nearest_band(chosen, 4.0) == pytest.approx(expected)
+    assert ring.nearest_band(curves, 4.0)[0] == 4
+
+
+def test_refine_nothing_spans():
+    coarse = [0.2, 0.35, 0.5]
+    curves = {0: (coarse, [2.0, 2.4, 2.8]), 1: (coarse, [2.2, 2.6, 3.0])}
+
+    def more(band):
+        raise AssertionError("no band spans the target, so none is refined")
+
+    assert ring.refine(curves, 4.0, more) == curves

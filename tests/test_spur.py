@@ -120,3 +120,29 @@ def test_read_lock_missing(tmp_path):
     path.write_text(" time v(vc)\n 0 0.35\n 1e-12 0.35\n")
     with pytest.raises(ValueError):
         spur.read_lock(str(path))
+
+
+def test_power_up_decks():
+    ramp = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, power_up="ramp")
+    assert "vsupply vdd 0 PWL(0 0 2e-10 {vdd})" in ramp
+    assert "vholdvc vc 0 PWL(0 0 2e-10 0.36)" in ramp
+    assert "vref ref_in 0 0" in ramp
+    assert "tran 1e-12 2e-09 0 2e-11" in ramp and "wrnodev ramp.txt" in ramp
+    hold = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, "ramp.inc", power_up="hold")
+    assert "vsupply vdd 0 {vdd}" in hold and "vholdvc vc 0 0.36" in hold
+    assert ".include ramp.inc" in hold
+    assert "tran 1e-12 2.98e-07 0 1e-10" in hold and "wrnodev nodes.txt" in hold
+    lock = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 1e-12, 8, "start.inc")
+    assert ".ic v(vc)=0.36 v(xlpf.series)=0.36 v(vctrl)=0.36" in lock
+    assert "vholdvc" not in lock and "wrnodev" not in lock
+
+
+def test_ic_lines(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vc) = 0.36\n.ic v(xcp.dump) = 0.3599\n")
+    assert spur.ic_lines(str(path)) == [".ic v(vc) = 0.36\n", ".ic v(xcp.dump) = 0.3599\n"]
+    with pytest.raises(spur.ring.SimulationError):
+        spur.ic_lines(str(tmp_path / "absent.txt"))
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(ValueError):
+        spur.ic_lines(str(path))
