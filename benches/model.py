@@ -48,7 +48,8 @@ PFD_FIRST = 1e-9
 DIVIDER_RATIO = 8
 DIVIDER_GHZ = 4.0
 DIVIDER_PERIODS = 4
-START_RUN = 100e-9
+# the ring is within 1 % after 23 ns at ff and 43 ns at ss
+START_RUN = 60e-9
 START_STEP = 4e-12
 START_TOLERANCE = 0.01
 BIAS_TOLERANCE = 0.01
@@ -626,7 +627,8 @@ def vernier_deck(header, netlist, vdd, deltas):
         *cells,
         *(f"Cw_{net} {net} vss {{0.15f*cap_scale}}" for net in nets),
         ".ic " + " ".join(f"v(h{cell})=0" for cell in range(VERNIER_CELLS + 1)),
-        ".options method=trap",
+        # the default abstol and chgtol cost six or seven newton iterations a point here, against three
+        ".options method=trap abstol=1e-10 chgtol=1e-16",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -824,10 +826,15 @@ def main(argv=None):
     sys.stdout.flush()
 
     lock_times(workdir, rows)
-    print(f"cpu_before_noise_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_before_noise_s = {cpu_seconds():.1f}")
     noise(workdir, rows[NOISE_RATIO], args.wire)
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def print_block_figures(params):

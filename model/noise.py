@@ -36,7 +36,10 @@ MAX_GAP = 2 * math.pi / 8
 KICK_WIDTH = 3e-12
 SETTLE = 3e-9
 PERIOD_WINDOW = 2e-9
-STEP = 1e-12
+KICK_EDGE = 1e-12
+# the kicks' 1 ps edges are breakpoints of the 2 ps runs, which move the rms of the sensitivity by 0.2 % or less,
+# inside the scatter between its odd and even kicks
+STEP = 2e-12
 
 # a step of current drawn from the ring supply gives the oscillator's gain to tail current
 TAIL_STEP = 10e-6
@@ -166,11 +169,11 @@ def operating(band, vctrl, vdd):
 
 
 def kick_source(starts):
-    level = KICK_CHARGE / (KICK_WIDTH - STEP)
+    level = KICK_CHARGE / (KICK_WIDTH - KICK_EDGE)
     points = ["0 0"]
     for start in starts:
-        points += [f"{start:.9e} 0", f"{start + STEP:.9e} {level:.6g}", f"{start + KICK_WIDTH - STEP:.9e} {level:.6g}",
-                   f"{start + KICK_WIDTH:.9e} 0"]
+        points += [f"{start:.9e} 0", f"{start + KICK_EDGE:.9e} {level:.6g}",
+                   f"{start + KICK_WIDTH - KICK_EDGE:.9e} {level:.6g}", f"{start + KICK_WIDTH:.9e} 0"]
     return "ikick 0 p1 PWL(" + " ".join(points) + ")"
 
 
@@ -181,8 +184,8 @@ def kick_schedule(period):
     off and every kick drifts by the same amount."""
     steps = np.mod(np.arange(KICKS) * GOLDEN, 1.0)
     starts = SETTLE + (np.arange(KICKS) + 1) * KICK_CYCLES * period + steps * period
-    # on the time step's grid, because a breakpoint a few femtoseconds off a time point can stall the solver
-    return np.round(starts / STEP) * STEP
+    # on a whole picosecond, because a breakpoint a few femtoseconds off a time point can stall the solver
+    return np.round(starts / KICK_EDGE) * KICK_EDGE
 
 
 def period_run(workdir, band, vctrl, wire=1.0):
@@ -205,7 +208,7 @@ def sensitivity_run(workdir, band, vctrl, period, wire=1.0):
     """Out's rising edges, the kick starts and the waveforms of one transient with kicks and a tail step."""
     vdd = ring.corner_vdd()
     starts = kick_schedule(period)
-    step_at = np.round((starts[-1] + KICK_CYCLES * period + TAIL_WINDOW) / STEP) * STEP
+    step_at = np.round((starts[-1] + KICK_CYCLES * period + TAIL_WINDOW) / KICK_EDGE) * KICK_EDGE
     stop = step_at + TAIL_SETTLE + TAIL_WINDOW
     deck = "\n".join(["* impulse sensitivity", ring.netlist_body(wire), kick_source(starts),
                       f"istep xvco.vring 0 PWL(0 0 {step_at:.9e} 0 {step_at + 20e-12:.9e} {TAIL_STEP:.6g})",

@@ -209,6 +209,23 @@ def test_kick_schedule_covers_the_cycle():
     assert noise.largest_gap(phases) < 2 * np.pi / 16
 
 
+def test_each_kick_carries_its_charge():
+    starts = noise.kick_schedule(1 / CARRIER)[:3]
+    text = noise.kick_source(starts)
+    words = text[text.index("PWL(") + 4:text.rindex(")")].split()
+    time = np.array([float(word) for word in words[0::2]])
+    current = np.array([float(word) for word in words[1::2]])
+    assert text.startswith("ikick 0 p1 ")
+    assert np.all(np.diff(time) > 0)
+    for start in starts:
+        inside = (time >= start - 1e-15) & (time <= start + noise.KICK_WIDTH + 1e-15)
+        assert np.trapezoid(current[inside], time[inside]) == pytest.approx(noise.KICK_CHARGE, rel=1e-5)
+    assert np.trapezoid(current, time) == pytest.approx(3 * noise.KICK_CHARGE, rel=1e-5)
+    # kick starts on a whole picosecond
+    assert np.allclose(starts / noise.KICK_EDGE, np.round(starts / noise.KICK_EDGE), atol=1e-6)
+    assert noise.KICK_WIDTH - 2 * noise.KICK_EDGE > 0
+
+
 def test_largest_gap_wraps_round():
     assert noise.largest_gap([0.1, 3.0, 6.0]) == pytest.approx(3.0)
     assert noise.largest_gap([1.0, 1.5, 2.0]) == pytest.approx(2 * np.pi - 1.0)
