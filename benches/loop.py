@@ -47,7 +47,10 @@ ONE_STEP = 1.5e-12
 ONE_CYCLES = 45
 ONE_ERROR_PS = 30.0
 # the two-run form
-TWO_STEP = 1e-12
+# the settling run has no 4 GHz node, so its step follows the truncation error, held tight by
+# SETTLE_TOLERANCES, and the maximum step only bounds it between edges
+SETTLE_STEP = 10e-12
+SETTLE_TOLERANCES = "trtol=1 reltol=1e-4"
 TWO_CYCLES = 75
 TWO_ERROR_PS = 50.0
 TRIMS = 2
@@ -56,6 +59,8 @@ TRIM_LIMIT = 1e-3
 # well above the detector's static offset, and a hundredth of the half period that would slip a cycle
 TR_CYCLES = 10
 TR_ERROR_PS = 20.0
+# at ff the transistor decks stop with the time step too small at 1.5 ps
+TR_STEP = 1e-12
 
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                         r"timestep too small|no simulations run|unable to open|undefined parameter|"
@@ -226,8 +231,10 @@ def deck(title, workdir, models, params, band, code, source, hold, start, contro
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())))
     # with the default 1 pA the kit buffer's leakage at a rail input takes some 16 Newton iterations a
     # time point; 100 pA is far below any pump or bias current and brings it to 2
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap abstol=1e-10 chgtol=1e-16",
-              *control,
+    options = "option method=trap abstol=1e-10 chgtol=1e-16"
+    if PHASE_MODEL in models:
+        options += " " + SETTLE_TOLERANCES
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", options, *control,
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -633,7 +640,6 @@ def main(argv=None):
         print_lock("", lock, cycles)
         if not models & set(OSC_BLOCKS):
             count_edges("", lock)
-        print(f"run_cpu_s = {lock['warm_cpu'] + lock['open_cpu'] + lock['cpu']:.1f}")
         print(f"phase_error_ps = {lock['phase_error'] * 1e12:.3f}")
         print(f"phase_drift_ps = {lock['drift'] * 1e12:.3f}")
         compare("", lock, code, kvco, workdir)
@@ -641,15 +647,15 @@ def main(argv=None):
         return 0
 
     # the two runs are independent, so they run side by side, each in its own folder
-    common = dict(params=params, band=band, code=code, vctrl=vctrl, kvco=kvco, step=args.step or TWO_STEP,
-                  wire=args.wire)
+    common = dict(params=params, band=band, code=code, vctrl=vctrl, kvco=kvco, wire=args.wire)
     cycles = args.cycles or TWO_CYCLES
     settle_models = (models - set(OSC_BLOCKS)) | {PHASE_MODEL}
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(closed_loop, os.path.join(workdir, "settle"), settle_models, cycles=cycles,
-                               error_ps=args.error_ps or TWO_ERROR_PS, fb_ratio=2 * RATIO, **common)
+                               error_ps=args.error_ps or TWO_ERROR_PS, fb_ratio=2 * RATIO,
+                               step=args.step or SETTLE_STEP, **common)
         started = pool.submit(closed_loop, os.path.join(workdir, "transistor"), models, cycles=TR_CYCLES,
-                              error_ps=args.tr_error_ps, **common)
+                              error_ps=args.tr_error_ps, step=args.step or TR_STEP, **common)
         settle, transistor = settling.result(), started.result()
 
     # settling run: detector, pump, filter and bias on transistors, oscillator and dividers as the stand-in
@@ -679,7 +685,7 @@ def main(argv=None):
 def print_bench_cpu():
     # every simulation is a child process, the oscillator and pump runs included
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 def count_edges(prefix, lock):
@@ -719,7 +725,8 @@ def print_lock(prefix, lock, cycles):
     print(f"{prefix}vctrl_v = {lock['vctrl'][-1]:.4f}")
     print(f"{prefix}fout_ghz = {lock['fout'] / 1e9:.5f}")
     print(f"{prefix}cycles = {cycles}")
-    print(f"{prefix}cpu_s = {lock['cpu']:.1f}")
+    print(f"{prefix}closed_cpu_s = {lock['cpu']:.1f}")
+    print(f"{prefix}run_cpu_s = {lock['warm_cpu'] + lock['open_cpu'] + lock['cpu']:.1f}")
     print(f"{prefix}devices = {lock['devices']}")
 
 

@@ -8,7 +8,9 @@ sys.path.insert(0, os.path.dirname(__file__))
 import loop
 import waves
 
-CYCLES = 3
+CYCLES = 2
+LEAD = 1e-9
+TAIL = 250e-12
 RAMP = 200e-12
 IDLE = 2e-9
 # with the default 1 pA the kit buffer's leakage at a rail input takes many Newton iterations a
@@ -97,7 +99,7 @@ def inverted_source(edges):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--step", type=float, default=1e-12)
+    parser.add_argument("--step", type=float, default=loop.ONE_STEP)
     parser.add_argument("--wire", type=float, default=1.0)
     args = parser.parse_args(argv)
     workdir = os.environ["SIGNOFF_DIR"]
@@ -111,14 +113,23 @@ def main(argv=None):
     start, fb_open, delay, vctrl, _, _ = loop.open_loop(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
                                                          args.step, args.wire)
 
+    # the loop alone runs on to LEAD ahead of its first fb edge, because a time point of the whole ip costs
+    # about eight times as much
+    first = fb_open[0]
+    if first > 2 * LEAD:
+        state = loop.warm_up(workdir, set(), {}, band, code, vctrl, args.step, args.wire, first - LEAD,
+                             start=start)[0]
+        start = loop.held_at(state, vctrl)
+        first = LEAD
+
     # ref placed on the fb edges, so the loop runs in lock from the start
     # the power is averaged over the whole reference cycles between the first and last ref edge
-    targets = fb_open[0] + loop.REFERENCE * np.arange(CYCLES + 1)
-    stop = targets[-1]
+    targets = first + loop.REFERENCE * np.arange(CYCLES + 1)
+    stop = targets[-1] + TAIL
     held = ip_state(start, monitor_state(workdir, start["mon"], args.wire))
     log, cpu = loop.run_deck(workdir, "power", deck(workdir, band, code, held,
-                                                    loop.reference_source(targets[:-1] - delay),
-                                                    inverted_source(targets[:-1] - delay), stop, args.step,
+                                                    loop.reference_source(targets - delay),
+                                                    inverted_source(targets - delay), stop, args.step,
                                                     args.wire))
     devices = loop.device_count(log)
 
@@ -127,8 +138,8 @@ def main(argv=None):
         if name not in data:
             raise ValueError(f"power.txt: no column {name}")
     ref_edges = loop.edges_of(data, "v(ref)", vdd)
-    if ref_edges.size != CYCLES:
-        raise ValueError(f"{ref_edges.size} ref edges, expected {CYCLES}")
+    if ref_edges.size != CYCLES + 1:
+        raise ValueError(f"{ref_edges.size} ref edges, expected {CYCLES + 1}")
     errors = loop.phase_errors(ref_edges, loop.edges_of(data, "v(fb)", vdd))
     total = mean_power(data["time"], data["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
 
@@ -137,8 +148,9 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"power_cpu_s = {cpu:.1f}")
     print(f"devices = {devices}")
+    loop.print_bench_cpu()
     return 0
 
 
