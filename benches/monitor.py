@@ -62,11 +62,16 @@ RECODE_SETTLE = 0.15e-9
 
 # a sample run ends SPAN_UNITS coarse units after its start edge, when the line and the vernier are quiet,
 # and the retime edge is run from that state. The quiet stretch between them is skipped because no node moves.
+# The stop edge comes a period after the start edge at every corner, and 80 units of the faster line at ff
+# leave too little time after it, so the span has a floor to avoid a second piece in most samples.
 SPAN_UNITS = 80
+SPAN_FLOOR = 0.62e-9
 QUIET_GUARD = 30e-12
 REST_VOLTAGE = 1e-3
 HANG_CHUNK = 0.2e-9
 QUIET_MARGIN = 50e-12
+# the retime run starts 20 ps ahead of the edge, before the kit buffer's output moves
+RETIME_LEAD = 20e-12
 RETIME_SETTLE = 0.1e-9
 
 # ngspice runs at once, one thread each
@@ -360,6 +365,24 @@ def line_delays(env, folder, codes, name, unit=12e-12, rest=None):
     return edge_pairs(env, folder, name, [(code, PERIOD) for code in codes], unit, rest)
 
 
+def needs_higher(pairs):
+    # the climb can reach one code past the first that reads no hit, so the two highest must read none
+    return bool(sum(pairs[-1]["bits"]) or sum(pairs[-2]["bits"])) and pairs[-1]["code"] < TOP_CODE - 1
+
+
+def higher_codes(env, folder, name, pairs, unit, rest):
+    # each further code follows the one below it, as inside edge_pairs
+    vdd = float(env["SIGNOFF_VDD"])
+    analysis = 0.0
+    while needs_higher(pairs):
+        code, label = pairs[-1]["code"] + 1, f"{name}_{len(pairs):02d}"
+        result, begin = line_pair(env, folder, label, rest[1], pairs[-1]["code"], code, PERIOD, unit, rest[0])
+        delay, delta, bits = pair_reading(label, result, begin, vdd)
+        pairs.append({"code": code, "delay": delay, "delta": delta, "bits": bits})
+        analysis += result["analysis_s"]
+    return pairs, analysis
+
+
 def step_fit(pairs):
     # least-squares line through the bins and deltas of the samples inside the window
     # (a sample in bin n lies between thresholds n-1 and n, about n - 1/2 steps above the offset)
@@ -593,9 +616,9 @@ def first_cycle(env, folder, code, edges, picked, span):
     start_edge = float(edges[picked[0]])
     sample = run_piece(env, folder, "cycle00_sample", timeline, (0.0, start_edge + span), extra=SETTLING)
     fine = bool(unsettled(sample, vdd, SETTLING))
-    rest = run_piece(env, folder, "cycle00_rest", timeline, (start_edge + span, RETIME - QUIET_MARGIN),
+    rest = run_piece(env, folder, "cycle00_rest", timeline, (start_edge + span, RETIME - RETIME_LEAD),
                      fine, sample["state"])
-    retimed = run_piece(env, folder, "cycle00_retime", timeline, (RETIME - QUIET_MARGIN, RETIME + RETIME_SETTLE),
+    retimed = run_piece(env, folder, "cycle00_retime", timeline, (RETIME - RETIME_LEAD, RETIME + RETIME_SETTLE),
                         True, rest["state"])
     bits, delta = sample_reading("cycle00", sample, retimed, start_edge - EDGE, vdd)
     return bits, delta, fine, retimed["state"], [sample, rest, retimed]
@@ -629,7 +652,7 @@ def sample_cycle(env, folder, cycle, pair, edges, picked, ready, state, span):
     timeline = (list(pair), edges, offset, burst(picked[cycle:cycle + 1]))
     start_edge = float(edges[picked[cycle]]) - offset
     name = f"cycle{cycle:02d}"
-    begin, last = REFERENCE + ready, REFERENCE + RETIME - QUIET_MARGIN
+    begin, last = REFERENCE + ready, REFERENCE + RETIME - RETIME_LEAD
     runs = [run_piece(env, folder, f"{name}_sample", timeline, (begin, start_edge + span), True, state,
                       extra=SETTLING)]
     while runs[-1]["time"][-1] < last and unsettled(runs[-1], vdd, SETTLING):
@@ -639,8 +662,12 @@ def sample_cycle(env, folder, cycle, pair, edges, picked, ready, state, span):
     return runs
 
 
+def sample_span(unit):
+    return max(SPAN_UNITS * unit, SPAN_FLOOR)
+
+
 def skips(runs):
-    return runs[-1]["time"][-1] < REFERENCE + RETIME - QUIET_MARGIN - EDGE
+    return runs[-1]["time"][-1] < REFERENCE + RETIME - RETIME_LEAD - EDGE
 
 
 def retime_cycle(env, folder, cycle, pair, edges, picked, runs):
@@ -650,7 +677,7 @@ def retime_cycle(env, folder, cycle, pair, edges, picked, runs):
     start_edge = float(edges[picked[cycle]]) - offset
     name = f"cycle{cycle:02d}"
     retimed = run_piece(env, folder, f"{name}_retime", timeline,
-                        (REFERENCE + RETIME - QUIET_MARGIN, REFERENCE + RETIME + RETIME_SETTLE), True,
+                        (REFERENCE + RETIME - RETIME_LEAD, REFERENCE + RETIME + RETIME_SETTLE), True,
                         runs[-1]["state"])
     bits, delta = sample_reading(name, runs[0], retimed, start_edge - EDGE, vdd, runs[-1] if skips(runs) else None)
     return bits, delta, len(runs) > 1, runs + [retimed]
@@ -677,7 +704,7 @@ def monitor_run(env, folder, climb_codes, codes, phase, unit):
     pairs = sorted({(schedule_codes[cycle - 1], schedule_codes[cycle]) for cycle in range(1, cycles)})
 
     samples, runs = [None] * cycles, []
-    span = SPAN_UNITS * unit
+    span = sample_span(unit)
     bits, delta, late, state, first_runs = first_cycle(env, folder, schedule_codes[0], edges, picked, span)
     runs += first_runs
     samples[0] = (bits, delta, late)
@@ -746,8 +773,11 @@ def main():
     ends = {entry["code"]: entry["delay"] for entry in pairs}
     unit = (ends[TOP_CODE] - ends[0]) / TOP_CODE
     estimate = int(np.ceil((PERIOD - ends[0]) / unit))
-    near = [code for code in range(estimate - 6, estimate + 4) if 0 < code < TOP_CODE]
+    near = [code for code in range(estimate - 6, estimate + 3) if 0 < code < TOP_CODE]
     pairs, analysis_near, _ = line_delays(env, folder, near, "line_near", unit, rest)
+    pairs, analysis = higher_codes(env, folder, "line_near", pairs, unit, rest)
+    analysis_near += analysis
+    near = [entry["code"] for entry in pairs]
     cpu_lines = children_cpu() - cpu_start
     delays = {entry["code"]: entry["delay"] for entry in pairs} | ends
 

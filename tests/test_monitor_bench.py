@@ -214,3 +214,22 @@ def test_children_cpu_counts_a_finished_simulation_process():
     subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
     spent = monitor.children_cpu() - before
     assert 0.05 < spent < 30
+
+
+def test_sample_span_has_a_floor():
+    assert monitor.sample_span(8.17e-12) == pytest.approx(80 * 8.17e-12)
+    assert monitor.sample_span(6.92e-12) == pytest.approx(0.62e-9)
+    assert monitor.sample_span(10.6e-12) == pytest.approx(848e-12)
+
+
+def test_needs_higher_until_the_two_highest_read_no_hit():
+    def pairs(counts, top=33):
+        return [{"code": top - len(counts) + 1 + index, "bits": [1] * count + [0] * (16 - count)}
+                for index, count in enumerate(counts)]
+
+    assert not monitor.needs_higher(pairs([16, 14, 11, 8, 5, 2, 0, 0]))
+    assert monitor.needs_higher(pairs([16, 14, 11, 8, 5, 2, 1, 0]))
+    assert monitor.needs_higher(pairs([16, 14, 11, 8, 5, 2, 0, 1]))
+
+    # never past the top code
+    assert not monitor.needs_higher(pairs([9, 6, 3], top=monitor.TOP_CODE - 1))
