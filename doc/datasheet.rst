@@ -25,7 +25,7 @@ of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS devices, and band 1
 buffer puts one equal inverter on each ring node, drives the 20 fF output from the first and takes the divider and
 monitor taps from the other two.
 
-.. list-table:: osc bench, 16 bands by 7 points of vctrl over [0.2, vdd - 0.2] V
+.. list-table:: osc bench, 16 bands at vctrl 0.2 V, mid-window and vdd - 0.2 V, with all 7 points of [0.2, vdd - 0.2] V for the bands nearest 4 GHz
    :header-rows: 1
 
    * - figure
@@ -37,9 +37,9 @@ monitor taps from the other two.
      - 1.711
      - 2.435
    * - highest frequency (band 15), GHz
-     - 8.715
-     - 6.924
-     - 11.434
+     - 8.711
+     - 6.922
+     - 11.425
    * - smallest overlap of adjacent bands, % of the lower band's span
      - 74.4
      - 65.7
@@ -50,8 +50,8 @@ monitor taps from the other two.
      - 2.99
    * - narrowest band span, % of its centre
      - ±17.2
-     - ±11.0
-     - ±20.3
+     - ±10.9
+     - ±20.2
    * - band and vctrl for 4 GHz
      - 8, 0.364 V
      - 10, 0.320 V
@@ -63,14 +63,24 @@ monitor taps from the other two.
    * - oscillator and buffer power at 4 GHz, mW
      - 0.507
      - 0.427
-     - 0.650
+     - 0.649
    * - CPU seconds of the bench
-     - 479
-     - 522
-     - 397
+     - 133
+     - 122
+     - 137
+
+The ring runs use trap at a 2 ps maximum step, which reads the frequency low by 1.3 to 3.2 times (f·h)², about
+0.015 % at 4 GHz and 0.1 % at the fastest point (band 15 at ff), against 0.004 % and 0.024 % at 1 ps. Each run averages
+from 0.5 to 2.3 ns (3.0 ns for bands 0 to 3), over which the ring still slows by about 0.1 %, so the windows were not
+shortened. Every curve rises with vctrl and with the band code, so range, overlap and span come from the window ends,
+and the 4 GHz search measures only the bands that contain 4 GHz, found by bisection on the band code. The Kvco runs keep
+a 1 ps step, because Kvco at tt lies within 0.02 % of a rounding edge of the loop bench's pump code. The CPU seconds
+above are from hand runs on a machine with 6.5 to 8.5 runs on its 8 cores.
 
 Kvco is about twice the 3 GHz/V of the plan's design point, because each band must span at least 10 % at ss. The loop
-keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 5 at tt.
+bench keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 4 at tt (27/6.001 = 4.499), 5 at ss
+and 4 at ff. The register table's codes for the same bands are larger (6), because its design point was raised by a
+third for the random jitter (see Random jitter).
 
 With the wire loads doubled (``wire=2``) the range edges barely move (2.429 GHz lowest at ff, 6.892 GHz highest at ss,
 from the osc bench's ``--wire`` option in a scratch run), because 0.15 fF is small against ring nodes of about 100 fF.
@@ -106,7 +116,7 @@ Supply sensitivity
      - ff
    * - TIE peak-to-peak, ps
      - 4.82
-     - 5.55
+     - 5.56
      - 5.34
    * - Kvdd at 100 MHz, GHz/V
      - 0.58
@@ -116,6 +126,10 @@ Supply sensitivity
      - 1.35
      - 1.77
      - 1.26
+
+The ripple run settles for 20 ns (two supply periods) and measures three whole periods at a 2 ps step. Without ripple
+the same window reads 0.23 ps. The bench took 102, 73 and 98 CPU seconds at tt, ss and ff in hand runs on a loaded
+machine.
 
 The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The 40 kHz filter on the
 floor current's gate keeps the sensitivity at 100 MHz lower. The first cut, with a 32 MHz filter, gave 8.13, 8.41 and
@@ -173,11 +187,11 @@ switches a two-resistor vdd/2 divider onto vc and C1.
      - ss
      - ff
    * - reference spur, dBc
-     - -94.92
+     - -94.93
      - -80.33
-     - -104.05
+     - -104.03
    * - vctrl ripple at 250 MHz, µV
-     - 1.50
+     - 1.49
      - 9.64
      - 0.50
    * - static phase offset that zeroes the net charge, ps
@@ -193,7 +207,11 @@ switches a two-resistor vdd/2 divider onto vc and C1.
      - 0.99
      - 1.24
 
-The lock runs start every node but the three filter nodes from the end of a 300 ns power-up with vc held at vctrl.
+The lock runs start every node but the three filter nodes from the end of a 300 ns power-up with vc held at vctrl. The
+power-up runs its ramp and first 2 ns at a 20 ps maximum step and restarts from those node voltages for the other 298 ns
+at 100 ps. The lock runs keep a 1 ps step, because the ripple at balance is close to the numerical resolution: at tt it
+reads 1.60 µV at 0.5 ps, 1.50 µV at 1 ps, 0.84 µV at 2 ps and 14 µV at 5 ps, so the tt spur reads about 0.6 dB low. The
+bench took 221, 228 and 326 CPU seconds at tt, ss and ff in hand runs on a loaded machine.
 
 Dividers
 --------
@@ -247,10 +265,14 @@ of its final value 12 ns after the restart, and the restart runs for 20 ns.
   period must hold 2M = 16 output edges.
 - The settling run (ss, ff) keeps the detector, pump, filter and bias as transistors. The oscillator, buffer and both
   dividers are one phase-domain stand-in (``model/spice/osc_div_model.sp``) fitted at the lock point by the same
-  oscillator runs, whose fb reaches the detector through a kit buffer. It starts 50 ps off and runs 75 cycles at a
-  1 ps step, and the rows lock and lock_drift take its last ten cycles.
+  oscillator runs, whose fb reaches the detector through a kit buffer. It starts 50 ps off and runs 75 cycles, and the
+  rows lock and lock_drift take its last ten cycles. It has no 4 GHz node, so it runs at a 10 ps maximum step with
+  trtol = 1 and reltol = 1e-4, and the truncation error sets the step near the edges. At ss this reads the largest
+  error 0.028 ps and the drift 0.006 ps lower than a 1 ps step from the same start, with vctrl within 0.5 µV, which is
+  about the error of the 1 ps step itself. The default truncation tolerance at 10 ps moved the edges by up to 0.5 ps
+  from cycle to cycle.
 - The transistor run (ss, ff) has every block as transistors. It starts in lock with fb 20 ps late and runs ten
-  cycles. Each fb period must hold 16 output edges, and in every cycle with an error of 10 ps or more the filter's
+  cycles at a 1 ps step (1.5 ps stopped with a time step too small at ff). Each fb period must hold 16 output edges, and in every cycle with an error of 10 ps or more the filter's
   charge must move in the sense that corrects it (up for a late fb). The charge is read from the filter's node
   voltages, with the capacitors taken from the netlist.
 
@@ -323,6 +345,9 @@ the detector's static offset is not modelled.
      - settling 636.7, transistor 318.6
 
 The pump code at tt is 4, from round(9 x 3 / Kvco) with Kvco 6.001 GHz/V, which lies at the rounding boundary (4.499).
+The lock figures at tt also depend on the frequency error that the open-loop trim leaves. A start 0.010 % slow (vctrl
+91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps, because the
+error then settles from a different mix of phase and frequency step.
 The one run at tt is plotted with the model's response in ``doc/plots/lock_tt.png``, and the settling and transistor
 runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. At ff the transistor run's
 error falls more slowly than with the first cut's oscillator (12.7 ps after ten cycles against 5.0 ps), and every
@@ -750,15 +775,18 @@ Power
      - tt
    * - total supply power, mW
      - 0.557
-   * - largest phase error over the three measured cycles, ps
+   * - largest phase error over the measured cycles, ps
      - 0.047
    * - band, pump code, vctrl
      - 8, 4, 0.365 V
    * - transistors, CPU seconds of the power run
      - 1,895, 1,193
 
-The run starts from the loop bench's warm-up and open-loop trim, with the reference placed on the fb edges, so the loop
-is in lock over the three measured cycles. The logic's power is not included, because the logic has not been through
+The run starts from the loop bench's warm-up and open-loop trim at the loop's 1.5 ps step. The loop alone then runs on
+to 1 ns ahead of its next fb edge, and from there the whole IP is simulated, with the reference placed on the fb edges,
+to 250 ps past the third reference edge. The power is averaged over the two cycles between the first and third edge.
+The first cycle draws 0.28 % more than the second (0.5583 and 0.5568 mW in a hand run), so the window was not cut to
+one cycle. The logic's power is not included, because the logic has not been through
 the flow. The ring and buffer alone draw 0.51 mW at 4 GHz in the tuning runs.
 
 Not measured yet
