@@ -652,53 +652,68 @@ occupied bins beside it.
      - ff
    * - reading less 20 ps, ps
      - -2.59
-     - -3.04
+     - -3.15
      - -0.80
    * - reading, ps
      - 17.41
-     - 16.96
+     - 16.85
      - 19.20
    * - step from the in-place calibration, ps
      - 2.587
-     - 3.133
+     - 3.193
      - 2.310
    * - step measured directly, ps
      - 2.902
-     - 3.523
-     - 2.384
+     - 3.596
+     - 2.385
    * - freeze code (predicted)
      - 31 (31)
      - 24 (24)
      - 36 (36)
    * - coarse unit, average and near the freeze code, ps
-     - 8.17, 8.57
-     - 10.63, 11.26
-     - 6.92, 7.01
+     - 8.17, 8.63
+     - 10.63, 11.30
+     - 6.92, 6.92
    * - span of occupied bins
      - 7
      - 6
      - 8
    * - transistors, Newton iterations of the whole bench
-     - 1,696, 166,781
-     - 1,696, 168,247
-     - 1,696, 170,370
+     - 1,696, 77,491
+     - 1,696, 93,119
+     - 1,696, 78,038
 
 The two codes alternate every reference cycle, so each sees 14 evenly spaced phases of the modulation and the other
 code's phases fall halfway between them. The step is calibrated in place as s = T/(k r + m - 1/2), with r the
 least-squares slope of the mean bin against the code and m the mean bin at code k. The first attempt, with 10 samples
-at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remaining -2.6 ps comes from a local unit
-5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
-in-place calibration from one known period can see. The margin is thinnest at ss (-3.0 ps against -4 ps).
+at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remaining -2.6 ps was put down to a local
+unit 5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
+in-place calibration from one known period can see, but part of it may be the step error described below. The margin is thinnest at ss (-3.15 ps against -4 ps).
 
-The long run is split into two halves simulated at once, because the cycles are independent after each clear. Each half
-runs as a chain of 65 pieces, and each piece starts from an operating point with every node held at the voltage that
-the previous piece ended at. Every source edge, the clear and the measured pair lie in pieces with a 2.5 ps maximum
-step, since 1.25 ps would not fit the bench's time limit. The two stretches of each cycle where nothing switches,
-before and after the retime edge, are taken at up to 5 ps with a charge tolerance of 1e-16 C. The clock under test runs
-as a burst of six periods in each reference cycle, from two periods before the start edge to two after the stop edge,
-and is held low for the other ten. Against one run of each half with a free-running clock, no sample changed its bin
-and no interval moved by more than 0.03 ps at tt. The bench took 3,216 to 3,258 CPU s a corner on a loaded machine,
-about 2,500 s at the idle rate of the first run, against about 3,300 s before.
+Each sample is simulated on its own, because the cycles are independent after each clear apart from the decisions that
+the Vernier cells hold. The first cycle runs from zero under clear through its whole cycle. Its end is run once for
+every code of a later cycle, and each pair of successive codes gets a ready state 30 ps ahead of the earliest start
+edge, after the clear, the code change and arm. A sample starts from the ready state of its code pair with the
+previous cycle's decisions copied into its sense flops and retime flops, and the clock under test gives only the start
+and stop edges, because the gate needs arm latched while the clock is low and then the two edges. Earlier edges moved
+no interval by more than 0.005 ps. The sample run ends 80 coarse units after the start edge, and never less than
+0.62 ns after it, and runs on in 0.2 ns pieces while a hit or a sense flop still moves by more than 1 mV in 30 ps. The
+quiet time up to the retime edge is skipped, and the retime edge is simulated from 20 ps before it to 100 ps after it,
+with q read at the end. Each piece starts from an operating point with every node held at the voltage that the
+previous one ended at.
+
+The coarse line is measured at codes 0 and 63 and from six codes below to two codes above the estimated freeze code,
+each from the line at rest after power-up with the code before it set 0.15 ns ahead, until the Vernier has decided.
+Pieces with an edge use a 2.5 ps maximum step, and quiet pieces use 5 ps with a charge tolerance of 1e-16 C. Against
+the earlier bench, which chained every cycle, every interval agreed within 0.02 ps (one ff sample within 0.11 ps) and
+every bin agreed at tt and ff. At ss one sample whose sense flop hung for 1 ns resolved to the other bin, which moved
+the reading from -3.04 to -3.15 ps. The bench took 77,491, 93,119 and 78,038 Newton iterations at tt, ss and ff, less
+than half of the 166,781 to 170,370 before.
+
+The 2.5 ps step is not converged. On one tt sample the interval read 24.5 ps at 2.5 ps, 29.6 ps at 1.25 ps and
+31.0 ps at 0.625 ps, because the start path runs about 8 ps late through some 30 coarse units at 2.5 ps. The line runs
+share the step, so the codes that the bench picks agree with its own samples, but the share of the reading and of the
+calibration error that is numerical is not known yet. This is listed in ``signoff/pending`` (monitor_step_error).
 
 Port from the 90 nm original
 ----------------------------

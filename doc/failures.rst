@@ -31,8 +31,17 @@ First range runs (design review R5)
    drove the V-to-I change above.
 
 Aborted transients
-   ngspice stopped with "timestep too small" at the bias nodes with 2 and 4 ps steps. The oscillator benches keep a
-   1 ps maximum step.
+   ngspice stopped with "timestep too small" at the bias nodes with 2 and 4 ps steps on the first oscillator's bias.
+   With the 1 MOhm and 4 pF floor filter and the timed bias copy, 240 ring runs at 2 and 2.5 ps ran clean at every
+   corner and with doubled wire loads, and the oscillator benches now use 2 ps.
+
+Pump code on a rounding edge
+   At a 2 ps step Kvco at tt read 5.998 GHz/V against 6.001 at 1 ps, which would turn the loop bench's pump code
+   round(27/Kvco) from 4 into 5. The Kvco runs keep 1 ps. The code rests on numerical noise there.
+
+Shorter windows move the figures
+   A 10 ns supply settle read 5.10 ps of TIE against 4.82 ps at 20 ns, and ring runs shorter than 2.3 ns read up to
+   0.1 % fast, because the ring still slows inside the window. The windows were kept.
 
 TIE inflated by a slow bias filter
    A 25 ns filter on the floor-current gate left a slow drift that added about 8 ps of TIE with no supply ripple at all.
@@ -135,6 +144,15 @@ Detector pulses too long
    With a four-inverter delay chain in the reset path the pulses were 77 ps. The chain was removed, because the reset
    loop alone gives 44 ps at tt. At ss the pulse is 60 to 62 ps, outside the planned 30 to 50 ps, which is still open.
 
+Power-up at long steps
+   The spur bench's 300 ns power-up at 100 and 500 ps maximum steps stopped with "timestep too small" in the kit buffer
+   (xref.n_m0_g) during the ramp. It now runs the ramp and 2 ns at 20 ps and restarts from those node voltages for
+   298 ns at 100 ps. The end state is within 7 uV of the single run (on the floating preset divider) and the spur
+   figures are unchanged.
+
+Spur at the numerical floor
+   The ripple at balance read 0.84 uV at 2 ps and 14 uV at 5 ps against 1.50 uV at 1 ps, so the lock runs keep 1 ps.
+
 Output pair skew
    A minimum-length pass gate made up lead upb by 4 ps. A 56 nm pass gate brings the skew under 0.5 ps.
 
@@ -203,7 +221,8 @@ Slow convergence
 
 Maximum step of the monitor run
    Steps of 5 to 10 ps gave "timestep too small" at the kit buffer inputs, and 1.25 ps would exceed the bench's 40
-   minutes. The bench uses 2.5 ps, which moves edges by 0.15 to 0.4 ps and D(0) by 0.27 ps.
+   minutes. The bench uses 2.5 ps, which was taken to move edges by 0.15 to 0.4 ps and D(0) by 0.27 ps. A later step
+   series on one tt sample contradicts this (see Step convergence of the sample run).
 
 Freeze check against u
    The check (k - 1) u < P <= k u failed on a line that is not exactly linear and ignored the offsets. The bench checks
@@ -251,10 +270,57 @@ Idle edges of the clock under test
    six periods around the measured pair, because every idle edge through the kit buffer needs fine steps.
 
 Monitor bench cost (finding F5)
-   Pieces, quiet stretches at 5 ps and the burst cut the bench from 221,704 to 166,781 Newton iterations at tt (about
-   3,300 to about 2,500 CPU s a corner at the idle rate), against about 900 s that a 2-core CI run needs. The fine
-   pieces hold 104,000 of those iterations, and their step decides what is measured, so the rest of the cut needs a
-   different measurement scheme. It stays open.
+   Pieces, quiet stretches at 5 ps and the burst cut the bench from 221,704 to 166,781 Newton iterations at tt.
+   Running each sample on its own from a ready state of its code pair, with the clock under test reduced to the start
+   and stop edges, then cut it to 79,684, and a floor on the sample span, shorter retime runs and one line code fewer
+   to 77,491 (93,119 at ss, 78,038 at ff), about 1,400 to 1,700 CPU s a corner on a loaded machine against the 700 s
+   aimed for. Over half of what is left is sample runs pinned at the 2.5 ps step. It stays open.
+
+Sense flop follows its own latch
+   From one shared ready state, 2 of 28 samples at tt read one bin off the chained run, although every interval agreed
+   within 0.007 ps. In both, the deciding cell's sense flop met its two edges within its aperture and hung between the
+   rails for 100 to 300 ps, and the way it resolved followed the load of its own latch, which holds the previous
+   cycle's decision. The previous decisions are now copied into each ready state, and both samples read the chained
+   bins.
+
+Retime skip with a hanging sense flop
+   Skipping to the retime edge while a sense flop still drifted cut the time it had to resolve. Such a sample now runs
+   on in 0.2 ns pieces until nothing moves by more than 1 mV in 30 ps, or up to the retime edge.
+
+Sense flop at rest between the rails
+   When the start edge reaches a sense flop during its decision, it turns off the flop's discharge path, and the low
+   output rests at 0.1 to 0.3 V. A test for the rails took every such sample as unsettled. The test is now the drift
+   over the last 30 ps.
+
+Vernier tail of the line runs at ss
+   A fixed 0.35 ns for the Vernier to decide was too short at ss, where cell 14 decided at the end of the run. The line
+   runs now allow 44 coarse units and run on in pieces while a hit still moves.
+
+Sample run too short at ff
+   The start and stop edges are a period apart at every corner, so 80 units of the fast ff line ended the sample before
+   the Vernier decided in 30 of 32 ff samples, and each needed a second piece. The span now has a 0.62 ns floor, and 2
+   ff samples run on.
+
+Charge tolerance and step in the sample runs
+   On a 2 ns stretch with switching, chgtol 1e-16 took 3,634 Newton iterations and a 5 ps maximum step 3,573, against
+   3,163 at 2.5 ps with the default, because both rejected points. On one sample, chgtol 1e-16 also moved the interval
+   by 0.47 ps and one bin. The sample runs keep 2.5 ps and the default charge tolerance.
+
+Restart with uic from the saved nodes
+   wrnodev writes 1,807 nodes against the circuit's 5,214 equations, so a uic start leaves the devices' internal nodes
+   at zero and put up to 0.3 V on the first point. The pieces keep the held operating point, which costs 1.3 to 1.7 s a
+   restart.
+
+Lowest line code from power-up
+   The lowest measured code starts from power-up, and at ff code 32 read a partial window that way against 16 hits
+   after code 31. The line range keeps its lower end.
+
+Step convergence of the sample run
+   At maximum steps of 5, 2.5, 1.25 and 0.625 ps one tt sample's interval read 4.3, 24.5, 29.6 and 31.0 ps, with 4, 11,
+   13 and 14 hits, and its start path arrived 8 ps later at 2.5 ps than at 0.625 ps. The points of the sample runs sit
+   at the maximum step with no rejections, so the truncation-error control does not see this. The line runs use the
+   same step, so the bench's choice of codes agrees with its own samples, but how much of the reading and of the
+   calibration error is numerical is not known. Not mended, and listed in ``signoff/pending`` (monitor_step_error).
 
 Closed loop
 -----------
@@ -362,6 +428,27 @@ Loop cost at ss (finding F6)
    point for 10 ns at 1 ps, none rejected), so there is no stiff node or step-control problem at ss. The excess came
    from elapsed-time limits on a loaded machine and from repeated whole warm-ups. The two-run form stays at ss and ff.
 
+Loop at 2 ps with the tight charge tolerance
+   With abstol 100 pA and chgtol 1e-16 C, the one run at 2 ps stopped with the time step too small at 6.79 ns at the
+   reference buffer's gate node (xref.n_m0_g), and with gear at 5.79 ns (xref.n_m1_d). The one run stays at 1.5 ps.
+
+Transistor run at 1.5 ps at ff
+   The restart stopped at 3.49 ns at src, the copy of fb that drives ref in the warm-up, and with the restart at 1 ps
+   the open-loop run at 1.5 ps stopped at 1.50 ns at xloop.pbias. The transistor run stays at 1 ps.
+
+Settling run at a coarse step
+   At 3 and 10 ps the settling run followed the 1 ps run's vctrl to within 10 uV, but its edges moved by 0.1 to 0.5 ps,
+   at 10 ps from cycle to cycle, which read 5.83 and 0.53 ps against 5.72 and 0.41 ps at ss. A 10 ps maximum step with
+   trtol = 1 and reltol = 1e-4 stays within 0.03 ps of the 1 ps run in every cycle at a fifth of the cost (54,000 to
+   58,000 points against 301,879).
+
+Trim taken from the restart
+   A trim on the fb rate over the last 12 ns of the restart, checked on one fb period of a shorter open-loop run, left
+   the tt start 0.010 % slow and moved the lock figures from 2.888 and 0.689 ps to 1.151 and 0.124 ps, because the
+   ring's rate just after an operating-point restart differs from its rate 8 to 20 ns into it. The trim on the
+   open-loop run was kept. That the figures move this much with a trim inside its tolerance is listed in
+   ``signoff/pending`` (loop_trim_sensitivity).
+
 Lock run too long from 50 ps
    The R1 C1 tail keeps the drift across the last ten cycles near 1.7 to 1.9 ps for 40 to 50 cycles after a 50 ps
    error. The one run starts 30 ps off, three times the lock limit, and runs 45 cycles.
@@ -381,6 +468,24 @@ Preset run stalled
 Preset network fit
    Fitting two conductances to the preset transient's currents gave 28 kOhm for vc, because vc and C1 move together.
    DC injections into both nodes, with the row sums of the conductance matrix, give 10.5 kOhm and 63 ns at tt.
+
+Model bench run time
+   The bench took 546 to 565 CPU s a corner and runs six times in CI. Apart from the 64 oscillator runs, most of the
+   time went to three runs. The kick transient took 60 to 97 s at 1 ps. The Vernier run took 26 to 66 s, because the
+   default abstol and chgtol cost 4.7 to 6.6 Newton iterations a point. The oscillator start took 35 to 45 s over
+   100 ns. The Vernier run now has abstol 1e-10 and chgtol 1e-16 (about three iterations a point), the start run stops
+   at 60 ns, because the ring is within 1 % after 23 ns at ff and 43 ns at ss, and the noise budget's transients run at
+   2 ps with the kicks' 1 ps edges as breakpoints. The row figures are unchanged, and random jitter moves by 0.05 % or
+   less.
+
+Detector step
+   A 4 or 8 ps maximum step in the model bench's detector run moved the reset pulse by 0.5 and 1.3 ps, so the run keeps
+   2 ps.
+
+Lock time on a window edge
+   With the oscillator table from 2 ps ring runs, the cold start at N = 18 at tt loses one 32-cycle window and locks in
+   2.21 us. A step-free table gives 2.08 us. Lock time moves in steps of 0.128 us, so a small change in any block figure
+   can move the row by a whole window.
 
 Monitor runs in the model bench
    The whole-line, gate and 16-cell Vernier runs each took 4 to 7 CPU minutes, too long for every corner. At the
