@@ -65,17 +65,16 @@ monitor taps from the other two.
      - 0.427
      - 0.649
    * - CPU seconds of the bench
-     - 133
-     - 122
-     - 137
+     - 99
+     - 94
+     - 103
 
 The ring runs use trap at a 2 ps maximum step, which reads the frequency low by 1.3 to 3.2 times (f·h)², about
 0.015 % at 4 GHz and 0.1 % at the fastest point (band 15 at ff), against 0.004 % and 0.024 % at 1 ps. Each run averages
 from 0.5 to 2.3 ns (3.0 ns for bands 0 to 3), over which the ring still slows by about 0.1 %, so the windows were not
 shortened. Every curve rises with vctrl and with the band code, so range, overlap and span come from the window ends,
 and the 4 GHz search measures only the bands that contain 4 GHz, found by bisection on the band code. The Kvco runs keep
-a 1 ps step, because Kvco at tt lies within 0.02 % of a rounding edge of the loop bench's pump code. The CPU seconds
-above are from hand runs on a machine with 6.5 to 8.5 runs on its 8 cores.
+a 1 ps step, because Kvco at tt lies within 0.02 % of a rounding edge of the loop bench's pump code.
 
 Kvco is about twice the 3 GHz/V of the plan's design point, because each band must span at least 10 % at ss. The loop
 bench keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 4 at tt (27/6.001 = 4.499), 5 at ss
@@ -128,8 +127,7 @@ Supply sensitivity
      - 1.26
 
 The ripple run settles for 20 ns (two supply periods) and measures three whole periods at a 2 ps step. Without ripple
-the same window reads 0.23 ps. The bench took 102, 73 and 98 CPU seconds at tt, ss and ff in hand runs on a loaded
-machine.
+the same window reads 0.23 ps. The bench took 71, 67 and 71 CPU seconds at tt, ss and ff in the whole CI run.
 
 The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The 40 kHz filter on the
 floor current's gate keeps the sensitivity at 100 MHz lower. The first cut, with a 32 MHz filter, gave 8.13, 8.41 and
@@ -211,7 +209,7 @@ The lock runs start every node but the three filter nodes from the end of a 300 
 power-up runs its ramp and first 2 ns at a 20 ps maximum step and restarts from those node voltages for the other 298 ns
 at 100 ps. The lock runs keep a 1 ps step, because the ripple at balance is close to the numerical resolution: at tt it
 reads 1.60 µV at 0.5 ps, 1.50 µV at 1 ps, 0.84 µV at 2 ps and 14 µV at 5 ps, so the tt spur reads about 0.6 dB low. The
-bench took 221, 228 and 326 CPU seconds at tt, ss and ff in hand runs on a loaded machine.
+bench took 150, 151 and 241 CPU seconds at tt, ss and ff in the whole CI run.
 
 Dividers
 --------
@@ -296,17 +294,17 @@ the detector's static offset is not modelled.
      - 10, 5, 4.994
      - 4, 4, 6.249
    * - run that settles, initial error, ps
-     - one run, 29.95
+     - one run, 29.96
+     - settling run, 49.99
      - settling run, 50.00
-     - settling run, 50.01
    * - largest phase error over the last ten cycles, ps
-     - 2.888
-     - 5.719
-     - 1.061
+     - 2.860
+     - 5.695
+     - 1.034
    * - change across the last ten cycles, ps
-     - 0.689
-     - 0.412
-     - 0.656
+     - 0.678
+     - 0.413
+     - 0.654
    * - time to stay within 10 ps, ns
      - 32
      - 32
@@ -314,43 +312,43 @@ the detector's static offset is not modelled.
    * - output frequency, GHz
      - 3.99992 (output edges)
      - 3.99995 (2M times the fb rate)
-     - 3.9999 (2M times the fb rate)
+     - 3.99993 (2M times the fb rate)
    * - output edges a fb period
      - 16
      - 16 (transistor run)
      - 16 (transistor run)
    * - transistor run, error at the start and after ten cycles, ps
      - not run
-     - 19.96, 2.71
-     - 20.00, 12.74
+     - 19.96, 2.67
+     - 20.00, 10.82
    * - transistor run, cycles judged, corrected in the wrong sense
      - not run
      - 5, 0
      - 9, 0
    * - transistor run, net pump charge in the first cycle, fC
      - not run
-     - 0.2385
+     - 0.2383
      - 0.2144
    * - model, Icp µA, crossover MHz, phase margin degrees
      - 7.946, 4.708, 61.94
      - 10.135, 5.776, 61.60
      - 9.244, 4.733, 58.84
    * - model against the run, largest difference, % of the step (cycle)
-     - 10.82 (3)
-     - 14.98 (4)
+     - 10.77 (3)
+     - 14.94 (4)
      - 10.39 (3)
-   * - CPU seconds of the closed runs
-     - 946.5 (299 devices, 181 ns)
-     - settling 597.5, transistor 282.2
-     - settling 636.7, transistor 318.6
+   * - CPU seconds of the closed runs, and of the whole bench
+     - 851 (299 devices, 181 ns); 1,360
+     - settling 181, transistor 269; 1,084
+     - settling 200, transistor 317; 1,087
 
 The pump code at tt is 4, from round(9 x 3 / Kvco) with Kvco 6.001 GHz/V, which lies at the rounding boundary (4.499).
 The lock figures at tt also depend on the frequency error that the open-loop trim leaves. A start 0.010 % slow (vctrl
-91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps, because the
+91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run, because the
 error then settles from a different mix of phase and frequency step.
 The one run at tt is plotted with the model's response in ``doc/plots/lock_tt.png``, and the settling and transistor
 runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. At ff the transistor run's
-error falls more slowly than with the first cut's oscillator (12.7 ps after ten cycles against 5.0 ps), and every
+error falls more slowly than with the first cut's oscillator (10.8 ps after ten cycles against 5.0 ps), and every
 judged cycle is corrected in the right sense. These are noiseless transients, so their residual error is no measure of
 random jitter.
 
@@ -450,13 +448,13 @@ bandwidth. The same table serves every corner, as on the chip after reset.
      - 60.0, 60.3, 59.9, 60.5, 61.2
      - 58.7, 60.4, 60.6, 60.6, 60.6
    * - lock time from cold start, µs
-     - 1.79, 1.79, 1.92, 2.08, 1.79
+     - 1.79, 1.79, 1.92, 2.21, 1.79
      - 1.79, 1.79, 2.08, 2.08, 1.79
      - 2.21, 2.08, 2.08, 2.08, 2.21
    * - CPU seconds of the bench, with the noise budget
-     - 546
-     - 543
-     - 565
+     - 240
+     - 223
+     - 240
 
 Lock time runs from the release of reset to LOCKED. It is made of the reset wait (0.22 µs, the 50-cycle preset wait
 restarted by the write of M four cycles after reset), the band search (four trials of 72 reference cycles, and a fifth
@@ -464,6 +462,10 @@ when band b + 1 has not been counted, 1.18 or 1.47 µs), the settling (0 or one 
 windows of lock detection (0.38 µs). The phase error is within 10 ps 0.25 to 0.53 µs after the loop closes, which
 overlaps the detection. At ss the preset reaches 1 mV of vdd/2 only 371 ns after it is set, after the search's first
 count at 232 ns, so that count sees vc 8.6 mV off (about 1 % in frequency). This is listed in ``signoff/pending``.
+
+At N = 18 at tt the cold start loses one 32-cycle window since the oscillator runs moved to a 2 ps step, which reads
+the frequencies 0.015 to 0.06 % lower. A table extrapolated to a zero step gives 2.08 µs. Lock time moves in steps of
+0.128 µs, so a small change in any block figure can move the row by a whole window.
 
 The bandwidth is highest at ff for N = 12 (17.9 MHz against the 20 MHz limit), where the tt table's code for band 0
 meets the fast corner's larger pump current.
@@ -748,37 +750,53 @@ side, which raises the CPU time of each by up to a third against an idle machine
      - ss
      - ff
    * - osc
-     - 554
-     - 541
-     - 570
+     - 99
+     - 94
+     - 103
    * - supply
-     - 287
-     - 277
-     - 265
-   * - model (and again under the filter fault)
-     - 616
-     - 553
-     - 577
+     - 71
+     - 67
+     - 71
+   * - spur
+     - 150
+     - 151
+     - 241
+   * - model
+     - 240
+     - 223
+     - 240
+   * - model again, under the filter fault
+     - 262
+     - 241
+     - 284
    * - loop (tt one run; ss and ff two-run form)
-     - 1,913
-     - 2,146
-     - 2,070
+     - 1,360
+     - 1,084
+     - 1,087
    * - monitor
-     - 3,411
-     - 3,420
-     - 3,454
+     - 1,361
+     - 1,635
+     - 1,392
    * - power
-     - 1,193 (power run)
+     - 982
      -
      -
-   * - logic
-     - 107
+   * - logic, and again under the logic fault
+     - 95, 84
      -
      -
 
-The whole run took 434 CPU minutes and 62 minutes of wall time, the faults included. The monitor bench is the largest
-share, and the whole run stays far above the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes. This
-is listed in ``signoff/pending`` (monitor_run_time).
+The whole run took 196.2 CPU minutes and 34 minutes of wall time on 8 cores, with the faults, the unit tests and the
+logic build, against 434 CPU minutes before the cut. That is within the 200 CPU minutes that a 2-core machine allows
+in CI's 120 minutes, with little margin: every bench that is added must come with a cut of its own. The monitor and
+the loop together take 60 % of it. A study of the monitor's step ran beside the last ten minutes of the run.
+
+The cut came from the oscillator runs at a 2 ps step with source stepping in place of gmin stepping and a band search
+by bisection, three points a band in the osc bench, the monitor's samples run one at a time from a ready state of
+their code pair, the settling run at a 10 ps maximum step with a tight truncation tolerance, the power run stopped
+after its two measured cycles, and tighter current and charge tolerances in the model bench's Vernier run. No row
+moved by more than its numerical error, except the monitor at ss (one bin of one sample, -3.04 to -3.15 ps) and the
+model's lock time at tt for N = 18 (one detection window, 2.08 to 2.21 µs).
 
 Power
 -----
@@ -789,13 +807,13 @@ Power
    * - figure
      - tt
    * - total supply power, mW
-     - 0.557
+     - 0.558
    * - largest phase error over the measured cycles, ps
-     - 0.047
+     - 0.180
    * - band, pump code, vctrl
      - 8, 4, 0.365 V
-   * - transistors, CPU seconds of the power run
-     - 1,895, 1,193
+   * - transistors, CPU seconds of the power run and of the whole bench
+     - 1,895, 454, 982
 
 The run starts from the loop bench's warm-up and open-loop trim at the loop's 1.5 ps step. The loop alone then runs on
 to 1 ns ahead of its next fb edge, and from there the whole IP is simulated, with the reference placed on the fb edges,

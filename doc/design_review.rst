@@ -89,8 +89,8 @@ First review
        its minutes.
      - CPU time and device count of the monitor and loop runs are in the datasheet. The loop bench runs every block
        on transistors at tt (1,292 CPU s for warm-up, trim and closed run) and the two-run form at ss and ff. The
-       monitor bench sets its minutes and finishes at every corner, but its cost is still above what a 2-core CI run
-       allows (F5 below).
+       monitor bench sets its minutes and finishes at every corner, and the whole CI run fits a 2-core machine
+       (F5 below).
 
 Second review
 -------------
@@ -202,12 +202,15 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - A clean-clone ``.ci/run`` took 352 CPU minutes, most of it the monitor bench (2,824 to 3,978 CPU s a corner).
        On a 2-core machine that is near 3 hours, past CI's 120 minutes.
      - submissions fail to land
-     - ``.ci/run`` prints its CPU time. The monitor's long run is split into pieces, with a 5 ps step where nothing
-       switches and a burst of the clock under test around the measured pair, from 221,704 to 166,781 Newton
-       iterations at tt with the same figures.
-     - The CPU total printed by ``.ci/run``: 434 CPU minutes on a clean clone. Open: the monitor bench still takes
-       about 3,400 CPU s a corner beside the other benches, and the whole run stays far above 200 CPU minutes
-       (listed as monitor_run_time).
+     - ``.ci/run`` prints its CPU time. The monitor runs each sample on its own from a ready state of its code pair
+       (77,491 Newton iterations at tt against 221,704 in the first cut). The oscillator runs use a 2 ps step, source
+       stepping and a band search by bisection, the osc bench three points a band, the loop's settling run a 10 ps
+       step with a tight truncation tolerance, the power run stops after its two cycles, and the model bench's
+       Vernier run has tighter tolerances. No row moved by more than its numerical error, except one monitor bin at
+       ss and one lock-detection window at tt.
+     - The CPU total printed by ``.ci/run`` on a clean clone: 196.2 CPU minutes, 34 minutes of wall time on 8 cores
+       (434 before). Closed, with little margin. The monitor's 2.5 ps step was found not converged on the way and is
+       listed (monitor_step_error).
    * - F6
      - lock_typical is the row for lock on transistors at tt, but its figure came from the settling run, whose
        oscillator, buffer and dividers are a phase-domain stand-in.

@@ -57,26 +57,24 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lowest frequency, GHz | ≤ 3.0 | 1.888 | 1.711 | 2.435 | schematic, osc |
-| highest frequency, GHz | ≥ 5.0 | 8.715 | 6.924 | 11.434 | schematic, osc |
+| highest frequency, GHz | ≥ 5.0 | 8.711 | 6.922 | 11.425 | schematic, osc |
 | adjacent band overlap, % | ≥ 10 | 74.4 | 65.7 | 79.4 | schematic, osc |
-| supply-induced jitter, ps TIE pp | ≤ 25 | 4.82 | 5.55 | 5.34 | schematic, supply |
-| reference spur, dBc | ≤ -32 | -94.92 | -80.33 | -104.05 | schematic, spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.888 | 5.719 | 1.061 | schematic, loop (one run at tt, settling run at ss and ff) |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.689 | 0.412 | 0.656 | schematic, loop (same runs) |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 4.82 | 5.56 | 5.34 | schematic, supply |
+| reference spur, dBc | ≤ -32 | -94.93 | -80.33 | -104.03 | schematic, spur |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.860 | 5.695 | 1.034 | schematic, loop (one run at tt, settling run at ss and ff) |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.678 | 0.413 | 0.654 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
 | lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 5 | 0 of 9 | schematic, loop (transistor run) |
-| model against transistors, phase-step response, % of the step | ≤ 20 | 10.82 | 14.98 | 10.39 | model and schematic, loop |
-| lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
-| closed-loop bandwidth over N, MHz | 4 to 20 | 11.04 to 11.69 | 10.18 to 11.71 | 10.52 to 17.89 | model, model |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 10.77 | 14.94 | 10.39 | model and schematic, loop |
+| lock time from cold start, worst N, µs | ≤ 3 | 2.21 | 2.08 | 2.21 | model, model |
+| closed-loop bandwidth over N, MHz | 4 to 20 | 11.04 to 11.68 | 10.17 to 11.71 | 10.51 to 17.88 | model, model |
 | phase margin, degrees | ≥ 50 | 61.0 | 59.9 | 58.7 | model, model |
 | random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.48 | 3.79 | model and noise budget, model |
-| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.04 | -0.80 | schematic, monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.557 | | | schematic, power |
+| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.15 | -0.80 | schematic, monitor |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.558 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 
-Each figure was printed by the bench named in the last column, run as `signoff sim signoff/skovel.toml BENCH --corner
-CORNER`, and the same figures came out of the last whole `.ci/run`. The limits are the specification's, except the two
-marked as the loop bench's own checks, which fail the bench. The model rows hold at every N = 12 to 20, and the table
+The model rows hold at every N = 12 to 20, and the table
 gives the worst. Random jitter is an estimate from the oscillator's simulated impulse sensitivity and the devices'
 noise from `.noise`, with the reference taken as noiseless. It is not a measured jitter.
 
@@ -109,7 +107,8 @@ synthesis, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time. The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (196 CPU minutes and 34 minutes of wall time on 8 cores in the last run, under the 200 CPU
+minutes that a 2-core machine allows within CI's two hours). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
 `make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`.
