@@ -3,12 +3,12 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl signoff sim sweep cold-start clean
+.PHONY: all check test rtl cosim signoff sim sweep cold-start clean
 
 all: test
 
 # the project's test command: unit tests, the logic and model build, then the whole sign-off
-check: test rtl signoff
+check: test rtl cosim signoff
 
 test:
 	python3 -m pytest -q tests
@@ -23,6 +23,19 @@ rtl:
 	yosys -q -l build/rtl/yosys.log -p "read_slang -Irtl $(RTL); synth -top skovel_ctrl"
 	! grep -q '^Warning' build/rtl/yosys.log
 	iverilog -g2012 -s pll_model -s monitor_model -o build/rtl/models.vvp $(RNM)
+
+# the monitor state machine as an ngspice d_cosim library, then its check deck. vlnggen names the library
+# after a .v source and writes a hidden .so for SystemVerilog sources, and exits 0 when Verilator fails, so the
+# library is renamed here and the mv fails if none was built.
+cosim:
+	verilator --lint-only -Wall -Irtl --top-module monitor_cosim benches/cosim/monitor_cosim.sv rtl/monitor_fsm.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module monitor_cosim \
+	  ../../benches/cosim/monitor_cosim.sv ../../rtl/monitor_fsm.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv build/cosim/.so build/cosim/monitor_cosim.so
+	cd build/cosim && ngspice -b ../../benches/cosim/monitor_cosim_check.sp > check.log 2>&1; \
+	  grep -E '^(fail|[a-z_]+ = )|pass$$' check.log; grep -q '^monitor cosim check: pass$$' check.log
 
 signoff:
 	signoff run $(CONFIG)

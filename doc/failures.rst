@@ -524,6 +524,22 @@ Pump on during the band search
    between 0.320 and 0.396 V in the model at tt, which shifted the search's counts by up to 2. The logic now drives
    pump code 0 while preset is high.
 
+Co-simulation
+-------------
+
+Library without a name
+   vlnggen takes the library's name from a ``.v`` argument. With ``.sv`` sources it wrote a hidden ``.so`` and exited
+   0 even when Verilator failed. ``make cosim`` renames the library, so the build fails if none was written.
+
+Outputs only after an input event
+   d_cosim reports outputs only after an input event, and its output delay defaults to 1 ns. clear first rose at 15 ps,
+   at the first evaluation. The delay is set to 10 ps and the check measures the second rise of clear.
+
+Bridge timing
+   An adc bridge reports a crossing at the next time point, so the check deck holds a 1 ps step, and check points
+   placed exactly on clock edges read values from the wrong side of the edge. The points sit in the middle of a half
+   period.
+
 Real-number model
 -----------------
 

@@ -387,3 +387,35 @@ checks all 40 output bits at reset, after the first clock in reset, at each of t
 at any check counts once in ``reset_unknowns``.
 
 The planted fault ``tests/faults/logic_window_31.patch`` makes the lock detector take a window of 31 as good.
+
+
+Co-simulation
+-------------
+
+``benches/cosim/monitor_cosim.sv`` wraps ``monitor_fsm`` for ngspice's d_cosim with one packed input and one packed
+output, because vlnggen reorders separate ports and ngspice's Verilator shim takes at most 32 bits a port. The
+histogram stays inside. ``locked`` is tied high, and a level on ``enable`` is registered into the run and stop
+requests as ``regs`` does.
+
+.. list-table:: d_cosim vectors, most significant bit first
+   :header-rows: 1
+
+   * - vector
+     - bits
+   * - ``pins_in[25:0]``
+     - ``ref_clk``, ``reset_n``, ``enable``, ``hold``, ``start_code[5:0]``, ``hit[15:0]``
+   * - ``pins_out[18:0]``
+     - ``coarse_code[5:0]``, ``arm``, ``clear``, ``state_code[1:0]``, ``done``, ``frozen_code[5:0]``,
+       ``start_error``, ``range_error``
+
+``make cosim`` builds the library with Verilator and runs ``benches/cosim/monitor_cosim_check.sp``; CI runs it as part
+of ``make check``. From a start code of 20 with h0 falling on the sample of code 27, the check requires a freeze at 27,
+CENTRE at 26 and then VDL at 26, and arm, clear and the freeze within 16 ± 2 ps of their reference edges (1 ps adc
+bridge, 10 ps d_cosim delay, half of a 10 ps dac edge). A run read 27 and 16.5 ps, in about 3 CPU s for the deck and
+14 CPU s for the build.
+
+Under the state machine, arm rises at the edge that enters DLL and stays high, clear is high from each rising
+reference edge to the falling edge, and the code changes on the rising edge. The monitor bench's own script drives
+clear from 0 to 0.4 ns, arm from 0.5 to 3.6 ns and the code at 0.2 ns of each cycle, so its window differs from the
+state machine's until the bench takes its controls from the library.
+
