@@ -101,7 +101,18 @@ The full doubled-wire table of every row is not made yet.
 
 A lock at 25 °C therefore holds over the whole supply and temperature range, with vctrl between 0.222 and 0.414 V. A
 swing from 0 to 100 °C needs about 175 mV, so a lock near mid-window at one temperature extreme can leave the window.
-About three quarters of the frequency's temperature coefficient comes from the bias current.
+About three quarters of the frequency's temperature coefficient comes from the bias current. At band 8, vctrl 0.35 V
+and tt the frequency rises by 1.00 GHz from 0 to 100 °C: 0.67 GHz from the floor current, which follows the
+constant-gm bias current up by 35 %, 0.19 GHz from the tuning current and 0.15 GHz from the ring at a fixed current
+(hand runs of the oscillator deck with each current held at its 27 °C value in turn). The same runs put band 0 at
+0.2 V at 3.279 GHz at ff and 100 °C, so the range does not reach down to 3.0 GHz there.
+
+In a study on copies of the cells, a floor that takes about 82 % of its current from a VGS/R reference (a
+weak-inversion lvt device under a slvt follower and a resistor, whose current falls about 33 % from 0 to 100 °C)
+held vctrl for 4 GHz within 5 mV from 0 to 100 °C at tt, ss and ff, against 164 to 186 mV in the cell, brought band 0
+at 0.2 V down to 2.65 GHz at its hottest and fastest, and cost 70 µW at tt. Its floor noise above the 40 kHz pole was
+unchanged at tt. The cell is not changed yet: its power-up copy, its start-up under a supply ramp, its mismatch and the
+supply bench are not done.
 
 Supply sensitivity
 ------------------

@@ -72,6 +72,17 @@ A larger floor filter
    A 2 MOhm filter resistor would cut its noise to about 0.85 ps, but gate leakage then leaves a floor residual of
    0.3 to 0.8 % that drifts over 8 us. The 1 MOhm value was kept.
 
+Weak reference temperature coefficient (study)
+   In the study of a VGS/R reference for the floor, a sense device at about 1.4 uA a fin sat near its zero-TC point,
+   so its current fell only 6 % from 0 to 100 °C, and with its follower node at 0.6 V the PMOS mirror left saturation
+   at 0.665 V. In weak inversion (96 fins at about 0.1 uA a fin) under a wide slvt follower it fell 33 %, with the
+   follower node near 0.37 V.
+
+Reference start-up that never released (study)
+   A start-up detector on the reference's resistor node (about 0.19 V when running) never released, and one on the PMOS
+   gate kicked during operation because that gate runs at 0.36 to 0.45 V. The detector senses the follower's gate,
+   which sits at 0.27 V or more when running, so the start signal stays under 30 mV in operation.
+
 Bias and charge pump
 --------------------
 
