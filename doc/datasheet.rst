@@ -725,8 +725,12 @@ than half of the 166,781 to 170,370 before.
 
 The 2.5 ps step is not converged. On one tt sample the interval read 24.5 ps at 2.5 ps, 29.6 ps at 1.25 ps and
 31.0 ps at 0.625 ps, because the start path runs about 8 ps late through some 30 coarse units at 2.5 ps. The line runs
-share the step, so the codes that the bench picks agree with its own samples, but the share of the reading and of the
-calibration error that is numerical is not known yet. This is listed in ``signoff/pending`` (monitor_step_error).
+share the step, so the codes that the bench picks agree with its own samples. The whole bench at tt with a 1.25 ps
+maximum step read -2.93 ps against -2.59 ps, with the in-place step at 2.538 against 2.587 ps, the direct step at
+2.900 ps, the coarse unit at 7.98 against 8.17 ps and the freeze at code 32 against 31, for 2,279 CPU s against about
+1,400 (a hand run beside other work). The row holds at the finer step at tt, but it is taken at a step that is not
+converged, and the finer step does not fit the CI budget yet. This is listed in ``signoff/pending``
+(monitor_step_error).
 
 Port from the 90 nm original
 ----------------------------
