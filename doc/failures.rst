@@ -330,8 +330,21 @@ Step convergence of the sample run
    At maximum steps of 5, 2.5, 1.25 and 0.625 ps one tt sample's interval read 4.3, 24.5, 29.6 and 31.0 ps, with 4, 11,
    13 and 14 hits, and its start path arrived 8 ps later at 2.5 ps than at 0.625 ps. The points of the sample runs sit
    at the maximum step with no rejections, so the truncation-error control does not see this. The line runs use the
-   same step, so the bench's choice of codes agrees with its own samples, but how much of the reading and of the
-   calibration error is numerical is not known. Not mended, and listed in ``signoff/pending`` (monitor_step_error).
+   same step, so the bench's choice of codes agrees with its own samples. Not mended, and listed in
+   ``signoff/pending`` (monitor_step_error).
+
+Monitor intervals short at a 2.5 ps step
+   On six copied decks (three tt samples, one each at ss and ff, two line runs) the start path came out about 0.24 ps
+   late a coarse unit at 2.5 ps, so intervals read 6.5 to 6.9 ps short at tt, 3.2 ps at ss and 9.9 ps at ff against a
+   0.625 ps step, and the line run at code 28 6.7 ps short, while code 0 agreed within 0.06 ps. The truncation check
+   never acts, because the default chgtol is far above the node charges, so trtol 1 or 2 and reltol 1e-4 gave the
+   same points, gear was worse, and chgtol 1e-16 with trtol 1 rejected enough points to cost as much as a fine step.
+   A 0.714 ps maximum step comes within 0.2 ps of the 0.625 ps result at every corner, for about 2.6 times the
+   iterations of a sample or line run, which would take the bench to about 2.2 times its cost (about 100 CPU minutes
+   more over the three corners). The 0.625 ps result is itself about 0.5 ps (tt) to 0.65 ps (ff) short of the
+   extrapolated step-free value. Because the line runs and the samples share the error, the whole bench at 1.25 ps
+   moved the reading at tt only from -2.59 to -2.93 ps. Not mended: the step and the matching cut in sample and line
+   runs are not chosen yet.
 
 Closed loop
 -----------
