@@ -801,10 +801,13 @@ side, which raises the CPU time of each by up to a third against an idle machine
      -
      -
 
-The whole run took 196.2 CPU minutes and 34 minutes of wall time on 8 cores, with the faults, the unit tests and the
-logic build, against 434 CPU minutes before the cut. That is within the 200 CPU minutes that a 2-core machine allows
-in CI's 120 minutes, with little margin: every bench that is added must come with a cut of its own. The monitor and
-the loop together take 60 % of it. A study of the monitor's step ran beside the last ten minutes of the run.
+That run took 196.2 CPU minutes and 34 minutes of wall time on 8 cores, with the faults, the unit tests and the
+logic build, against 434 CPU minutes before the cut. A second clean-clone run of the same benches (with the d_cosim
+check added, about 20 CPU s) took 226.1 CPU minutes and 40 minutes of wall time, every bench 10 to 25 % dearer with the
+same figures, so the CPU time of a bench varies that much with the machine's load. The whole run is therefore at the
+200 CPU minutes that a 2-core machine allows in CI's 120 minutes, not safely under it. This is listed in
+``signoff/pending`` (ci_run_time). The monitor and the loop together take 60 % of it. A study of the monitor's step ran
+beside the last ten minutes of the first run.
 
 The cut came from the oscillator runs at a 2 ps step with source stepping in place of gmin stepping and a band search
 by bisection, three points a band in the osc bench, the monitor's samples run one at a time from a ready state of

@@ -89,8 +89,8 @@ First review
        its minutes.
      - CPU time and device count of the monitor and loop runs are in the datasheet. The loop bench runs every block
        on transistors at tt (1,292 CPU s for warm-up, trim and closed run) and the two-run form at ss and ff. The
-       monitor bench sets its minutes and finishes at every corner, and the whole CI run fits a 2-core machine
-       (F5 below).
+       monitor bench sets its minutes and finishes at every corner, and the whole CI run is at the limit of a 2-core
+       machine (F5 below).
 
 Second review
 -------------
@@ -208,9 +208,10 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
        step with a tight truncation tolerance, the power run stops after its two cycles, and the model bench's
        Vernier run has tighter tolerances. No row moved by more than its numerical error, except one monitor bin at
        ss and one lock-detection window at tt.
-     - The CPU total printed by ``.ci/run`` on a clean clone: 196.2 CPU minutes, 34 minutes of wall time on 8 cores
-       (434 before). Closed, with little margin. The monitor's 2.5 ps step was found not converged on the way and is
-       listed (monitor_step_error).
+     - The CPU total printed by ``.ci/run`` on a clean clone: 196.2 and then 226.1 CPU minutes for the same benches
+       (434 before), 34 and 40 minutes of wall time on 8 cores. Open: at the limit, not under it with margin (listed
+       as ci_run_time). The monitor's 2.5 ps step was found not converged on the way and is listed
+       (monitor_step_error).
    * - F6
      - lock_typical is the row for lock on transistors at tt, but its figure came from the settling run, whose
        oscillator, buffer and dividers are a phase-domain stand-in.

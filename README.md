@@ -107,8 +107,8 @@ synthesis, the monitor state machine under d_cosim, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (196 CPU minutes and 34 minutes of wall time on 8 cores in the last run, under the 200 CPU
-minutes that a 2-core machine allows within CI's two hours). The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (196 and 226 CPU minutes, 34 and 40 minutes of wall time on 8 cores in the last two runs, against
+the 200 CPU minutes that a 2-core machine allows within CI's two hours). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
