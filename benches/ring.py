@@ -150,10 +150,36 @@ def measure(path, vdd=None, settle=SETTLE, minimum_edges=4):
     return waves.frequency(edges) / 1e9, current
 
 
+def rising_edges(path, vdd=None, settle=SETTLE):
+    vdd = corner_vdd() if vdd is None else vdd
+    data = waves.read_wrdata(path)
+    if "v(out)" not in data:
+        raise ValueError(f"{path}: no column v(out)")
+    late = data["time"] >= settle
+    return waves.crossings(data["time"][late], data["v(out)"][late], vdd / 2, "rise")
+
+
+def longer_run(edges, length, minimum_edges=4):
+    """Run length that holds minimum_edges + 2 periods after settling, from the edges of a run that was too short,
+    and at least twice the first length."""
+    if len(edges) >= 2:
+        period = float(np.mean(np.diff(edges)))
+        return max(2 * length, SETTLE + (minimum_edges + 2) * period)
+    return 4 * length
+
+
 def sweep(workdir, points, wire=1, name="ring", step=STEP):
     paths = simulate(workdir, points, wire=wire, step=step, name=name)
     results = []
-    for (band, vctrl, vdd), path in zip(points, paths):
+    for index, ((band, vctrl, vdd), path) in enumerate(zip(points, paths)):
+        # a band far below the design range (a crossing, or a wrong capacitor) can be too slow for the
+        # fixed window, so it runs once more for long enough
+        edges = rising_edges(path, vdd)
+        if len(edges) < 4:
+            length = STOP_LOW_BANDS if band < LOW_BANDS else STOP
+            stop = longer_run(edges, length)
+            path = simulate(workdir, [(band, vctrl, vdd)], wire=wire, stop=stop, step=step,
+                            name=f"{name}_long{index}")[0]
         results.append(measure(path, vdd))
     return results
 
@@ -336,7 +362,12 @@ def overlap_pct(table):
     worst = math.inf
     for lower, upper in zip(bands, bands[1:]):
         low_min, low_max = band_span(table[lower])
-        high_min, _ = band_span(table[upper])
+        high_min, high_max = band_span(table[upper])
+        # the search needs the bands in order, so an upper band that does not reach above the lower one
+        # has no overlap to speak of
+        if high_max <= low_max or high_min <= low_min:
+            raise ValueError(f"band {upper} ({high_min:.3f} to {high_max:.3f} GHz) does not lie above "
+                             f"band {lower} ({low_min:.3f} to {low_max:.3f} GHz)")
         worst = min(worst, 100.0 * (low_max - high_min) / (low_max - low_min))
     return worst
 

@@ -106,6 +106,40 @@ def test_overlap_pct_both_orders():
     assert ring.overlap_pct({0: [1.0, 2.0], 1: [2.5, 3.0]}) == pytest.approx(-50.0)
 
 
+def test_overlap_pct_bands_out_of_order():
+    # band 1 lies inside band 0, band 2 below band 1: no order for the search
+    with pytest.raises(ValueError, match="band 1"):
+        ring.overlap_pct({0: [1.0, 3.0], 1: [1.5, 2.5]})
+    with pytest.raises(ValueError, match="band 2"):
+        ring.overlap_pct({0: [1.0, 2.0], 1: [1.8, 3.0], 2: [1.2, 2.4]})
+
+
+def test_longer_run_holds_enough_periods():
+    edges = np.array([0.9e-9, 1.9e-9, 2.9e-9])
+    assert ring.longer_run(edges, 3e-9) == pytest.approx(ring.SETTLE + 6e-9)
+    assert ring.longer_run(np.array([0.6e-9, 0.7e-9, 0.8e-9]), 3e-9) == pytest.approx(6e-9)
+    assert ring.longer_run(np.array([1.0e-9]), 3e-9) == pytest.approx(12e-9)
+
+
+def test_sweep_reruns_a_slow_band(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_simulate(workdir, points, wire=1, stop=None, step=ring.STEP, name="ring", **_):
+        paths = []
+        for index, point in enumerate(points):
+            path = os.path.join(workdir, f"{name}_{index}.txt")
+            length = stop or ring.STOP_LOW_BANDS
+            write_run(path, 1.0e9, stop=length, step=2e-12)
+            runs.append(length)
+            paths.append(path)
+        return paths
+
+    monkeypatch.setattr(ring, "simulate", fake_simulate)
+    (result,) = ring.sweep(str(tmp_path), [(0, 0.2, 0.7)])
+    assert len(runs) == 2 and runs[1] > runs[0]
+    assert result[0] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_overlap_pct_garbled():
     with pytest.raises(ValueError):
         ring.overlap_pct({0: [1.0, 2.0]})
