@@ -50,6 +50,18 @@ TIE inflated by a slow bias filter
 Too few edges in the slowest bands
    Band 0 at ss gave only 3 edges in a 1.8 ns window. Bands 0 to 3 now run for 3.0 ns.
 
+Bands out of order read as overlap
+   The overlap figure took each pair of adjacent bands as (top of the lower band - bottom of the upper band) over the
+   lower band's span. With the most significant capacitor of one bank at half its weight, band 8 ran from 3.102 to
+   4.793 GHz and band 7 from 3.173 to 4.827 GHz at tt, which read as an overlap near 100 %, although the binary search
+   needs every band above the one below it. The figure now fails when an upper band's top or bottom does not lie above
+   the lower band's, and the planted fault vco_band_cap_typo keeps that case.
+
+A band past its window
+   A band far below the design range (a crossing, or a capacitor ten times too large) can be too slow for the fixed
+   2.3 or 3.0 ns run, which then stopped the bench with too few edges. A run with fewer than four edges after settling
+   now runs once more, for at least twice its length or six of its own periods.
+
 Floor-current noise above the loop bandwidth
    The floor current's gate filter of 20 kOhm and 0.25 pF (a 32 MHz pole) passed 132 pA/sqrt(Hz) to the ring at
    10 MHz, from the filter resistor (92), the bias cell (about 93) and Nfix itself (8), about 17 ps rms of estimated
