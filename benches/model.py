@@ -30,6 +30,9 @@ NOISE_RATIO = 16
 BANDS = 16
 CODES = range(1, 16)
 VCO_POINTS = 4
+# trap's error grows with the square of the step, so 2.5 ps reads the table lower than 2 ps by about half the error
+# of 2 ps itself (0.001 to 0.035 % at tt), for a fifth fewer time points
+VCO_STEP = 2.5e-12
 # a third above the plan's 18 uA at 3 GHz/V, because the oscillator-side noise (r3, ring, tail) dominates the
 # budget and falls with a wider loop; the table from tt then still gives 6 at band 10 at ss
 DESIGN_GAIN = 24e-6 * 3e9 / 16
@@ -120,7 +123,7 @@ def oscillator(workdir, wire=1.0):
     low, high = ring.window(vdd)
     levels = np.linspace(low, high, VCO_POINTS)
     points = [(band, float(level), None) for band in range(BANDS) for level in levels]
-    paths = ring.simulate(workdir, points, wire=wire, name="bands", probes=("v(p1)",))
+    paths = ring.simulate(workdir, points, wire=wire, name="bands", probes=("v(p1)",), step=VCO_STEP)
     freq = np.empty((BANDS, VCO_POINTS))
     delays = []
     for (band, level, _), path in zip(points, paths):

@@ -26,8 +26,9 @@ LOW_HZ = 1e4
 HIGH_HZ = 125e6
 REFERENCE_HZ = 250e6
 
-# kicks on p1, one every few cycles so that each edge shift is read from clean cycles on both sides
-KICKS = 30
+# kicks on p1, one every few cycles so that each edge shift is read from clean cycles on both sides; 21 is a
+# Fibonacci number, so the golden-section phases leave the same largest gap as 30 kicks (0.056 of a cycle)
+KICKS = 21
 KICK_CYCLES = 5
 SKIP_CYCLES = 2
 KICK_CHARGE = 1e-15
@@ -40,6 +41,10 @@ KICK_EDGE = 1e-12
 # the kicks' 1 ps edges are breakpoints of the 2 ps runs, which move the rms of the sensitivity by 0.2 % or less,
 # inside the scatter between its odd and even kicks
 STEP = 2e-12
+
+# gmin stepping took about 1,200 Newton iterations for each operating point of the ring, source stepping about 230
+# for the same point (noise spectra within 1e-8)
+OPTIONS = "method=trap gminsteps=0"
 
 # a step of current drawn from the ring supply gives the oscillator's gain to tail current
 TAIL_STEP = 10e-6
@@ -193,7 +198,7 @@ def period_run(workdir, band, vctrl, wire=1.0):
     vdd = ring.corner_vdd()
     stop = SETTLE + PERIOD_WINDOW
     deck = "\n".join(["* ring period", ring.netlist_body(wire), ".control", "set wr_singlescale", "set wr_vecnames",
-                      "option method=trap", *operating(band, vctrl, vdd), f"tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
+                      f"option {OPTIONS}", *operating(band, vctrl, vdd), f"tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
                       "wrdata period.txt v(out)", "quit", ".endc", ".end", ""])
     run(workdir, "period", deck)
     data = waves.read_wrdata(os.path.join(workdir, "period.txt"))
@@ -212,7 +217,7 @@ def sensitivity_run(workdir, band, vctrl, period, wire=1.0):
     stop = step_at + TAIL_SETTLE + TAIL_WINDOW
     deck = "\n".join(["* impulse sensitivity", ring.netlist_body(wire), kick_source(starts),
                       f"istep xvco.vring 0 PWL(0 0 {step_at:.9e} 0 {step_at + 20e-12:.9e} {TAIL_STEP:.6g})",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"option {OPTIONS}",
                       *operating(band, vctrl, vdd),
                       f"tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
                       "wrdata kicks.txt v(out) v(p1) v(p2) v(p3) v(xvco.vring)",
@@ -324,7 +329,8 @@ def ring_noise_run(workdir, band, vctrl, points, wire=1.0):
              f"vp3 p3 0 dc {points[0]['v(p3)']:.6g}",
              f"vring xvco.vring 0 dc {np.mean([p['v(xvco.vring)'] for p in points]):.6g}",
              "hp1 np1 0 vp1 1", "hring nring 0 vring 1",
-             ".control", "set filetype=ascii", *operating(band, vctrl, vdd), "alter @vsup[acmag]=1",
+             ".control", "set filetype=ascii", "option gminsteps=0", *operating(band, vctrl, vdd),
+             "alter @vsup[acmag]=1",
              f"noise v(nring) vsup {NOISE_SWEEP}", "setplot noise1", "write tail.raw", "destroy all"]
     for k, point in enumerate(points):
         lines += [f"alter vp1 dc={point['v(p1)']:.6g}", f"alter vp2 dc={point['v(p2)']:.6g}",
