@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -6,17 +7,22 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(__file__))
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
+import pump
 import ring
 import waves
+
+# loaded under its own name, because "model" is the package of the loop and the real-number models
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(BENCHES, "model.py"))
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 10e-12
 FIRST_EDGE = 1e-9
 TARGET_GHZ = 4.0
-PUMP_CODE = 9
-PUMP_AMPERES = 18e-6
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 3
 SEARCH_STEPS = 4
@@ -140,9 +146,39 @@ def vco_input(netlist):
     return copied
 
 
-def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, power_up=None):
+def table_code(band, path=None):
+    """Pump code of a band in the register table's reset value."""
+    table = model_bench.read_table(path or model_bench.RTL_TABLE)
+    if not 0 <= band < len(table):
+        raise ValueError(f"band {band} is outside the pump table")
+    return table[band]
+
+
+def up_current_deck(header, netlist_path, vdd, code, vctrl):
+    levels = {name: 0 for name in pump.DRIVEN}
+    levels.update(upb=f"{vdd:g}", dnb=f"{vdd:g}")
+    return "\n".join(["* charge pump, up current at the lock point", *pump.header_lines(header, netlist_path, vdd),
+                      *pump.drivers(levels, vdd), "", ".control", "option abstol=1e-10",
+                      *(pump.alter(name, vdd * level) for name, level in pump.bits(code).items()),
+                      pump.alter("vc", vctrl), pump.alter("up", vdd), pump.alter("upb", 0), "op",
+                      f"echo figure up {code} {vctrl:.6g} $&i(vvc)", ".endc", ".end", ""])
+
+
+def up_current(workdir, header, netlist_path, vdd, code, vctrl):
+    """Up current into vc at vctrl, which sets the first step of the offset search."""
+    log = simulate(workdir, "up_current", up_current_deck(header, netlist_path, vdd, code, vctrl))
+    figures = pump.read_figures(log)
+    found = [values[0] for (kind, number, _), values in figures.items() if kind == "up" and number == code]
+    if len(found) != 1 or not found[0] > 0:
+        raise ValueError(f"no positive up current of code {code} in the log")
+    return found[0]
+
+
+def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, power_up=None, code=None):
     """Deck of a lock run, or with power_up "ramp" or "hold" of the two parts of the power-up."""
-    code = [(PUMP_CODE >> k) & 1 for k in (3, 2, 1, 0)]
+    if code is None or not 1 <= code <= 15:
+        raise ValueError(f"pump code {code} is not 1 to 15")
+    levels = ["vdd" if (code >> k) & 1 else "0" for k in (3, 2, 1, 0)]
     if power_up == "ramp":
         supply = f"PWL(0 0 {RAMP:.4g} {{vdd}})"
     else:
@@ -164,7 +200,7 @@ def lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start=None, 
         "xfb 0 vdd_clk fb_in fb BUFx2_ASAP7_75t_R",
         "xbias pbias nbias vdd 0 bias",
         "xpfd ref fb up upb dn dnb vdd_pfd 0 pfd",
-        "xcp up upb dn dnb " + " ".join("vdd" if bit else "0" for bit in code) + " vc nbias pbias vdd 0 cp",
+        "xcp up upb dn dnb " + " ".join(levels) + " vc nbias pbias vdd 0 cp",
         "xlpf vc vctrl 0 vdd vdd 0 lpf",
         *vco_input(netlist),
         "",
@@ -216,7 +252,7 @@ def ic_lines(path):
     return found
 
 
-def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
+def seed_nodes(workdir, header, netlist_path, netlist, vctrl, code):
     """Initial conditions for every node but the filter's, from a power-up with vc held and the clocks at rest.
 
     An operating point does not serve: in it the detector sits metastable with up and dn at mid-rail,
@@ -226,7 +262,8 @@ def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
         source = os.path.join(workdir, source)
         if os.path.exists(source):
             os.remove(source)
-        simulate(workdir, part, lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, start, power_up=part))
+        simulate(workdir, part, lock_deck(header, netlist_path, netlist, vctrl, 0.0, 1, start, power_up=part,
+                                          code=code))
         found = ic_lines(source)
         if part == "ramp":
             with open(ramp, "w") as handle:
@@ -252,10 +289,9 @@ def seed_nodes(workdir, header, netlist_path, netlist, vctrl):
     return path
 
 
-def lock_run(workdir, header, netlist_path, netlist, vctrl, offset, start, index):
+def lock_run(workdir, header, netlist_path, netlist, vctrl, offset, start, name, code):
     cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    name = f"lock{index}"
-    text = lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start)
+    text = lock_deck(header, netlist_path, netlist, vctrl, offset, cycles, start, code=code)
     simulate(workdir, name, text.replace("wrdata lock.txt", f"wrdata {name}.txt"))
     return read_lock(os.path.join(workdir, f"{name}.txt"))
 
@@ -282,47 +318,73 @@ def evaluate(data, vdd):
                 minimum=float(min(widths[0].min(), widths[1].min())), power=float(power))
 
 
-def main():
-    workdir = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist_path = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    capacitance = (12e-12 + 0.4e-12 + 50e-15) * float(os.environ["SIGNOFF_CAP_SCALE"])
-    with open(netlist_path) as handle:
-        netlist = handle.read()
+def balance(measure, first, slope, single=False):
+    """Runs measure(offset) until the drift of the filter's series node is within tolerance.
 
-    tuned = ring.tune(os.path.join(workdir, "ring"), TARGET_GHZ)
-    kvco = tuned["kvco_ghz_per_v"] * 1e9
-    print(f"band = {tuned['band']}")
-    print(f"vctrl_v = {tuned['vctrl']:.4f}")
-    print(f"kvco_ghz_per_v = {tuned['kvco_ghz_per_v']:.4f}")
-    sys.stdout.flush()
-
-    # static offset: the drift is linear in the offset, the pump current gives the first slope
-    start = seed_nodes(workdir, header, netlist_path, netlist, tuned["vctrl"])
+    The drift is linear in the offset, and slope (drift per second of offset) gives the first step.
+    Returns the results by offset, the balanced offset and the slope between the first two runs, which
+    is None when single allows the first run to end the search."""
+    if not slope > 0:
+        raise ValueError(f"drift slope {slope} is not positive")
     points, results = [], {}
-    offset = 0.0
+    offset = first
     for index in range(SEARCH_STEPS):
-        results[offset] = evaluate(lock_run(workdir, header, netlist_path, netlist, tuned["vctrl"], offset, start, index), vdd)
+        results[offset] = measure(offset, index)
         points.append((offset, results[offset]["drift"]))
-        if len(points) > 1 and abs(points[-1][1]) <= DRIFT_TOLERANCE:
+        if (len(points) > 1 or single) and abs(points[-1][1]) <= DRIFT_TOLERANCE:
             break
         if len(points) == 1:
-            offset = -points[0][1] * capacitance / PUMP_AMPERES
-            if offset == 0.0:
-                offset = FIRST_GUESS
+            offset = first - points[0][1] / slope
+            if offset == first:
+                offset = first + FIRST_GUESS
         else:
             offset = secant_offset(points)
         offset = float(np.clip(offset, -PERIOD / 8, PERIOD / 8))
     best = min(points, key=lambda point: abs(point[1]))[0]
     if abs(results[best]["drift"]) > 4 * DRIFT_TOLERANCE:
         raise ValueError(f"no balanced offset after {SEARCH_STEPS} runs, drift {results[best]['drift'] * 1e6:.3g} uV a cycle")
-    chosen = results[best]
     if len(points) < 2:
+        if single:
+            return results, best, None
         raise ValueError("the search made a single run, so the detector gain is unknown")
     (x0, y0), (x1, y1) = points[0], points[1]
-    gain = (y1 - y0) / (x1 - x0) * capacitance
+    return results, best, (y1 - y0) / (x1 - x0)
 
+
+def filter_capacitance():
+    return (12e-12 + 0.4e-12 + 50e-15) * float(os.environ["SIGNOFF_CAP_SCALE"])
+
+
+def main():
+    workdir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    capacitance = filter_capacitance()
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+
+    tuned = ring.tune(os.path.join(workdir, "ring"), TARGET_GHZ)
+    kvco = tuned["kvco_ghz_per_v"] * 1e9
+    code = table_code(tuned["band"])
+    print(f"band = {tuned['band']}")
+    print(f"pump_code = {code}")
+    print(f"vctrl_v = {tuned['vctrl']:.4f}")
+    print(f"kvco_ghz_per_v = {tuned['kvco_ghz_per_v']:.4f}")
+    sys.stdout.flush()
+
+    # static offset: the drift is linear in the offset, the pump current gives the first slope
+    icp = up_current(workdir, header, netlist_path, vdd, code, tuned["vctrl"])
+    start = seed_nodes(workdir, header, netlist_path, netlist, tuned["vctrl"], code)
+
+    def measure(offset, index):
+        return evaluate(lock_run(workdir, header, netlist_path, netlist, tuned["vctrl"], offset, start,
+                                 f"lock{index}", code), vdd)
+
+    results, best, slope = balance(measure, 0.0, icp / capacitance)
+    chosen = results[best]
+
+    print(f"up_current_ua = {icp * 1e6:.3f}")
     print(f"static_offset_ps = {best * 1e12:.3f}")
     print(f"vc_drift_uv_per_cycle = {chosen['drift'] * 1e6:.4f}")
     print(f"ripple_uv = {chosen['ripple'] * 1e6:.3f}")
@@ -331,7 +393,8 @@ def main():
     print(f"up_pulse_ps = {chosen['up'] * 1e12:.2f}")
     print(f"dn_pulse_ps = {chosen['dn'] * 1e12:.2f}")
     print(f"pfd_power_uw = {chosen['power'] * 1e6:.3f}")
-    print(f"detector_gain_ua = {gain * 1e6:.3f}")
+    print(f"detector_gain_ua = {slope * capacitance * 1e6:.3f}")
+    print(f"lock_runs = {len(results)}")
     print(f"cpu_s = {ring.cpu_seconds():.1f}")
 
 

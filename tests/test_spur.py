@@ -123,18 +123,61 @@ def test_read_lock_missing(tmp_path):
 
 
 def test_power_up_decks():
-    ramp = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, power_up="ramp")
+    ramp = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, power_up="ramp", code=6)
     assert "vsupply vdd 0 PWL(0 0 2e-10 {vdd})" in ramp
     assert "vholdvc vc 0 PWL(0 0 2e-10 0.36)" in ramp
     assert "vref ref_in 0 0" in ramp
     assert "tran 1e-12 2e-09 0 2e-11" in ramp and "wrnodev ramp.txt" in ramp
-    hold = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, "ramp.inc", power_up="hold")
+    hold = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 1, "ramp.inc", power_up="hold", code=6)
     assert "vsupply vdd 0 {vdd}" in hold and "vholdvc vc 0 0.36" in hold
     assert ".include ramp.inc" in hold
     assert "tran 1e-12 2.98e-07 0 1e-10" in hold and "wrnodev nodes.txt" in hold
-    lock = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 1e-12, 8, "start.inc")
+    lock = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 1e-12, 8, "start.inc", code=6)
     assert ".ic v(vc)=0.36 v(xlpf.series)=0.36 v(vctrl)=0.36" in lock
     assert "vholdvc" not in lock and "wrnodev" not in lock
+
+
+@pytest.mark.parametrize("code, levels", [(6, "0 vdd vdd 0"), (9, "vdd 0 0 vdd")])
+def test_pump_code_bits(code, levels):
+    deck = spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 8, "start.inc", code=code)
+    assert f"xcp up upb dn dnb {levels} vc nbias pbias vdd 0 cp" in deck
+    for wrong in (None, 0, 16):
+        with pytest.raises(ValueError):
+            spur.lock_deck("header.sp", "cells.sp", VCO, 0.36, 0.0, 8, "start.inc", code=wrong)
+
+
+def test_table_code():
+    table = os.path.join(CASES, "model_pump_table.svh")
+    assert [spur.table_code(band, table) for band in (0, 1, 4, 15)] == [8, 7, 6, 3]
+    with pytest.raises(ValueError):
+        spur.table_code(16, table)
+    with pytest.raises(OSError):
+        spur.table_code(0, os.path.join(CASES, "absent.svh"))
+
+
+def test_up_current_deck():
+    deck = spur.up_current_deck("header.sp", "cells.sp", 0.7, 6, 0.3642)
+    assert "alter vicp1 dc = 0.7" in deck and "alter vicp2 dc = 0.7" in deck
+    assert "alter vicp0 dc = 0" in deck and "alter vicp3 dc = 0" in deck
+    assert "alter vvc dc = 0.3642" in deck and "echo figure up 6 0.3642 $&i(vvc)" in deck
+
+
+@pytest.mark.parametrize("first", [0.0, -2e-12])
+def test_balance_finds_the_zero(first):
+    def measure(offset, index):
+        return {"drift": 0.9e6 * (offset + 1.7e-12) + 0.05e-6 * math.sin(offset * 1e12)}
+    results, best, slope = spur.balance(measure, first, 1.2e6)
+    assert abs(results[best]["drift"]) <= spur.DRIFT_TOLERANCE
+    assert best == pytest.approx(-1.7e-12, abs=spur.DRIFT_TOLERANCE / 0.9e6 + 0.1e-12)
+    assert slope == pytest.approx(0.9e6, rel=0.1)
+    assert len(results) <= 3
+
+
+def test_balance_refuses_no_slope_or_no_zero():
+    with pytest.raises(ValueError):
+        spur.balance(lambda offset, index: {"drift": 1e-6}, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        spur.balance(lambda offset, index: {"drift": 1e-6}, 0.0, 1e6)
 
 
 def test_ic_lines(tmp_path):
@@ -146,3 +189,12 @@ def test_ic_lines(tmp_path):
     path.write_text("* Intermediate Transient Solution\n")
     with pytest.raises(ValueError):
         spur.ic_lines(str(path))
+
+
+def test_balance_single_run_only_when_allowed():
+    def measure(offset, index):
+        return {"drift": 0.9e6 * offset}
+    results, best, slope = spur.balance(measure, 0.1e-12, 0.9e6, single=True)
+    assert len(results) == 1 and best == 0.1e-12 and slope is None
+    results, best, slope = spur.balance(measure, 0.1e-12, 0.9e6)
+    assert len(results) == 2 and slope == pytest.approx(0.9e6)
