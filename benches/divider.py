@@ -1,3 +1,4 @@
+import argparse
 import os
 import resource
 import subprocess
@@ -6,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+import ring
 import waves
 
 RATIOS = (6, 7, 8, 9, 10)
@@ -17,6 +19,9 @@ STEPS_PER_CYCLE = 50
 EDGE = 10e-12
 RAMP = 200e-12
 START = 300e-12
+# the ring settles from its initial condition within about 0.5 ns, so its edges count from there
+RING_START = 500e-12
+RING_BAND = 15
 
 
 def cycles_per_period(clock_edges, output_edges):
@@ -125,6 +130,108 @@ wrdata {data} v(clk) v(q) v(fb) i(vdiv2) i(vdivm)
 """
 
 
+def ring_deck_text(header, netlist, vdd, ratio, stop, data, step, wire):
+    select = " ".join("vdd" if (ratio >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    band = " ".join("vdd" if (RING_BAND >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    ramp = f"PWL(0 0 {RAMP:.3e} {{vdd}})"
+    return f"""* divider driven by the ring, band {RING_BAND}, vctrl at the supply, M = {ratio}
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {{vdd}}
+Vbias vdd_bias 0 {{vdd}}
+Vctrl vctrl 0 {{vdd}}
+* the divider supplies ramp from zero because its dynamic nodes give no operating point
+Vdiv2 vdd_div2 0 {ramp}
+Vdivm vdd_divm 0 {ramp}
+
+Xbias pbias nbias vdd_bias 0 bias
+Xvco vctrl {band} pbias p1 p2 p3 vdd 0 vco wire={wire:g}
+Xbuf p1 p2 p3 out clk mon vdd 0 buf
+Cout out 0 20f
+Cmon mon 0 1f
+
+Xdiv2 clk q qb vdd_div2 0 div2
+Xdivm q {select} fb vdd_divm 0 divm
+
+* detector flop clock input
+Nloadn fbn fb 0 0 nmos_lvt nfin=3
+Nloadp fbn fb vdd vdd pmos_lvt nfin=3
+
+Cw_pbias pbias 0 {{0.15f*cap_scale}}
+Cw_nbias nbias 0 {{0.15f*cap_scale}}
+Cw_clk clk 0 {{0.15f*cap_scale}}
+Cw_q q 0 {{0.15f*cap_scale}}
+Cw_qb qb 0 {{0.15f*cap_scale}}
+Cw_fb fb 0 {{0.15f*cap_scale}}
+Cw_fbn fbn 0 {{0.15f*cap_scale}}
+.ic v(p1)=0 v(p2)={vdd / 2:.4g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=trap gminsteps=0
+option chgtol=1e-16
+tran {step:.4e} {stop:.5e} 0 {step:.4e}
+wrdata {data} v(clk) v(q) v(fb) i(vdiv2) i(vdivm)
+.endc
+.end
+"""
+
+
+def ring_run(folder, header, netlist, vdd, ratio, ghz, wire):
+    """The divider on the ring's own clock; ghz is a first guess of the ring frequency that sets the length and step."""
+    cycles = 2 * ratio * (PERIODS + 4)
+    stop = RING_START + cycles * 1e-9 / ghz
+    for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
+        name = f"ring_m{ratio}_{steps}"
+        data = os.path.join(folder, name + ".txt")
+        if os.path.exists(data):
+            os.remove(data)
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(ring_deck_text(header, netlist, vdd, ratio, stop, name + ".txt", 1e-9 / ghz / steps, wire))
+        result = subprocess.run(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=folder)
+        with open(os.path.join(folder, name + ".log")) as handle:
+            text = handle.read()
+        if result.returncode == 0 and "aborted" not in text and "Timestep too small" not in text:
+            wave = waves.read_wrdata(data)
+            if wave["time"][-1] >= stop * 0.999:
+                return wave
+        print(f"ring, M {ratio}: transient failed at {steps} steps a cycle", file=sys.stderr)
+    raise RuntimeError(f"ring, M {ratio}: simulation failed")
+
+
+def ring_edges(wave, vdd, start=RING_START):
+    level = vdd / 2
+    time = wave["time"]
+    edges = {name: waves.crossings(time, wave[f"v({name})"], level) for name in ("clk", "q", "fb")}
+    clock = edges["clk"][edges["clk"] > start]
+    if clock.size == 0:
+        return {name: clock for name in edges}
+    # an output edge counts only after the first clock edge that is kept
+    return {"clk": clock, **{name: edges[name][edges[name] > clock[0]] for name in ("q", "fb")}}
+
+
+def ring_check(folder, header, netlist, vdd, wire):
+    """Ring frequency in GHz, ratio errors and whether div2 held, over M = 6 to 10 on the ring's own clock."""
+    guess = ring.frequency(os.path.join(folder, "ring"), RING_BAND, vdd, wire=wire)
+    errors, div2_ok, found = 0, True, []
+    for ratio in RATIOS:
+        edges = ring_edges(ring_run(folder, header, netlist, vdd, ratio, guess, wire), vdd)
+        if len(edges["clk"]) < 2 * ratio * PERIODS:
+            raise RuntimeError(f"ring, M {ratio}: {len(edges['clk'])} clock edges, the ring did not run")
+        found.append(waves.frequency(edges["clk"]) / 1e9)
+        guess = found[-1]
+        if not ratio_holds(edges["clk"], edges["q"], 2, periods=PERIODS * ratio):
+            div2_ok = False
+        good = ratio_holds(edges["clk"], edges["fb"], 2 * ratio)
+        errors += 0 if good else 1
+        if len(edges["fb"]) > 1:
+            counts = cycles_per_period(edges["clk"], edges["fb"]).tolist()
+            print(f"ring {found[-1]:.3f} GHz, M {ratio}: clock cycles per fb period {counts}", file=sys.stderr)
+    return min(found), errors, div2_ok
+
+
 def simulate(folder, header, netlist, ghz, ratio):
     # ASAP7 transients can stop on a time step too small, so a failed run is repeated once at twice the resolution
     for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
@@ -185,7 +292,14 @@ def fb_delay(clock_edges, fb_edges):
     return fb_edges - clock_edges[index]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ring", action="store_true",
+                        help=f"also divide the ring's own clock, band {RING_BAND} with vctrl at the supply")
+    parser.add_argument("--wire", type=float, default=1.0, help="wire load factor of the ring, with --ring")
+    args = parser.parse_args(argv)
+    if args.wire != 1.0 and not args.ring:
+        parser.error("--wire acts on the ring only, so it needs --ring")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = os.environ["SIGNOFF_DIR"]
@@ -233,6 +347,12 @@ def main():
         print(f"fb_low_min_ps = {min(lows) * 1e12:.1f}")
         print(f"fb_delay_ps = {np.mean(delays) * 1e12:.2f}")
         print(f"fb_delay_spread_ps = {waves.peak_to_peak(delays) * 1e12:.2f}")
+    if args.ring:
+        ghz, errors, held = ring_check(folder, header, netlist, vdd, args.wire)
+        print(f"ring_ghz = {ghz:.4f}")
+        print(f"ring_ratio_errors = {errors}")
+        print(f"ring_div2_ok = {int(held)}")
+    print(f"cpu_s = {ring.cpu_seconds():.1f}")
     return 0
 
 

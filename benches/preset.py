@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 
 import numpy as np
@@ -217,7 +216,7 @@ def main():
         print(f"from_{start}_error_mv = {result['error'] * 1e3:.3f}")
         print(f"from_{start}_settle_ns = {result['settle'] * 1e9:.2f}")
         print(f"from_{start}_step_mv = {result['step'] * 1e3:.3f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {ring.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 
@@ -258,6 +259,8 @@ def main():
     print(f"unit_sink_ua = {unit_sink * 1e6:.4f}")
     print(f"unit_source_ua = {idle[4] * 1e6:.4f}")
     print(f"bias_start_ns = {started * 1e9:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -148,3 +148,79 @@ def test_deck_ratio_bits(ratio, select):
     text = divider.deck_text("header.spice", "cells.spice", 5.0, ratio, 10, "out.txt", 50)
     assert f"Xdivm q {select} fb vdd_divm 0 divm" in text
     assert "tran 4.0000e-12" in text
+
+
+def ring_wave(ghz, ratio, fb_ratio=None, stop_cycles=None, vdd=0.7):
+    period = 1e-9 / ghz
+    fb_ratio = 2 * ratio if fb_ratio is None else fb_ratio
+    cycles = stop_cycles or 2 * ratio * (divider.PERIODS + 4)
+    step = period / 50
+    time = np.arange(0, divider.RING_START + cycles * period, step)
+    phase = time - 0.3e-9
+    clock = np.where((phase % period) < period / 2, vdd, 0.0)
+    half = np.where(((phase - 5e-12) % (2 * period)) < period, vdd, 0.0)
+    fb = np.where(((phase - 20e-12) % (fb_ratio * period)) < fb_ratio * period / 2, vdd, 0.0)
+    return {"time": time, "v(clk)": clock, "v(q)": half, "v(fb)": fb}
+
+
+def fake_ring(monkeypatch, waves_by_ratio):
+    monkeypatch.setattr(divider.ring, "frequency", lambda *args, **kwargs: 10.0)
+    monkeypatch.setattr(divider, "ring_run", lambda folder, header, netlist, vdd, ratio, ghz, wire: waves_by_ratio[ratio])
+
+
+def test_ring_check_counts_and_frequency(monkeypatch):
+    fake_ring(monkeypatch, {ratio: ring_wave(10.0, ratio) for ratio in divider.RATIOS})
+    ghz, errors, held = divider.ring_check("folder", "header", "netlist", 0.7, 1.0)
+    assert ghz == pytest.approx(10.0, rel=1e-3)
+    assert errors == 0
+    assert held
+
+
+def test_ring_check_wrong_ratio(monkeypatch):
+    found = {ratio: ring_wave(10.0, ratio) for ratio in divider.RATIOS}
+    found[8] = ring_wave(10.0, 8, fb_ratio=14)
+    fake_ring(monkeypatch, found)
+    _, errors, held = divider.ring_check("folder", "header", "netlist", 0.7, 1.0)
+    assert errors == 1
+    assert held
+
+
+@pytest.mark.parametrize("order", [(12.0, 9.0), (9.0, 12.0)])
+def test_ring_check_reports_lowest_clock(monkeypatch, order):
+    found = {ratio: ring_wave(order[0], ratio) for ratio in divider.RATIOS}
+    found[divider.RATIOS[-1]] = ring_wave(order[1], divider.RATIOS[-1])
+    fake_ring(monkeypatch, found)
+    ghz, errors, _ = divider.ring_check("folder", "header", "netlist", 0.7, 1.0)
+    assert ghz == pytest.approx(min(order), rel=1e-3)
+    assert errors == 0
+
+
+def test_ring_check_stopped_ring(monkeypatch):
+    found = {ratio: ring_wave(10.0, ratio) for ratio in divider.RATIOS}
+    stopped = found[7]
+    stopped["v(clk)"] = np.where(stopped["time"] < 1e-9, stopped["v(clk)"], 0.0)
+    fake_ring(monkeypatch, found)
+    with pytest.raises(RuntimeError):
+        divider.ring_check("folder", "header", "netlist", 0.7, 1.0)
+
+
+def test_ring_edges_skip_start():
+    wave = ring_wave(10.0, 6)
+    edges = divider.ring_edges(wave, 0.7)
+    assert edges["clk"][0] > divider.RING_START
+    assert edges["clk"][0] - divider.RING_START <= 0.1e-9 + 1e-12
+    assert edges["q"][0] > edges["clk"][0]
+    assert edges["fb"][0] > edges["clk"][0]
+
+
+def test_ring_deck_text():
+    text = divider.ring_deck_text("header.spice", "cells.spice", 0.665, 9, 20e-9, "out.txt", 1e-12, 2)
+    assert "Xvco vctrl vdd vdd vdd vdd pbias p1 p2 p3 vdd 0 vco wire=2" in text
+    assert "Vctrl vctrl 0 {vdd}" in text
+    assert "Xbuf p1 p2 p3 out clk mon vdd 0 buf" in text
+    assert "Xdivm q vdd 0 0 vdd fb vdd_divm 0 divm" in text
+
+
+def test_wire_needs_ring(monkeypatch):
+    with pytest.raises(SystemExit):
+        divider.main(["--wire", "2"])
