@@ -600,7 +600,7 @@ def gate_skew(workdir):
     return interval - period
 
 
-def vernier_deck(header, netlist, vdd, deltas):
+def vernier_deck(header, netlist, vdd, deltas, wire=1.0):
     """The first cells of the Vernier line, each sense output loading a retime flop, over a few intervals."""
     start, stop = [(0, 0)], [(0, 0)]
     for slot, delta in enumerate(deltas):
@@ -611,7 +611,8 @@ def vernier_deck(header, netlist, vdd, deltas):
     cells = []
     for cell in range(VERNIER_CELLS + 1):
         inputs = ("start_d", "stop_d") if cell == 0 else (f"start{cell - 1}", f"stop{cell - 1}")
-        cells.append(f"xcell{cell} {inputs[0]} {inputs[1]} start{cell} stop{cell} h{cell} vdd vss vernier_cell")
+        cells.append(f"xcell{cell} {inputs[0]} {inputs[1]} start{cell} stop{cell} h{cell} vdd vss vernier_cell "
+                     f"wire={wire:g}")
         cells.append(f"xflop{cell} h{cell} vss vdd q{cell} vdd vss retime_flop")
     nets = ["start_d", "stop_d"] + [f"{kind}{cell}" for cell in range(VERNIER_CELLS + 1) for kind in ("h", "q")]
     taps = ["start_d", "stop_d"] + [f"{kind}{cell}" for cell in range(VERNIER_CELLS - 1) for kind in ("start", "stop")]
@@ -628,7 +629,9 @@ def vernier_deck(header, netlist, vdd, deltas):
         f"xstop vss vdd stop_in stop_d {KIT_BUFFER}",
         "* one cell more than is measured, so the last measured one sees its real load",
         *cells,
-        *(f"Cw_{net} {net} vss {{0.15f*cap_scale}}" for net in nets),
+        # start_d and stop_d are line nets, so they follow wire as in the monitor
+        *(f"Cw_{net} {net} vss {{0.15f*cap_scale*{wire:g}}}" for net in nets[:2]),
+        *(f"Cw_{net} {net} vss {{0.15f*cap_scale}}" for net in nets[2:]),
         ".ic " + " ".join(f"v(h{cell})=0" for cell in range(VERNIER_CELLS + 1)),
         # the default abstol and chgtol cost six or seven newton iterations a point here, against three
         ".options method=trap abstol=1e-10 chgtol=1e-16",
@@ -666,12 +669,13 @@ def vernier_figures(gaps, hits):
     return float(np.mean(steps)), float(0.5 * (zeros.max() + ones.min()))
 
 
-def vernier_step(workdir, deltas_ps=VERNIER_DELTAS_PS):
+def vernier_step(workdir, deltas_ps=VERNIER_DELTAS_PS, wire=1.0):
     vdd = ring.corner_vdd()
     os.makedirs(workdir, exist_ok=True)
     fresh(os.path.join(workdir, "vernier.txt"))
     deltas = np.array(deltas_ps) * 1e-12
-    run_deck(workdir, "vernier", vernier_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, deltas))
+    run_deck(workdir, "vernier", vernier_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, deltas,
+                                              wire))
     end = vernier.SETTLE + len(deltas) * VERNIER_SLOT
     data = read_run(os.path.join(workdir, "vernier.txt"), end, ["v(start_d)", "v(stop_d)"])
     time, half = data["time"], vdd / 2
@@ -740,7 +744,7 @@ def characterise(workdir, wire=1.0, whole_line=False):
     middle_band = BANDS // 2
     ring_start = vco_start(os.path.join(workdir, "vcostart"), middle_band, held["preset_v"],
                            curve_frequency(levels, freq[middle_band], held["preset_v"]), wire)
-    step, offset = vernier_step(os.path.join(workdir, "vernier"))
+    step, offset = vernier_step(os.path.join(workdir, "vernier"), wire=wire)
     notes = []
     if whole_line:
         unit_delay, line_offset = coarse_line(os.path.join(workdir, "coarse"))

@@ -317,3 +317,13 @@ def test_vernier_swapped_or_flat_fails():
         bench.vernier_figures(gaps, np.ones_like(hits))
     with pytest.raises(ValueError):
         bench.vernier_figures(gaps[:, :2], hits[:, :2])
+
+
+def test_vernier_deck_follows_wire():
+    doubled = bench.vernier_deck("header.spice", "cells.spice", 0.7, [10e-12, 20e-12], wire=2)
+    cells = [line for line in doubled.splitlines() if line.startswith("xcell")]
+    assert cells and all(line.endswith("vernier_cell wire=2") for line in cells)
+    assert "Cw_start_d start_d vss {0.15f*cap_scale*2}" in doubled
+    assert "Cw_h0 h0 vss {0.15f*cap_scale}" in doubled
+    single = bench.vernier_deck("header.spice", "cells.spice", 0.7, [10e-12, 20e-12])
+    assert "Cw_stop_d stop_d vss {0.15f*cap_scale*1}" in single
