@@ -37,7 +37,9 @@ VCO_STEP = 2.5e-12
 # budget and falls with a wider loop; the table from tt then still gives 6 at band 10 at ss
 DESIGN_GAIN = 24e-6 * 3e9 / 16
 SEARCH_COUNT = 64
-SEARCH_LIMIT = 4
+# as the band search in rtl/: a kept count may lie 10 above 64 or 6 below it
+SEARCH_FAST_LIMIT = 10
+SEARCH_SLOW_LIMIT = 6
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 RTL_TABLE = os.path.join(ROOT, "rtl", "pump_table.svh")
 EDGE = 10e-12
@@ -124,6 +126,7 @@ def oscillator(workdir, wire=1.0):
     levels = np.linspace(low, high, VCO_POINTS)
     points = [(band, float(level), None) for band in range(BANDS) for level in levels]
     paths = ring.simulate(workdir, points, wire=wire, name="bands", probes=("v(p1)",), step=VCO_STEP)
+    paths = ring.rerun_slow(workdir, points, paths, wire, VCO_STEP, "bands", ("v(p1)",))
     freq = np.empty((BANDS, VCO_POINTS))
     delays = []
     for (band, level, _), path in zip(points, paths):
@@ -182,7 +185,7 @@ def search_count(freq_hz, ratio, cycles=SEARCH_COUNT, reference=REFERENCE_HZ):
 
 def search_band(preset_freq, ratio):
     """Band and count that the binary search and its final b, b + 1 step choose; preset_freq[b] is band b at
-    the preset. Raises when the count ends more than SEARCH_LIMIT from SEARCH_COUNT."""
+    the preset. Raises when the count ends more than SEARCH_FAST_LIMIT above SEARCH_COUNT or SEARCH_SLOW_LIMIT below."""
     if len(preset_freq) != BANDS:
         raise ValueError(f"need {BANDS} band frequencies")
     counts = [search_count(freq, ratio) for freq in preset_freq]
@@ -194,7 +197,7 @@ def search_band(preset_freq, ratio):
     # a tie keeps the lower band
     if band < BANDS - 1 and abs(counts[band + 1] - SEARCH_COUNT) < abs(counts[band] - SEARCH_COUNT):
         band += 1
-    if abs(counts[band] - SEARCH_COUNT) > SEARCH_LIMIT:
+    if not -SEARCH_SLOW_LIMIT <= counts[band] - SEARCH_COUNT <= SEARCH_FAST_LIMIT:
         raise StepError(f"N = {ratio}: the search ends on band {band} with a count of {counts[band]}")
     return band, counts[band]
 

@@ -168,20 +168,24 @@ def longer_run(edges, length, minimum_edges=4):
     return 4 * length
 
 
-def sweep(workdir, points, wire=1, name="ring", step=STEP):
-    paths = simulate(workdir, points, wire=wire, step=step, name=name)
-    results = []
+def rerun_slow(workdir, points, paths, wire=1, step=STEP, name="ring", probes=()):
+    """The paths of simulate, with every run that has too few edges run once more for long enough.
+
+    A band far below the design range (a crossing, or a wrong capacitor) can be too slow for the fixed window."""
+    complete = []
     for index, ((band, vctrl, vdd), path) in enumerate(zip(points, paths)):
-        # a band far below the design range (a crossing, or a wrong capacitor) can be too slow for the
-        # fixed window, so it runs once more for long enough
         edges = rising_edges(path, vdd)
         if len(edges) < 4:
             length = STOP_LOW_BANDS if band < LOW_BANDS else STOP
-            stop = longer_run(edges, length)
-            path = simulate(workdir, [(band, vctrl, vdd)], wire=wire, stop=stop, step=step,
-                            name=f"{name}_long{index}")[0]
-        results.append(measure(path, vdd))
-    return results
+            path = simulate(workdir, [(band, vctrl, vdd)], wire=wire, stop=longer_run(edges, length), step=step,
+                            name=f"{name}_long{index}", probes=probes)[0]
+        complete.append(path)
+    return complete
+
+
+def sweep(workdir, points, wire=1, name="ring", step=STEP):
+    paths = rerun_slow(workdir, points, simulate(workdir, points, wire=wire, step=step, name=name), wire, step, name)
+    return [measure(path, vdd) for (_, _, vdd), path in zip(points, paths)]
 
 
 def frequency(workdir, band, vctrl, vdd=None, wire=1):

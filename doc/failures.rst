@@ -55,7 +55,8 @@ Bands out of order read as overlap
    lower band's span. With the most significant capacitor of one bank at half its weight, band 8 ran from 3.102 to
    4.793 GHz and band 7 from 3.173 to 4.827 GHz at tt, which read as an overlap near 100 %, although the binary search
    needs every band above the one below it. The figure now fails when an upper band's top or bottom does not lie above
-   the lower band's, and the planted fault vco_band_cap_typo keeps that case.
+   the lower band's. A planted fault with that capacitor was caught this way at tt, but the fault kept in the
+   configuration is the floor filter's capacitor returned to ground, which the shorter supply bench catches.
 
 A band past its window
    A band far below the design range (a crossing, or a capacitor ten times too large) can be too slow for the fixed

@@ -124,7 +124,7 @@ Sequencer
    * - SEARCH
      - high
      - band search
-     - LOCK_WAIT when it ends within 4 counts of 64, otherwise a failure
+     - LOCK_WAIT when it ends on a count of 58 to 74, otherwise a failure
    * - LOCK_WAIT
      - low
      - loop closed with the band's pump code, lock detector enabled, 500-cycle (2 us) time-out
@@ -160,8 +160,12 @@ and fb edges are counted for 64 reference cycles. The bit is kept if the count i
 highest band b below the target, so the last step compares the counts of b and b + 1 and keeps the one nearer 64,
 with b on a tie. The count of b is the one taken when its last bit was kept, and the count of b + 1 the one of
 bit 0 when that bit was dropped. One more count is taken when either is missing, that is when bit 0 was kept (b odd,
-except b = 15, which has no b + 1) or when no bit was kept (b = 0). The search fails when the kept count is more than
-4 from 64, which happens when the target lies below band 0 or beyond band 15 at vdd/2.
+except b = 15, which has no b + 1) or when no bit was kept (b = 0). The search fails when the kept count lies above
+74 or below 58, which happens only when the target lies below band 0 or beyond band 15 at vdd/2. The two limits are
+the reach of the end bands from the preset. A count of 74 needs up to 14.7 % less frequency, and band 0 reaches 20 %
+below the preset at tt and ff. A count of 58 needs up to 10.3 % more, and band 15 reaches 10.4 % above the preset at
+ss. A band that is kept and still cannot reach the target ends at the lock time-out and the second search, so the
+limits lean towards acceptance.
 
 A search takes 4 or 5 counts of 72 cycles (1.15 or 1.44 us).
 

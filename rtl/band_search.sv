@@ -11,7 +11,12 @@ module band_search (
   localparam int SETTLE_CYCLES = 8;
   localparam int COUNT_CYCLES = 64;
   localparam int TARGET = 64;
-  localparam int TOLERANCE = 4;
+  // the limits are the end bands' reach from the preset: a count up to 74 needs at most 14.7 % less, and band 0
+  // reaches 20 % below the preset at ff and tt; a count down to 58 needs at most 10.3 % more, and band 15 reaches
+  // 10.4 % above it at ss. A kept band that still cannot reach ends at the lock time-out, so the limits lean to
+  // acceptance; a symmetric limit of 4 failed a lockable band 0 at ff.
+  localparam int FAST_LIMIT = 10;
+  localparam int SLOW_LIMIT = 6;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -42,10 +47,12 @@ module band_search (
   logic [7:0] lower_error;
   logic [7:0] upper_error;
   logic pick_upper;
+  logic [7:0] chosen_count;
 
   assign lower_error = distance(lower_count);
   assign upper_error = distance(upper_count);
   assign pick_upper = upper_valid && (!lower_valid || upper_error < lower_error);
+  assign chosen_count = pick_upper ? upper_count : lower_count;
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -139,7 +146,7 @@ module band_search (
 
         CHOOSE: begin
           band <= pick_upper ? lower_band + 4'd1 : lower_band;
-          failed <= (pick_upper ? upper_error : lower_error) > 8'(TOLERANCE);
+          failed <= chosen_count > 8'(TARGET + FAST_LIMIT) || chosen_count < 8'(TARGET - SLOW_LIMIT);
           done <= 1'b1;
           state <= IDLE;
         end

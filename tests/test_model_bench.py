@@ -38,10 +38,17 @@ def test_search_tie_keeps_lower_band():
     assert bench.search_band(counts_to_freq(counts), 16) == (7, 62)
 
 
-def test_search_fails_off_by_more_than_four():
+def test_search_fails_beyond_its_limits():
     counts = [20, 25, 30, 35, 40, 45, 52, 55, 74, 80, 86, 92, 98, 105, 115, 125]
     with pytest.raises(bench.StepError):
         bench.search_band(counts_to_freq(counts), 16)
+    # band 0 may run 10 counts fast, band 15 6 counts slow
+    assert bench.search_band(counts_to_freq([74 + 4 * band for band in range(16)]), 16) == (0, 74)
+    with pytest.raises(bench.StepError):
+        bench.search_band(counts_to_freq([75 + 4 * band for band in range(16)]), 16)
+    assert bench.search_band(counts_to_freq([band for band in range(43, 59)]), 16) == (15, 58)
+    with pytest.raises(bench.StepError):
+        bench.search_band(counts_to_freq([band for band in range(42, 58)]), 16)
 
 
 def test_search_needs_sixteen_bands():
