@@ -24,7 +24,6 @@ FILTER_NODES = {"series": "xloop.xlpf.series", "vc": "xloop.vc", "vctrl": "vctrl
 TARGET_GHZ = 4.0
 REFERENCE = 4e-9
 RATIO = 8
-DESIGN_CODE = 9
 DESIGN_KVCO = 3.0
 EDGE = 10e-12
 WINDOW = 10
@@ -37,6 +36,17 @@ FIRST_EDGE = 0.4e-9
 POWER_UP = 10e-9
 POWER_UP_STEP = 1e-12
 WARM_UP = 20e-9
+# a ring on transistors can power up with p1 held low, so nothing switches and 20 ps steps serve, because the
+# restart's operating point solves the oscillator's slow nodes again and the ring starts from the held node
+# the loop's own runs keep the running power-up: from a still one the ring restarted 0.064 % slower at tt and the
+# one run's lock figures moved from 2.860 and 0.678 ps to 4.272 and 0.801 ps, and at ss the pump was left railed
+STILL_POWER_UP = 2e-9
+STILL_STEP = 20e-12
+RING_STOP = {"xloop.p1": 0.0}
+# the restart's fb rate over its last 12 ns gives the first trim, within about 0.01 %
+RATE_WINDOW = 12e-9
+# the replica amplifier holds the dump node within 3 mV of vc in every warm-up that led to lock
+DUMP_LIMIT = 20e-3
 SETTLED_BLOCKS = ("xloop.xbias.", "xloop.xvco.", "xloop.xcp.", "xloop.xlpf.", "xloop.pbias", "xloop.nbias")
 EXTENSIONS = 2
 EXTENSION = 1.5e-9
@@ -61,6 +71,8 @@ TR_CYCLES = 10
 TR_ERROR_PS = 20.0
 # at ff the transistor decks stop with the time step too small at 1.5 ps
 TR_STEP = 1e-12
+# ten cycles from 20 ps need the start within about 0.05 %, not the one run's trim
+TR_OPEN_CYCLES = 3
 
 _LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                         r"timestep too small|no simulations run|unable to open|undefined parameter|"
@@ -186,13 +198,6 @@ def phase_domain(lines, params):
     return kept[:end] + [instance.rstrip()] + kept[end:]
 
 
-def pump_code(kvco_ghz_per_v):
-    # the band's pump code keeps Icp times Kvco at the design point of code 9 with 3 GHz/V
-    if not kvco_ghz_per_v > 0:
-        raise ValueError(f"oscillator gain {kvco_ghz_per_v} GHz/V")
-    return int(min(max(round(DESIGN_CODE * DESIGN_KVCO / kvco_ghz_per_v), 1), 15))
-
-
 def bits(code):
     if not 0 <= code <= 15:
         raise ValueError(f"code {code} is outside 0..15")
@@ -247,28 +252,68 @@ def transient(step, stop, data):
             "rusage all", "listing expand"]
 
 
-def warm_up(workdir, models, params, band, code, vctrl, step, wire, length, start=None):
-    """Node voltages at the end of a power-up with vctrl held, its CPU seconds, and whether the detector ends idle.
+def warm_up(workdir, models, params, band, code, vctrl, step, wire, length, start=None, still=False, record=False):
+    """Node voltages at the end of a power-up with vctrl held, its CPU seconds, whether the detector ends idle,
+    and, with record, the fb and ref rising edges over the whole run (else None).
 
-    Given the state at the end of an earlier warm-up as start, it goes on from there for length."""
+    Given the state at the end of an earlier warm-up as start, it goes on from there for length. With still, the
+    ring is held at RING_STOP."""
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # the divider transistors give no operating point, so a power-up ramps the supply from zero
     # ref follows fb through the kit buffer, so the detector and the pump run as in lock
     source = "bsrc src 0 V = v(fb)"
-    control = [f"tran {step:.4g} {length:.6g} {length - 20 * step:.6g} {step:.4g}", "set filetype=ascii",
-               "write warm.raw", "rusage all"]
+    if record:
+        # only fb and ref are kept over the run, and the end state comes from the circuit's last solution
+        control = ["save v(fb) v(ref)", f"tran {step:.4g} {length:.6g} 0 {step:.4g}", "wrnodev warm.ic",
+                   "wrdata warm_edges.txt v(fb) v(ref)", "rusage all"]
+    else:
+        control = [f"tran {step:.4g} {length:.6g} {length - 20 * step:.6g} {step:.4g}", "set filetype=ascii",
+                   "write warm.raw", "rusage all"]
     # vc and the filter's series node are held as well, so the pump and its amplifier settle where they run
     held = {"xloop.vc": vctrl, "xloop.xlpf.series": vctrl}
+    if still:
+        held.update(RING_STOP)
     ramp = start is None and (PHASE_MODEL in models or not {"div2", "divm"} <= set(models))
     text = deck("warm-up", workdir, models, params, band, code, source, held, start or {}, control, wire, ramp=ramp)
     cpu = run_deck(workdir, "warm", text)[1]
-    state = {name: value for name, value in last_point(os.path.join(workdir, "warm.raw")).items()
-             if "#" not in name and name != "src"}
+    if record:
+        found = node_voltages(os.path.join(workdir, "warm.ic"))
+        data = waves.read_wrdata(os.path.join(workdir, "warm_edges.txt"))
+        for name in ("v(fb)", "v(ref)"):
+            if name not in data:
+                raise ValueError(f"warm-up: no column {name}")
+        if data["time"][-1] < length * (1 - 1e-9):
+            raise ValueError(f"warm-up: edges end at {data['time'][-1]:.4g} s")
+        edges = dict(fb=edges_of(data, "v(fb)", vdd), ref=edges_of(data, "v(ref)", vdd))
+    else:
+        found, edges = last_point(os.path.join(workdir, "warm.raw")), None
+    state = {name: value for name, value in found.items() if "#" not in name and name != "src"}
     for name in ("fb", "vctrl", "xloop.up", "xloop.dn"):
         if name not in state:
             raise ValueError(f"warm-up: no voltage for {name}")
-    return state, cpu, max(state["xloop.up"], state["xloop.dn"]) <= vdd / 2
+    return state, cpu, max(state["xloop.up"], state["xloop.dn"]) <= vdd / 2, edges
+
+
+def node_voltages(path):
+    """Node voltages by node name from the .ic lines that ngspice's wrnodev writes."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no node voltages written")
+    state = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("*") or not line.strip():
+                continue
+            found = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+            if not found:
+                raise ValueError(f"{path}: garbled line {line.strip()!r}")
+            value = float(found.group(2))
+            if not np.isfinite(value):
+                raise ValueError(f"{path}: value that is not finite at {found.group(1)}")
+            state[found.group(1).lower()] = value
+    if not state:
+        raise ValueError(f"{path}: no node voltages")
+    return state
 
 
 def last_point(path):
@@ -310,19 +355,30 @@ def held_at(state, vctrl):
     return dict(kept, **{"vctrl": vctrl, "xloop.vc": vctrl, "xloop.xlpf.series": vctrl})
 
 
-def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire):
-    """Warm-up state, fb rising edges and ref buffer delay of the loop held open at vctrl, trimmed to 4 GHz."""
+def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles=OPEN_CYCLES, restart=WARM_UP,
+              still=True):
+    """Warm-up state, fb rising edges and ref buffer delay of the loop held open at vctrl, trimmed to 4 GHz.
+
+    With the ring on transistors the warm-up is warm_start's, with a still or a running power-up."""
     vdd = float(os.environ["SIGNOFF_VDD"])
+    ring = not models & {"vco", PHASE_MODEL}
 
     # a warm-up that ends in a detector pulse or just before an fb edge goes on for part of a period
-    probe = [1e-9 + REFERENCE * k for k in range(OPEN_CYCLES)]
-    cost = dict(warm=0.0, open=0.0)
-    state, cost["warm"], idle = warm_up(workdir, models, params, band, code, vctrl, POWER_UP_STEP, wire, POWER_UP)
+    probe = [1e-9 + REFERENCE * k for k in range(cycles)]
+    if ring:
+        state, vctrl, _, _, cost = warm_start(workdir, models, params, band, code, vctrl, kvco, step, wire,
+                                              restart, still=still)
+    else:
+        cost = dict(warm=0.0, open=0.0)
+        state, cost["warm"], *_ = warm_up(workdir, models, params, band, code, vctrl, POWER_UP_STEP, wire, POWER_UP)
     for extension in range(EXTENSIONS + 1):
-        start = restarted(state, vctrl) if extension == 0 else held_at(state, vctrl)
-        state, cpu, idle = warm_up(workdir, models, params, band, code, vctrl, step, wire,
-                                   WARM_UP if extension == 0 else EXTENSION, start=start)
-        cost["warm"] += cpu
+        if extension or not ring:
+            start = restarted(state, vctrl) if extension == 0 else held_at(state, vctrl)
+            state, cpu, idle, _ = warm_up(workdir, models, params, band, code, vctrl, step, wire,
+                                          restart if extension == 0 else EXTENSION, start=start)
+            cost["warm"] += cpu
+        else:
+            idle = max(state["xloop.up"], state["xloop.dn"]) <= vdd / 2
         if not idle:
             continue
 
@@ -336,7 +392,7 @@ def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire):
             data = waves.read_wrdata(os.path.join(workdir, "open.txt"))
             ref_open = edges_of(data, "v(ref)", vdd)
             fb_open = edges_of(data, "v(fb)", vdd)
-            if ref_open.size != OPEN_CYCLES or fb_open.size < 3:
+            if ref_open.size != cycles or fb_open.size < 3:
                 raise ValueError(f"open loop: {ref_open.size} ref and {fb_open.size} fb edges")
             offset = waves.frequency(fb_open) * REFERENCE - 1
             if abs(offset) <= TRIM_LIMIT or trim == TRIMS:
@@ -344,8 +400,39 @@ def open_loop(workdir, models, params, band, code, vctrl, kvco, step, wire):
             vctrl -= offset * TARGET_GHZ / kvco
         delay = float(np.mean(ref_open - np.array(probe)))
         if fb_open[0] - delay >= FIRST_EDGE + EDGE + MAX_ERROR:
+            if ring:
+                # one more step on the measured rate, so the closed run starts closer than the open run did;
+                # its fb edges then come later by the same share
+                vctrl -= offset * TARGET_GHZ / kvco
+                start, fb_open = held_at(state, vctrl), fb_open * (1 + offset)
             return start, fb_open, delay, vctrl, offset, cost
     raise ValueError(f"no warm-up of {EXTENSIONS + 1} lengths leaves the detector idle and room for a ref edge")
+
+
+def warm_start(workdir, models, params, band, code, vctrl, kvco, step, wire, restart, still=True):
+    """State at the end of a power-up and a restart on transistors, vctrl trimmed on the restart's fb rate, the
+    restart's fb and ref edges, its rate offset before the trim, and the cost."""
+    cost = dict(warm=0.0, open=0.0)
+    if still:
+        state, cost["warm"], *_ = warm_up(workdir, models, params, band, code, vctrl, STILL_STEP, wire,
+                                          STILL_POWER_UP, still=True)
+    else:
+        state, cost["warm"], *_ = warm_up(workdir, models, params, band, code, vctrl, POWER_UP_STEP, wire, POWER_UP)
+    state, cpu, _, edges = warm_up(workdir, models, params, band, code, vctrl, step, wire, restart,
+                                   start=restarted(state, vctrl), record=True)
+    cost["warm"] += cpu
+
+    # at ss a still power-up once left the pump's replica amplifier railed with the dump node at 44 mV, and the
+    # closed run then pumped the wrong way, so a start with the dump node away from vc is refused
+    if "cp" not in models:
+        away = abs(state.get("xloop.xcp.dump", np.inf) - state["xloop.vc"])
+        if not away <= DUMP_LIMIT:
+            raise ValueError(f"restart: the pump's dump node is {away * 1e3:.1f} mV from vc")
+    late = edges["fb"][edges["fb"] >= restart - RATE_WINDOW]
+    if late.size < 2:
+        raise ValueError(f"restart: {late.size} fb edges in its last {RATE_WINDOW * 1e9:g} ns")
+    offset = waves.frequency(late) * REFERENCE - 1
+    return state, vctrl - offset * TARGET_GHZ / kvco, edges, offset, cost
 
 
 def bias_point(workdir):
@@ -495,15 +582,32 @@ def filter_values(netlist, res_scale, cap_scale):
                 r3=resistors["r3"] * res_scale, c3=caps["vctrl"] * cap_scale)
 
 
-def pump_current(workdir, code):
-    """Icp at a pump code, from the model bench's pump runs at this corner."""
+def model_bench():
     path = os.path.join(ROOT, "benches", "model.py")
     if not os.path.isfile(path):
         raise ValueError(f"no model bench at {os.path.relpath(path, ROOT)}")
     spec = importlib.util.spec_from_file_location("model_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    currents = module.pump_currents(workdir)
+    return module
+
+
+def table_code(band, path=None):
+    """The band's pump code in the register table that the logic resets to."""
+    module = model_bench()
+    path = path or module.RTL_TABLE
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} is outside 0..15")
+    code = module.read_table(path)[band]
+    # code 0 turns the pump off, so the loop could not close
+    if code == 0:
+        raise ValueError(f"{os.path.basename(path)}: band {band} has pump code 0")
+    return code
+
+
+def pump_current(workdir, code):
+    """Icp at a pump code, from the model bench's pump runs at this corner."""
+    currents = model_bench().pump_currents(workdir)
     if code not in currents:
         raise ValueError(f"no pump current for code {code}")
     current = float(currents[code])
@@ -563,12 +667,13 @@ def edges_of(data, name, vdd):
     return waves.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles, error_ps, fb_ratio=None):
+def closed_loop(workdir, models, params, band, code, vctrl, kvco, step, wire, cycles, error_ps, fb_ratio=None,
+                open_cycles=OPEN_CYCLES, restart=WARM_UP, still=True):
     """Warm-up, open-loop trim and the closed run from a phase error; lock figures and the run's cost."""
     os.makedirs(workdir, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     start, fb_open, delay, vctrl, offset, cost = open_loop(workdir, models, params, band, code, vctrl, kvco, step,
-                                                           wire)
+                                                           wire, cycles=open_cycles, restart=restart, still=still)
 
     # ref leads the first fb edge by the phase error and then runs at exactly 250 MHz
     first = fb_open[0] - error_ps * 1e-12
@@ -598,9 +703,9 @@ def main(argv=None):
     parser.add_argument("--step", type=float)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--kvco", type=float, help="oscillator gain in GHz/V, for the stand-in and the pump code")
-    parser.add_argument("--pump-code", type=int)
-    parser.add_argument("--wire", type=float, default=float(os.environ.get("SIGNOFF_WIRE", "1")))
+    parser.add_argument("--kvco", type=float, help="oscillator gain in GHz/V, for the stand-ins and the trim")
+    parser.add_argument("--pump-code", type=int, help="in place of the register table's code for the band")
+    parser.add_argument("--wire", type=float, default=1.0)
     args = parser.parse_args(argv)
 
     models = {name for name in args.models.split(",") if name}
@@ -622,7 +727,8 @@ def main(argv=None):
         band, vctrl, kvco = args.band, args.vctrl, DESIGN_KVCO
     if args.kvco is not None:
         kvco = args.kvco
-    code = pump_code(kvco) if args.pump_code is None else args.pump_code
+    # the logic closes the loop with the band's code from the register table, so the bench does the same
+    code = table_code(band) if args.pump_code is None else args.pump_code
     # the stand-ins' tuning line is the one fitted at this corner's lock point
     fitted = dict(fmid=TARGET_GHZ * 1e9, kvco=kvco * 1e9, vmid=vctrl, bandmid=band)
     params = {"vco": fitted, PHASE_MODEL: fitted}
@@ -636,7 +742,7 @@ def main(argv=None):
     if form == "one":
         cycles = args.cycles or ONE_CYCLES
         lock = closed_loop(os.path.join(workdir, "one"), models, params, band, code, vctrl, kvco,
-                           args.step or ONE_STEP, args.wire, cycles, args.error_ps or ONE_ERROR_PS)
+                           args.step or ONE_STEP, args.wire, cycles, args.error_ps or ONE_ERROR_PS, still=False)
         print_lock("", lock, cycles)
         if not models & set(OSC_BLOCKS):
             count_edges("", lock)
@@ -655,7 +761,8 @@ def main(argv=None):
                                error_ps=args.error_ps or TWO_ERROR_PS, fb_ratio=2 * RATIO,
                                step=args.step or SETTLE_STEP, **common)
         started = pool.submit(closed_loop, os.path.join(workdir, "transistor"), models, cycles=TR_CYCLES,
-                              error_ps=args.tr_error_ps, step=args.step or TR_STEP, **common)
+                              error_ps=args.tr_error_ps, step=args.step or TR_STEP, open_cycles=TR_OPEN_CYCLES,
+                              still=False, **common)
         settle, transistor = settling.result(), started.result()
 
     # settling run: detector, pump, filter and bias on transistors, oscillator and dividers as the stand-in

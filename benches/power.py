@@ -13,6 +13,8 @@ LEAD = 1e-9
 TAIL = 250e-12
 RAMP = 200e-12
 IDLE = 2e-9
+# 12 ns holds two fb edges, and the ring's rate between them is within 0.02 % of its rate 20 ns later
+RESTART = 12e-9
 # with the default 1 pA the kit buffer's leakage at a rail input takes many Newton iterations a
 # time point; 100 pA is far below any pump or bias current
 TOLERANCES = "abstol=1e-10 chgtol=1e-16"
@@ -97,28 +99,64 @@ def inverted_source(edges):
     return "vsrcb srcb 0 PWL(" + " ".join(f"{time} {level}" for time, level in zip(points[0::2], levels)) + ")"
 
 
+def next_edge(fb_edges, end, offset):
+    """Time after end of the next fb edge, once the rate has been trimmed by offset at end."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < 2 or np.any(np.diff(fb_edges) <= 0) or fb_edges[-1] > end:
+        raise ValueError("need two or more increasing fb edges before the end of the run")
+    period = loop.REFERENCE / (1 + offset)
+    left = fb_edges[-1] + period - end
+    if not 0 < left <= period:
+        raise ValueError(f"the last fb edge is {(end - fb_edges[-1]) * 1e9:.3f} ns before the end, more than a period")
+    return left / period * loop.REFERENCE
+
+
+def buffer_delay(fb_edges, ref_edges, end, count=2):
+    """Mean delay of ref behind fb over the last count fb edges that lie half a period or more before end, each of
+    which needs one ref edge within half a period after it."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    early = fb_edges[fb_edges <= end - loop.REFERENCE / 2]
+    if early.size == 0:
+        raise ValueError("no fb edge half a period before the end of the run")
+    delays = []
+    for edge in early[-count:]:
+        after = ref_edges[(ref_edges >= edge) & (ref_edges < edge + loop.REFERENCE / 2)]
+        if after.size != 1:
+            raise ValueError(f"{after.size} ref edges after the fb edge at {edge * 1e9:.3f} ns")
+        delays.append(after[0] - edge)
+    return float(np.mean(delays))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", type=float, default=loop.ONE_STEP)
     parser.add_argument("--wire", type=float, default=1.0)
+    parser.add_argument("--pump-code", type=int, help="in place of the register table's code for the band")
     args = parser.parse_args(argv)
     workdir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # band, control voltage and pump code as in the loop bench, and the loop's own start
+    # band and control voltage as in the loop bench, and the band's pump code from the register table
     import ring
     tuned = ring.tune(os.path.join(workdir, "tune"), loop.TARGET_GHZ, wire=args.wire)
     band, kvco = tuned["band"], tuned["kvco_ghz_per_v"]
-    code = loop.pump_code(kvco)
-    start, fb_open, delay, vctrl, _, _ = loop.open_loop(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
-                                                         args.step, args.wire)
+    code = loop.table_code(band) if args.pump_code is None else args.pump_code
 
-    # the loop alone runs on to LEAD ahead of its first fb edge, because a time point of the whole ip costs
+    # the power follows the ring's rate by less than its share of the total, so the restart's own fb rate
+    # serves as the trim, and the ref buffer's delay is read behind fb, which drives it in the warm-up
+    state, vctrl, edges, offset, _ = loop.warm_start(workdir, set(), {}, band, code, tuned["vctrl"], kvco,
+                                                     args.step, args.wire, RESTART)
+    first = next_edge(edges["fb"], RESTART, offset)
+    delay = buffer_delay(edges["fb"], edges["ref"], RESTART)
+    start = loop.held_at(state, vctrl)
+    idle = max(state["xloop.up"], state["xloop.dn"]) <= vdd / 2
+
+    # the loop alone runs on to LEAD ahead of its next fb edge, because a time point of the whole ip costs
     # about eight times as much
-    first = fb_open[0]
-    if first > 2 * LEAD:
-        state = loop.warm_up(workdir, set(), {}, band, code, vctrl, args.step, args.wire, first - LEAD,
-                             start=start)[0]
+    if first > 2 * LEAD or not idle:
+        length = first - LEAD if first > 2 * LEAD else first + loop.REFERENCE - LEAD
+        state = loop.warm_up(workdir, set(), {}, band, code, vctrl, args.step, args.wire, length, start=start)[0]
         start = loop.held_at(state, vctrl)
         first = LEAD
 

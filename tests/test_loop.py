@@ -439,3 +439,39 @@ def test_restart_state_leaves_the_settled_blocks_to_the_operating_point():
     held = loop.held_at(state, 0.35)
     assert held["xloop.xvco.pf"] == 0.36 and held["xloop.xlpf.series"] == 0.35
     assert "ref" not in held and "xref.n_m0_g" not in held
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_node_voltages():
+    state = loop.node_voltages(os.path.join(CASES, "loop_nodes.ic"))
+    assert state == {"fb": 0.6999991, "xloop.p1": 0.0123456, "xloop.xvco.pf": 0.3612, "src": 0.7}
+
+
+@pytest.mark.parametrize("name", ["loop_nodes_garbled.ic", "loop_nodes_nan.ic", "loop_nodes_missing.ic"])
+def test_node_voltages_bad_file(name):
+    with pytest.raises(ValueError):
+        loop.node_voltages(os.path.join(CASES, name))
+
+
+def test_table_code_by_band():
+    # the case file holds band 0 at code 8 and band 15 at code 3, so a swapped nibble order would fail
+    path = os.path.join(CASES, "model_pump_table.svh")
+    assert [loop.table_code(band, path) for band in (0, 4, 9, 15)] == [8, 6, 4, 3]
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_table_code_band_outside(band):
+    with pytest.raises(ValueError):
+        loop.table_code(band, os.path.join(CASES, "model_pump_table.svh"))
+
+
+def test_table_code_bad_table():
+    with pytest.raises(ValueError):
+        loop.table_code(8, os.path.join(CASES, "loop_pump_table_zero.svh"))
+    assert loop.table_code(7, os.path.join(CASES, "loop_pump_table_zero.svh")) == 6
+    with pytest.raises(ValueError):
+        loop.table_code(8, os.path.join(CASES, "logic_case_garbled.txt"))
+    with pytest.raises(OSError):
+        loop.table_code(8, os.path.join(CASES, "no_such_table.svh"))

@@ -36,3 +36,43 @@ def test_inverted_source():
     text = power.inverted_source([1e-9])
     assert text.startswith("vsrcb srcb 0 PWL(0 {vdd} ")
     assert text.split()[-1] == "{vdd})"
+
+
+def test_next_edge_at_the_trimmed_rate():
+    # fb 1 % fast: period 3.9604 ns, last edge 1 ns before the end, so 2.9604 ns left, or 2.99 ns at 250 MHz
+    period = 4e-9 / 1.01
+    edges = 5e-9 + period * np.arange(4)
+    end = edges[-1] + 1e-9
+    assert power.next_edge(edges, end, 0.01) == pytest.approx((period - 1e-9) / period * 4e-9, rel=1e-9)
+    assert power.next_edge(edges, end, 0.01) > period - 1e-9
+
+
+def test_next_edge_bad_input():
+    with pytest.raises(ValueError):
+        power.next_edge([1e-9], 4e-9, 0.0)
+    with pytest.raises(ValueError):
+        power.next_edge([5e-9, 1e-9], 6e-9, 0.0)
+    with pytest.raises(ValueError):
+        power.next_edge([1e-9, 5e-9], 4e-9, 0.0)
+    with pytest.raises(ValueError):
+        power.next_edge([1e-9, 5e-9], 10e-9, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_buffer_delay_mean_of_the_last_edges(order):
+    fb = 1e-9 + 4e-9 * np.arange(5)
+    lags = np.array([30e-12, 20e-12, 10e-12, 12e-12, 16e-12])[::order]
+    # the last fb edge lies within half a period of the end, so the two before it are taken
+    delay = power.buffer_delay(fb, fb + lags, fb[-1] + 1e-9)
+    assert delay == pytest.approx(np.mean(lags[-3:-1]), rel=1e-9)
+
+
+def test_buffer_delay_missing_or_early_ref():
+    fb = 1e-9 + 4e-9 * np.arange(5)
+    end = fb[-1] + 3e-9
+    with pytest.raises(ValueError):
+        power.buffer_delay(fb, np.delete(fb + 12e-12, 4), end)
+    with pytest.raises(ValueError):
+        power.buffer_delay(fb, fb - 12e-12, end)
+    with pytest.raises(ValueError):
+        power.buffer_delay(fb, fb + 12e-12, fb[0] + 1e-9)
