@@ -1,9 +1,11 @@
+import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 
 import numpy as np
 
@@ -19,9 +21,10 @@ PERIOD = 250e-12
 REFERENCE = 4e-9
 EDGE = 10e-12
 MODULATION = 20e-12
-# the two codes alternate, so each code sees 14 equally spaced phases and the other code's phases fall halfway
-# between them. A slower modulation lets the ext edges drift out of the arm window.
-MODULATION_RATIO = 9 / 28
+# modulation rate as a fraction of the reference, set by MONITOR_RATE. A slow rate (below about 0.28) moves the
+# ext edges out of the arm window.
+MODULATION_RATIO = Fraction(9, 28)
+LARGEST_DENOMINATOR = 64
 SAMPLES_PER_CODE = 14
 CLIMB = 4
 TOP_CODE = 63
@@ -84,12 +87,19 @@ QUIET_MAX_STEP = 5e-12
 QUIET_OPTIONS = "abstol=1e-10 chgtol=1e-16"
 
 
-def environment():
+def environment(wire_scale=1.0):
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RuntimeError(f"not set: {' '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    if not wire_scale > 0:
+        raise ValueError(f"wire scale {wire_scale} is not positive")
+    return {name: os.environ[name] for name in names} | {"WIRE": f"{wire_scale:g}"}
+
+
+def wire(env):
+    # the wire loads of the vernier line and its inputs follow the configuration's wire variable
+    return env.get("WIRE", "1")
 
 
 def pwl(points, window=None):
@@ -239,9 +249,9 @@ def line_deck(env, name, schedule, starts, stops, window=None):
     lines += code_sources(schedule, vdd, window)
     lines += [
         "Xline start stop c5 c4 c3 c2 c1 c0 start_d stop_d vdd vss coarse_line",
-        f"Xvernier start_d stop_d {hits} vdd vss vernier",
-        "Cw_start_d start_d vss {0.15f*cap_scale}",
-        "Cw_stop_d stop_d vss {0.15f*cap_scale}",
+        f"Xvernier start_d stop_d {hits} vdd vss vernier wire={wire(env)}",
+        f"Cw_start_d start_d vss {{0.15f*cap_scale*{wire(env)}}}",
+        f"Cw_stop_d stop_d vss {{0.15f*cap_scale*{wire(env)}}}",
     ]
     lines += [f"Cw_h{cell} h{cell} vss {{0.15f*cap_scale}}" for cell in range(WIDTH)]
     return lines
@@ -281,6 +291,8 @@ def settle_pair(env, folder, name, result, schedule, starts, stops):
         if not unsettled(result, vdd, LINE_SETTLING):
             break
         begin = result["time"][-1]
+        if begin > limit - STEP:
+            break
         window = (begin, min(begin + HANG_CHUNK, limit))
         piece = f"{name}_hang{number}"
         lines = line_deck(env, piece, schedule, starts, stops, window) + [f".include {state}"]
@@ -396,6 +408,48 @@ def step_fit(pairs):
     return float(step), float(intercept)
 
 
+def modulation_rate(text):
+    try:
+        rate = Fraction(text)
+    except (TypeError, ValueError, ZeroDivisionError):
+        raise ValueError(f"modulation rate {text!r} is not a fraction") from None
+    if not rate > 0 or rate.denominator > LARGEST_DENOMINATOR:
+        raise ValueError(f"modulation rate {text!r} is not a positive fraction with a denominator up to "
+                         f"{LARGEST_DENOMINATOR}")
+    return rate
+
+
+def block_length(rate):
+    # whole periods of the sampled modulation where they fit, so that a block sees every phase equally often
+    period = Fraction(rate).denominator
+    return period * (SAMPLES_PER_CODE // period) if period <= SAMPLES_PER_CODE else SAMPLES_PER_CODE
+
+
+def block_gap(rate):
+    # cycles from the first block to the second, a whole number of periods of the sampled modulation. Both
+    # codes then see the same periods, which is what the logic's 65,535-cycle pseudo-random code order
+    # converges to and what the bench cannot simulate.
+    period = Fraction(rate).denominator
+    return period * -(-(block_length(rate) + 1) // period)
+
+
+def horizon(rate):
+    return CLIMB + 2 + block_gap(rate) + block_length(rate)
+
+
+def sample_schedule(climb_codes, codes, rate):
+    # (reference cycle, code, read) of every simulated cycle: the climb, a block of the first code, the cycle
+    # that takes the code change, which the logic drops, and a block of the second code
+    if len(codes) != 2:
+        raise ValueError(f"codes {codes} are not two")
+    start, gap, length = len(climb_codes), block_gap(rate), block_length(rate)
+    schedule = [(cycle, code, False) for cycle, code in enumerate(climb_codes)]
+    schedule += [(start + index, codes[0], True) for index in range(length)]
+    schedule.append((start + gap - 1, codes[1], False))
+    schedule += [(start + gap + index, codes[1], True) for index in range(length)]
+    return schedule
+
+
 def modulated_edges(count, phase):
     index = np.arange(count)
     periods = PERIOD + MODULATION / 2 * np.sin(2 * np.pi * MODULATION_RATIO / 16 * index + phase)
@@ -404,12 +458,9 @@ def modulated_edges(count, phase):
 
 def ext_clock(cycles, phase):
     # edge 16n+2 starts the pair of cycle n, on average a half period after arm
-    horizon = CLIMB + 2 + 2 * SAMPLES_PER_CODE
-    if cycles > horizon:
-        raise ValueError(f"{cycles} cycles is past the clock's horizon of {horizon}")
-    edges = modulated_edges(16 * horizon + 8, phase)
-    picked = 16 * np.arange(horizon) + 2
-    arms = np.arange(horizon) * REFERENCE + ARM_START
+    edges = modulated_edges(16 * cycles + 8, phase)
+    picked = 16 * np.arange(cycles) + 2
+    arms = np.arange(cycles) * REFERENCE + ARM_START
     drift = edges[picked] - arms
     edges += EXT_LEAD - float(drift.max() + drift.min()) / 2
 
@@ -417,7 +468,7 @@ def ext_clock(cycles, phase):
     earlier = edges[picked - 1] - arms
     if lead.min() < 40e-12 or earlier.max() > -25e-12:
         raise RuntimeError(f"ext edges come {lead.min():.3e} s and {earlier.max():.3e} s from arm")
-    return edges, picked[:cycles]
+    return edges, picked
 
 
 def burst(picked):
@@ -467,10 +518,6 @@ def sampling_codes(delays, threshold, step, freeze):
     return best[0]
 
 
-def sample_order(codes):
-    return [codes[index % len(codes)] for index in range(len(codes) * SAMPLES_PER_CODE)]
-
-
 def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abstol=1e-10", state=None,
                  prior=None, extra=()):
     # codes of the local cycles; the ext edges are global, shifted by the offset. prior is a (time, code)
@@ -498,7 +545,8 @@ def monitor_deck(env, codes, edges, offset, kept=None, window=None, options="abs
     lines += driven("clear", levels(clear, 1, vdd, window))
     lines += driven("retime_clk", levels(retime, 0, vdd, window))
     lines += code_sources(schedule, vdd, window)
-    lines.append(f"Xmonitor clk ext sel_ext arm clear c5 c4 c3 c2 c1 c0 retime_clk {outputs} vdd vss monitor")
+    lines.append(f"Xmonitor clk ext sel_ext arm clear c5 c4 c3 c2 c1 c0 retime_clk {outputs} vdd vss monitor "
+                 f"wire={wire(env)}")
     if state:
         lines.append(f".include {state}")
 
@@ -655,7 +703,8 @@ def sample_cycle(env, folder, cycle, pair, edges, picked, ready, state, span):
     begin, last = REFERENCE + ready, REFERENCE + RETIME - RETIME_LEAD
     runs = [run_piece(env, folder, f"{name}_sample", timeline, (begin, start_edge + span), True, state,
                       extra=SETTLING)]
-    while runs[-1]["time"][-1] < last and unsettled(runs[-1], vdd, SETTLING):
+    # a piece that ended within rounding of the last time would leave a window too short for ngspice
+    while runs[-1]["time"][-1] < last - STEP and unsettled(runs[-1], vdd, SETTLING):
         begin = runs[-1]["time"][-1]
         runs.append(run_piece(env, folder, f"{name}_hang{len(runs)}", timeline, (begin, min(begin + HANG_CHUNK, last)),
                               True, runs[-1]["state"], extra=SETTLING))
@@ -683,12 +732,11 @@ def retime_cycle(env, folder, cycle, pair, edges, picked, runs):
     return bits, delta, len(runs) > 1, runs + [retimed]
 
 
-def ready_time(edges, picked):
-    # one ready time for every cycle after the first, ahead of its first burst edge
-    first_edges = np.array([edges[picked[cycle] - BURST_BEFORE] - cycle * REFERENCE
-                            for cycle in range(1, len(picked))])
+def ready_time(edges, picked, cycles):
+    # one ready time for every sample run from a ready state, ahead of its first burst edge
+    first_edges = np.array([edges[picked[cycle] - BURST_BEFORE] - cycle * REFERENCE for cycle in cycles])
     if not len(first_edges):
-        raise RuntimeError("no cycle after the first")
+        raise RuntimeError("no sample after the first")
     ready = float(first_edges.min()) - READY_MARGIN
     if not ready > 0:
         raise RuntimeError(f"a burst starts {first_edges.min() * 1e12:.1f} ps into its cycle, before the clear")
@@ -696,24 +744,25 @@ def ready_time(edges, picked):
 
 
 def monitor_run(env, folder, climb_codes, codes, phase, unit):
-    schedule_codes = climb_codes + sample_order(codes)
-    cycles = len(schedule_codes)
-    edges, picked = ext_clock(cycles, phase)
+    schedule = sample_schedule(climb_codes, codes, MODULATION_RATIO)
+    edges, picked = ext_clock(horizon(MODULATION_RATIO), phase)
+    cycles = [cycle for cycle, _, _ in schedule]
+    first_code = schedule[0][1]
 
-    ready = ready_time(edges, picked)
-    pairs = sorted({(schedule_codes[cycle - 1], schedule_codes[cycle]) for cycle in range(1, cycles)})
+    ready = ready_time(edges, picked, cycles[1:])
+    pairs = sorted({(schedule[index - 1][1], schedule[index][1]) for index in range(1, len(schedule))})
 
-    samples, runs = [None] * cycles, []
+    samples, runs = {}, []
     span = sample_span(unit)
-    bits, delta, late, state, first_runs = first_cycle(env, folder, schedule_codes[0], edges, picked, span)
+    bits, delta, late, state, first_runs = first_cycle(env, folder, first_code, edges, picked, span)
     runs += first_runs
     samples[0] = (bits, delta, late)
 
     # the ready states of the code pairs, then the samples in order, each from the ready state of its code
-    # pair with the decisions of the cycle before, and its retime edge beside the next sample
+    # pair with the decisions of the sample before, and its retime edge beside the next sample
     vdd = float(env["SIGNOFF_VDD"])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ends = {code: pool.submit(cycle_end, env, folder, schedule_codes[0], code, edges, picked, state)
+        ends = {code: pool.submit(cycle_end, env, folder, first_code, code, edges, picked, state)
                 for code in sorted({pair[0] for pair in pairs})}
         readies = {}
         for code, job in ends.items():
@@ -724,29 +773,33 @@ def monitor_run(env, folder, climb_codes, codes, phase, unit):
                     readies[pair] = pool.submit(ready_state, env, folder, pair, edges, ready, end_state)
 
         retimes, last = {}, bits
-        for cycle in range(1, cycles):
-            pair = (schedule_codes[cycle - 1], schedule_codes[cycle])
+        for index in range(1, len(schedule)):
+            cycle = cycles[index]
+            pair = (schedule[index - 1][1], schedule[index][1])
             ready_file, ready_runs = readies[pair].result()
             start = with_bits(folder, ready_file, last, f"cycle{cycle:02d}_ready", vdd)
             cycle_runs = sample_cycle(env, folder, cycle, pair, edges, picked, ready, start, span)
-            retimes[cycle] = pool.submit(retime_cycle, env, folder, cycle, pair, edges, picked, cycle_runs)
+            retimes[index] = pool.submit(retime_cycle, env, folder, cycle, pair, edges, picked, cycle_runs)
             if skips(cycle_runs):
                 last = [level_at(cycle_runs[-1], f"xmonitor.h{cell}", cycle_runs[-1]["time"][-1], vdd)
                         for cell in range(WIDTH)]
             else:
-                last = retimes[cycle].result()[0]
+                last = retimes[index].result()[0]
         runs += [run for job in readies.values() for run in job.result()[1]]
-        for cycle, job in retimes.items():
+        for index, job in retimes.items():
             bits, delta, late, cycle_runs = job.result()
             runs += cycle_runs
-            samples[cycle] = (bits, delta, late)
+            samples[index] = (bits, delta, late)
 
-    if any(sample is None for sample in samples):
+    if sorted(samples) != list(range(len(schedule))):
         raise RuntimeError("a cycle of the monitor run was not read")
     found = []
-    for cycle, (bits, delta, late) in enumerate(samples):
+    for index, (cycle, code, read) in enumerate(schedule):
+        bits, delta, late = samples[index]
         found.append({
-            "code": schedule_codes[cycle],
+            "cycle": cycle,
+            "code": code,
+            "read": read,
             "bits": bits,
             "period": float(edges[picked[cycle] + 1] - edges[picked[cycle]]),
             "delta": delta,
@@ -762,8 +815,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
-    env = environment()
+def main(argv=None):
+    global MODULATION_RATIO
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wire", type=float, default=1.0, help="scale of the vernier line's wire loads")
+    args = parser.parse_args(argv)
+    env = environment(args.wire)
+    MODULATION_RATIO = modulation_rate(os.environ.get("MONITOR_RATE", str(MODULATION_RATIO)))
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
     cpu_start = children_cpu()
@@ -798,8 +856,8 @@ def main():
     best = None
     for candidate in range(8):
         phase = 2 * np.pi * candidate / 8
-        all_edges, picked = ext_clock(climb_cycles, phase)
-        periods = all_edges[picked + 1] - all_edges[picked]
+        all_edges, picked = ext_clock(horizon(MODULATION_RATIO), phase)
+        periods = all_edges[picked[:climb_cycles] + 1] - all_edges[picked[:climb_cycles]]
         freeze, margins = predict_freeze(extended, edges[0], periods, first_code)
         if freeze is None:
             continue
@@ -829,17 +887,19 @@ def main():
     if not extended[freeze - 1] < frozen_period <= extended[freeze]:
         failures.append(f"delays of codes {freeze - 1} and {freeze} do not bracket {frozen_period * 1e12:.2f} ps")
 
-    measured = samples[len(climb_codes):]
+    measured = [entry for entry in samples if entry["read"]]
     reading = monitor_readout.read([(entry["code"], entry["bits"]) for entry in measured],
-                                   PERIOD * 1e12, samples_per_code=SAMPLES_PER_CODE)
+                                   PERIOD * 1e12, samples_per_code=block_length(MODULATION_RATIO))
     true_periods = np.array([entry["period"] for entry in measured])
-    for entry in measured:
-        print(f"code {entry['code']} delta {entry['delta'] * 1e12:7.2f} ps bin {sum(entry['bits']):2d}"
-              + (" (late)" if entry["late"] else ""), file=sys.stderr)
+    for entry in samples[len(climb_codes):]:
+        print(f"cycle {entry['cycle']:2d} code {entry['code']} delta {entry['delta'] * 1e12:7.2f} ps "
+              f"bin {sum(entry['bits']):2d}" + (" (late)" if entry["late"] else "")
+              + ("" if entry["read"] else " (dropped)"), file=sys.stderr)
 
     direct_step, _ = step_fit([(sum(entry["bits"]), entry["delta"]) for entry in samples])
 
     print(f"error_ps = {reading.reading_ps - MODULATION * 1e12:.3f}")
+    print(f"modulation_rate = {float(MODULATION_RATIO):.6f}")
     print(f"reading_ps = {reading.reading_ps:.3f}")
     print(f"step_ps = {reading.step_ps:.4f}")
     print(f"span_bins = {reading.span_bins}")

@@ -3,6 +3,7 @@ from collections import namedtuple
 import numpy as np
 
 WIDTH = 16
+CALIBRATION_CYCLES = 65535
 
 Calibration = namedtuple("Calibration", "step_ps unit_bins mean_bin code")
 Reading = namedtuple("Reading", "reading_ps step_ps span_bins sigma_bins unit_bins mean_bin code samples")
@@ -68,12 +69,54 @@ def calibrate(bins, period_ps):
     if not unit_bins > 0:
         raise ValueError(f"mean bin does not fall as the coarse code rises (r = {unit_bins:.3f})")
 
+    return step_from(int(codes[-1]), float(unit_bins), float(means[-1]), period_ps)
+
+
+def step_from(code, unit_bins, mean_bin, period_ps):
     # period = k u + (m - 1/2) s with u = r s, because a sample in bin b lies between the thresholds
     # of cells b - 1 and b
-    code = int(codes[-1])
-    mean_bin = float(means[-1])
     step_ps = period_ps / (code * unit_bins + mean_bin - 0.5)
-    return Calibration(float(step_ps), float(unit_bins), mean_bin, code)
+    return Calibration(float(step_ps), float(unit_bins), float(mean_bin), int(code))
+
+
+def calibration_order(count=CALIBRATION_CYCLES):
+    # 1 where a cycle takes the lower code. The 16-bit register starts at all ones and takes the exclusive-or
+    # of its bits 0, 1, 3 and 12 as its new bit 15, a maximal-length sequence. Every periodic or block order
+    # biases the step at some modulation rate (alternation near half the reference, blocks near its
+    # multiples), while this one's bias stays near 2 A / sqrt(n) at every rate.
+    if not 0 < count <= CALIBRATION_CYCLES:
+        raise ValueError(f"{count} cycles is outside 1 to {CALIBRATION_CYCLES}")
+    state, order = 0xFFFF, np.empty(count, dtype=int)
+    for index in range(count):
+        order[index] = state & 1
+        feedback = (state ^ (state >> 1) ^ (state >> 3) ^ (state >> 12)) & 1
+        state = (state >> 1) | (feedback << 15)
+    return order
+
+
+def calibrate_sums(code, sums, counts, period_ps):
+    # sums and counts of the hits at the upper code and at the code below it, as the logic accumulates them
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 < code <= 63:
+        raise ValueError(f"coarse code {code!r} is not 1 to 63")
+    if not period_ps > 0:
+        raise ValueError(f"period {period_ps} ps is not positive")
+    means = []
+    for total, count in zip(sums, counts, strict=True):
+        if any(isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer))
+               for value in (total, count)):
+            raise ValueError(f"sum {total!r} and count {count!r} are not integers")
+        if count < 2:
+            raise ValueError(f"count {count} is too few")
+        # a mean at either end of the window means that samples left it
+        if not count <= total <= (WIDTH - 1) * count:
+            raise ValueError(f"sum {total} of {count} samples lies outside the window")
+        means.append(total / count)
+    if len(means) != 2:
+        raise ValueError(f"{len(means)} codes, not 2")
+    unit_bins = means[1] - means[0]
+    if not unit_bins > 0:
+        raise ValueError(f"mean bin does not rise from code {code} to code {code - 1} (r = {unit_bins:.3f})")
+    return step_from(code, unit_bins, means[0], period_ps)
 
 
 def modulation_ps(variance_bins, step_ps):

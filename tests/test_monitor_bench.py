@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -71,9 +72,10 @@ def test_window_shifts_a_source_to_its_piece():
 
 
 def test_ready_time_leads_the_earliest_burst():
-    edges, picked = monitor.ext_clock(6, 0.7)
-    ready = monitor.ready_time(edges, picked)
-    first = [edges[picked[cycle] - monitor.BURST_BEFORE] - cycle * monitor.REFERENCE for cycle in range(1, 6)]
+    edges, picked = monitor.ext_clock(40, 0.7)
+    cycles = [1, 2, 3, 30, 31]
+    ready = monitor.ready_time(edges, picked, cycles)
+    first = [edges[picked[cycle] - monitor.BURST_BEFORE] - cycle * monitor.REFERENCE for cycle in cycles]
     assert ready == pytest.approx(min(first) - monitor.READY_MARGIN, abs=1e-16)
 
     # the ready state lies after the clear has ended and before every burst edge of a later cycle
@@ -84,9 +86,9 @@ def test_ready_time_refuses_a_burst_before_the_clear(monkeypatch):
     monkeypatch.setattr(monitor, "BURST_BEFORE", 3)
     edges, picked = monitor.ext_clock(4, 0.0)
     with pytest.raises(RuntimeError, match="before the clear"):
-        monitor.ready_time(edges, picked)
+        monitor.ready_time(edges, picked, [1, 2, 3])
     with pytest.raises(RuntimeError):
-        monitor.ready_time(edges, picked[:1])
+        monitor.ready_time(edges, picked, [])
 
 
 def ramp(time, moment, rising=True):
@@ -233,3 +235,76 @@ def test_needs_higher_until_the_two_highest_read_no_hit():
 
     # never past the top code
     assert not monitor.needs_higher(pairs([9, 6, 3], top=monitor.TOP_CODE - 1))
+
+
+@pytest.mark.parametrize("text, rate", [("9/28", Fraction(9, 28)), ("5/11", Fraction(5, 11)), ("8/7", Fraction(8, 7)),
+                                        ("0.25", Fraction(1, 4))])
+def test_modulation_rate_reads_a_fraction(text, rate):
+    assert monitor.modulation_rate(text) == rate
+
+
+@pytest.mark.parametrize("text", ["", "five", "5/0", "0", "-1/3", "1/65", "0.3061", None])
+def test_modulation_rate_refuses_a_garbled_rate(text):
+    with pytest.raises(ValueError):
+        monitor.modulation_rate(text)
+
+
+@pytest.mark.parametrize("rate, length, gap", [(Fraction(9, 28), 14, 28), (Fraction(5, 11), 11, 22),
+                                               (Fraction(4, 13), 13, 26), (Fraction(8, 7), 14, 21)])
+def test_second_block_sees_the_periods_of_the_first(rate, length, gap, monkeypatch):
+    monkeypatch.setattr(monitor, "MODULATION_RATIO", rate)
+    assert monitor.block_length(rate) == length and monitor.block_gap(rate) == gap
+    climb = [27, 28, 29, 30, 31]
+    schedule = monitor.sample_schedule(climb, [30, 29], rate)
+    assert [entry[:2] for entry in schedule[:5]] == list(enumerate(climb))
+    read = [(cycle, code) for cycle, code, kept in schedule if kept]
+    assert read[:length] == [(5 + index, 30) for index in range(length)]
+    assert read[length:] == [(5 + gap + index, 29) for index in range(length)]
+
+    # the cycle before the second block takes the code change and is not read
+    assert schedule[5 + length] == (4 + gap, 29, False)
+
+    edges, picked = monitor.ext_clock(monitor.horizon(rate), 0.3)
+    assert len(picked) > read[-1][0]
+    periods = {code: np.array([edges[picked[cycle] + 1] - edges[picked[cycle]] for cycle, taken in read
+                               if taken == code]) for code in (30, 29)}
+    assert np.allclose(periods[30], periods[29], atol=1e-16)
+    assert np.ptp(periods[30]) > 19e-12
+
+
+def test_schedule_needs_two_codes():
+    with pytest.raises(ValueError):
+        monitor.sample_schedule([30, 31], [30], Fraction(9, 28))
+
+
+def test_hang_pieces_stop_short_of_the_retime_lead(monkeypatch):
+    # a flop that never settles runs on to the retime lead, and a piece that ends a rounding error early
+    # must not start another of no length
+    windows = []
+
+    def piece(env, folder, name, timeline, window, fine=True, state=None, prior=None, extra=()):
+        windows.append(window)
+        return {"time": np.array([window[0], window[1] - 3.7e-18]), "state": f"{name}.ic"}
+
+    monkeypatch.setattr(monitor, "run_piece", piece)
+    monkeypatch.setattr(monitor, "unsettled", lambda result, vdd, nets: ["xmonitor.h6"])
+    edges, picked = monitor.ext_clock(8, 0.0)
+    ready = monitor.ready_time(edges, picked, [3])
+    runs = monitor.sample_cycle(ENV, ".", 3, (30, 30), edges, picked, ready, "ready.ic", 0.62e-9)
+    last = monitor.REFERENCE + monitor.RETIME - monitor.RETIME_LEAD
+    assert windows[-1][1] == pytest.approx(last, abs=1e-18)
+    assert all(end - begin > monitor.STEP for begin, end in windows)
+    assert len(runs) == len(windows) > 2
+
+
+def test_line_deck_follows_wire(monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", "."), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    doubled = "\n".join(monitor.line_deck(monitor.environment(2.0), "line", [(0.0, 31)], [(1e-10, 1)], [(3.5e-10, 1)]))
+    assert "vernier wire=2" in doubled
+    assert "Cw_start_d start_d vss {0.15f*cap_scale*2}" in doubled
+    single = "\n".join(monitor.line_deck(monitor.environment(), "line", [(0.0, 31)], [(1e-10, 1)], [(3.5e-10, 1)]))
+    assert "vernier wire=1" in single
+    with pytest.raises(ValueError):
+        monitor.environment(0.0)

@@ -1,6 +1,7 @@
 import functools
 import os
 import sys
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -104,10 +105,34 @@ def test_step_with_offset_and_local_unit(offset, local):
     assert abs(calibration.step_ps / step - 1) < 0.08
 
 
-def test_sample_order_alternates():
-    order = monitor.sample_order([30, 29])
-    assert order[:4] == [30, 29, 30, 29]
-    assert order.count(30) == order.count(29) == monitor.SAMPLES_PER_CODE
+def scheduled(step, unit, codes, rate, start, alternate=False):
+    # the bench's read samples, or the first cut's 14 samples a code alternating every cycle, of a clock
+    # modulated at rate
+    schedule = [(cycle, code) for cycle, code, read in monitor.sample_schedule([40] * 5, codes, rate) if read]
+    if alternate:
+        schedule = [(5 + index, codes[index % 2]) for index in range(2 * monitor.SAMPLES_PER_CODE)]
+    cycles = np.array([cycle for cycle, _ in schedule])
+    chosen = [code for _, code in schedule]
+    return samples(step, unit, codes, start + 2 * np.pi * float(rate) * cycles, chosen=chosen)
+
+
+@pytest.mark.parametrize("descending", [True, False])
+def test_block_step_is_blind_to_the_modulation(descending):
+    # with the unit exactly three steps every period reads three bins more at the lower code, so only the
+    # mean bin's quantisation is left (under 1 %)
+    step, unit = 3.0, 9.0
+    codes = [26, 25] if descending else [25, 26]
+    worst_blocks = worst_alternating = 0.0
+    for rate in (Fraction(9, 28), Fraction(5, 11), Fraction(4, 13), Fraction(8, 7), Fraction(3, 7)):
+        for start in np.arange(24) / 24 * 2 * np.pi + 0.013:
+            blocks = monitor_readout.read(scheduled(step, unit, codes, rate, start), PERIOD_PS)
+            assert blocks.unit_bins == pytest.approx(3.0, abs=1e-9)
+            worst_blocks = max(worst_blocks, abs(blocks.step_ps / step - 1))
+            if rate == Fraction(5, 11):
+                alternating = monitor_readout.read(scheduled(step, unit, codes, rate, start, True), PERIOD_PS)
+                worst_alternating = max(worst_alternating, abs(alternating.step_ps / step - 1))
+    assert worst_blocks < 0.01
+    assert worst_alternating > 0.2
 
 
 def test_span_is_reported():
@@ -132,31 +157,33 @@ def test_review_case_at_an_eighth_of_the_reference():
 
 
 @functools.cache
-def scheme_worst_case():
-    # the bench's two codes, sample count and modulation rate, over phase and offset
-    count = monitor.SAMPLES_PER_CODE
-    ratio = monitor.MODULATION_RATIO
+def scheme_worst_case(rate):
+    # the bench's two blocks at one modulation rate, over phase and offset
+    count = monitor.block_length(rate)
     worst = 0.0
     for step in (2.2, 3.0, 4.1):
         for offset in np.arange(12) / 12 * step:
             unit = UNIT_RATIO * step
             unit += offset / int(PERIOD_PS / unit)
             codes = codes_in_window(step, unit, counts=(2,))
-            chosen = monitor.sample_order(codes)
             for start in np.arange(36) / 36 * 2 * np.pi + 0.013:
-                phases = start + 2 * np.pi * ratio * np.arange(len(chosen))
-                reading = monitor_readout.read(samples(step, unit, codes, phases, chosen=chosen), PERIOD_PS, count)
+                reading = monitor_readout.read(scheduled(step, unit, codes, rate, start), PERIOD_PS, count)
                 worst = max(worst, abs(reading.reading_ps - MODULATION_PS))
     return worst
 
 
-def test_sample_scheme_worst_case():
-    assert scheme_worst_case() <= 3.0
+RATES = [Fraction(9, 28), Fraction(5, 11), Fraction(4, 13)]
 
 
-@pytest.mark.xfail(strict=True, reason="14 samples at each of two codes reach 2.9 ps; 2 ps needs more cycles than the bench's run time holds")
-def test_sample_scheme_meets_quantisation_budget():
-    assert scheme_worst_case() <= 2.0
+@pytest.mark.parametrize("rate, bound", list(zip(RATES, [3.1, 3.3, 4.7])))
+def test_sample_scheme_worst_case(rate, bound):
+    assert scheme_worst_case(rate) <= bound
+
+
+@pytest.mark.xfail(strict=True, reason="11 to 14 samples at each of two codes reach 3.0 to 4.7 ps; 2 ps needs more cycles than the bench's run time holds")
+@pytest.mark.parametrize("rate", RATES)
+def test_sample_scheme_meets_quantisation_budget(rate):
+    assert scheme_worst_case(rate) <= 2.0
 
 
 def test_bubble_fails():
@@ -195,3 +222,75 @@ def test_swapped_codes_fail():
     taken = [(30, "1111111111000000"), (30, "1111111110000000"), (29, "1111111000000000"), (29, "1111110000000000")]
     with pytest.raises(ValueError, match="does not fall"):
         monitor_readout.read(taken, PERIOD_PS)
+
+
+def test_calibration_order_is_a_maximal_length_sequence():
+    order = monitor_readout.calibration_order()
+    assert len(order) == 65535 and order.sum() == 32768
+    signs = 1 - 2 * order
+    for lag in (1, 2, 3, 7, 100, 4096):
+        assert int(np.dot(signs, np.roll(signs, lag))) == -1
+    assert list(monitor_readout.calibration_order(5)) == list(order[:5])
+
+
+@pytest.mark.parametrize("count", [0, -3, 65536])
+def test_calibration_order_refuses_a_count(count):
+    with pytest.raises(ValueError):
+        monitor_readout.calibration_order(count)
+
+
+def test_sums_known_answer():
+    # means 2.833 at code 30 and 5.533 at code 29 give r = 2.7 and 30 x 2.7 + 2.333 = 83.33 = 250 / 3
+    calibration = monitor_readout.calibrate_sums(30, (1700, 3320), (600, 600), PERIOD_PS)
+    assert calibration.unit_bins == pytest.approx(2.7)
+    assert calibration.step_ps == pytest.approx(3.0)
+    assert calibration.code == 30
+
+    # the sums of the two codes taken in the wrong order
+    with pytest.raises(ValueError, match="does not rise"):
+        monitor_readout.calibrate_sums(30, (3320, 1700), (600, 600), PERIOD_PS)
+
+
+@pytest.mark.parametrize("code, sums, counts", [
+    (30, (1700, None), (600, 600)), (30, ("1700", 3320), (600, 600)), (30, (1700.0, 3320), (600, 600)),
+    (30, (1700, 3320), (600, 1)), (30, (1700, 3320), (600,)), (30, (1700, 3320, 10), (600, 600, 5)),
+    (30, (1700, 9600), (600, 600)), (30, (599, 3320), (600, 600)), (0, (1700, 3320), (600, 600)),
+    (64, (1700, 3320), (600, 600)), (True, (1700, 3320), (600, 600)), (30, (1700, 3320), (600, 0)),
+])
+def test_sums_garbled_fail(code, sums, counts):
+    with pytest.raises(ValueError):
+        monitor_readout.calibrate_sums(code, sums, counts, PERIOD_PS)
+
+
+def long_run_step(order, rate, phase, step=3.0, unit=8.1, code=30):
+    # an ideal line and 1 ps rms of seeded period jitter, so that the quantisation averages out
+    cycles = np.arange(len(order))
+    noise = np.random.default_rng(3).normal(0.0, 1.0, len(order))
+    period = PERIOD_PS + MODULATION_PS / 2 * np.sin(2 * np.pi * rate * cycles + phase) + noise
+    bins = np.minimum(np.floor((period - (code - order) * unit) / step) + 1, 16).astype(int)
+    sums = tuple(int(bins[order == side].sum()) for side in (0, 1))
+    counts = tuple(int((order == side).sum()) for side in (0, 1))
+    return monitor_readout.calibrate_sums(code, sums, counts, PERIOD_PS).step_ps
+
+
+@pytest.mark.parametrize("rate", [5 / 11, 0.4999, 1.0002, 0.002])
+def test_calibration_order_holds_at_every_rate(rate):
+    order = monitor_readout.calibration_order()
+    alternating = np.arange(len(order)) % 2
+    blocks = (np.arange(len(order)) >= len(order) // 2).astype(int)
+    worst = {}
+    for name, chosen in (("sequence", order), ("alternating", alternating), ("blocks", blocks)):
+        errors = []
+        for phase in np.arange(4) / 4 * 2 * np.pi:
+            try:
+                errors.append(abs(long_run_step(chosen, rate, phase) / 3.0 - 1))
+            except ValueError:
+                errors.append(np.inf)
+        worst[name] = max(errors)
+    assert worst["sequence"] < 0.02
+
+    # each fixed order has a rate where it fails
+    if rate == 0.4999:
+        assert worst["alternating"] > 0.1
+    if rate == 1.0002:
+        assert worst["blocks"] > 0.1
