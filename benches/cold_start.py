@@ -22,11 +22,13 @@ DETECT_CYCLES = 3 * 32
 LIMIT = 6e-6
 RATIOS = (12, 14, 16, 18, 20)
 
-# vctrl shifts at band 8, tt, from the datasheet's table of vctrl movement after lock
-SUPPLY_LOW_V = 8e-3
-SUPPLY_HIGH_V = -7e-3
-HOT_V = -135e-3
-COLD_V = 40e-3
+# vctrl for 4 GHz in the band that holds it at 0 C and 0.665 V (slow) and at 100 C and 0.735 V (fast), less its value
+# at the corner's own temperature and supply, from the osc bench's fixed-band run
+DRIFT_V = {
+    "tt": (10.4e-3, -7.5e-3),
+    "ss": (0.5e-3, -17.5e-3),
+    "ff": (20.7e-3, 7.0e-3),
+}
 
 _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 _LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -176,12 +178,15 @@ def lock_time(workdir, params_path, n, limit_s=LIMIT, rtl=RTL):
     return result
 
 
-def drift_shifts():
-    """Table shifts (V) of the slowest corner (cold, low supply) and the fastest (hot, high supply).
+def drift_shifts(corner="tt"):
+    """Table shifts (V) of the slowest conditions (cold, low supply) and the fastest (hot, high supply).
 
-    A table shifted by s gives at v the typical frequency at v + s, so a lock that moves vctrl up by d needs
+    A table shifted by s gives at v the corner's own frequency at v + s, so a lock that moves vctrl up by d needs
     a shift of -d."""
-    return -(COLD_V + SUPPLY_LOW_V), -(HOT_V + SUPPLY_HIGH_V)
+    if corner not in DRIFT_V:
+        raise ValueError(f"no drift figures for corner {corner}")
+    slow, fast = DRIFT_V[corner]
+    return -slow, -fast
 
 
 def band_drift(workdir, params_path, n, shift_from, shift_to, ramp_s=1e-6, hold_s=1e-6, rtl=RTL):
@@ -199,6 +204,7 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "cold_start")))
     parser.add_argument("--rtl", default=RTL)
     parser.add_argument("--drift", action="store_true", help="also run the band drift case at each ratio")
+    parser.add_argument("--corner", default="tt", help="the corner of --params, for the drift case's shifts")
     args = parser.parse_args()
 
     worst = 0.0
@@ -211,7 +217,7 @@ def main():
     print(f"lock_time_us = {worst * 1e6:.4f}")
 
     if args.drift:
-        slow, fast = drift_shifts()
+        slow, fast = drift_shifts(args.corner)
         for n in args.n:
             for name, (start, end) in (("cold_to_hot", (slow, fast)), ("hot_to_cold", (fast, slow))):
                 result = band_drift(os.path.join(args.workdir, f"drift_{name}_n{n}"), args.params, n, start, end,

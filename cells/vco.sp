@@ -8,29 +8,52 @@ Rvi vs vss {2.5k*res_scale} ; sets kvco, only the tuning part of the ring curren
 Nmd pg pg vdd vdd pmos_lvt nfin=36 l=42n
 Nmt vring pg vdd vdd pmos_lvt nfin=144 l=42n ; wide for headroom at ss, long against supply pull
 
-* floor current, 190 bias units, most of the ring current
-* noise of the bias cell and of rpb reaches the ring through nfix, so the gate filter sits near 40 kHz, two
-* decades below the loop bandwidth; the capacitor to vdd holds the gate-source voltage under ripple
-Rpb pbias pf {1meg*res_scale} ; large for low noise above the pole, small enough that gate leakage moves pf under 1 mV
+* floor current, about 375 uA at tt and 27 C, most of the ring current
+* noise of the reference, the bias copy and rpb reaches the ring through nfix, so the gate filter sits near 40 kHz,
+* two decades below the loop bandwidth; the capacitor to vdd holds the gate-source voltage under ripple
+Rpb pmix pf {1meg*res_scale} ; large for low noise above the pole, small enough that gate leakage moves pf under 1 mV
 Cpf pf vdd {4p*cap_scale} ; with rpb a 4 us time constant
-Nfix vring pf vdd vdd pmos_lvt nfin=380 l=84n ; same density as the 2 uA unit
+Nfix vring pf vdd vdd pmos_lvt nfin=380 l=84n ; ten times nmix
+
+* floor reference, vgs/r of a device in weak inversion
+* the ring speeds up with temperature at a fixed current, so the floor must fall with it; this current falls
+* about 33 % from 0 to 100 C while the bias current rises 35 %
+Nsense ca cb vss vss nmos_lvt nfin=96 l=21n ; about 0.1 uA a fin, deep in weak inversion for the steepest fall
+Nfollow cp ca cb vss nmos_slvt nfin=16 l=21n ; slvt and wide, so ca stays at 0.26 to 0.42 V and nfeed saturated
+Rsense cb vss {19k*res_scale} ; 9.8 uA at tt
+Nsupply cp cp vdd vdd pmos_lvt nfin=10 l=84n ; about 1 uA a fin, the density of the bias diodes
+Nfeed ca cp vdd vdd pmos_lvt nfin=10 l=84n ; equal to nsupply
+
+* reference start-up
+* ca sits at 0.26 V or more while the reference runs, so start stays under 41 mV then
+Nstartpull start ca vdd vdd pmos_rvt nfin=1 l=84n ; weak, so start falls once ca is up
+Nstartsense start ca vss vss nmos_slvt nfin=4 l=84n
+Nstartkick cp start vss vss nmos_lvt nfin=2 l=84n ; pulls the pmos gates down until the loop conducts
+
+* floor mix, 7 bias units and 31 reference units
+* the share sets the temperature coefficient: with 7 of 38, vctrl for 4 GHz moves under 7 mV from 0 to 100 C
+Nsumbias nsum pbias vdd vdd pmos_lvt nfin=7 l=84n
+Nsumref nsum cp vdd vdd pmos_lvt nfin=31 l=84n
+Nsumdiode nsum nsum vss vss nmos_lvt nfin=38 l=84n ; 1 uA a fin
+Nsumcopy pmix nsum vss vss nmos_lvt nfin=38 l=84n
+Nmix pmix pmix vdd vdd pmos_lvt nfin=38 l=84n ; a tenth of nfix
 
 * fast settle after power-up
 * a 4 us filter would leave the floor current wrong for microseconds after a supply ramp, so for about
-* 45 ns (0.69 rt ct) a five-fold copy of the bias cell's two branches drives pf directly; it is then
-* switched off and draws nothing
+* 45 ns (0.69 rt ct) a five-fold copy of the floor mix drives pf directly; it is then switched off and draws nothing
 Rt vdd ton {650k*res_scale} ; timer, ton rises from 0 at power-up
 Ct ton vss {0.1p*cap_scale} ; 65 ns with rt, past the ring's start
 Ntn fast ton vss vss nmos_lvt nfin=1 l=84n ; two inverters give a sharp release
-Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n ; minimum, the inverters only drive two gates
-Nrn ready fast vss vss nmos_lvt nfin=1 l=84n ; minimum, drives the enable gate alone
-Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives the enable gate alone
-Nlp lp pbias vdd vdd pmos_lvt nfin=100 l=84n ; copies the bias mirror, 100 uA
-Nlen nloc ready lp vdd pmos_slvt nfin=64 l=21n ; wide, so its drop barely moves the copy's current
-Nln nloc nloc vss vss nmos_lvt nfin=100 l=84n ; local nbias
-Nrw rep nloc rw vss nmos_lvt nfin=400 l=84n ; copies the degenerated device
-Rrw rw vss {560*res_scale} ; a fifth of the bias resistor
-Nrep rep rep vdd vdd pmos_lvt nfin=100 l=84n ; copies the pbias diode, so rep sits at pbias
+Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n ; minimum, the inverters only drive small gates
+Nrn ready fast vss vss nmos_lvt nfin=1 l=84n ; minimum, drives one gate
+Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives one gate
+* the copy is switched at its gate, so no device sits in series with it and its drain matches nsumcopy's
+Nfastpass fg fast nsum vss nmos_lvt nfin=2 l=84n ; lvt and small, so it leaks little from nsum once off
+Nfastoff fg ready vss vss nmos_lvt nfin=2 l=84n
+Nfastsink rep fg vss vss nmos_lvt nfin=190 l=84n ; five times nsumcopy
+* nfastdiode has one fin over five times nmix, so rep sits about 0.3 mV above pmix, where gate leakage through
+* rpb holds pf once the copy is off; exactly five times left pf 0.2 to 0.5 mV below its final value
+Nfastdiode rep rep vdd vdd pmos_lvt nfin=191 l=84n
 Nsw pf fast rep vss nmos_slvt nfin=32 l=21n ; wide for a fast settle, then held off by a negative gate-source voltage
 
 Cring vring vss {200f*cap_scale} ; holds the ring supply through a cycle
@@ -93,13 +116,17 @@ Cw_p3 p3 vss {0.15f*cap_scale*wire}
 Cw_pg pg vss {0.15f*cap_scale}
 Cw_vs vs vss {0.15f*cap_scale}
 Cw_pf pf vss {0.15f*cap_scale}
+Cw_pmix pmix vss {0.15f*cap_scale}
+Cw_ca ca vss {0.15f*cap_scale}
+Cw_cb cb vss {0.15f*cap_scale}
+Cw_cp cp vss {0.15f*cap_scale}
+Cw_start start vss {0.15f*cap_scale}
+Cw_nsum nsum vss {0.15f*cap_scale}
 Cw_ton ton vss {0.15f*cap_scale}
 Cw_fast fast vss {0.15f*cap_scale}
 Cw_ready ready vss {0.15f*cap_scale}
-Cw_lp lp vss {0.15f*cap_scale}
-Cw_nloc nloc vss {0.15f*cap_scale}
+Cw_fg fg vss {0.15f*cap_scale}
 Cw_rep rep vss {0.15f*cap_scale}
-Cw_rw rw vss {0.15f*cap_scale}
 Cw_vring vring vss {0.15f*cap_scale}
 Cw_on3 on3 vss {0.15f*cap_scale}
 Cw_on2 on2 vss {0.15f*cap_scale}

@@ -68,9 +68,12 @@ BUFFER_STAGES = 3
 
 RING_GROUPS = (("ring_nmos", ("n.xvco.nn",)), ("ring_pmos", ("n.xvco.np",)),
                ("bank", ("n.xvco.na", "n.xvco.nb", "n.xvco.nc")))
-TAIL_GROUPS = (("floor", ("n.xvco.nfix",)), ("floor_filter", ("r.xvco.rpb",)), ("bias", ("n.xbias.", "r.xbias.")),
+TAIL_GROUPS = (("floor", ("n.xvco.nfix",)), ("floor_filter", ("r.xvco.rpb",)),
+               ("floor_reference", ("n.xvco.nsense", "n.xvco.nfollow", "r.xvco.rsense", "n.xvco.nsupply",
+                                    "n.xvco.nfeed", "n.xvco.nstart")),
+               ("floor_mix", ("n.xvco.nsum", "n.xvco.nmix")), ("bias", ("n.xbias.", "r.xbias.")),
                ("tail_mirror", ("n.xvco.nmt", "n.xvco.nmd")), ("vtoi", ("n.xvco.nvi", "r.xvco.rvi")),
-               ("startup", ("n.xvco.nt", "n.xvco.nr", "n.xvco.nl", "n.xvco.nsw", "r.xvco.rt", "r.xvco.rrw")))
+               ("startup", ("n.xvco.nt", "n.xvco.nr", "n.xvco.nfast", "n.xvco.nsw", "r.xvco.rt")))
 # ring devices also return their current through vring, which the ring's node kicks already cover
 TAIL_SKIP = ("n.xvco.nn", "n.xvco.np")
 SUFFIXES = ("_id", "_1overf", "_thermal", "_rd", "_rs", "_rg", "_igs", "_igd", "_igb", "_igbs", "_igbd",

@@ -66,8 +66,19 @@ def test_parse_rejects_empty_log():
 def test_drift_shifts_follow_the_vctrl_movement():
     # cold and low supply need more vctrl, so that table is shifted down, the hot and high one up
     slow, fast = cold_start.drift_shifts()
-    assert slow == pytest.approx(-0.048)
-    assert fast == pytest.approx(0.142)
+    assert slow == pytest.approx(-0.0104)
+    assert fast == pytest.approx(0.0075)
+    slow, fast = cold_start.drift_shifts("ff")
+    assert slow == pytest.approx(-0.0207)
+    assert fast == pytest.approx(-0.0070)
+    for corner in ("tt", "ss", "ff"):
+        slow, fast = cold_start.drift_shifts(corner)
+        assert slow < fast
+
+
+def test_drift_shifts_of_an_unknown_corner():
+    with pytest.raises(ValueError, match="slow"):
+        cold_start.drift_shifts("slow")
 
 
 def test_cold_start_locks(tmp_path):

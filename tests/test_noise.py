@@ -155,6 +155,28 @@ def test_group_needs_an_owner():
     assert totals["ring_other"] == pytest.approx(np.ones(3))
 
 
+def vco_devices():
+    names = []
+    with open(os.path.join(os.path.dirname(__file__), "..", "cells", "vco.sp")) as handle:
+        for line in handle:
+            word = line.split(" ", 1)[0].lower()
+            if word[:1] in ("n", "r"):
+                names.append(f"{word[0]}.xvco.{word}")
+    return names
+
+
+def test_every_tail_device_of_the_vco_has_a_group():
+    # the ring and bank devices reach the held vring through their own nodes, everything else has a named source
+    spectra = {name: np.ones(3) for name in vco_devices()}
+    assert "n.xvco.nsense" in spectra and "r.xvco.rsense" in spectra
+    ring_groups = [prefix for _, prefixes in noise.RING_GROUPS for prefix in prefixes]
+    tail = {name: value for name, value in spectra.items() if not any(name.startswith(p) for p in ring_groups)}
+    totals = noise.group(tail, noise.TAIL_GROUPS)
+    assert totals["floor_reference"] == pytest.approx(8 * np.ones(3))
+    assert totals["floor_mix"] == pytest.approx(5 * np.ones(3))
+    assert totals["floor"] == pytest.approx(np.ones(3))
+
+
 def test_nearest_code_in_both_orders():
     currents = {4: 8.1e-6, 5: 10.2e-6, 6: 11.9e-6}
     assert noise.nearest_code(currents, 10.0e-6) == 5
