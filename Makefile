@@ -3,12 +3,13 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim signoff sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 signoff wire2 crossings monitor-rates sim sweep cold-start clean
 
 all: test
 
-# the project's test command: unit tests, the logic and model build, then the whole sign-off
-check: test rtl cosim signoff
+# the project's test command: unit tests, the logic and model build, the range at doubled wire loads, then the
+# whole sign-off
+check: test rtl cosim osc-wire2 signoff
 
 test:
 	python3 -m pytest -q tests
@@ -37,8 +38,27 @@ cosim:
 	cd build/cosim && ngspice -b ../../benches/cosim/monitor_cosim_check.sp > check.log 2>&1; \
 	  grep -E '^(fail|[a-z_]+ = )|pass$$' check.log; grep -q '^monitor cosim check: pass$$' check.log
 
+# range rows with the ring and vernier wire loads doubled, at every corner; signoff sim exits 1 on a missed row
+osc-wire2:
+	signoff sim $(CONFIG) osc -D wire=2 --out build/signoff/skovel-wire2-osc
+
 signoff:
 	signoff run $(CONFIG)
+
+# the whole sign-off with doubled wire loads, outside CI (about 200 CPU minutes)
+wire2:
+	signoff run $(CONFIG) -D wire=2 --out build/signoff/skovel-wire2
+
+# each block's shortest bench at the corner crossings, outside CI (about 4 CPU hours, over half of it the monitor)
+crossings:
+	signoff run benches/crossings.toml
+
+# the monitor at two more modulation rates than the row's 9/28, outside CI: make monitor-rates CORNER=ss
+monitor-rates:
+	for rate in 5/11 4/13; do \
+	  MONITOR_RATE=$$rate signoff sim $(CONFIG) monitor --corner $(CORNER) \
+	    --out build/monitor-rates/$(CORNER)_$$(echo $$rate | tr / _) || exit 1; \
+	done
 
 # one bench at one corner while designing: make sim BENCH=osc CORNER=ss
 sim:
