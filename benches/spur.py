@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import math
 import os
@@ -304,13 +305,13 @@ def read_lock(path):
     return data
 
 
-def evaluate(data, vdd):
+def evaluate(data, vdd, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
     # window from mid-cycle to mid-cycle, clear of the edges
-    start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
-    stop = start + MEASURE_CYCLES * PERIOD
+    start = FIRST_EDGE + (settle - 0.5) * PERIOD
+    stop = start + measure * PERIOD
     time = data["time"]
-    ripple, _ = fundamental(time, data["v(vctrl)"], start, MEASURE_CYCLES)
-    _, drift = fundamental(time, data["v(xlpf.series)"], start, MEASURE_CYCLES)
+    ripple, _ = fundamental(time, data["v(vctrl)"], start, measure)
+    _, drift = fundamental(time, data["v(xlpf.series)"], start, measure)
     inside = (time >= start) & (time <= stop)
     widths = [pulse_widths(time[inside], data[name][inside], vdd / 2) for name in ("v(up)", "v(dn)")]
     power = -vdd * np.trapezoid(data["i(vdetector)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
@@ -318,7 +319,7 @@ def evaluate(data, vdd):
                 minimum=float(min(widths[0].min(), widths[1].min())), power=float(power))
 
 
-def balance(measure, first, slope, single=False):
+def balance(measure, first, slope, single=False, tolerance=DRIFT_TOLERANCE):
     """Runs measure(offset) until the drift of the filter's series node is within tolerance.
 
     The drift is linear in the offset, and slope (drift per second of offset) gives the first step.
@@ -331,7 +332,7 @@ def balance(measure, first, slope, single=False):
     for index in range(SEARCH_STEPS):
         results[offset] = measure(offset, index)
         points.append((offset, results[offset]["drift"]))
-        if (len(points) > 1 or single) and abs(points[-1][1]) <= DRIFT_TOLERANCE:
+        if (len(points) > 1 or single) and abs(points[-1][1]) <= tolerance:
             break
         if len(points) == 1:
             offset = first - points[0][1] / slope
@@ -341,7 +342,7 @@ def balance(measure, first, slope, single=False):
             offset = secant_offset(points)
         offset = float(np.clip(offset, -PERIOD / 8, PERIOD / 8))
     best = min(points, key=lambda point: abs(point[1]))[0]
-    if abs(results[best]["drift"]) > 4 * DRIFT_TOLERANCE:
+    if abs(results[best]["drift"]) > 4 * tolerance:
         raise ValueError(f"no balanced offset after {SEARCH_STEPS} runs, drift {results[best]['drift'] * 1e6:.3g} uV a cycle")
     if len(points) < 2:
         if single:
@@ -355,7 +356,10 @@ def filter_capacitance():
     return (12e-12 + 0.4e-12 + 50e-15) * float(os.environ["SIGNOFF_CAP_SCALE"])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wire", type=float, default=1.0, help="scale of the ring's wire loads, for the tuning runs")
+    args = parser.parse_args(argv)
     workdir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -364,7 +368,7 @@ def main():
     with open(netlist_path) as handle:
         netlist = handle.read()
 
-    tuned = ring.tune(os.path.join(workdir, "ring"), TARGET_GHZ)
+    tuned = ring.tune(os.path.join(workdir, "ring"), TARGET_GHZ, wire=args.wire)
     kvco = tuned["kvco_ghz_per_v"] * 1e9
     code = table_code(tuned["band"])
     print(f"band = {tuned['band']}")

@@ -198,3 +198,12 @@ def test_balance_single_run_only_when_allowed():
     assert len(results) == 1 and best == 0.1e-12 and slope is None
     results, best, slope = spur.balance(measure, 0.1e-12, 0.9e6)
     assert len(results) == 2 and slope == pytest.approx(0.9e6)
+
+
+def test_balance_to_a_tighter_tolerance():
+    def measure(offset, index):
+        return {"drift": 0.9e6 * (offset + 1.9e-12)}
+    results, best, slope = spur.balance(measure, -1.7e-12, 0.9e6, single=True, tolerance=0.1e-6)
+    assert len(results) == 2 and abs(results[best]["drift"]) <= 0.1e-6
+    results, best, slope = spur.balance(measure, -1.7e-12, 0.9e6, single=True)
+    assert len(results) == 1 and slope is None
