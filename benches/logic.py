@@ -6,6 +6,8 @@ import resource
 import subprocess
 import sys
 
+import monitor_readout
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 MODEL = os.path.join(ROOT, "model", "rnm")
@@ -20,10 +22,12 @@ CASES = (
     "r1_step_10", "r1_step_50", "r1_step_90", "r1_below_band0_1", "r1_below_band0_4", "r1_beyond_band15",
     "r2_clamp_0p5", "r2_clamp_1p5", "r2_drift", "r3_synchroniser", "c3_slow_0p5", "c3_slow_1p2",
     "c4_m_up", "c4_m_down", "c6_saturation", "r6_code_zero", "r6_arm_during_search", "r6_search_in_vdl",
-    "m_refused", "ref_stop", "monitor_dll", "monitor_recentre",
+    "m_refused", "ref_stop", "monitor_dll", "monitor_recentre", "monitor_calibration", "monitor_calibration_clip",
 )
 SEED = 5
 SYNC_SEED = 11
+# the calibration case compares the first codes that the logic drives with the readout's own order
+CALIBRATION_CODES = 64
 
 _CASE = re.compile(r"^CASE (\w+) (PASS|FAIL) (\S.*)$")
 _RESET = re.compile(r"^RESET checks (\d+) unknowns (\d+)$")
@@ -80,6 +84,10 @@ def parse_reset(text):
     if checks == 0:
         raise LogicBenchError("the reset test made no check")
     return unknowns
+
+
+def calibration_order(count=CALIBRATION_CODES):
+    return "".join(str(int(bit)) for bit in monitor_readout.calibration_order(count))
 
 
 def read_log(path):
@@ -139,10 +147,11 @@ def run_cases(workdir, params_path, cases=CASES, rtl=RTL, include=None):
                + [os.path.join(BENCH, SYNC_MODEL), os.path.join(BENCH, "tb_logic.sv")])
     binary = compile_bench(workdir, "tb_logic", sources, includes, "tb_logic")
     results = {}
+    order = calibration_order()
     for name in cases:
         start = child_cpu_s()
         text = simulate(workdir, binary, name, [f"+case={name}", f"+params={os.path.abspath(params_path)}",
-                                                f"+seed={SEED}", f"+sync_seed={SYNC_SEED}"])
+                                                f"+seed={SEED}", f"+sync_seed={SYNC_SEED}", f"+cal_order={order}"])
         passed, reason = parse_case(text, name)
         results[name] = (passed, reason)
         print(f"{name}: {'PASS' if passed else 'FAIL'} {reason} ({child_cpu_s() - start:.1f} CPU s)", file=sys.stderr)

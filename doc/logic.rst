@@ -206,7 +206,7 @@ Monitor
      - backs off until a sample has at least 7 ones of 16, near the window's centre at 8
      - VDL
    * - VDL
-     - up one on a sample of 16 ones, down one on a sample of 0 ones
+     - up one on a sample of 16 ones, down one on a sample of 0 ones, the calibration order while CAL reads 1
      - one sample a cycle into bin = number of ones (0 to 16), histogram cleared on each recentre
      - stays
 
@@ -229,6 +229,39 @@ HOLD set the code never moves in VDL and samples outside the window count in bin
 The monitor arms only while LOCKED. A write of RUN at any other time is refused and sets ARM_REFUSED. Loss of lock or
 a legal write of M drops the monitor to IDLE, clears the histogram and DONE and sets the code to 0. A write of RUN = 0
 returns to IDLE and keeps the histogram for reading.
+
+Step calibration
+~~~~~~~~~~~~~~~~
+
+The step calibration accumulates the samples of the VDL code k and of k - 1 over the same stretch of clock periods,
+in a pseudo-random order of the two codes, so that no modulation of the measured period can follow the choice of
+code and bias the difference of the two means.
+
+A write of CAL starts it in VDL at a code of 1 or more. Because every write of MON_CTRL also sets RUN, SEL_EXT and
+HOLD, CAL is written together with RUN = 1 and the SEL_EXT and HOLD in use. A write of CAL in any other state, at
+code 0, or while a calibration runs is refused and sets ARM_REFUSED. The start stores the code as the base code
+(CAL_CODE), loads the 16-bit sequence register with 0xFFFF and clears both sums, the sample count, the histogram and
+CAL_DONE.
+
+While CAL reads 1, every cycle drives the base code when bit 0 of the sequence register is 0 and the base code less
+one when it is 1. The register then shifts towards bit 0, and bit 15 takes the exclusive-or of bits 0, 1, 3 and 12.
+The sequence has maximal length and begins with sixteen cycles at the lower code. The code does not recentre and the
+histogram does not count.
+
+Every sample of a cycle whose code came from the sequence adds its number of ones to CAL_UPPER (base code) or
+CAL_LOWER (base code less one) and is counted. The two samples in flight at the start and the sample of the start
+cycle, which still runs at the old code, are not counted. A counted sample of 0 or 16 ones sets CAL_CLIP, because
+the edge has then left the window and the sums are biased. The calibration still runs to its end.
+
+The 65,535th counted sample sets CAL_DONE and returns the code to the base code. The sums then hold 32,767 samples
+at the base code and 32,768 below it. The two samples still in flight are dropped and VDL carries on with an empty
+histogram. CAL reads 1 for 65,538 cycles (262 us). With k the base code and T the measured period, the step is
+s = T / (k·r + m - 1/2), where m = CAL_UPPER / 32,767 and r = CAL_LOWER / 32,768 - m
+(``monitor_readout.calibrate_sums``).
+
+Loss of lock, a legal write of M and a write of RUN = 0 end a calibration without CAL_DONE. The sums are read as two
+registers each, so they must be read while CAL reads 0. The sums, CAL_CODE and CAL_DONE of a complete calibration
+are kept until the next start.
 
 Registers
 ---------
@@ -260,13 +293,13 @@ Registers are 16 bits wide. A write is taken at the rising edge of ``ref_clk`` w
      - ERRORS
      - r, write 1 to clear
      - 0
-     - [0] M_REFUSED, [1] PUMP_REFUSED, [2] ARM_REFUSED, [3] START_ERROR, [4] RANGE_ERROR
+     - [0] M_REFUSED, [1] PUMP_REFUSED, [2] ARM_REFUSED, [3] START_ERROR, [4] RANGE_ERROR, [5] CAL_CLIP
    * - 0x03
      - MON_CTRL
      - rw
      - 0
      - [0] RUN (write 1 to arm, 0 to stop, reads 1 while not IDLE), [1] SEL_EXT, [2] HOLD, [3] CLEAR (write 1,
-       reads 0)
+       reads 0), [4] CAL (write 1 to start a step calibration, reads 1 while it runs)
    * - 0x04
      - MON_START
      - rw
@@ -276,7 +309,23 @@ Registers are 16 bits wide. A write is taken at the rising edge of ``ref_clk`` w
      - MON_STATUS
      - r
      - 0
-     - [1:0] monitor state (0 IDLE, 1 DLL, 2 CENTRE, 3 VDL), [2] DONE, [8:3] coarse code, [14:9] frozen code
+     - [1:0] monitor state (0 IDLE, 1 DLL, 2 CENTRE, 3 VDL), [2] DONE, [8:3] coarse code, [14:9] frozen code,
+       [15] CAL_DONE
+   * - 0x06, 0x07
+     - CAL_UPPER_LO, CAL_UPPER_HI
+     - r
+     - 0
+     - [15:0] and [2:0], bits 15:0 and 18:16 of the sum of ones at the base code
+   * - 0x08, 0x09
+     - CAL_LOWER_LO, CAL_LOWER_HI
+     - r
+     - 0
+     - [15:0] and [2:0], bits 15:0 and 18:16 of the sum of ones at the base code less one
+   * - 0x0A
+     - CAL_CODE
+     - r
+     - 0
+     - [5:0] base code of the last calibration
    * - 0x10 to 0x1F
      - PUMP0 to PUMP15
      - rw
@@ -376,10 +425,25 @@ clamped cases of R2 and C3 generate that fb in the bench.
      - external clock whose period moves from 250 to 280 ps in VDL; the code moves up, the histogram restarts and
        bins 0 and 16 stay empty
      - code 30 to 31
+   * - monitor_calibration
+     - bench fb, hits set by the code of their cycle (9 ones at code 21, 12 at code 20); CAL in IDLE refused with
+       ARM_REFUSED, then VDL at 21 and CAL. The 64 codes after the start cycle follow
+       ``monitor_readout.calibration_order(64)`` with 1 at the lower code, CAL reads 1 for 65,538 cycles and the
+       histogram stays empty, the sums are 32,767 × 9 and 32,768 × 12, CAL_DONE and CAL_CODE = 21 are set with no
+       error flag, and afterwards the code is 21 and only bin 9 counts, one sample a cycle from the third cycle
+     - sums 294,903 and 393,216, 142 samples 144 cycles after the end
+   * - monitor_calibration_clip
+     - as monitor_calibration with 16 ones at code 20; CAL_CLIP within 40 cycles of the start with CAL still
+       reading 1, a second CAL refused with ARM_REFUSED while the count runs on, three missing fb edges end the
+       calibration without CAL_DONE, and after the new lock CAL in VDL at code 0 is refused
+     - CAL_CLIP at the sixth read
 
-The bench took 127 to 182 CPU s in three runs on a shared machine, most of it in the closed-loop model at
-about 2.5 CPU s a microsecond. The ref_stop case alone takes about 26 s, because the model's pump then rests at its
-headroom and switches on and off at every refresh of the filter.
+Two runs of the bench took 88 and 98 CPU s on a shared machine. The full calibration took 22 and 33 s of that, and
+most of the rest went to the closed-loop model at about 2.5 CPU s a microsecond. The ref_stop case alone takes 21 to 26 s,
+because the model's pump then rests at its headroom and switches on and off at every refresh of the filter.
+
+``benches/logic.py`` passes the first 64 codes of ``monitor_readout.calibration_order`` to the bench as
+``+cal_order``, so the calibration case checks the logic against the readout's own order.
 
 A reference that stops is recovered by the ordinary rules. The Gray counter keeps running on fb, so the first
 samples after the reference returns show a count far from one edge a cycle, the running total reports loss of lock
@@ -398,7 +462,7 @@ Co-simulation
 
 ``benches/cosim/monitor_cosim.sv`` wraps ``monitor_fsm`` for ngspice's d_cosim with one packed input and one packed
 output, because vlnggen reorders separate ports and ngspice's Verilator shim takes at most 32 bits a port. The
-histogram stays inside. ``locked`` is tied high, and a level on ``enable`` is registered into the run and stop
+histogram and the calibration outputs stay inside, and ``cal_request`` is tied low. ``locked`` is tied high, and a level on ``enable`` is registered into the run and stop
 requests as ``regs`` does.
 
 .. list-table:: d_cosim vectors, most significant bit first

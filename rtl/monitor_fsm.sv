@@ -6,6 +6,7 @@ module monitor_fsm (
   input  logic run_request,
   input  logic stop_request,
   input  logic clear_request,
+  input  logic cal_request,
   input  logic hold,
   input  logic [5:0] start_code,
   input  logic [15:0] hit,
@@ -18,12 +19,20 @@ module monitor_fsm (
   output logic arm_refused,
   output logic start_error,
   output logic range_error,
-  output logic [16:0][11:0] histogram
+  output logic [16:0][11:0] histogram,
+  output logic cal_busy,
+  output logic cal_done,
+  output logic cal_clip,
+  output logic [5:0] cal_base,
+  output logic [18:0] cal_sum_upper,
+  output logic [18:0] cal_sum_lower
 );
 
   localparam int CENTRE_ONES = 7;
   localparam logic [5:0] TOP_CODE = 6'd63;
   localparam logic [11:0] BIN_FULL = 12'd4095;
+  localparam logic [15:0] LFSR_START = 16'hFFFF;
+  localparam logic [15:0] CAL_SAMPLES = 16'd65535;
 
   typedef enum logic [1:0] {
     IDLE,
@@ -44,6 +53,13 @@ module monitor_fsm (
   logic drop;
   logic hit_first;
   logic [5:0] sample_code_last;
+  logic cal_start;
+  logic cal_finish;
+  logic cal_driven;
+  logic [1:0] sample_cal;
+  logic [15:0] lfsr;
+  logic [15:0] cal_count;
+  logic recentre;
 
   assign state_code = state;
   assign usable = sample_valid[1];
@@ -91,10 +107,62 @@ module monitor_fsm (
       hit_sample <= '0;
       sample_valid <= '0;
       sample_code <= '0;
+      sample_cal <= '0;
     end else begin
       hit_sample <= hit;
       sample_valid <= {sample_valid[0] && !flush, arm && !flush};
       sample_code <= {sample_code[0], coarse_code};
+      sample_cal <= {sample_cal[0] && !flush, cal_driven && !flush};
+    end
+  end
+
+  // step calibration
+  // the start cycle still runs at the old code, so only cycles whose code came from the sequence are tagged
+  assign cal_start = cal_request && state == VDL && !cal_busy && coarse_code != '0 && !drop && !stop_request;
+  assign cal_finish = cal_busy && !drop && !stop_request && sample_cal[1] && usable &&
+                      cal_count == CAL_SAMPLES - 16'd1;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cal_busy <= 1'b0;
+      cal_driven <= 1'b0;
+      cal_done <= 1'b0;
+      cal_clip <= 1'b0;
+      cal_base <= '0;
+      lfsr <= LFSR_START;
+      cal_count <= '0;
+      cal_sum_upper <= '0;
+      cal_sum_lower <= '0;
+    end else begin
+      cal_clip <= 1'b0;
+      cal_driven <= cal_busy && state_next == VDL && !cal_finish;
+
+      if (cal_start) begin
+        cal_busy <= 1'b1;
+        cal_done <= 1'b0;
+        cal_base <= coarse_code;
+        lfsr <= LFSR_START;
+        cal_count <= '0;
+        cal_sum_upper <= '0;
+        cal_sum_lower <= '0;
+      end else if (cal_busy) begin
+        lfsr <= {lfsr[0] ^ lfsr[1] ^ lfsr[3] ^ lfsr[12], lfsr[15:1]};
+
+        if (sample_cal[1]) begin
+          if (!usable || ones == 5'd0 || ones == 5'd16) cal_clip <= 1'b1;
+          if (usable) begin
+            cal_count <= cal_count + 16'd1;
+            if (sample_code[1] == cal_base) cal_sum_upper <= cal_sum_upper + 19'(ones);
+            else cal_sum_lower <= cal_sum_lower + 19'(ones);
+          end
+        end
+
+        if (state_next != VDL) cal_busy <= 1'b0;
+        else if (cal_finish) begin
+          cal_busy <= 1'b0;
+          cal_done <= 1'b1;
+        end
+      end
     end
   end
 
@@ -111,7 +179,7 @@ module monitor_fsm (
       start_error <= 1'b0;
       range_error <= 1'b0;
     end else begin
-      arm_refused <= 1'b0;
+      arm_refused <= cal_request && !cal_start;
       start_error <= 1'b0;
       range_error <= 1'b0;
       state <= state_next;
@@ -159,7 +227,12 @@ module monitor_fsm (
         end
 
         VDL: begin
-          if (!drop && !stop_request && usable && !clear_request) begin
+          if (cal_start) begin
+            histogram <= '0;
+            done <= 1'b0;
+          end else if (cal_busy) begin
+            if (!drop && !stop_request) coarse_code <= cal_finish ? cal_base : cal_base - {5'b0, lfsr[0]};
+          end else if (!drop && !stop_request && usable && !clear_request) begin
             if (!hold && ones == 5'd16 && coarse_code != TOP_CODE) begin
               coarse_code <= coarse_code + 6'd1;
               histogram <= '0;
@@ -180,6 +253,9 @@ module monitor_fsm (
       endcase
     end
   end
+
+  assign recentre = usable && !hold && !clear_request &&
+                    ((ones == 5'd16 && coarse_code != TOP_CODE) || (ones == 5'd0 && coarse_code != '0));
 
   // next state and flush of samples taken at an old code
   always_comb begin
@@ -207,9 +283,8 @@ module monitor_fsm (
 
       VDL: begin
         if (drop || stop_request) state_next = IDLE;
-        else if (usable && !hold && !clear_request &&
-                 ((ones == 5'd16 && coarse_code != TOP_CODE) || (ones == 5'd0 && coarse_code != '0)))
-          flush = 1'b1;
+        else if (cal_busy) flush = cal_finish;
+        else if (!cal_start && recentre) flush = 1'b1;
       end
 
       default: state_next = IDLE;

@@ -33,6 +33,7 @@ module skovel_ctrl (
   logic run_request;
   logic stop_request;
   logic clear_request;
+  logic cal_request;
   logic hold;
   logic [5:0] start_code;
   logic [1:0] monitor_state;
@@ -42,6 +43,12 @@ module skovel_ctrl (
   logic start_error;
   logic range_error;
   logic [16:0][11:0] histogram;
+  logic cal_busy;
+  logic cal_done;
+  logic cal_clip;
+  logic [5:0] cal_base;
+  logic [18:0] cal_sum_upper;
+  logic [18:0] cal_sum_lower;
 
   reset_sync reset (
     .clock(ref_clk),
@@ -107,12 +114,19 @@ module skovel_ctrl (
     .start_error(start_error),
     .range_error(range_error),
     .histogram(histogram),
+    .cal_busy(cal_busy),
+    .cal_done(cal_done),
+    .cal_clip(cal_clip),
+    .cal_base(cal_base),
+    .cal_sum_upper(cal_sum_upper),
+    .cal_sum_lower(cal_sum_lower),
     .m(m),
     .pump_table(pump_table),
     .restart(restart),
     .run_request(run_request),
     .stop_request(stop_request),
     .clear_request(clear_request),
+    .cal_request(cal_request),
     .sel_ext(sel_ext),
     .hold(hold),
     .start_code(start_code)
@@ -131,6 +145,7 @@ module skovel_ctrl (
     .run_request(run_request),
     .stop_request(stop_request),
     .clear_request(clear_request),
+    .cal_request(cal_request),
     .hold(hold),
     .start_code(start_code),
     .hit(hit),
@@ -143,7 +158,13 @@ module skovel_ctrl (
     .arm_refused(arm_refused),
     .start_error(start_error),
     .range_error(range_error),
-    .histogram(histogram)
+    .histogram(histogram),
+    .cal_busy(cal_busy),
+    .cal_done(cal_done),
+    .cal_clip(cal_clip),
+    .cal_base(cal_base),
+    .cal_sum_upper(cal_sum_upper),
+    .cal_sum_lower(cal_sum_lower)
   );
 
 endmodule

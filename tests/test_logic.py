@@ -77,7 +77,14 @@ def test_reset_garbled_missing_or_empty(text):
 
 
 def test_every_case_listed_once():
-    assert len(set(logic.CASES)) == len(logic.CASES) == 22
+    assert len(set(logic.CASES)) == len(logic.CASES) == 24
+
+
+def test_calibration_order():
+    # 1 drives the lower code, and the maximal-length sequence starts with sixteen of them
+    order = logic.calibration_order()
+    assert order == "1111111111111111000011110000100111110110001101101100011110010100"
+    assert logic.calibration_order(5) == "11111"
 
 
 def test_model_package_first():

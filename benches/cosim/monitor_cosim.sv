@@ -41,10 +41,16 @@ module monitor_cosim (
   logic start_error;
   logic range_error;
 
-  // the histogram stays inside, because a d_cosim port bit is set through a 32-bit shift
+  // the histogram and the calibration stay inside, because a d_cosim port bit is set through a 32-bit shift
   /* verilator lint_off UNUSEDSIGNAL */
   logic arm_refused;
   logic [16:0][11:0] histogram;
+  logic cal_busy;
+  logic cal_done;
+  logic cal_clip;
+  logic [5:0] cal_base;
+  logic [18:0] cal_sum_upper;
+  logic [18:0] cal_sum_lower;
   /* verilator lint_on UNUSEDSIGNAL */
 
   monitor_fsm monitor (
@@ -55,6 +61,7 @@ module monitor_cosim (
     .run_request(run_request),
     .stop_request(stop_request),
     .clear_request(1'b0),
+    .cal_request(1'b0),
     .hold(hold),
     .start_code(start_code),
     .hit(hit),
@@ -67,7 +74,13 @@ module monitor_cosim (
     .arm_refused(arm_refused),
     .start_error(start_error),
     .range_error(range_error),
-    .histogram(histogram)
+    .histogram(histogram),
+    .cal_busy(cal_busy),
+    .cal_done(cal_done),
+    .cal_clip(cal_clip),
+    .cal_base(cal_base),
+    .cal_sum_upper(cal_sum_upper),
+    .cal_sum_lower(cal_sum_lower)
   );
 
   assign pins_out = {coarse_code, arm, clear, state_code, done, frozen_code, start_error, range_error};

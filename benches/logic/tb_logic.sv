@@ -12,6 +12,11 @@ module tb_logic;
   localparam logic [5:0] ADDR_MON_CTRL = 6'h03;
   localparam logic [5:0] ADDR_MON_START = 6'h04;
   localparam logic [5:0] ADDR_MON_STATUS = 6'h05;
+  localparam logic [5:0] ADDR_CAL_UPPER_LO = 6'h06;
+  localparam logic [5:0] ADDR_CAL_UPPER_HI = 6'h07;
+  localparam logic [5:0] ADDR_CAL_LOWER_LO = 6'h08;
+  localparam logic [5:0] ADDR_CAL_LOWER_HI = 6'h09;
+  localparam logic [5:0] ADDR_CAL_CODE = 6'h0A;
   localparam logic [5:0] ADDR_PUMP = 6'h10;
   localparam logic [5:0] ADDR_HIST = 6'h20;
 
@@ -19,6 +24,11 @@ module tb_logic;
   localparam logic [15:0] RUN = 16'h0001;
   localparam logic [15:0] EXTERNAL = 16'h0002;
   localparam logic [15:0] CLEAR = 16'h0008;
+  localparam logic [15:0] CALIBRATE = 16'h0010;
+
+  // step calibration
+  localparam int CAL_SAMPLES = 65535;
+  localparam int CAL_RECORDED = 64;
 
   // clocks
   logic ref_clk = 1'b0;
@@ -177,6 +187,31 @@ module tb_logic;
     else if (seen_one && expected_freeze < 0) expected_freeze = code_last;
     code_last <= coarse_code;
     climb_last <= arm && dut.monitor.state == 2'd1;
+  end
+
+  // hits of the calibration cases follow the code: the code of a cycle is known at the next rising edge, and its
+  // sample is retimed at the falling edge after that
+  logic use_code_hit = 1'b0;
+  integer code_ones [0:63];
+
+  function automatic logic [15:0] thermometer(input integer ones);
+    return 16'((17'd1 << ones) - 17'd1);
+  endfunction
+
+  always @(negedge ref_clk) if (use_code_hit) bench_hit = thermometer(code_ones[code_last]);
+
+  // codes of a calibration as driven, from the cycle of its start edge on
+  logic cal_recording = 1'b0;
+  integer cal_cycles = 0;
+  integer cal_codes [0:CAL_RECORDED];
+  integer cal_end_cycle = -1;
+
+  always @(posedge ref_clk) begin
+    if (cal_recording && dut.monitor.cal_busy) begin
+      if (cal_cycles <= CAL_RECORDED) cal_codes[cal_cycles] = coarse_code;
+      cal_cycles = cal_cycles + 1;
+    end
+    if (cal_recording && !dut.monitor.cal_busy && cal_cycles > 0 && cal_end_cycle < 0) cal_end_cycle = cycle;
   end
 
   // parameters of the model
@@ -677,6 +712,183 @@ module tb_logic;
                                 total));
   endtask
 
+  // a ramp of 3 bins a code around codes 20 to 23: the climb freezes at 24, and CENTRE stops at 21 with 9 ones
+  task automatic code_hit_ramp();
+    for (int c = 0; c < 64; c++) code_ones[c] = c <= 19 ? 16 : (c >= 24 ? 0 : 12 - 3 * (c - 20));
+    use_bench_hit = 1'b1;
+    use_code_hit = 1'b1;
+  endtask
+
+  task automatic read_sum(input logic [5:0] low_addr, input logic [5:0] high_addr, output integer sum);
+    logic [15:0] low, high;
+    read_reg(low_addr, low);
+    read_reg(high_addr, high);
+    sum = {high, low};
+  endtask
+
+  task automatic ramp_lock();
+    logic ok;
+    idle_model();
+    cold_lock(ok);
+    if (!ok) finish_case(1'b0, "no lock");
+    code_hit_ramp();
+  endtask
+
+  task automatic ramp_vdl(output integer code);
+    logic reached;
+    logic [15:0] value;
+    write_reg(ADDR_MON_CTRL, RUN);
+    wait_monitor(2'd3, 300, reached);
+    if (!reached) finish_case(1'b0, "monitor did not reach VDL");
+    cycles(20);
+    read_reg(ADDR_MON_STATUS, value);
+    code = value[8:3];
+    if (value[1:0] != 2'd3 || code != 21) finish_case(1'b0, $sformatf("state %0d at code %0d, not VDL at 21",
+                                                                      value[1:0], code));
+  endtask
+
+  task automatic monitor_calibration();
+    logic [15:0] value;
+    string order;
+    integer base, upper, lower, want_upper, want_lower, samples, elapsed, busy_reads, code;
+    if (!$value$plusargs("cal_order=%s", order) || order.len() != CAL_RECORDED)
+      finish_case(1'b0, $sformatf("no +cal_order of %0d codes", CAL_RECORDED));
+    for (int k = 0; k < CAL_RECORDED; k++)
+      if (order[k] != "0" && order[k] != "1") finish_case(1'b0, {"+cal_order is not binary: ", order});
+
+    // refused outside VDL
+    ramp_lock();
+    write_reg(ADDR_MON_CTRL, CALIBRATE);
+    cycles(2);
+    read_reg(ADDR_ERRORS, value);
+    if (value[2] != 1'b1) finish_case(1'b0, "CAL in IDLE did not set ARM_REFUSED");
+    read_reg(ADDR_MON_CTRL, value);
+    if (value[4]) finish_case(1'b0, "CAL in IDLE started a calibration");
+    write_reg(ADDR_ERRORS, 16'h003F);
+
+    // full calibration
+    ramp_vdl(base);
+    cal_recording = 1'b1;
+    write_reg(ADDR_MON_CTRL, RUN | CALIBRATE);
+    read_reg(ADDR_MON_CTRL, value);
+    if (!value[4]) finish_case(1'b0, "CAL does not read 1 after the start");
+    cycles(1000);
+    samples = 0;
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      samples = samples + value;
+    end
+    if (samples != 0)
+      finish_case(1'b0, $sformatf("histogram counted %0d samples during the calibration", samples));
+    busy_reads = 0;
+    value = 16'h0010;
+    while (value[4] && busy_reads < CAL_SAMPLES / 100 + 100) begin
+      cycles(100);
+      read_reg(ADDR_MON_CTRL, value);
+      busy_reads = busy_reads + 1;
+    end
+    if (value[4]) finish_case(1'b0, $sformatf("calibration still busy after %0d cycles", 100 * busy_reads));
+
+    // the start cycle, the driven cycles and the two samples still in flight at the end
+    if (cal_cycles != CAL_SAMPLES + 3)
+      finish_case(1'b0, $sformatf("busy for %0d cycles, not %0d", cal_cycles, CAL_SAMPLES + 3));
+    if (cal_codes[0] != base) finish_case(1'b0, $sformatf("code %0d in the start cycle", cal_codes[0]));
+    for (int k = 0; k < CAL_RECORDED; k++) begin
+      code = order[k] == "1" ? base - 1 : base;
+      if (cal_codes[k + 1] != code)
+        finish_case(1'b0, $sformatf("driven code %0d is %0d, the order gives %0d", k, cal_codes[k + 1], code));
+    end
+
+    read_reg(ADDR_MON_STATUS, value);
+    if (!value[15]) finish_case(1'b0, "CAL_DONE not set");
+    if (value[1:0] != 2'd3 || value[8:3] != 6'(base))
+      finish_case(1'b0, $sformatf("state %0d at code %0d after the calibration", value[1:0], value[8:3]));
+    read_reg(ADDR_CAL_CODE, value);
+    if (value != 16'(base)) finish_case(1'b0, $sformatf("CAL_CODE reads %0d", value));
+    read_reg(ADDR_ERRORS, value);
+    if (value != 16'd0) finish_case(1'b0, $sformatf("ERRORS reads %h", value));
+    want_upper = (CAL_SAMPLES / 2) * code_ones[base];
+    want_lower = (CAL_SAMPLES / 2 + 1) * code_ones[base - 1];
+    read_sum(ADDR_CAL_UPPER_LO, ADDR_CAL_UPPER_HI, upper);
+    read_sum(ADDR_CAL_LOWER_LO, ADDR_CAL_LOWER_HI, lower);
+    if (upper != want_upper || lower != want_lower)
+      finish_case(1'b0, $sformatf("sums %0d and %0d, not %0d and %0d", upper, lower, want_upper, want_lower));
+
+    // VDL resumes at the base code with an empty histogram and without the flushed samples at base - 1, so the
+    // base code's bin holds one sample a cycle from the third cycle after the end
+    cycles(50);
+    for (int b = 0; b <= 16; b++) begin
+      read_reg(ADDR_HIST + 6'(b), value);
+      if (b == code_ones[base]) begin
+        samples = value;
+        elapsed = cycle - cal_end_cycle;
+      end else if (value != 0)
+        finish_case(1'b0, $sformatf("bin %0d holds %0d samples after the calibration", b, value));
+    end
+    if (samples < elapsed - 3 || samples > elapsed)
+      finish_case(1'b0, $sformatf("%0d samples in VDL %0d cycles after the calibration", samples, elapsed));
+    finish_case(1'b1, $sformatf({"refused in IDLE, base %0d, first %0d codes in order, busy %0d cycles, ",
+                                 "sums %0d and %0d, %0d samples in VDL %0d cycles after"},
+                                base, CAL_RECORDED, cal_cycles, upper, lower, samples, elapsed));
+  endtask
+
+  task automatic monitor_calibration_clip();
+    logic reached;
+    logic [15:0] value;
+    integer base, waited, clipped, counted;
+    ramp_lock();
+    ramp_vdl(base);
+    code_ones[base - 1] = 16;
+    write_reg(ADDR_MON_CTRL, RUN | CALIBRATE);
+    clipped = -1;
+    for (int k = 0; k < 40 && clipped < 0; k++) begin
+      read_reg(ADDR_ERRORS, value);
+      if (value[5]) clipped = k;
+    end
+    if (clipped < 0) finish_case(1'b0, "no CAL_CLIP within 40 cycles of a start whose first codes read 16 ones");
+    read_reg(ADDR_MON_CTRL, value);
+    if (!value[4]) finish_case(1'b0, "a clipped sample stopped the calibration");
+
+    // a second CAL while busy is refused and the calibration runs on
+    write_reg(ADDR_ERRORS, 16'h003F);
+    counted = dut.monitor.cal_count;
+    write_reg(ADDR_MON_CTRL, RUN | CALIBRATE);
+    cycles(4);
+    read_reg(ADDR_ERRORS, value);
+    if (!value[2]) finish_case(1'b0, "CAL while busy did not set ARM_REFUSED");
+    if (dut.monitor.cal_count < counted + 4)
+      finish_case(1'b0, $sformatf("count went from %0d to %0d over a refused CAL", counted, dut.monitor.cal_count));
+
+    // a loss of lock ends it without CAL_DONE
+    swallow = 3;
+    wait_loss(64, waited);
+    if (waited < 0) finish_case(1'b0, "three missing fb edges without loss of lock");
+    cycles(1);
+    read_reg(ADDR_MON_CTRL, value);
+    if (value[4]) finish_case(1'b0, "still calibrating after loss of lock");
+    read_reg(ADDR_MON_STATUS, value);
+    if (value[15] || value[1:0] != 2'd0)
+      finish_case(1'b0, $sformatf("MON_STATUS reads %h after loss of lock", value));
+
+    // VDL at code 0 has no code below it
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, "no lock after the loss");
+    for (int c = 0; c < 64; c++) code_ones[c] = c == 0 ? 3 : 0;
+    write_reg(ADDR_ERRORS, 16'h003F);
+    write_reg(ADDR_MON_CTRL, RUN);
+    wait_monitor(2'd3, 300, reached);
+    read_reg(ADDR_MON_STATUS, value);
+    if (!reached || value[8:3] != 6'd0) finish_case(1'b0, $sformatf("MON_STATUS reads %h, not VDL at code 0", value));
+    write_reg(ADDR_MON_CTRL, RUN | CALIBRATE);
+    cycles(2);
+    read_reg(ADDR_ERRORS, value);
+    if (!value[2]) finish_case(1'b0, "CAL at code 0 did not set ARM_REFUSED");
+    read_reg(ADDR_MON_CTRL, value);
+    if (value[4]) finish_case(1'b0, "CAL at code 0 started a calibration");
+    finish_case(1'b1, $sformatf({"CAL_CLIP after %0d reads, CAL refused while busy, calibration ended by loss of ",
+                                 "lock without CAL_DONE, CAL refused at code 0"}, clipped + 1));
+  endtask
+
   // dispatch
   initial begin
     real f14, f15;
@@ -720,16 +932,21 @@ module tb_logic;
     else if (case_name == "ref_stop") ref_stop();
     else if (case_name == "monitor_dll") monitor_dll();
     else if (case_name == "monitor_recentre") monitor_recentre();
+    else if (case_name == "monitor_calibration") monitor_calibration();
+    else if (case_name == "monitor_calibration_clip") monitor_calibration_clip();
     else begin
       $display("ERROR unknown case %s", case_name);
       $finish(2);
     end
   end
 
-  // watchdog by simulated cycles
+  // watchdog by simulated cycles, longer for a full calibration
   initial begin
-    #(REF_PERIOD * 30000);
-    finish_case(1'b0, "watchdog: case ran past 30000 reference cycles");
+    integer limit;
+    #2;
+    limit = case_name == "monitor_calibration" ? 80000 : 30000;
+    #(REF_PERIOD * limit);
+    finish_case(1'b0, $sformatf("watchdog: case ran past %0d reference cycles", limit));
   end
 
 endmodule
