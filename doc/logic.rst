@@ -370,7 +370,7 @@ clamped cases of R2 and C3 generate that fb in the bench.
    * - r1_step_10, r1_step_50, r1_step_90
      - oscillator scaled so that the target lies at 10, 50 and 90 % of the step from band 14 to band 15 at vdd/2;
        lock within 750 cycles on band 14, either, and 15, vctrl inside [0.2, 0.5] V 150 cycles later
-     - bands 14, 14 and 15, vctrl 0.359, 0.390 and 0.344 V
+     - bands 14, 14 and 15, vctrl 0.360, 0.390 and 0.345 V
    * - r1_below_band0_1, r1_below_band0_4
      - target 1 % and 4 % below band 0 at vdd/2; lock on band 0 with vctrl inside the window
      - locked, vctrl 0.345 and 0.324 V
@@ -394,7 +394,7 @@ clamped cases of R2 and C3 generate that fb in the bench.
    * - c4_m_up, c4_m_down
      - locked at M = 8 with the monitor in VDL, then M = 9 and M = 7; LOCKED and the monitor cleared within 2
        cycles, new search, new lock, vctrl inside the window
-     - band 9 at 0.392 V and band 6 at 0.379 V
+     - band 9 at 0.384 V and band 6 at 0.370 V
    * - c6_saturation
      - external 4 GHz clock, VDL until DONE; exactly one bin at 4,095, bins unchanged 200 cycles later, CLEAR
        clears DONE and counting resumes
@@ -416,15 +416,15 @@ clamped cases of R2 and C3 generate that fb in the bench.
    * - ref_stop
      - after lock the reference stops low for 1 us; loss within 64 cycles of its return, then LOCKED again within
        1,000 cycles without FAIL
-     - loss after 6 cycles, locked again after 515 cycles
+     - loss after 6 cycles, locked again after 442 cycles
    * - monitor_dll
      - own 4 GHz clock, climb from MON_START = 20; the climb starts at 20, the frozen code equals the code of the
        first 1 to 0 change of hit[0] that the bench sees, and the histogram mean lies between bins 4 and 12
-     - frozen at 32, mean bin 7.0
+     - frozen at 32, mean bin 9.0
    * - monitor_recentre
      - external clock whose period moves from 250 to 280 ps in VDL; the code moves up, the histogram restarts and
        bins 0 and 16 stay empty
-     - code 30 to 31
+     - code 29 to 31
    * - monitor_calibration
      - bench fb, hits set by the code of their cycle (9 ones at code 21, 12 at code 20); CAL in IDLE refused with
        ARM_REFUSED, then VDL at 21 and CAL. The 64 codes after the start cycle follow
