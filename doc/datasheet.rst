@@ -14,18 +14,27 @@ Oscillator and buffer
 ---------------------
 
 Three current-starved slvt inverters (96 and 128 fins, 42 nm) run from a virtual supply fed by a PMOS tail. An NMOS
-V-to-I with a 2.5 kOhm source resistor sets the tuning part of the tail current through a 1:4 mirror. A floor current of
-190 bias units from ``pbias`` carries most of the ring current, so the ring always starts and its range does not rest on
-the resistor. The floor's gate is filtered by 1 MOhm and 4 pF to vdd, a 40 kHz pole two decades below the loop
-bandwidth, so the noise of the bias cell and of the resistor stays out of the ring, and the capacitor to vdd holds the
-gate-source voltage under supply ripple. For about 45 ns after power-up (32 ns at ff, 59 ns at ss) a timed five-fold
-copy of the bias cell's two branches drives the gate directly, so the floor current is within 0.002 % of its final
-value 50 ns after a supply ramp. The copy then switches off and draws no current. Each ring node carries a binary bank
-of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS devices, and band 15 (every capacitor off) is fastest. The
-buffer puts one equal inverter on each ring node, drives the 20 fF output from the first and takes the divider and
-monitor taps from the other two.
+V-to-I with a 2.5 kOhm source resistor sets the tuning part of the tail current through a 1:4 mirror. A floor current
+(374 µA at tt and 27 °C) carries most of the ring current, so the ring always starts and its range does not rest on the
+resistor. Each ring node carries a binary bank of 9.6, 19.2, 38.4 and 76.8 fF switched by bottom-plate NMOS devices,
+and band 15 (every capacitor off) is fastest. The buffer puts one equal inverter on each ring node, drives the 20 fF
+output from the first and takes the divider and monitor taps from the other two.
 
-.. list-table:: osc bench, 16 bands at vctrl 0.2 V, mid-window and vdd - 0.2 V, with all 7 points of [0.2, vdd - 0.2] V for the bands nearest 4 GHz
+The floor is ten times a mix of 7 bias units from ``pbias`` and 31 units from a VGS/R reference inside the cell. The
+reference holds the gate-source voltage of ``Nsense`` (96 lvt fins in weak inversion, about 0.1 µA a fin) across a
+19 kOhm resistor under a slvt follower. Its current (9.8 µA at tt) falls by about a third from 0 to 100 °C, while the
+bias current rises by about a third and the ring runs faster when hot at a fixed current. With the 7 to 31 share these
+cancel, so vctrl for 4 GHz in a fixed band moves by at most 7 mV from 0 to 100 °C at any corner. A start-up device
+pulls the reference's PMOS gates down while the follower's gate is low. The follower's gate runs at 0.26 V or more, so
+the start signal stays under 41 mV in operation.
+
+The floor's gate is filtered by 1 MOhm and 4 pF to vdd, a 40 kHz pole two decades below the loop bandwidth, so the
+noise of the reference, the bias cell and the resistor stays out of the ring, and the capacitor to vdd holds the
+gate-source voltage under supply ripple. For about 45 ns after power-up (32 ns at ff, 59 ns at ss) a timed five-fold
+copy of the mix drives the gate directly. The copy is switched at its gate, so no device sits in series with it, and
+it draws no current afterwards.
+
+.. list-table:: osc bench, 16 bands at vctrl 0.2 V, mid-window and vdd - 0.2 V, with all 7 points of [0.2, vdd - 0.2] V for the bands nearest 4 GHz, and the 4 GHz band over temperature and supply
    :header-rows: 1
 
    * - figure
@@ -33,86 +42,92 @@ monitor taps from the other two.
      - ss
      - ff
    * - lowest frequency (band 0), GHz
-     - 1.888
-     - 1.711
-     - 2.435
+     - 1.910
+     - 1.420
+     - 2.649
    * - highest frequency (band 15), GHz
-     - 8.711
-     - 6.922
-     - 11.425
+     - 8.756
+     - 6.356
+     - 11.821
    * - smallest overlap of adjacent bands, % of the lower band's span
-     - 74.4
-     - 65.7
-     - 79.4
+     - 74.1
+     - 70.3
+     - 77.9
    * - bank ratio f15/f0 at mid-window
-     - 3.16
      - 3.15
-     - 2.99
+     - 3.24
+     - 2.95
    * - narrowest band span, % of its centre
-     - ±17.2
-     - ±10.9
-     - ±20.2
+     - ±16.9
+     - ±14.4
+     - ±18.4
    * - band and vctrl for 4 GHz
-     - 8, 0.364 V
-     - 10, 0.320 V
-     - 4, 0.372 V
+     - 8, 0.358 V
+     - 11, 0.366 V
+     - 3, 0.372 V
    * - Kvco at 4 GHz, GHz/V
-     - 6.00
-     - 4.99
-     - 6.25
+     - 5.98
+     - 5.65
+     - 5.76
    * - oscillator and buffer power at 4 GHz, mW
-     - 0.507
-     - 0.427
-     - 0.649
-   * - CPU seconds of the bench
-     - 99
-     - 94
-     - 103
+     - 0.573
+     - 0.441
+     - 0.782
+   * - vctrl for 4 GHz in that band at 0 °C and at 100 °C, V
+     - 0.3587, 0.3588
+     - 0.3669, 0.3664
+     - 0.3722, 0.3791
+   * - vctrl movement at 0.665 V and at 0.735 V, at the corner's temperature, mV
+     - +9.8, -8.8
+     - 0, -17.5
+     - +20.7, 0
+   * - vctrl at 0 °C and 0.665 V, and at 100 °C and 0.735 V, V
+     - 0.369, 0.351
+     - 0.367, 0.349
+     - 0.393, 0.379
+   * - nearest approach of those two to the window, mV
+     - 96
+     - 98
+     - 72
 
 The ring runs use trap at a 2 ps maximum step, which reads the frequency low by 1.3 to 3.2 times (f·h)², about
 0.015 % at 4 GHz and 0.1 % at the fastest point (band 15 at ff), against 0.004 % and 0.024 % at 1 ps. Each run averages
 from 0.5 to 2.3 ns (3.0 ns for bands 0 to 3), over which the ring still slows by about 0.1 %, so the windows were not
-shortened. Every curve rises with vctrl and with the band code, so range, overlap and span come from the window ends,
-and the 4 GHz search measures only the bands that contain 4 GHz, found by bisection on the band code. The Kvco runs keep
-a 1 ps step, because Kvco at tt lies within 0.02 % of a rounding edge of the loop bench's pump code.
+shortened. A run that gives fewer than four edges after settling (band 0 at ss and 100 °C runs at 1.42 GHz) is run
+once more for six of its own periods. Every curve rises with vctrl and with the band code, so range, overlap and span
+come from the window ends, and the 4 GHz search measures only the bands that contain 4 GHz, found by bisection on the
+band code. The overlap figure fails when a band does not lie above the one below it, because the search needs that
+order. The Kvco runs keep a 1 ps step.
+
+The temperature and supply rows keep the band that holds 4 GHz at the corner and find vctrl for 4 GHz to 0.02 % of the
+frequency (about 0.15 mV) with the corner's model header at the other temperature, by secant steps whose second step is
+aimed with the corner's Kvco. The slowest conditions are 0 °C at 0.665 V and the fastest 100 °C at 0.735 V, and both
+must stay inside [0.2, vdd - 0.2] V at their own supply.
 
 Kvco is about twice the 3 GHz/V of the plan's design point, because each band must span at least 10 % at ss. The loop
-bench keeps the planned Icp·Kvco by taking pump code round(9 × 3 / Kvco), which is 4 at tt (27/6.001 = 4.499), 5 at ss
-and 4 at ff. The register table's codes for the same bands are larger (6), because its design point was raised by a
-third for the random jitter (see Random jitter).
+closes with the register table's pump code for the band (``rtl/pump_table.svh``), 6 at tt and ss and 7 at ff, whose
+design point was raised by a third for the random jitter (see Random jitter).
 
-With the wire loads doubled (``wire=2``) the range edges barely move (2.429 GHz lowest at ff, 6.892 GHz highest at ss,
-from the osc bench's ``--wire`` option in a scratch run), because 0.15 fF is small against ring nodes of about 100 fF.
-The full doubled-wire table of every row is not made yet.
+Band 0 at 0.2 V runs at 2.620 GHz at ff and 100 °C and at 1.422 GHz at ss and 0 °C, and band 15 at vdd - 0.2 V at
+6.689 GHz at ss and 0 °C and 11.084 GHz at ff and 100 °C (hand runs of the oscillator deck at the bench's step and
+windows). The range edges are therefore set at the sign-off corners themselves. Before the reference, the frequency at
+band 8, vctrl 0.35 V and tt rose by 1.00 GHz from 0 to 100 °C, 0.67 GHz of it from the floor current, vctrl for 4 GHz
+moved by 164 to 186 mV, and band 0 reached only down to 3.279 GHz at ff and 100 °C.
 
-.. list-table:: vctrl movement after lock at tt, band 8, locked at 0.367 V and 25 °C (scratch runs of the oscillator)
-   :header-rows: 1
+Five fixed seeds of threshold mismatch on the reference and mix devices (``delvtrand``, 15 mV for one fin divided by
+the square root of the fin count, ``Nfix`` left out) moved vctrl for 4 GHz at tt, band 8 and 25 °C by -11.1, -38.3,
+-18.1, +9.6 and -2.5 mV, which the band search absorbs, and its movement from 0 to 100 °C to +5.6, +16.0, +10.5, -1.2
+and -2.8 mV. The largest shifts come from the 10-fin mirror that feeds ``Nsense`` and the 7-fin bias copy.
 
-   * - change after lock
-     - vctrl moves
-   * - vdd -5 %
-     - +8 mV
-   * - vdd +5 %
-     - -7 mV
-   * - 100 °C
-     - -135 mV
-   * - 0 °C
-     - +40 mV
+After a supply ramp from 0 V over 200 ps the reference is within 1 % of its final current after 0.3 ns at every corner
+at 0 and 100 °C, and a DC sweep of the supply from 0 V reaches the same operating point. The start-up device is a
+guard: on these models the sweep also reaches it without that device (tt at 0 °C, ss at 100 °C). The copy's diode has
+one fin over five times the mix diode, so it sets the floor's gate about 0.3 mV above the mix voltage, where gate
+leakage through the 1 MOhm resistor holds it later. 50 ns after the ramp the gate is within 0.14 mV of its final value
+at every corner at 0 and 100 °C.
 
-A lock at 25 °C therefore holds over the whole supply and temperature range, with vctrl between 0.222 and 0.414 V. A
-swing from 0 to 100 °C needs about 175 mV, so a lock near mid-window at one temperature extreme can leave the window.
-About three quarters of the frequency's temperature coefficient comes from the bias current. At band 8, vctrl 0.35 V
-and tt the frequency rises by 1.00 GHz from 0 to 100 °C: 0.67 GHz from the floor current, which follows the
-constant-gm bias current up by 35 %, 0.19 GHz from the tuning current and 0.15 GHz from the ring at a fixed current
-(hand runs of the oscillator deck with each current held at its 27 °C value in turn). The same runs put band 0 at
-0.2 V at 3.279 GHz at ff and 100 °C, so the range does not reach down to 3.0 GHz there.
-
-In a study on copies of the cells, a floor that takes about 82 % of its current from a VGS/R reference (a
-weak-inversion lvt device under a slvt follower and a resistor, whose current falls about 33 % from 0 to 100 °C)
-held vctrl for 4 GHz within 5 mV from 0 to 100 °C at tt, ss and ff, against 164 to 186 mV in the cell, brought band 0
-at 0.2 V down to 2.65 GHz at its hottest and fastest, and cost 70 µW at tt. Its floor noise above the 40 kHz pole was
-unchanged at tt. The cell is not changed yet: its power-up copy, its start-up under a supply ramp, its mismatch and the
-supply bench are not done.
+The reference adds 66, 14 and 133 µW at 4 GHz at tt, ss and ff (0.507, 0.427 and 0.649 mW before). The osc bench
+CPU time is in the table of Run time.
 
 Supply sensitivity
 ------------------
@@ -125,24 +140,26 @@ Supply sensitivity
      - ss
      - ff
    * - TIE peak-to-peak, ps
-     - 4.82
-     - 5.56
-     - 5.34
+     - 4.78
+     - 5.18
+     - 5.40
    * - Kvdd at 100 MHz, GHz/V
+     - 0.57
      - 0.58
-     - 0.64
-     - 0.65
+     - 0.66
    * - static Kvdd, GHz/V
-     - 1.35
-     - 1.77
-     - 1.26
+     - 1.58
+     - 1.66
+     - 1.51
 
 The ripple run settles for 20 ns (two supply periods) and measures three whole periods at a 2 ps step. Without ripple
-the same window reads 0.23 ps. The bench took 71, 67 and 71 CPU seconds at tt, ss and ff in the whole CI run.
+the same window reads 0.23 ps (cell before the floor reference).
 
-The static Kvdd at ss is above the plan's 1.5 GHz/V and comes mostly from the bias cell. The 40 kHz filter on the
-floor current's gate keeps the sensitivity at 100 MHz lower. The first cut, with a 32 MHz filter, gave 8.13, 8.41 and
-8.83 ps.
+The static Kvdd is at or above the plan's 1.5 GHz/V at every corner. The floor reference raised it at tt and ff (from
+1.35 and 1.26 GHz/V) and lowered it at ss (from 1.77), and the share of each path was not separated. The 40 kHz filter
+on the floor current's gate keeps the sensitivity at 100 MHz lower. The first cut, with a 32 MHz filter, gave 8.13,
+8.41 and 8.83 ps. With the filter's capacitor returned to ground instead of vdd (the planted fault vco_cpf_ground) the
+bench reads 252 ps at tt.
 
 Bias and charge pump
 --------------------
@@ -218,9 +235,12 @@ switches a two-resistor vdd/2 divider onto vc and C1.
 
 The lock runs start every node but the three filter nodes from the end of a 300 ns power-up with vc held at vctrl. The
 power-up runs its ramp and first 2 ns at a 20 ps maximum step and restarts from those node voltages for the other 298 ns
-at 100 ps. The lock runs keep a 1 ps step, because the ripple at balance is close to the numerical resolution: at tt it
-reads 1.60 µV at 0.5 ps, 1.50 µV at 1 ps, 0.84 µV at 2 ps and 14 µV at 5 ps, so the tt spur reads about 0.6 dB low. The
-bench took 150, 151 and 241 CPU seconds at tt, ss and ff in the whole CI run.
+at 100 ps. The bench tunes the oscillator to 4 GHz and closes the pump with the register table's code for the band it
+finds, as the logic does. The offset search takes its first step from the up current measured at vctrl and stops when
+the filter's series node drifts by at most 0.5 µV a cycle. The lock runs keep a 1 ps step. Near balance the ripple
+grows by about 5 µV (tt) to 6 µV (ff) for each µV a cycle of drift left, so within that tolerance the figure can read up
+to about 12 dB above the balanced value. At ff a run at the balance found by interpolation (drift 0.003 µV a cycle)
+read 0.23 µV and -110.89 dBc. This is listed (spur_drift_tolerance).
 
 Dividers
 --------
@@ -419,7 +439,8 @@ Loop dynamics from the model
 ----------------------------
 
 The model bench characterises every block at the running corner through the same netlist as the transistor benches:
-the oscillator's 16 bands at 4 points of vctrl (fitted by a quadratic through the nearest three), the pump currents of
+the oscillator's 16 bands at 4 points of vctrl, run at a 2.5 ps step and fitted by a quadratic through the nearest
+three, the pump currents of
 codes 1 to 15, the filter from the netlist at the corner's scale, the detector's delay and reset pulse, the dividers'
 delay, the oscillator's start, the preset, and the monitor's coarse unit and Vernier step. It writes these as the
 real-number models' parameters. For each ratio it emulates the band search at the preset voltage and evaluates the
@@ -510,10 +531,11 @@ Random jitter (estimate)
 
 Random jitter is an estimate from simulated sensitivities and device noise, made by ``model/noise.py`` inside the model
 bench at N = 16 (4 GHz) on the band and pump code of the search. ngspice has no periodic noise analysis and its devices
-are silent in transient, so no jitter is measured. The oscillator's impulse sensitivity comes from 30 charge kicks of
-1 fC spread over one cycle in one transient. The device noise comes from ``.noise`` at 16 bias points over the cycle,
+are silent in transient, so no jitter is measured. The oscillator's impulse sensitivity comes from 21 charge kicks of
+1 fC spread over one cycle in one transient, at golden-section phases, which leave no gap wider than 0.056 of a
+cycle. The device noise comes from ``.noise`` at 16 bias points over the cycle,
 with white noise taken through the rms of the sensitivity and flicker through its mean. The tail path (floor current,
-its filter resistor, bias, tail mirror, V-to-I, start-up copy) is taken as the current noise into the ring supply
+its filter resistor, floor reference, floor mix, bias, tail mirror, V-to-I, start-up copy) is taken as the current noise into the ring supply
 through the measured tail gain. The pump's noise comes from ``.noise`` of the pump cell gated by its on-time, R1 and
 R3 from 4kTR through the exact filter transfers, and the dividers, detector and buffer from an estimate of kT/C at
 their switching nodes. Each source is shaped by the linear loop and integrated from 10 kHz to 125 MHz. The reference
@@ -696,12 +718,50 @@ occupied bins beside it.
      - 1,696, 93,119
      - 1,696, 78,038
 
-The two codes alternate every reference cycle, so each sees 14 evenly spaced phases of the modulation and the other
-code's phases fall halfway between them. The step is calibrated in place as s = T/(k r + m - 1/2), with r the
-least-squares slope of the mean bin against the code and m the mean bin at code k. The first attempt, with 10 samples
-at each code in two blocks and no half-bin term, read -4.79 ps at tt. The remaining -2.6 ps was put down to a local
-unit 5 % above the line's average, the first Vernier cell switching 6.5 ps early and uneven Vernier cells, which no
-in-place calibration from one known period can see, but part of it may be the step error described below. The margin is thinnest at ss (-3.15 ps against -4 ps).
+The step is calibrated in place as s = T/(k r + m - 1/2), with r the rise of the mean bin from code k to code k - 1
+and m the mean bin at code k. r is right only when both codes see the same distribution of periods. The logic
+therefore takes the code of each of 65,535 calibration cycles from a 16-bit maximal-length sequence, which no
+modulation rate follows (``monitor_readout.calibration_order`` and ``calibrate_sums``). On an ideal line with 1 ps rms
+of period jitter its step error stays within 1.5 % at every rate tried, where an order that alternates every cycle is
+12.5 % off at 0.4999 of the reference and two fixed blocks are 11.7 % off at 1.0002 of it. The gate cannot give a
+modulation-free interval from one edge, because the stop flop takes the start level only at a later edge of the same
+gated clock.
+
+The bench cannot simulate 65,535 cycles. It takes a block at code k and a block at code k - 1 that starts a whole
+number of sampled modulation periods later, so both codes see the same periods, which is the limit that the sequence
+reaches. A block has 14 cycles, or whole sampled periods where they fit (11 at 5/11, 13 at 4/13), so that it sees every
+phase equally often. The cycle before the second block takes the code change and is simulated for its decisions, and
+it is not read, because the logic drops it. The first cut alternated the codes every cycle and read -8.0 ps at 5/11
+with the step 35 % low, and -2.59, -3.15 and -0.80 ps at 9/28.
+
+.. list-table:: monitor bench at tt by modulation rate (``make monitor-rates`` for 5/11 and 4/13)
+   :header-rows: 1
+
+   * - figure
+     - 9/28
+     - 5/11
+     - 4/13
+   * - reading less 20 ps, ps
+     - -3.58
+     - -4.40
+     - -3.66
+   * - in-place step, ps
+     - 2.531
+     - 2.437
+     - 2.471
+   * - direct step, ps
+     - 2.957
+     - 2.900
+     - 2.865
+   * - samples a code
+     - 14
+     - 11
+     - 13
+
+At 5/11 the row is missed by 0.40 ps. Between the codes, 3 of 11 pairs of equal periods moved by four bins instead of
+three, at the short first Vernier cell, and no code order removes this. The common -10 to -16 % on the step is the
+local unit, the first cell and the offsets that no in-place calibration sees. 5/11 and 4/13 were not run at ss and ff,
+and a rate of 1/7 or slower moves the clock's edges across arm, which the bench does not allow yet.
 
 Each sample is simulated on its own, because the cycles are independent after each clear apart from the decisions that
 the Vernier cells hold. The first cycle runs from zero under clear through its whole cycle. Its end is run once for
@@ -825,23 +885,181 @@ Power
    * - figure
      - tt
    * - total supply power, mW
-     - 0.558
+     - 0.626
    * - largest phase error over the measured cycles, ps
-     - 0.180
+     - 0.561
    * - band, pump code, vctrl
-     - 8, 4, 0.365 V
+     - 8, 6, 0.360 V
    * - transistors, CPU seconds of the power run and of the whole bench
-     - 1,895, 454, 982
+     - 1,906, 451, 594
 
-The run starts from the loop bench's warm-up and open-loop trim at the loop's 1.5 ps step. The loop alone then runs on
-to 1 ns ahead of its next fb edge, and from there the whole IP is simulated, with the reference placed on the fb edges,
-to 250 ps past the third reference edge. The power is averaged over the two cycles between the first and third edge.
-The first cycle draws 0.28 % more than the second (0.5583 and 0.5568 mW in a hand run), so the window was not cut to
-one cycle. The logic's power is not included, because the logic has not been through
-the flow. The ring and buffer alone draw 0.51 mW at 4 GHz in the tuning runs.
+The run starts from a 2 ns power-up at a 20 ps step with p1 held at 0 V and a 12 ns restart of the loop, and vctrl is
+trimmed on the restart's fb rate. The ref buffer's delay is read behind fb in the restart. The loop then runs on to
+1 ns ahead of its next fb edge, and from there the whole IP is simulated, with the reference placed on the fb edges, to
+250 ps past the third reference edge. The power is averaged over the two cycles between the first and third edge.
+Against the loop bench's open-loop trim, this start moved the figure by 0.004 % (0.55754 to 0.55752 mW with the cell
+before the floor reference and pump code 4). The first cycle draws 0.28 % more than the second, so the window was not
+cut to one cycle. The logic's power is not included, because the logic has not been through the flow. The ring and
+buffer alone draw 0.57 mW at 4 GHz in the tuning runs, of which the floor reference adds 66 µW.
+
+Doubled wire loads
+------------------
+
+The wire loads of the ring nodes and of the Vernier line (its cells' start, stop and middle nets and its two inputs)
+are 0.15 fF·cap_scale times the configuration variable ``wire``, and every bench that holds those nets takes it
+(``--wire $wire``). CI
+runs the oscillator bench at ``wire = 2`` at every corner (``make osc-wire2``). ``make wire2`` runs the whole
+configuration at ``wire = 2``. It has not been run, so the loop, power and monitor rows at ``wire = 2`` are not known.
+The mismatch bench stops at ``wire = 2``, because its seeded copies of the Vernier line do not scale their wire loads.
+
+.. list-table:: how the rows move at wire = 2 (wire = 1 to wire = 2); osc from the CI run, the others from hand runs of the same benches with the cell before the floor reference
+   :header-rows: 1
+
+   * - row (bench)
+     - tt
+     - ss
+     - ff
+   * - range_low, GHz (osc)
+     - OSC_W2_FMIN
+     - 
+     - 
+   * - range_high, GHz (osc)
+     - OSC_W2_FMAX
+     - 
+     - 
+   * - band_overlap, % (osc)
+     - OSC_W2_OVL
+     - 
+     - 
+   * - supply_jitter, ps (supply)
+     - 4.817 to 4.840
+     - 5.558 to 5.630
+     - 5.335 to 5.336
+   * - reference_spur, dBc (spur)
+     - -98.92 to -98.89
+     - -80.78 to -80.78
+     - -96.85 to -96.78
+   * - bandwidth, MHz (model)
+     - 11.04-11.68 to 11.02-11.67
+     - 10.16-11.70 to 10.09-11.68
+     - 10.51-17.88 to 10.85-17.87
+   * - phase_margin, degrees (model)
+     - 61.00 to 61.01
+     - 59.94 to 59.96
+     - 58.67 to 58.67
+   * - lock_time, µs (model)
+     - 2.21 to 2.08
+     - 2.08 to 2.08
+     - 2.21 to FAIL at N = 12
+   * - random_jitter, ps, estimate (model)
+     - 4.222 to 4.218
+     - 4.472 to 4.466
+     - 3.787 to not measured
+
+Doubling the loads slows band 15 by about a quarter of a percent and band 0 by less than a tenth, because a further
+0.15 fF is small against ring nodes of about 100 fF. In the cell before the floor reference, the model's cold start at
+N = 12 at ff asserted FAIL at ``wire = 2`` with a search count of 68, at the edge of the band search's old limit of
+64 ± 4. The search's limits are now 58 to 74 (see Control logic), and that case was not run again at ``wire = 2``.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench with its own configuration (``benches/crossings.toml``), kept out
+of ``signoff/`` because CI runs every configuration there. Its rows repeat the specification's limits for range,
+overlap, supply jitter, spur and monitor, and add the divider's and pump's block budgets. The ring is slowest at ss and
+cold, and band 0 is fastest at ff and hot. Band 15 with vctrl at the supply is fastest at ff, 0.735 V and 100 °C with
+fast passives, where the divider runs on the ring's own clock. The table comes from runs with the oscillator cell
+before the floor reference. The oscillator, supply and the divider's ring runs have not been run again with the
+present cell, and the spur and monitor benches were not run at any crossing.
+
+.. list-table:: crossings, cell before the floor reference (osc, supply, pump and preset at five crossings, the divider at three)
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_fast_rc
+     - ff_hot_slow_rc
+     - ff_hot
+   * - process, vdd V, °C, res/cap scale
+     - ss, 0.665, 0, 1.2/1.1
+     - ff, 0.665, 100, 0.8/0.9
+     - ss, 0.665, 0, 0.8/0.9
+     - ff, 0.735, 100, 1.2/1.1
+     - ff, 0.735, 100, 0.8/0.9
+   * - lowest and highest frequency, GHz
+     - 1.274, 6.350
+     - 3.182, 11.257
+     - 2.218, 9.196
+     - 2.010, 8.768
+     - 3.279, 12.134
+   * - overlap, %, and bank ratio f15/f0
+     - 71.8, 3.40
+     - 68.4, 2.77
+     - 71.2, 3.08
+     - 72.9, 3.07
+     - 74.4, 2.74
+   * - band and vctrl for 4 GHz
+     - 12, 0.352 V
+     - 1, 0.356 V
+     - 7, 0.317 V
+     - 8, 0.347 V
+     - 0, 0.376 V
+   * - supply TIE peak-to-peak, ps
+     - 5.04
+     - 7.36
+     - 9.11
+     - 4.43
+     - 6.03
+   * - pump current at code 9, µA, and up/down mismatch, %
+     - 13.35, 0.38
+     - 26.76, 0.58
+     - 22.27, 0.49
+     - 17.56, 0.61
+     - 28.41, 0.82
+   * - preset error, mV, settling, ns, offset at the first count, mV
+     - 1.22, 367, 8.10
+     - 2.56, 198, 0.38
+     - 1.82, 237, 1.13
+     - 2.40, 316, 4.72
+     - 3.48, 192, 0.30
+   * - divider: ring frequency, GHz, ratio errors on the ring, errors at 5 and 6 GHz
+     - 6.888, 0, 0 and 0
+     - not run
+     - not run
+     - 9.263, 0, 0 and 0
+     - 12.628, 0, 0 and 0
+
+With that cell the range was missed at ff and hot (band 0 at 0.2 V at 3.279 and 3.182 GHz). With the floor reference,
+hand runs put band 0 at 0.2 V at 2.620 GHz at ff and 100 °C (see Oscillator and buffer). Every other judged figure was
+within its row.
+
+Mismatch
+--------
+
+The mismatch bench runs at tt with the fixed seeds 101 to 108. Every transistor in the bias, detector, pump, filter,
+Vernier line and coarse line gets its own threshold offset through the BSIM-CMG instance parameter ``delvtrand``, drawn
+from a normal distribution with a sigma of 15 mV for one fin divided by the square root of nfin and keyed on the seed
+and the instance path. A positive ``delvtrand`` raises the current of both NMOS and PMOS devices. Each instance of a
+subcircuit is written out as its own copy. The kit buffers that drive the benches, the oscillator and the benches' own
+load devices carry no offset.
+
+Each seed restarts from the nominal power-up with the pump's and bias's nodes solved afresh, so the replica amplifier
+starts at the seed's own offset. A probe run of three edge pairs 1 ns apart finds the static phase offset that zeroes
+the pump's net charge: its first pulse brings the pump out of its idle state and is not used, and the charge left on
+the filter by the other two, 3 ps either side of the probe's centre, gives the zero by interpolation. One lock run at
+that offset then runs one settling cycle and two measured cycles at a 1 ps step, and the spur is taken from its vctrl
+ripple with the oscillator's gain as in the spur bench. A second lock run follows only if the series node drifts by
+more than 0.1 µV a cycle, a fifth of the spur bench's tolerance. At the offsets found, eight-cycle runs read within
+0.44 dB of the two measured cycles. The pump mismatch is (up - down)/mean at the lock point. The DNL is formed from the
+Vernier stage delays of one launch with start 50 ps ahead of stop, each bit taken to turn at the launch interval less
+the gap at its cell, with the end-point step, so the sense flops' own offsets are not in it. The coarse unit spread is
+each of the 64 units' deviation from its own nominal delay along the start path.
+
+MISMATCH_TABLE
 
 Not measured yet
 ----------------
 
-The mismatch run, the doubled wire loads, the corner crossings and the logic's OpenROAD flow are listed in
-``signoff/pending``, with the design items still open.
+The layout step's fault, ``make wire2``, the crossings with the present oscillator cell and the logic's OpenROAD flow
+are listed in ``signoff/pending``, with the design items still open.

@@ -178,17 +178,26 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - The ring's frequency rises with temperature, three quarters of it from the bias current, so vctrl moves about
        175 mV from 0 to 100 °C at one band. A search at one extreme that then heats or cools leaves the pump's window.
      - latent loss of lock
-     - Cut the frequency's temperature coefficient and run the crossings. Not made yet.
-     - The model case band_drift_case (``make cold-start``) shows vctrl leaving the window at every N in both
-       directions. Open, listed in ``signoff/pending``.
+     - The floor current now takes 31 of 38 parts from a VGS/R reference in the oscillator cell (a weak-inversion
+       device across 19 kOhm), whose current falls with temperature, and 7 parts from the bias cell. The power-up copy
+       of the floor's gate follows the new mix. The band search's limits are the end bands' reach from the preset, so
+       band 0 at ff, now 12 % above 3.0 GHz at the preset, is kept.
+     - osc bench at tt, ss and ff: vctrl for 4 GHz in the band that holds it moves +0.1, -0.5 and +6.9 mV from 0 to
+       100 °C, and the cold end at 0.665 V and the hot end at 0.735 V stay 72 mV or more inside the window.
+       band_drift_case with each corner's slopes stays inside the window at every N run. Band 0 at 0.2 V runs at
+       2.620 GHz at ff and 100 °C in hand runs. Closed for the temperature coefficient. ``make crossings`` has not
+       been run with the new cell (listed).
    * - F3
      - The monitor row is taken at one favourable modulation phase and rate. At 5/11 of the reference a run of the
        same bench at tt read 12.0 ps for 20 ps, because the in-place calibration takes the modulation for a shift
        between codes.
      - blocks monitor_accuracy
-     - A step calibration that the clock's own jitter cannot bias, the worst of several rates and phases, and the
-       monitor under its own state machine. Not made yet.
-     - Open. The monitor row is still taken at 9/28 of the reference and one phase.
+     - The calibration takes each cycle's code from a 16-bit maximal-length sequence over 65,535 cycles, which no
+       modulation rate follows, and the bench gives both codes the same periods, the limit of that order. The monitor
+       under its own state machine during the bench is not made yet.
+     - monitor bench at tt: -3.58, -4.40 and -3.66 ps at 9/28, 5/11 and 4/13 of the reference (``make
+       monitor-rates``), with the step 14 to 16 % low from the short first Vernier cell and offsets, not from the
+       modulation. Open: 5/11 misses by 0.40 ps, and the other rates are not run at ss and ff (listed).
    * - F4
      - Every bench tied the filter's preset low, so the vdd/2 network, the precharge of C1 and the release were never
        simulated, and the lock runs started with vctrl trimmed to the exact frequency.

@@ -63,6 +63,43 @@ A band past its window
    2.3 or 3.0 ns run, which then stopped the bench with too few edges. A run with fewer than four edges after settling
    now runs once more, for at least twice its length or six of its own periods.
 
+Range at ff and hot
+   With the cell before the floor reference, band 0 at 0.2 V ran at 3.279 GHz at ff, 0.735 V, 100 °C and 3.182 GHz at
+   0.665 V (make crossings), because the frequency rose with temperature through the bias current. With the
+   reference, band 0 at 0.2 V runs at 2.620 GHz at ff and 100 °C in hand runs of the oscillator deck.
+
+Fast-settle copy that never drove the floor's gate
+   The first copy of the floor mix had its gate pass device wired with gate and source swapped, so the copy never
+   conducted and the floor's gate sat about 0.2 V high for the whole fast phase. In a power-up run at tt and 0 °C the
+   ring had not started 150 ns after the ramp, while the oscillator bench's operating-point runs were unaffected.
+   Wired as intended, the gate is within 0.5 mV of its final value at 50 ns at every corner at 0 and 100 °C.
+
+Floor gate low after power-up
+   The copy set the floor's gate to the mix voltage, while gate leakage through the 1 MOhm resistor holds its final
+   value 0.2 to 0.5 mV higher, so the floor current was 0.34 to 0.56 % high 50 ns after a ramp and settled over 4 us.
+   The copy's diode has one fin over five times the mix diode, which leaves -0.09 to +0.14 mV.
+
+Too few edges at ss after the floor reference
+   With the floor taken mostly from the VGS/R reference, the floor falls when hot. At ss and 100 °C band 0 at vctrl
+   0.2 V runs at 1.42 GHz and band 7 at 2.19 GHz, and the 3.0 and 2.3 ns runs gave three edges after settling. The
+   oscillator runs now run such a point once more for long enough, in the model bench's table as well.
+
+Band search at N = 12 at ff
+   With a flat temperature coefficient band 0 at the preset runs at 3.38 to 3.42 GHz at ff at every temperature, a
+   count of 72, and the search failed at more than 4 counts from 64. The cell before the floor reference met it
+   only at 0 °C. At doubled wire loads the old cell's count was 68 and the model's cold start asserted FAIL at
+   3.386 us. The search's limits are now the end bands' reach from the preset (58 to 74), and N = 12 locks at ff in
+   2.08 us in the model.
+
+Three-point oscillator table
+   A model table with three points a band (0.2, 0.35 and 0.5 V at tt) gave Kvco 4 to 5 % lower and bandwidths 5 %
+   lower than four points, and the lock time at N = 12 one window longer. The model bench keeps four points.
+
+Drift runs at 0.02 %
+   The fixed-band runs over temperature and supply took secant steps from the corner's vctrl and vctrl + 20 mV, about
+   four ring runs a point, and the bench cost 219 to 259 CPU s on a loaded machine. The second step is now aimed with
+   the corner's Kvco, which needs about two runs a point (120 to 136 CPU s).
+
 Floor-current noise above the loop bandwidth
    The floor current's gate filter of 20 kOhm and 0.25 pF (a 32 MHz pole) passed 132 pA/sqrt(Hz) to the ring at
    10 MHz, from the filter resistor (92), the bias cell (about 93) and Nfix itself (8), about 17 ps rms of estimated
@@ -139,6 +176,12 @@ Counting the last edge
    The first counting code rejected valid data because the last output edge follows the last clock edge. It now allows
    up to one clock period.
 
+Fastest ring not at a sign-off corner
+   Band 15 with vctrl at the supply runs faster hot than cold at ff (12.63 against 12.15 GHz with the cell before the
+   floor reference), so the ring's highest frequency lies at a crossing, not at the ff corner. The crossings
+   configuration has a crossing at ff, 0.735 V, 100 °C with fast passives, and the divider bench runs there on the
+   ring's own clock at band 15 with vctrl at the supply.
+
 Detector, filter and spur bench
 -------------------------------
 
@@ -192,6 +235,15 @@ Port list read from the netlist
    The spur bench copies the VCO's input device from the netlist under test, and its parser broke because the netlist
    that signoff writes turns ``params: wire=1`` into ``wire=1`` on the subcircuit line. The parser now skips every
    token that holds an equals sign.
+
+Pump code fixed at 9
+   The spur bench ran pump code 9, while the register table gives code 6 for the bands that reach 4 GHz at every
+   corner. The bench now reads the band's code from the table.
+
+Third lock run at ff
+   The offset search took its first step from a fixed 18 uA, and at ff the detector gain was 23 uA, so the second run
+   missed the 0.5 uV tolerance and a third 68,000-iteration run followed. The first step now comes from the up current
+   measured at vctrl.
 
 Monitor
 -------
@@ -359,6 +411,38 @@ Monitor intervals short at a 2.5 ps step
    moved the reading at tt only from -2.59 to -2.93 ps. Not mended: the step and the matching cut in sample and line
    runs are not chosen yet.
 
+Step biased by the modulation
+   With the codes alternating every cycle, the shift of the mean bin between the codes takes in the part of the
+   modulation near half the reference. At 5/11 the first cut read 12.0 ps for 20 ps with the step 35 % low. The bias is
+   the code order's spectrum at the modulation rate, and its mean square over rates is 4/n, so every order of 28
+   samples has rates tens of percent off. The gate cannot give a modulation-free interval, because the stop flop takes
+   qstart only at a later edge of the same gated clock. The logic's calibration draws the code from a maximal-length
+   sequence over 65,535 cycles, and the bench gives both codes the same periods. At 5/11 the tt step is now 16 % low
+   and the reading -4.40 ps.
+
+Uneven phases in a short block
+   Fourteen consecutive cycles at 5/11 see three phases twice, which moves the samples' own peak-to-peak by up to
+   2.0 ps. A block now holds whole periods of the sampled modulation where they fit.
+
+Hang piece of no length
+   At 5/11 a sense flop hung for 0.9 ns and the last hang piece ended 4e-18 s short of the retime lead through
+   rounding. The next piece then stopped with the time step too small. Hang pieces now stop within one step of that
+   time, in both the sample and the line runs.
+
+Rational modulation without jitter
+   With an exactly rational rate and no jitter the sampled period takes only as many values as the rate's
+   denominator, so the mean bins' quantisation does not average out even over 65,535 cycles (up to 10 % on the step at
+   5/11). With 1 ps rms of jitter the error is 1.2 %.
+
+Block readings at tt
+   At 9/28 the blocks read -3.58 ps against -2.59 ps with alternating codes. Twelve of fourteen pairs of equal periods
+   moved three bins and two moved four, one of them a sense flop that followed its own previous decision, so r came
+   out 3.14 against 3.07. The remaining -11 % on the step is the local unit and offsets.
+
+Device bypass
+   ngspice's bypass option left a monitor sample run's Newton iterations (1,293), its run time and its output
+   unchanged, so it gives no saving with the kit's OSDI devices.
+
 Closed loop
 -----------
 
@@ -405,6 +489,19 @@ Loop time-out at ss and ff in CI
    transistors and replaces the oscillator, buffer and dividers by one phase-domain stand-in fitted to the corner's
    tuning runs, and a second run of ten cycles on transistors alone starts in lock with fb 20 ps late and must show
    2M output edges a reference cycle and a correction of the right sign. The two run side by side.
+
+Still power-up for the transistor runs
+   A power-up with p1 held at 0 V for 2 ns at a 20 ps step restarted the ring 0.064 % slower at the tuned vctrl, and
+   the one run's lock figures went from 2.860 and 0.678 ps to 4.272 and 0.801 ps although the trim left the start
+   within 0.0003 %. The ring's rate after a restart depends on its state at the operating point, likely through the
+   floating bottom plates of the switched-off band capacitors. At ss the same power-up left the pump's replica
+   amplifier railed (dump node at 44 mV, vc at 324 mV), and the ten-cycle run corrected 9 of 9 cycles the wrong way.
+   The loop runs keep the 10 ns running power-up and 20 ns restart, and the warm-up now fails when the dump node ends
+   more than 20 mV from vc. Only the power bench, whose figure moved by 0.004 %, uses the still power-up.
+
+Idle monitor at a coarse step
+   The power bench's monitor power-up at a 20 ps step stopped with the time step too small at the gate's clock, and at
+   5 ps its end nodes differed by up to 4.2 mV, so it keeps 1 ps.
 
 Transistor run not in lock after a 60 ns warm-up
    The first transistor runs started 20 ps late and ran to -35 ps at tt and -79 ps at ss within ten cycles, although
@@ -538,6 +635,22 @@ Random jitter at ss, attempt 1
    ring's PMOS devices and the tail mirror lead, and all of them fall as the loop widens. The design point was raised
    by a third (24 uA at 3 GHz/V), which gives code 6 at band 10. The model bench then gives 4.22, 4.48 and 3.79 ps at
    tt, ss and ff, with bandwidths of 10.2 to 17.9 MHz and phase margins of 58.7 degrees or more.
+
+Source stepping in the pump's operating points
+   With gmin stepping turned off, the operating points of the model bench's pump deck (the pump cell driven by kit
+   buffers) ended in NaN and printed no current. The pump runs keep gmin stepping, at about 500 Newton iterations a
+   point.
+
+Twenty kicks
+   Twenty golden-section kick phases leave 0.090 of a cycle uncovered, against 0.056 for 21 to 30 kicks, which fails
+   the coverage test. The budget takes 21 kicks.
+
+Model bench run time, second cut
+   The 64 oscillator runs took 44 to 48 % of the bench and the kick transient 11 %. The oscillator runs now take a
+   2.5 ps step, which moves the table by 0.001 to 0.035 % at tt, about half the error of 2 ps. The budget takes 21
+   kicks, and its ring runs use source stepping (229 Newton iterations an operating point against 1,165, with the same
+   spectra). The bench's Newton iterations fell by 14 to 15 %. At ff, N = 12 locked one window earlier than with
+   tables at 1 and 2 ps.
 
 Control logic
 -------------
