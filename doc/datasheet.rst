@@ -212,24 +212,32 @@ switches a two-resistor vdd/2 divider onto vc and C1.
      - tt
      - ss
      - ff
+   * - band and pump code from the register table
+     - 8, 6
+     - 11, 6
+     - 3, 7
    * - reference spur, dBc
-     - -94.93
-     - -80.33
-     - -104.03
+     - -99.29
+     - -79.72
+     - -96.33
    * - vctrl ripple at 250 MHz, µV
-     - 1.49
-     - 9.64
-     - 0.50
+     - 0.91
+     - 9.13
+     - 1.32
+   * - drift of the series node left at the end of the search, µV a cycle
+     - -0.17
+     - -0.38
+     - -0.22
    * - static phase offset that zeroes the net charge, ps
-     - -2.14
-     - -3.52
-     - -1.51
+     - -1.73
+     - -4.26
+     - -1.40
    * - shortest up or down pulse, ps
-     - 43.1
-     - 60.1
-     - 33.4
+     - 43.2
+     - 59.6
+     - 33.5
    * - detector power, µW
-     - 1.06
+     - 1.05
      - 0.99
      - 1.24
 
@@ -280,14 +288,19 @@ Closed loop
 
 At tt the loop bench runs the closed loop with every block as transistors. At ss and ff it uses the specification's
 two-run form. Every run starts from the band and vctrl that the bench's own oscillator runs find for 4 GHz at the
-running corner, with vctrl trimmed on the open-loop feedback rate, and with the band's pump code. The phase error is
-taken at the detector's inputs for each reference cycle, as fb less ref.
+running corner, with vctrl trimmed on the feedback rate, and with the band's pump code from the register table
+(``rtl/pump_table.svh``), as the logic closes the loop. The phase error is taken at the detector's inputs for each
+reference cycle, as fb less ref.
 
-Each run warms up in two parts. A 10 ns power-up from a supply ramp starts the ring and the dividers, which have no
-operating point of their own. The run then restarts from an operating point that keeps the state of the ring, buffer,
-dividers and detector and solves the bias, the oscillator's own bias and power-up timer, the pump and the filter, so
-the floor current's 4 us gate filter starts where it would be long after power-up. The ring period is within 0.05 ps
-of its final value 12 ns after the restart, and the restart runs for 20 ns.
+Each run warms up in two parts. A 10 ns power-up from a supply ramp at a 1 ps step starts the ring and the dividers,
+which have no operating point of their own. The run then restarts from an operating point that keeps the state of the
+ring, buffer, dividers and detector and solves the bias, the oscillator's own bias and power-up timer, the pump and the
+filter, so the floor current's 4 us gate filter starts where it would be long after power-up. The restart runs 20 ns
+and records fb, and vctrl is trimmed on its fb rate over the last 12 ns. One open-loop run from the restart's end
+state (four reference cycles in the one run, three in the transistor run) measures the rate again, and the closed run
+starts from that state with vctrl moved by one more step on that rate, with the oscillator runs' Kvco. A second
+open-loop run is made only when the first is more than 0.1 % off. The warm-up fails if the pump's dump node ends more
+than 20 mV from vc. The settling run keeps its 10 ns power-up, 20 ns restart and up to three open-loop trims.
 
 - The one run (tt) has every block as transistors. It starts 30 ps off and runs 45 reference cycles at a 1.5 ps
   maximum step. The rows lock_typical, lock_typical_drift, lock and lock_drift take its last ten cycles, and each fb
@@ -321,66 +334,69 @@ the detector's static offset is not modelled.
      - ss
      - ff
    * - band, pump code, Kvco GHz/V
-     - 8, 4, 6.001
-     - 10, 5, 4.994
-     - 4, 4, 6.249
+     - 8, 6, 5.981
+     - 11, 6, 5.653
+     - 3, 7, 5.764
    * - run that settles, initial error, ps
-     - one run, 29.96
+     - one run, 29.98
      - settling run, 49.99
      - settling run, 50.00
    * - largest phase error over the last ten cycles, ps
-     - 2.860
-     - 5.695
-     - 1.034
+     - 2.469
+     - 4.958
+     - 1.755
    * - change across the last ten cycles, ps
-     - 0.678
-     - 0.413
-     - 0.654
+     - 0.439
+     - 0.259
+     - 0.227
    * - time to stay within 10 ps, ns
-     - 32
-     - 32
-     - 116
+     - 24
+     - 24
+     - 24
    * - output frequency, GHz
-     - 3.99992 (output edges)
-     - 3.99995 (2M times the fb rate)
-     - 3.99993 (2M times the fb rate)
+     - 3.99995 (output edges)
+     - 3.99997 (2M times the fb rate)
+     - 3.99997 (2M times the fb rate)
    * - output edges a fb period
      - 16
      - 16 (transistor run)
      - 16 (transistor run)
    * - transistor run, error at the start and after ten cycles, ps
      - not run
-     - 19.96, 2.67
-     - 20.00, 10.82
+     - 19.98, -1.09
+     - 19.97, -1.22
    * - transistor run, cycles judged, corrected in the wrong sense
      - not run
-     - 5, 0
-     - 9, 0
+     - 4, 0
+     - 4, 0
    * - transistor run, net pump charge in the first cycle, fC
      - not run
-     - 0.2383
-     - 0.2144
+     - 0.2798
+     - 0.3979
    * - model, Icp µA, crossover MHz, phase margin degrees
-     - 7.946, 4.708, 61.94
-     - 10.135, 5.776, 61.60
-     - 9.244, 4.733, 58.84
+     - 11.879, 6.813, 61.21
+     - 12.115, 7.638, 58.18
+     - 16.123, 7.273, 60.62
    * - model against the run, largest difference, % of the step (cycle)
-     - 10.77 (3)
-     - 14.94 (4)
-     - 10.39 (3)
-   * - CPU seconds of the closed runs, and of the whole bench
-     - 851 (299 devices, 181 ns); 1,360
-     - settling 181, transistor 269; 1,084
-     - settling 200, transistor 317; 1,087
+     - 16.06 (3)
+     - 17.87 (4)
+     - 16.26 (2)
+   * - CPU seconds of the closed runs, and of the whole bench (CI run)
+     - 992 (310 devices, 181 ns); 1,381
+     - settling 180, transistor 324; 977
+     - settling 185, transistor 319; 1,027
 
-The pump code at tt is 4, from round(9 x 3 / Kvco) with Kvco 6.001 GHz/V, which lies at the rounding boundary (4.499).
-The lock figures at tt also depend on the frequency error that the open-loop trim leaves. A start 0.010 % slow (vctrl
-91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run, because the
-error then settles from a different mix of phase and frequency step.
+The pump code is the register table's, 6 at tt and ss and 7 at ff, where the first cut's bench took round(27 / Kvco),
+4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz) and the model's
+agreement figure is larger (16 to 18 % against 10 to 15 %). The lock figures at tt also depend on the start beyond the
+trim. A start 0.010 % slow (vctrl 91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of
+2.888 and 0.689 ps in a hand run of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower
+after the restart, start within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps,
+because the error then settles from a different mix of phase and frequency step. Both are listed
+(loop_trim_sensitivity).
 The one run at tt is plotted with the model's response in ``doc/plots/lock_tt.png``, and the settling and transistor
-runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. At ff the transistor run's
-error falls more slowly than with the first cut's oscillator (10.8 ps after ten cycles against 5.0 ps), and every
-judged cycle is corrected in the right sense. These are noiseless transients, so their residual error is no measure of
+runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. In the transistor runs at ss and
+ff the error falls from 20 ps through zero within ten cycles, and every judged cycle is corrected in the right sense. These are noiseless transients, so their residual error is no measure of
 random jitter.
 
 ngspice's statistics show that ss, ff and tt take the same time points and iterations for a simulated nanosecond
@@ -459,34 +475,34 @@ bandwidth. The same table serves every corner, as on the chip after reset.
      - tt
      - ss
      - ff
-   * - band chosen by the search
-     - 4, 7, 8, 10, 11
-     - 7, 8, 10, 11, 12
-     - 0, 2, 4, 6, 7
+   * - band chosen by the search, and its count of 64
+     - 4, 6, 8, 10, 11; 63, 62, 63, 66, 65
+     - 8, 10, 11, 13, 14; 62, 63, 61, 65, 65
+     - 0, 1, 3, 5, 7; 72, 65, 63, 64, 65
    * - Kvco at the target, GHz/V
-     - 4.36, 5.33, 5.93, 6.87, 7.52
-     - 3.65, 4.16, 4.91, 5.26, 5.45
-     - 4.76, 5.48, 6.21, 7.09, 7.53
+     - 4.36, 5.01, 5.93, 6.79, 7.44
+     - 4.30, 5.18, 5.50, 6.23, 6.38
+     - 4.43, 5.04, 5.72, 6.51, 7.37
    * - pump code from the table, Icp µA
      - 6 at every N, 11.9
      - 6 at every N, 12.1
-     - 9, 7, 6, 6, 6; 20.7, 16.1, 13.8, 13.8, 13.8
+     - 9, 8, 7, 6, 6; 20.7, 18.4, 16.1, 13.8, 13.8
    * - closed-loop bandwidth, MHz
-     - 11.04, 11.66, 11.30, 11.69, 11.49
-     - 11.58, 11.26, 11.71, 11.05, 10.18
-     - 17.89, 13.05, 10.88, 11.07, 10.52
+     - 11.04, 10.85, 11.29, 11.53, 11.34
+     - 14.00, 14.50, 13.34, 13.44, 12.24
+     - 16.40, 13.84, 11.78, 10.07, 10.27
    * - phase margin, degrees
-     - 61.3, 61.0, 61.2, 61.0, 61.1
-     - 60.0, 60.3, 59.9, 60.5, 61.2
-     - 58.7, 60.4, 60.6, 60.6, 60.6
+     - 61.3, 61.4, 61.2, 61.1, 61.2
+     - 57.9, 57.4, 58.5, 58.4, 59.5
+     - 59.3, 60.2, 60.6, 60.5, 60.5
    * - lock time from cold start, µs
-     - 1.79, 1.79, 1.92, 2.21, 1.79
-     - 1.79, 1.79, 2.08, 2.08, 1.79
-     - 2.21, 2.08, 2.08, 2.08, 2.21
-   * - CPU seconds of the bench, with the noise budget
-     - 240
-     - 223
-     - 240
+     - 2.08, 1.79, 1.79, 2.08, 1.79
+     - 1.79, 1.92, 2.08, 1.79, 2.08
+     - 2.08, 2.21, 1.92, 1.92, 1.92
+   * - CPU seconds of the bench, with the noise budget (CI run)
+     - 319
+     - 325
+     - 349
 
 Lock time runs from the release of reset to LOCKED. It is made of the reset wait (0.22 µs, the 50-cycle preset wait
 restarted by the write of M four cycles after reset), the band search (four trials of 72 reference cycles, and a fifth
@@ -495,12 +511,16 @@ windows of lock detection (0.38 µs). The phase error is within 10 ps 0.25 to 0.
 overlaps the detection. At ss the preset reaches 1 mV of vdd/2 only 371 ns after it is set, after the search's first
 count at 232 ns, so that count sees vc 8.6 mV off (about 1 % in frequency). This is listed in ``signoff/pending``.
 
-At N = 18 at tt the cold start loses one 32-cycle window since the oscillator runs moved to a 2 ps step, which reads
-the frequencies 0.015 to 0.06 % lower. A table extrapolated to a zero step gives 2.08 µs. Lock time moves in steps of
-0.128 µs, so a small change in any block figure can move the row by a whole window.
+Lock time moves in steps of 0.128 µs (one 32-cycle detection window), so a small change in any block figure can move
+the row by a whole window. With the cell before the floor reference, N = 18 at tt lost one window when the oscillator
+runs moved from 1 ps to 2 ps, and N = 12 at ff gained one when the model's table moved from 2 ps to 2.5 ps.
 
-The bandwidth is highest at ff for N = 12 (17.9 MHz against the 20 MHz limit), where the tt table's code for band 0
-meets the fast corner's larger pump current.
+The band search's limits are the end bands' reach from the preset (counts of 58 to 74, see ``doc/logic.rst``). At ff
+band 0 runs 12 % above 3.0 GHz at the preset (a count of 72), and N = 12 is kept on band 0 and locks with vctrl at
+0.283 V. The bandwidth is highest at ff for N = 12 (16.4 MHz against the 20 MHz limit), where the tt table's code for
+band 0 meets the fast corner's larger pump current. At ss the floor reference lowered the floor when hot, so the bands
+moved up by one or two codes and Kvco at the targets rose, which widens the loop (12.2 to 14.5 MHz) and lowers the
+phase margin to 57.4°.
 
 .. list-table:: preset bench (``signoff sim signoff/skovel.toml preset --corner CORNER``, run by hand)
    :header-rows: 1
@@ -550,50 +570,57 @@ is taken as noiseless.
      - ff
    * - R3
      - 2.38
-     - 2.46
-     - 2.12
+     - 2.65
+     - 1.90
    * - R1
      - 1.55
-     - 1.57
-     - 1.40
+     - 1.67
+     - 1.25
    * - tail mirror
-     - 1.56
-     - 1.50
-     - 1.44
+     - 1.55
+     - 1.72
+     - 1.29
    * - ring PMOS devices
-     - 1.49
-     - 1.85
-     - 1.26
+     - 1.48
+     - 1.83
+     - 1.16
    * - pump
      - 1.29
-     - 1.28
-     - 1.11
+     - 1.35
+     - 1.06
    * - floor current's filter resistor
-     - 1.01
-     - 0.85
-     - 1.11
+     - 1.02
+     - 0.71
+     - 1.04
    * - V-to-I
      - 0.97
-     - 1.04
-     - 0.85
+     - 1.13
+     - 0.76
    * - floor current device
-     - 0.94
-     - 1.06
-     - 0.82
+     - 0.95
+     - 1.00
+     - 0.77
    * - ring NMOS devices
-     - 0.75
-     - 1.11
-     - 0.60
+     - 0.74
+     - 1.05
+     - 0.56
+   * - floor reference and floor mix
+     - 0.10
+     - 0.09
+     - 0.10
    * - bank, bias, dividers and detector, buffer, others
-     - 0.26
-     - 0.31
-     - 0.22
+     - 0.16
+     - 0.23
+     - 0.12
    * - total, root sum of squares
      - 4.22
-     - 4.48
-     - 3.79
+     - 4.68
+     - 3.45
 
-The total meets the 5 ps row at every corner and misses the 4 ps stretch row at tt and ss. The first cut's floor
+The total meets the 5 ps row at every corner and misses the 4 ps stretch row at tt and ss. At ss the floor falls
+when hot, so Kvco at 4 GHz rose from 4.99 to 5.65 GHz/V with the floor reference (5.50 GHz/V at the model's point),
+and the filter and tail terms rose with it (4.48 ps before). The reference and the mix add under 0.1 ps, because their
+noise reaches the ring only through the 40 kHz filter. The first cut's floor
 filter (a 32 MHz pole) put about 17 ps of estimate into the floor path alone. The phase noise by source at tt is
 plotted in ``doc/plots/phase_noise_tt.png`` (``benches/plot_noise.py`` on the spectra of the model bench's run at tt).
 The time-domain cross-check with seeded noise sources was not run.
@@ -602,9 +629,11 @@ Control logic
 -------------
 
 The control logic (``rtl/``, described in ``doc/logic.rst``) runs on the reference. Its self-checking bench closes the
-loop around the real-number models with the typical parameter set and runs 22 cases, among them a target beyond band
+loop around the real-number models with the typical parameter set and runs 24 cases, among them a target beyond band
 15 where calibration cannot succeed. It ends with no failure, and the Icarus reset test with no unknown output
-(``signoff sim signoff/skovel.toml logic``, 102 to 164 CPU s). Every module passes Verilator's lint with every warning
+(``signoff sim signoff/skovel.toml logic``, 99 CPU s in the CI run). Two of the 24 cases run a full step calibration of
+the monitor (65,535 cycles in the maximal-length order, with the driven codes compared with the readout's own order)
+and its clip, refusal and loss-of-lock exits. Every module passes Verilator's lint with every warning
 on, compiles in Icarus and synthesises in Yosys (``make rtl``).
 
 Real-number models
@@ -618,23 +647,28 @@ network. The oscillator interpolates its tuning table linearly in vctrl. A rail 
 to 10 or a supply outside 0.665 to 0.735 V stops a run. vctrl outside [0.2, vdd - 0.2] V while LOCKED, or outside
 the fitted table, is reported as a warning, because the band drift case must pass through it.
 
-.. list-table:: band drift case in the model (``make cold-start``), tuning table shifted by the band 8 vctrl movement at tt
+.. list-table:: band drift case in the model (``benches/cold_start.py --drift --corner C``), each corner's parameters shifted by that corner's fixed-band vctrl movement
    :header-rows: 1
 
    * - move after lock, without a new search
-     - vctrl at lock, V
-     - vctrl at the end, V
+     - tt, vctrl at lock and at the end, V
+     - ss
+     - ff (N = 14 to 20)
    * - 0 °C and 0.665 V to 100 °C and 0.735 V
-     - 0.324 to 0.379
-     - 0.134 to 0.189
+     - 0.333 to 0.368, 0.315 to 0.350
+     - 0.298 to 0.352, 0.281 to 0.334
+     - 0.373 to 0.393, 0.359 to 0.379
    * - 100 °C and 0.735 V to 0 °C and 0.665 V
-     - 0.329 to 0.378
-     - 0.519 to 0.585
+     - 0.328 to 0.376, 0.346 to 0.394
+     - 0.299 to 0.363, 0.317 to 0.382
+     - 0.359 to 0.379, 0.373 to 0.393
 
-vctrl leaves the window at every N in both directions, so the frequency's temperature coefficient must be cut. The
-shift uses the band 8 figures at tt (vdd -5 % +8 mV, +5 % -7 mV, 100 °C -135 mV, 0 °C +40 mV) for every band. LOCKED
-holds in the model, which is optimistic, because below 0.2 V the model extends the table linearly while the V-to-I
-gain of the circuit falls.
+vctrl stays inside [0.2, vdd - 0.2] V at every N and corner run. The shifts are the osc bench's vctrl for 4 GHz at
+0 °C and 0.665 V and at 100 °C and 0.735 V, less its value at the corner's own conditions (tt +10.4 and -7.5 mV, ss
++0.5 and -17.5 mV, ff +20.7 and +7.0 mV), applied to every band. The ss and ff parameters came from model bench runs
+at those corners with the band search's earlier limit of 64 ± 4, under which N = 12 at ff failed in the search, so
+that ratio has no drift case. With the cell before the floor reference the same case left the window at every N in
+both directions (vctrl ending at 0.134 to 0.189 V and 0.519 to 0.585 V at tt).
 
 Jitter monitor
 --------------
@@ -686,21 +720,21 @@ occupied bins beside it.
      - ss
      - ff
    * - reading less 20 ps, ps
-     - -2.59
-     - -3.15
-     - -0.80
+     - -3.58
+     - -2.86
+     - -1.66
    * - reading, ps
-     - 17.41
-     - 16.85
-     - 19.20
+     - 16.42
+     - 17.14
+     - 18.34
    * - step from the in-place calibration, ps
-     - 2.587
-     - 3.193
-     - 2.310
+     - 2.531
+     - 3.253
+     - 2.207
    * - step measured directly, ps
-     - 2.902
-     - 3.596
-     - 2.385
+     - 2.957
+     - 3.633
+     - 2.364
    * - freeze code (predicted)
      - 31 (31)
      - 24 (24)
@@ -710,18 +744,20 @@ occupied bins beside it.
      - 10.63, 11.30
      - 6.92, 6.92
    * - span of occupied bins
-     - 7
+     - 6
      - 6
      - 8
-   * - transistors, Newton iterations of the whole bench
-     - 1,696, 77,491
-     - 1,696, 93,119
-     - 1,696, 78,038
+   * - transistors, CPU seconds of the bench (CI run)
+     - 1,696, 1,523
+     - 1,696, 1,790
+     - 1,696, 1,540
 
 The step is calibrated in place as s = T/(k r + m - 1/2), with r the rise of the mean bin from code k to code k - 1
 and m the mean bin at code k. r is right only when both codes see the same distribution of periods. The logic
 therefore takes the code of each of 65,535 calibration cycles from a 16-bit maximal-length sequence, which no
-modulation rate follows (``monitor_readout.calibration_order`` and ``calibrate_sums``). On an ideal line with 1 ps rms
+modulation rate follows (``monitor_readout.calibration_order`` and ``calibrate_sums``). The state machine runs it when
+MON_CTRL[4] CAL is written and leaves the two sums in CAL_UPPER and CAL_LOWER and the code in CAL_CODE
+(``doc/logic.rst``). On an ideal line with 1 ps rms
 of period jitter its step error stays within 1.5 % at every rate tried, where an order that alternates every cycle is
 12.5 % off at 0.4999 of the reference and two fixed blocks are 11.7 % off at 1.0002 of it. The gate cannot give a
 modulation-free interval from one edge, because the stop flop takes the start level only at a later edge of the same
@@ -815,7 +851,8 @@ Run time
 
 A BSIM-CMG device costs about 7 to 9 µs an iteration here. The CPU seconds below were read from the operating system
 for each bench's simulations in the whole ``.ci/run`` on a clean clone, on 8 cores with the benches running side by
-side, which raises the CPU time of each by up to a third against an idle machine.
+side, which raised the CPU time of each by 30 to 60 % against hand runs of the same benches with fewer runs beside
+them (loop at ss 977 against 672, osc at tt 197 against 122).
 
 .. list-table:: CPU seconds of each bench in the whole CI run
    :header-rows: 1
@@ -824,57 +861,57 @@ side, which raises the CPU time of each by up to a third against an idle machine
      - tt
      - ss
      - ff
-   * - osc
-     - 99
-     - 94
-     - 103
-   * - supply
-     - 71
-     - 67
-     - 71
+   * - osc, and again at wire = 2
+     - 197, 154
+     - 183, 152
+     - 188, 154
+   * - supply, and again under the floor filter fault
+     - 110, 113
+     - 102, 104
+     - 115, 130
    * - spur
-     - 150
-     - 151
-     - 241
-   * - model
-     - 240
-     - 223
-     - 240
-   * - model again, under the filter fault
-     - 262
-     - 241
-     - 284
+     - 218
+     - 233
+     - 258
+   * - model, and again under the loop filter fault
+     - 319, 345
+     - 325, 332
+     - 349, 307
    * - loop (tt one run; ss and ff two-run form)
-     - 1,360
-     - 1,084
-     - 1,087
+     - 1,381
+     - 977
+     - 1,027
    * - monitor
-     - 1,361
-     - 1,635
-     - 1,392
+     - 1,523
+     - 1,790
+     - 1,540
    * - power
-     - 982
+     - 795
+     -
+     -
+   * - mismatch
+     - 726
      -
      -
    * - logic, and again under the logic fault
-     - 95, 84
+     - 99, 144
      -
      -
 
-That run took 196.2 CPU minutes and 34 minutes of wall time on 8 cores, with the faults, the unit tests and the
-logic build, against 434 CPU minutes before the cut. A second clean-clone run of the same benches (with the d_cosim
-check added, about 20 CPU s) took 226.1 CPU minutes and 40 minutes of wall time, every bench 10 to 25 % dearer with the
-same figures, so the CPU time of a bench varies that much with the machine's load. The whole run is therefore at the
-200 CPU minutes that a 2-core machine allows in CI's 120 minutes, not safely under it. This is listed in
-``signoff/pending`` (ci_run_time). The monitor and the loop together take 60 % of it. A study of the monitor's step ran
-beside the last ten minutes of the first run.
+That run took 243.4 CPU minutes and 46 minutes of wall time on 8 cores, with the faults, the unit tests and the logic
+build. Two earlier runs, before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and
+the third fault were added, took 196.2 and 226.1 CPU minutes. The whole run is above the 200 CPU minutes that a 2-core
+machine allows in CI's 120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop
+together take half of it.
 
-The cut came from the oscillator runs at a 2 ps step with source stepping in place of gmin stepping and a band search
-by bisection, three points a band in the osc bench, the monitor's samples run one at a time from a ready state of
-their code pair, the settling run at a 10 ps maximum step with a tight truncation tolerance, the power run stopped
-after its two measured cycles, and tighter current and charge tolerances in the model bench's Vernier run. No row
-moved by more than its numerical error, except the monitor at ss (one bin of one sample, -3.04 to -3.15 ps) and the
-model's lock time at tt for N = 18 (one detection window, 2.08 to 2.21 µs).
+Since those runs, the loop's warm-up takes its trim from the restart's fb rate with one open-loop check, the power
+run starts from a power-up with the ring held still and a shorter restart, the model bench's oscillator table runs at
+2.5 ps with 21 kicks and source stepping in its noise decks, the spur search takes its first step from the measured up
+current, and the fixed-band oscillator runs aim their second step with Kvco. Against the first cut (434 CPU minutes)
+the earlier cut came from the oscillator runs at a 2 ps step with source stepping and a band search by bisection,
+three points a band in the osc bench, the monitor's samples run one at a time from a ready state of their code pair,
+the settling run at a 10 ps maximum step with a tight truncation tolerance, the power run stopped after its two
+measured cycles, and tighter tolerances in the model bench's Vernier run.
 
 Power
 -----
@@ -890,8 +927,8 @@ Power
      - 0.561
    * - band, pump code, vctrl
      - 8, 6, 0.360 V
-   * - transistors, CPU seconds of the power run and of the whole bench
-     - 1,906, 451, 594
+   * - transistors, CPU seconds of the power run and of the whole bench (CI run)
+     - 1,906, 558, 795
 
 The run starts from a 2 ns power-up at a 20 ps step with p1 held at 0 V and a 12 ns restart of the loop, and vctrl is
 trimmed on the restart's fb rate. The ref buffer's delay is read behind fb in the restart. The loop then runs on to
@@ -912,7 +949,7 @@ runs the oscillator bench at ``wire = 2`` at every corner (``make osc-wire2``). 
 configuration at ``wire = 2``. It has not been run, so the loop, power and monitor rows at ``wire = 2`` are not known.
 The mismatch bench stops at ``wire = 2``, because its seeded copies of the Vernier line do not scale their wire loads.
 
-.. list-table:: how the rows move at wire = 2 (wire = 1 to wire = 2); osc from the CI run, the others from hand runs of the same benches with the cell before the floor reference
+.. list-table:: how the rows move at wire = 2 (wire = 1 to wire = 2); osc from the CI run (make osc-wire2) against the sign-off's osc bench, the others from hand runs of the same benches with the cell before the floor reference
    :header-rows: 1
 
    * - row (bench)
@@ -920,17 +957,21 @@ The mismatch bench stops at ``wire = 2``, because its seeded copies of the Verni
      - ss
      - ff
    * - range_low, GHz (osc)
-     - OSC_W2_FMIN
-     - 
-     - 
+     - 1.910 to 1.908
+     - 1.420 to 1.419
+     - 2.649 to 2.647
    * - range_high, GHz (osc)
-     - OSC_W2_FMAX
-     - 
-     - 
+     - 8.756 to 8.735
+     - 6.356 to 6.339
+     - 11.821 to 11.795
    * - band_overlap, % (osc)
-     - OSC_W2_OVL
-     - 
-     - 
+     - 74.1 to 74.1
+     - 70.3 to 70.3
+     - 77.9 to 77.9
+   * - band and vctrl for 4 GHz (osc)
+     - 8, 0.358 V to 8, 0.359 V
+     - 11, 0.366 V to 12, 0.300 V
+     - 3, 0.372 V to 3, 0.373 V
    * - supply_jitter, ps (supply)
      - 4.817 to 4.840
      - 5.558 to 5.630
@@ -1056,7 +1097,95 @@ Vernier stage delays of one launch with start 50 ps ahead of stop, each bit take
 the gap at its cell, with the end-point step, so the sense flops' own offsets are not in it. The coarse unit spread is
 each of the 64 units' deviation from its own nominal delay along the start path.
 
-MISMATCH_TABLE
+.. list-table:: mismatch bench at tt, seeds 101 to 108 (``signoff sim signoff/skovel.toml mismatch --corner tt``)
+   :header-rows: 1
+
+   * - seed
+     - spur, dBc
+     - ripple, µV
+     - drift left, µV a cycle
+     - static offset, ps
+     - pump up/down mismatch, %
+     - DNL from stage delays, step
+     - Vernier step, ps
+     - coarse unit mean, ps
+   * - 101
+     - -100.56
+     - 0.78
+     - 0.042
+     - -7.49
+     - 1.632
+     - 0.204
+     - 2.845
+     - 8.031
+   * - 102
+     - -105.32
+     - 0.45
+     - 0.026
+     - 0.40
+     - -0.571
+     - 0.423
+     - 2.462
+     - 8.032
+   * - 103
+     - -105.45
+     - 0.45
+     - 0.028
+     - -2.58
+     - 0.441
+     - 0.396
+     - 2.877
+     - 8.037
+   * - 104
+     - -98.79
+     - 0.96
+     - -0.037
+     - -4.86
+     - 0.267
+     - 0.384
+     - 2.555
+     - 8.055
+   * - 105
+     - -105.02
+     - 0.47
+     - -0.003
+     - -5.92
+     - 0.878
+     - 0.366
+     - 2.587
+     - 8.054
+   * - 106
+     - -97.10
+     - 1.17
+     - -0.046
+     - -6.30
+     - 0.410
+     - 0.318
+     - 2.698
+     - 8.062
+   * - 107
+     - -98.01
+     - 1.05
+     - 0.057
+     - -2.71
+     - 0.095
+     - 0.315
+     - 2.621
+     - 8.021
+   * - 108
+     - -101.68
+     - 0.69
+     - -0.065
+     - -7.00
+     - 1.515
+     - 0.371
+     - 2.940
+     - 8.037
+
+The worst spur is -97.10 dBc (seed 106) against the -32 dBc row, and the worst DNL 0.423 step (seed 102) against the
+0.5 step stretch row. Without mismatch the DNL reads 0.333 step, all from the short first cell (vernier_first_step).
+Over the seeds the pump's up/down mismatch is 0.90 % rms and 1.63 % at worst, and the coarse unit (8.03 ps nominal)
+spreads by 0.137 ps (1.7 %) rms and 0.447 ps (5.8 %) at worst. The bench took 726 CPU seconds in the CI run.
 
 Not measured yet
 ----------------

@@ -443,6 +443,51 @@ Device bypass
    ngspice's bypass option left a monitor sample run's Newton iterations (1,293), its run time and its output
    unchanged, so it gives no saving with the kit's OSDI devices.
 
+Mismatch bench
+--------------
+
+One offset for every instance
+   A delvtrand on a device line of a shared subcircuit would give every instance the same offset. The bench writes
+   one copy of each subcircuit per instance.
+
+Replica amplifier at the nominal offset
+   Holding every node at the nominal power-up would start the replica amplifier away from the seed's own offset (seed
+   101's dump node settles 35 mV above vc), to slew through the lock run. The pump's and bias's nodes are left to the
+   restart's operating point.
+
+Stage delay depends on the leading edge
+   In a 21 ps launch the stage step rose from 2.7 to 3.5 ps along the cells where stop leads, so a one-launch DNL
+   depends on the launch. The bench launches 50 ps, so start leads at every cell.
+
+Threshold search too slow
+   A bisection of every bit's threshold on the whole line took about 5 CPU s a 500 ps slot, some 300 CPU s a seed. The
+   DNL is formed from the stage delays, and the sense flops' offsets are still open (mismatch_dnl_flops).
+
+Spur set by the drift left at balance
+   Near balance the vctrl ripple grows by about 5 uV at tt and 6 uV at ff for each uV a cycle of drift on the series
+   node, against 0.5 to 1.2 uV at zero drift. Within the spur bench's 0.5 uV tolerance, seed 104 read -91.72 dBc at
+   -0.37 uV a cycle and -98.06 dBc at -0.04. The mismatch bench stops at 0.1 uV a cycle, and the spur bench's
+   tolerance is listed (spur_drift_tolerance).
+
+Mismatch bench cost
+   Two to three lock runs a seed of 33 ns at 1 ps (about 68,000 Newton iterations each) took most of 1,281 CPU s. A
+   first offset predicted from the pump mismatch missed by up to 2.8 ps. A 3.1 ns probe (about 7,300 iterations) now
+   finds the balance within 0.09 ps, and one 11 ns lock run (about 23,000 iterations) measures it.
+
+First probe pulse from the idle pump
+   The first pulse after the operating point leaves up to 1.6 aC (0.15 ps) more than a pulse in lock, so it is
+   dropped. Later pulses 1 ns apart match the lock runs within 0.05 aC. At 0.5 ns apart a pulse left 1.74 aC against
+   2.39 aC.
+
+Probe reaching past its pulses
+   Pulses at -6 and -2 ps put seed 102 at +0.59 ps against +0.36 ps, while zeros between the pulses came within
+   0.08 ps. An estimate more than 3 ps from the centre is now probed again around itself.
+
+Coarse line start at 0.4 ns
+   From uic one octet's inner node had not settled low 0.4 ns after the supply ramp, so the line runs start their
+   edge at 0.6 ns. With the default abstol and chgtol the run took 16,689 iterations, against 4,899 with 1e-10 and
+   1e-16, for the same unit delays.
+
 Closed loop
 -----------
 
@@ -673,6 +718,14 @@ Pump on during the band search
    The pump ran the band's code while the preset held vc, and its current through the 4.3 kOhm preset path moved vc
    between 0.320 and 0.396 V in the model at tt, which shifted the search's counts by up to 2. The logic now drives
    pump code 0 while preset is high.
+
+A keyword as a name
+   ``bins`` is a SystemVerilog keyword, and Icarus gave a syntax error on it as a variable name in the logic bench.
+   It was renamed.
+
+Constant selects in the read mux
+   Icarus printed "sorry: constant selects in always_* processes" for part-selects of the 19-bit calibration sums in
+   the register block's read mux. The sums are split into halves by continuous assigns.
 
 Co-simulation
 -------------

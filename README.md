@@ -9,8 +9,9 @@ subcircuit simulated in ngspice 45, the control logic is synthesisable SystemVer
 real-number model fitted at each corner. This is a pre-layout design, so every transistor figure below comes from the
 schematic, and the lock time, bandwidth, phase margin and random jitter come from the model.
 
-The OpenROAD flow of the logic, the mismatch run, the doubled wire loads and the corner crossings are not built yet,
-and the sign-off verdict is SIGNOFF OPEN (see `signoff/pending`).
+The OpenROAD flow of the logic and the layout step's fault are not built yet, the whole configuration has not been run
+at doubled wire loads, and the corner crossings have not been run with the present oscillator cell, so the sign-off
+verdict is SIGNOFF OPEN (see `signoff/pending`).
 
 ## Block diagram
 
@@ -37,7 +38,7 @@ and the sign-off verdict is SIGNOFF OPEN (see `signoff/pending`).
 | `pfd` | tri-state detector from static flops and a NAND reset | 54 |
 | `cp` | current-steering pump, replica amplifier on the dump node, Icp = 2 µA × code | 43 |
 | `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 20 k and C3 48.9 f, switched vdd/2 preset | 6 |
-| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current behind a 40 kHz gate filter | 40 |
+| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current from a VGS/R reference and a bias copy behind a 40 kHz gate filter | 51 |
 | `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
 | `div2` | TSPC divide-by-2 | 13 |
 | `divm` | synchronous down-counter, M = 6 to 10, retimed output | 112 |
@@ -56,22 +57,26 @@ The limits are the specification's, except the two marked as the loop bench's ow
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | ≤ 3.0 | 1.888 | 1.711 | 2.435 | schematic, osc |
-| highest frequency, GHz | ≥ 5.0 | 8.711 | 6.922 | 11.425 | schematic, osc |
-| adjacent band overlap, % | ≥ 10 | 74.4 | 65.7 | 79.4 | schematic, osc |
-| supply-induced jitter, ps TIE pp | ≤ 25 | 4.82 | 5.56 | 5.34 | schematic, supply |
-| reference spur, dBc | ≤ -32 | -94.93 | -80.33 | -104.03 | schematic, spur |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.860 | 5.695 | 1.034 | schematic, loop (one run at tt, settling run at ss and ff) |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.678 | 0.413 | 0.654 | schematic, loop (same runs) |
+| lowest frequency, GHz | ≤ 3.0 | 1.910 | 1.420 | 2.649 | schematic, osc |
+| highest frequency, GHz | ≥ 5.0 | 8.756 | 6.356 | 11.821 | schematic, osc |
+| adjacent band overlap, % | ≥ 10 | 74.1 | 70.3 | 77.9 | schematic, osc |
+| lowest and highest frequency at doubled wire loads, GHz | ≤ 3.0, ≥ 5.0 | 1.908, 8.735 | 1.419, 6.339 | 2.647, 11.795 | schematic, osc at wire = 2 |
+| vctrl for 4 GHz in a fixed band, 0 to 100 °C, mV | (window [0.2, vdd - 0.2] V) | +0.1 | -0.5 | +6.9 | schematic, osc |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 4.78 | 5.18 | 5.40 | schematic, supply |
+| reference spur, dBc | ≤ -32 | -99.29 | -79.72 | -96.33 | schematic, spur |
+| reference spur under mismatch, worst of seeds 101 to 108, dBc | ≤ -32 | -97.10 | | | schematic, mismatch |
+| Vernier DNL under mismatch, worst of seeds 101 to 108, step | ≤ 0.5 (stretch) | 0.423 (stage delays only) | | | schematic, mismatch |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.469 | 4.958 | 1.755 | schematic, loop (one run at tt, settling run at ss and ff) |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.439 | 0.259 | 0.227 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
-| lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 5 | 0 of 9 | schematic, loop (transistor run) |
-| model against transistors, phase-step response, % of the step | ≤ 20 | 10.77 | 14.94 | 10.39 | model and schematic, loop |
-| lock time from cold start, worst N, µs | ≤ 3 | 2.21 | 2.08 | 2.21 | model, model |
-| closed-loop bandwidth over N, MHz | 4 to 20 | 11.04 to 11.68 | 10.17 to 11.71 | 10.51 to 17.88 | model, model |
-| phase margin, degrees | ≥ 50 | 61.0 | 59.9 | 58.7 | model, model |
-| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.48 | 3.79 | model and noise budget, model |
-| monitor reading less 20 ps, ps | ±4 | -2.59 | -3.15 | -0.80 | schematic, monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.558 | | | schematic, power |
+| lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 4 | 0 of 4 | schematic, loop (transistor run) |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 16.06 | 17.87 | 16.26 | model and schematic, loop |
+| lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
+| closed-loop bandwidth over N, MHz | 4 to 20 | 10.85 to 11.53 | 12.24 to 14.50 | 10.07 to 16.40 | model, model |
+| phase margin, degrees | ≥ 50 | 61.1 | 57.4 | 59.3 | model, model |
+| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.68 | 3.45 | model and noise budget, model |
+| monitor reading less 20 ps, ps | ±4 | -3.58 | -2.86 | -1.66 | schematic, monitor |
+| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.626 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 
 The model rows hold at every N = 12 to 20, and the table
@@ -102,17 +107,20 @@ The typical closed-loop lock, every block as transistors:
     make sim BENCH=loop CORNER=tt
 
 The tests, as CI runs them (unit tests of the measurement code and the models, the logic's lint, compile and
-synthesis, the monitor state machine under d_cosim, then the whole sign-off):
+synthesis, the monitor state machine under d_cosim, the oscillator bench at doubled wire loads at every corner, then
+the whole sign-off):
 
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (196 and 226 CPU minutes, 34 and 40 minutes of wall time on 8 cores in the last two runs, against
-the 200 CPU minutes that a 2-core machine allows within CI's two hours). The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (243 CPU minutes and 46 minutes of wall time on 8 cores in the last run, above the 200 CPU minutes
+that a 2-core machine allows within CI's two hours, which is listed as ci_run_time). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
-`make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`.
+`make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`, the whole configuration at doubled wire
+loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`) and the monitor at the
+modulation rates 5/11 and 4/13 (`make monitor-rates CORNER=tt`).
 
 ## Layout of the tree
 
