@@ -899,7 +899,8 @@ them (loop at ss 977 against 672, osc at tt 197 against 122).
      -
 
 That run took 243.4 CPU minutes and 46 minutes of wall time on 8 cores, with the faults, the unit tests and the logic
-build. Two earlier runs, before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and
+build, and a second clean-clone run of the same code (documents changed only) took 214.4 CPU minutes and 40 minutes
+with the same figures. Two earlier runs, before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and
 the third fault were added, took 196.2 and 226.1 CPU minutes. The whole run is above the 200 CPU minutes that a 2-core
 machine allows in CI's 120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop
 together take half of it.

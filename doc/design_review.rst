@@ -222,7 +222,8 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - The CPU total printed by ``.ci/run`` on a clean clone: 196.2 and then 226.1 CPU minutes for the same benches
        (434 before), 34 and 40 minutes of wall time on 8 cores. The loop's and power's warm-ups and the model bench
        were cut further, but the mismatch bench, the fixed-band oscillator runs, the oscillator at doubled wire
-       loads and a third fault were added, and the last run took 243.4 CPU minutes and 46 minutes of wall time.
+       loads and a third fault were added, and the last two runs took 243.4 and 214.4 CPU minutes (46 and 40 minutes of
+       wall time).
        Open (ci_run_time). The monitor's 2.5 ps step was found not converged on the way and is listed
        (monitor_step_error).
    * - F6
