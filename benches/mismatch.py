@@ -459,7 +459,7 @@ def replace_line(text, pattern, line):
 
 
 def probe_clock(offsets):
-    """One rising edge a probe spacing from the lead on, each moved by its offset."""
+    """One rising edge every probe spacing after PROBE_LEAD, each moved by its offset."""
     points = ["0 0"]
     for index, offset in enumerate(offsets):
         rise = PROBE_LEAD + index * PROBE_SPACING + offset

@@ -27,15 +27,15 @@ Nfeed ca cp vdd vdd pmos_lvt nfin=10 l=84n ; equal to nsupply
 * reference start-up
 * ca sits at 0.26 V or more while the reference runs, so start stays under 41 mV then
 Nstartpull start ca vdd vdd pmos_rvt nfin=1 l=84n ; weak, so start falls once ca is up
-Nstartsense start ca vss vss nmos_slvt nfin=4 l=84n
+Nstartsense start ca vss vss nmos_slvt nfin=4 l=84n ; four times nstartpull, so start falls well below a threshold
 Nstartkick cp start vss vss nmos_lvt nfin=2 l=84n ; pulls the pmos gates down until the loop conducts
 
 * floor mix, 7 bias units and 31 reference units
 * the share sets the temperature coefficient: with 7 of 38, vctrl for 4 GHz moves under 7 mV from 0 to 100 C
-Nsumbias nsum pbias vdd vdd pmos_lvt nfin=7 l=84n
-Nsumref nsum cp vdd vdd pmos_lvt nfin=31 l=84n
+Nsumbias nsum pbias vdd vdd pmos_lvt nfin=7 l=84n ; 7 of 38 units, the bias share that sets the temperature balance
+Nsumref nsum cp vdd vdd pmos_lvt nfin=31 l=84n ; 31 of 38 units from the reference
 Nsumdiode nsum nsum vss vss nmos_lvt nfin=38 l=84n ; 1 uA a fin
-Nsumcopy pmix nsum vss vss nmos_lvt nfin=38 l=84n
+Nsumcopy pmix nsum vss vss nmos_lvt nfin=38 l=84n ; equal to nsumdiode
 Nmix pmix pmix vdd vdd pmos_lvt nfin=38 l=84n ; a tenth of nfix
 
 * fast settle after power-up
@@ -49,11 +49,11 @@ Nrn ready fast vss vss nmos_lvt nfin=1 l=84n ; minimum, drives one gate
 Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives one gate
 * the copy is switched at its gate, so no device sits in series with it and its drain matches nsumcopy's
 Nfastpass fg fast nsum vss nmos_lvt nfin=2 l=84n ; lvt and small, so it leaks little from nsum once off
-Nfastoff fg ready vss vss nmos_lvt nfin=2 l=84n
+Nfastoff fg ready vss vss nmos_lvt nfin=2 l=84n ; as nfastpass, only holds the copy's gate low
 Nfastsink rep fg vss vss nmos_lvt nfin=190 l=84n ; five times nsumcopy
 * nfastdiode has one fin over five times nmix, so rep sits about 0.3 mV above pmix, where gate leakage through
 * rpb holds pf once the copy is off; exactly five times left pf 0.2 to 0.5 mV below its final value
-Nfastdiode rep rep vdd vdd pmos_lvt nfin=191 l=84n
+Nfastdiode rep rep vdd vdd pmos_lvt nfin=191 l=84n ; one fin over five times nmix, see above
 Nsw pf fast rep vss nmos_slvt nfin=32 l=21n ; wide for a fast settle, then held off by a negative gate-source voltage
 
 Cring vring vss {200f*cap_scale} ; holds the ring supply through a cycle
