@@ -146,7 +146,7 @@ Vdiv2 vdd_div2 0 {ramp}
 Vdivm vdd_divm 0 {ramp}
 
 Xbias pbias nbias vdd_bias 0 bias
-Xvco vctrl {band} pbias p1 p2 p3 vdd 0 vco wire={wire:g}
+Xvco vctrl {band} pbias 0 p1 p2 p3 vdd 0 vco wire={wire:g}
 Xbuf p1 p2 p3 out clk mon vdd 0 buf
 Cout out 0 20f
 Cmon mon 0 1f

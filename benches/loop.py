@@ -31,7 +31,7 @@ SETTLED_PS = 10.0
 OPEN_CYCLES = 4
 FIRST_EDGE = 0.4e-9
 # warm-up: a power-up from a supply ramp, then a restart whose operating point settles the bias, the
-# oscillator's own bias and timer, the pump and the filter, so the floor current's 4 us gate filter starts
+# oscillator's own bias and floor, the pump and the filter, so the floor current's 4 us gate filter starts
 # where it would be long after power-up
 POWER_UP = 10e-9
 POWER_UP_STEP = 1e-12
@@ -222,9 +222,12 @@ def deck(title, workdir, models, params, band, code, source, hold, start, contro
     # codes tied to the rails, because a source on a gate-only net stalls the time step
     codes = " ".join("vdd" if value else "0" for value in bits(band) + bits(code) + bits(RATIO))
     supply = "PWL(0 0 200p {vdd})" if ramp else "{vdd}"
+    # the logic holds the floor's fast settle through reset, so a power-up has it high; a run from an
+    # operating point is past the preset, where it is low
+    settle = "vdd" if ramp else "0"
     lines += [f"vdd vdd 0 {supply}", source,
               "xref 0 vdd src ref BUFx2_ASAP7_75t_R",
-              f"xloop ref {codes} 0 vdd out fb vctrl mon vdd 0 skovel_loop wire={wire:g}",
+              f"xloop ref {codes} 0 vdd {settle} out fb vctrl mon vdd 0 skovel_loop wire={wire:g}",
               "cout out 0 20f",
               "* monitor tap load, one inverter",
               "Nmonn monx mon 0 0 nmos_lvt nfin=2",

@@ -20,6 +20,7 @@ import cold_start
 import divider
 import preset
 import pump
+import ramp
 import ring
 import vernier
 import waves
@@ -492,7 +493,7 @@ def divider_delay(workdir):
 # oscillator start
 def start_deck(band, vctrl, wire=1.0):
     body = ring.netlist_body(wire).splitlines()
-    body = [line for line in body if not line.startswith((".ic", "vsup", "vbias", "vhold", "vb"))]
+    body = [line for line in body if not line.startswith((".ic", "vsup", "vbias", "vhold", "vb", "vsettle"))]
     bits = dict(zip((3, 2, 1, 0), ring.bits(band)))
     return "\n".join([
         "* oscillator start from a supply ramp",
@@ -500,6 +501,8 @@ def start_deck(band, vctrl, wire=1.0):
         "vsup vdd 0 pwl(0 0 200p {vdd})",
         "vbias vddb 0 pwl(0 0 200p {vdd})",
         f"vhold vctrl 0 pwl(0 0 200p {vctrl:.6g})",
+        "* the logic holds the floor's fast settle through reset and the start of the preset",
+        "vsettle settle 0 pwl(0 0 200p {vdd})",
         *(f"vb{bit} band{bit} 0 pwl(0 0 200p {{vdd*{value}}})" for bit, value in bits.items()),
         ".control",
         "set wr_singlescale",
@@ -747,6 +750,7 @@ def characterise(workdir, wire=1.0, whole_line=False):
     middle_band = BANDS // 2
     ring_start = vco_start(os.path.join(workdir, "vcostart"), middle_band, held["preset_v"],
                            curve_frequency(levels, freq[middle_band], held["preset_v"]), wire)
+    floor = ramp.release_floor(os.path.join(workdir, "floor"), wire)
     step, offset = vernier_step(os.path.join(workdir, "vernier"), wire=wire)
     notes = []
     if whole_line:
@@ -767,7 +771,8 @@ def characterise(workdir, wire=1.0, whole_line=False):
                   preset_v=held["preset_v"], preset_settle_s=passives["c1"] / to_series, preset_r=1 / to_vc,
                   preset_step_v=held["step"], div_delay_s=div_delay, buf_delay_s=buf_delay, bias_start_s=started,
                   coarse_unit_s=unit_delay, coarse_offset_s=line_offset, vernier_step_s=step,
-                  vernier_offset_s=offset, gate_skew_s=skew)
+                  vernier_offset_s=offset, gate_skew_s=skew, floor_freq_error=floor["freq_error"],
+                  floor_tau_s=floor["tau_s"])
     params["preset_settle_time_s"] = held["settle"]
     write_params(os.path.join(workdir, "params.txt"), params, parameter_names(), header_lines(notes))
     return params
@@ -858,6 +863,8 @@ def print_block_figures(params):
     print(f"vco_start_ns = {params['vco_start_s'] * 1e9:.2f}")
     print(f"preset_v = {params['preset_v']:.5f}")
     print(f"preset_settle_ns = {params['preset_settle_time_s'] * 1e9:.2f}")
+    print(f"floor_freq_error_pct = {params['floor_freq_error'] * 100:.4f}")
+    print(f"floor_tau_us = {params['floor_tau_s'] * 1e6:.3f}")
     print(f"preset_step_mv = {params['preset_step_v'] * 1e3:.4f}")
     print(f"preset_c1_tau_ns = {params['preset_settle_s'] * 1e9:.2f}")
     print(f"preset_r_kohm = {params['preset_r'] / 1e3:.3f}")

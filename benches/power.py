@@ -80,7 +80,7 @@ def deck(workdir, band, code, held, ref_source, refb_source, stop, step, wire):
              "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}", ref_source, refb_source,
              "xref 0 bench src ref BUFx2_ASAP7_75t_R", "xrefb 0 bench srcb refb BUFx2_ASAP7_75t_R",
              "* monitor idle: disarmed and held clear, internal clock selected, code zero",
-             f"xip ref refb {codes} 0 vdd 0 0 0 vdd 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
+             f"xip ref refb {codes} 0 vdd 0 0 0 0 vdd 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
              "cout out 0 20f",
              "* every ip node is held at its warm-up or power-up voltage in the operating point",
              "* uic is avoided, because the device charges then start from zero and the ring restarts slow",

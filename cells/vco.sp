@@ -1,4 +1,4 @@
-.subckt vco vctrl band3 band2 band1 band0 pbias p1 p2 p3 vdd vss params: wire=1
+.subckt vco vctrl band3 band2 band1 band0 pbias settle p1 p2 p3 vdd vss params: wire=1
 
 * v-to-i, degenerated so its gain spreads less over corners than a bare device
 Nvi pg vctrl vs vss nmos_slvt nfin=40 l=42n ; slvt conducts from the bottom of the window
@@ -38,15 +38,14 @@ Nsumdiode nsum nsum vss vss nmos_lvt nfin=38 l=84n ; 1 uA a fin
 Nsumcopy pmix nsum vss vss nmos_lvt nfin=38 l=84n ; equal to nsumdiode
 Nmix pmix pmix vdd vdd pmos_lvt nfin=38 l=84n ; a tenth of nfix
 
-* fast settle after power-up
-* a 4 us filter would leave the floor current wrong for microseconds after a supply ramp, so for about
-* 45 ns (0.69 rt ct) a five-fold copy of the floor mix drives pf directly; it is then switched off and draws nothing
-Rt vdd ton {650k*res_scale} ; timer, ton rises from 0 at power-up
-Ct ton vss {0.1p*cap_scale} ; 65 ns with rt, past the ring's start
-Ntn fast ton vss vss nmos_lvt nfin=1 l=84n ; two inverters give a sharp release
-Ntp fast ton vdd vdd pmos_lvt nfin=1 l=84n ; minimum, the inverters only drive small gates
-Nrn ready fast vss vss nmos_lvt nfin=1 l=84n ; minimum, drives one gate
-Nrp ready fast vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives one gate
+* fast settle
+* with a 4 us filter the floor current would take microseconds to follow a supply ramp or dip, so while the
+* logic holds settle (through reset and the start of every preset) a five-fold copy of the floor mix drives pf
+* directly; released, it is switched off and draws nothing
+Ntn ready settle vss vss nmos_lvt nfin=1 l=84n ; minimum, two inverters give a sharp local release
+Ntp ready settle vdd vdd pmos_lvt nfin=1 l=84n ; minimum, the inverters only drive small gates
+Nrn fast ready vss vss nmos_lvt nfin=1 l=84n ; minimum, drives two gates
+Nrp fast ready vdd vdd pmos_lvt nfin=1 l=84n ; minimum, drives two gates
 * the copy is switched at its gate, so no device sits in series with it and its drain matches nsumcopy's
 Nfastpass fg fast nsum vss nmos_lvt nfin=2 l=84n ; lvt and small, so it leaks little from nsum once off
 Nfastoff fg ready vss vss nmos_lvt nfin=2 l=84n ; as nfastpass, only holds the copy's gate low
@@ -122,7 +121,6 @@ Cw_cb cb vss {0.15f*cap_scale}
 Cw_cp cp vss {0.15f*cap_scale}
 Cw_start start vss {0.15f*cap_scale}
 Cw_nsum nsum vss {0.15f*cap_scale}
-Cw_ton ton vss {0.15f*cap_scale}
 Cw_fast fast vss {0.15f*cap_scale}
 Cw_ready ready vss {0.15f*cap_scale}
 Cw_fg fg vss {0.15f*cap_scale}

@@ -30,9 +30,11 @@ the start signal stays under 41 mV in operation.
 
 The floor's gate is filtered by 1 MOhm and 4 pF to vdd, a 40 kHz pole two decades below the loop bandwidth, so the
 noise of the reference, the bias cell and the resistor stays out of the ring, and the capacitor to vdd holds the
-gate-source voltage under supply ripple. For about 45 ns after power-up (32 ns at ff, 59 ns at ss) a timed five-fold
-copy of the mix drives the gate directly. The copy is switched at its gate, so no device sits in series with it, and
-it draws no current afterwards.
+gate-source voltage under supply ripple. While the logic holds ``settle`` (through reset and the first 40 cycles of
+every preset) a five-fold copy of the mix drives the gate directly, so the floor current is at its final value at
+each band search whatever the supply did before. The copy is switched at its gate, so no device sits in series with
+it, and it draws no current afterwards. An earlier cell timed the copy with a 65 ns RC on the supply, which follows
+any slower ramp (see ``doc/failures.rst``).
 
 .. list-table:: osc bench, 16 bands at vctrl 0.2 V, mid-window and vdd - 0.2 V, with all 7 points of [0.2, vdd - 0.2] V for the bands nearest 4 GHz, and the 4 GHz band over temperature and supply
    :header-rows: 1
@@ -294,7 +296,7 @@ reference cycle, as fb less ref.
 
 Each run warms up in two parts. A 10 ns power-up from a supply ramp at a 1 ps step starts the ring and the dividers,
 which have no operating point of their own. The run then restarts from an operating point that keeps the state of the
-ring, buffer, dividers and detector and solves the bias, the oscillator's own bias and power-up timer, the pump and the
+ring, buffer, dividers and detector and solves the bias, the oscillator's own bias and floor, the pump and the
 filter, so the floor current's 4 us gate filter starts where it would be long after power-up. The restart runs 20 ns
 and records fb, and vctrl is trimmed on its fb rate over the last 12 ns. One open-loop run from the restart's end
 state (four reference cycles in the one run, three in the transistor run) measures the rate again, and the closed run

@@ -240,3 +240,77 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - monitor reading unverified for most modulations
      - Show the gate with an edge swept across arm and give the own loop's margin. Not made yet.
      - Open.
+
+Review of the second landing
+----------------------------
+
+The tree after the logic, the models, the noise budget and part of the corners work was read as a design review:
+the oscillator, gate and loop netlists, the loop model, the noise budget, the monitor bench and readout, the
+sequencer, band search and monitor state machine, the datasheet and the pending list. Short runs backed four of the
+findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - G1
+     - The floor's fast settle ran from a 65 ns RC timer on the supply, which follows any ramp slower than itself.
+       At ss and 100 °C after a 1 us ramp the copy never drove the floor's gate, and the floor current was 0.3 % of
+       its final value when the search started and 1.4 % when it ended, so the search picked a band several codes too
+       fast.
+     - blocks lock_time for a real power-up
+     - The timer is gone. The logic's floor_settle output drives the copy through reset and the first 40 cycles of
+       every preset (reset, restart, retry, loss of lock), so the floor's gate is brought to its final value at each
+       search whatever the supply did before.
+     - ramp bench at tt, ss and ff: supply ramps of 1 us, 100 us and 1 ms and a dip to 0.5 V for 1 us, each with the
+       logic's timing. RAMP_RESULT. The model bench measures the residual and the filter's time constant at its
+       corner and the cold start starts from them. Closed.
+   * - G2
+     - The gate's flop is NOR(s, clear) with its slave open while the clock is high, so a clear released in the high
+       phase raises start at once. At tt a release 45 ps into the high phase read a steady 233.3 ps for a 250 ps
+       period.
+     - blocks monitor_accuracy in product use
+     - Not mended yet. The release must take effect only on a clean pair of edges, or the sample must be marked bad,
+       and the gate's model must follow the netlist.
+     - Open (monitor_edge_at_arm, monitor_under_logic).
+   * - G3
+     - A restart reset the sequencer but not the band search, which takes start only when idle. M written from 8 to
+       6 about 120 cycles after reset let the old search finish with counts at the new ratio, and LOCKED was declared
+       on band 8 with vctrl at 0.173 V, below the window.
+     - wrong lock on a mode change
+     - G3_FIX
+     - G3_TEST
+   * - G4
+     - The loop model averaged the pump current over the period and delayed it by half a period. With the same
+       parameters that response differs from the loop sampled at each edge by 13.5 to 14.7 % of the step, most of
+       the 16.1 to 17.9 % reported, so the 20 % row accepted loop gains of about 0.65 to 1.18 times the model's. At ss
+       and ff the model was held only against the stand-in.
+     - row cannot catch a 30 % loop-gain error
+     - G4_FIX
+     - G4_TEST
+   * - G5
+     - The monitor bench chooses its codes, its modulation phase and its sample counts from the known modulation, and
+       drives the code, arm and clear from its own script, at a 2.5 ps step that is not converged (one interval 24.5
+       ps against 31.0 ps at 0.625 ps).
+     - monitor row taken under conditions the product never makes
+     - Not mended yet. The row must be read by the state machine of ``rtl/`` from a transfer measured once a corner
+       at a converged step, and checked sample by sample against a direct run.
+     - Open (monitor_modulation_rate, monitor_under_logic, monitor_step_error, monitor_params_corners).
+   * - G6
+     - The in-place step reads 2.531, 3.253 and 2.207 ps at tt, ss and ff against 2.957, 3.633 and 2.364 ps measured
+       directly, so every reading is about 0.86 of the truth. The first Vernier cell's step is 1.8 ps against 2.8 ps
+       inside the line.
+     - monitor_accuracy met only by the margin
+     - Not mended yet, in the first cell or in a calibration from the bins it does not bias.
+     - Open (vernier_first_step).
+   * - G7
+     - Two clean-clone CI runs took 243.4 and 214.4 CPU minutes, most of it the monitor (1,523 to 1,790 CPU s a
+       corner) and the loop (977 to 1,381).
+     - submissions may not land on a 2-core machine
+     - Not mended yet. The monitor's new method must stay under 600 CPU s a corner.
+     - Open (ci_run_time).

@@ -133,6 +133,15 @@ Reference start-up that never released (study)
    gate kicked during operation because that gate runs at 0.36 to 0.45 V. The detector senses the follower's gate,
    which sits at 0.27 V or more when running, so the start signal stays under 30 mV in operation.
 
+Fast settle lost on a slow supply ramp
+   The floor's fast settle was enabled by a 650 kOhm and 0.1 pF timer on the supply, and the timer follows any ramp
+   slower than its 65 ns. After a 1 us ramp at ss and 100 °C the enable peaked at 0.092 V, the copy never drove the
+   floor's gate, and the 4 pF capacitor to vdd held the gate-source voltage near zero, so the floor current was 0.3 %
+   of its final value when the band search started and 1.4 % when it ended. Every bench had used a 200 ps ramp. The
+   timer was removed and the copy now follows the logic's floor_settle, held through reset and the first 40 cycles of
+   every preset. After ramps of 1 us to 1 ms and a 1 us dip to 0.5 V the floor is within 0.2 % of its final current
+   in the search's first count at every corner (ramp bench).
+
 Bias and charge pump
 --------------------
 

@@ -73,7 +73,7 @@ TAIL_GROUPS = (("floor", ("n.xvco.nfix",)), ("floor_filter", ("r.xvco.rpb",)),
                                     "n.xvco.nfeed", "n.xvco.nstart")),
                ("floor_mix", ("n.xvco.nsum", "n.xvco.nmix")), ("bias", ("n.xbias.", "r.xbias.")),
                ("tail_mirror", ("n.xvco.nmt", "n.xvco.nmd")), ("vtoi", ("n.xvco.nvi", "r.xvco.rvi")),
-               ("startup", ("n.xvco.nt", "n.xvco.nr", "n.xvco.nfast", "n.xvco.nsw", "r.xvco.rt")))
+               ("startup", ("n.xvco.nt", "n.xvco.nr", "n.xvco.nfast", "n.xvco.nsw")))
 # ring devices also return their current through vring, which the ring's node kicks already cover
 TAIL_SKIP = ("n.xvco.nn", "n.xvco.np")
 SUFFIXES = ("_id", "_1overf", "_thermal", "_rd", "_rs", "_rg", "_igs", "_igd", "_igb", "_igbs", "_igbd",

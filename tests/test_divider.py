@@ -215,7 +215,7 @@ def test_ring_edges_skip_start():
 
 def test_ring_deck_text():
     text = divider.ring_deck_text("header.spice", "cells.spice", 0.665, 9, 20e-9, "out.txt", 1e-12, 2)
-    assert "Xvco vctrl vdd vdd vdd vdd pbias p1 p2 p3 vdd 0 vco wire=2" in text
+    assert "Xvco vctrl vdd vdd vdd vdd pbias 0 p1 p2 p3 vdd 0 vco wire=2" in text
     assert "Vctrl vctrl 0 {vdd}" in text
     assert "Xbuf p1 p2 p3 out clk mon vdd 0 buf" in text
     assert "Xdivm q vdd 0 0 vdd fb vdd_divm 0 divm" in text
