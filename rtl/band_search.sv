@@ -2,6 +2,7 @@ module band_search (
   input  logic ref_clk,
   input  logic reset_n,
   input  logic start,
+  input  logic cancel,
   input  logic [3:0] edges,
   output logic [3:0] band,
   output logic done,
@@ -69,6 +70,10 @@ module band_search (
       upper_valid <= 1'b0;
       done <= 1'b0;
       failed <= 1'b0;
+    end else if (cancel) begin
+      // a write of M changes the ratio under the counts, so a search in progress is dropped
+      state <= IDLE;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
 

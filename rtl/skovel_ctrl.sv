@@ -72,6 +72,7 @@ module skovel_ctrl (
     .ref_clk(ref_clk),
     .reset_n(reset_n),
     .start(search_start),
+    .cancel(restart),
     .edges(edges),
     .band(band),
     .done(search_done),
