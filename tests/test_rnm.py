@@ -206,3 +206,74 @@ def test_fb_jitter_stays_inside_its_bound(tmp_path):
     shaken = passed(tmp_path, "rnm_divider_tb.sv", ["+m=8", "+jitter=3e-12"])
     assert nominal + 3e-12 < shaken["longest_s"] <= nominal + 6e-12
     assert nominal - 6e-12 <= shaken["shortest_s"] < nominal - 3e-12
+
+
+def params_with(tmp_path, **values):
+    """The typical set with the named values replaced."""
+    text = open(TYPICAL).read()
+    for name, value in values.items():
+        line = re.compile(rf"^{name}\s+\S+$", re.M)
+        assert len(line.findall(text)) == 1, name
+        text = line.sub(f"{name} {value!r}", text)
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def floor_cycles(start, stop, base_hz, error, tau, release):
+    """Cycles of base_hz * (1 + error) before the release and base_hz * (1 + error * exp(-(t - release) / tau))
+    after it, from start to stop."""
+    held = max(0.0, min(stop, release) - start)
+    cycles = base_hz * (1.0 + error) * held
+    begin = max(start, release)
+    if stop > begin:
+        cycles += base_hz * (stop - begin)
+        cycles += base_hz * error * tau * (math.exp(-(begin - release) / tau) - math.exp(-(stop - release) / tau))
+    return cycles
+
+
+def test_floor_cycles_known_answer():
+    assert floor_cycles(0.0, 1e-6, 1e9, 0.1, 1e-7, 2e-6) == pytest.approx(1100.0)
+    assert floor_cycles(2e-6, 2.1e-6, 1e9, 0.1, 1e-7, 2e-6) == pytest.approx(100.0 + 10.0 * (1.0 - math.exp(-1.0)))
+    assert floor_cycles(0.0, 1e-6, 1e9, 0.1, 1e-7, 0.0) == pytest.approx(1000.0 + 10.0 * (1.0 - math.exp(-10.0)))
+
+
+FLOOR_RELEASE_S = 100e-9
+FLOOR_TAU_S = 100e-9
+# the ring runs from vco_start_s (20 ns); each window is measured between its first and last rising edge
+FLOOR_WINDOWS_S = ((25e-9, 95e-9), (100e-9, 150e-9), (150e-9, 250e-9), (250e-9, 399e-9))
+
+
+@pytest.mark.parametrize("error", [0.08, -0.08])
+def test_vco_floor_error_follows_its_decay(tmp_path, typical, error):
+    vctrl, base = quarter_point(typical)
+    params = params_with(tmp_path, floor_freq_error=error, floor_tau_s=FLOOR_TAU_S)
+    edges = tmp_path / "edges.txt"
+    code, output = simulate(tmp_path, "rnm_vco_tb.sv", [f"+vctrl={vctrl:.9f}", f"+floor_high_s={FLOOR_RELEASE_S:.6e}",
+                                                        f"+edge_file={edges}"], params)
+    assert code == 0 and "FATAL" not in output, output
+    times = [float(line) * 1e-15 for line in edges.read_text().split()]
+    for start, stop in FLOOR_WINDOWS_S:
+        inside = [time for time in times if start <= time <= stop]
+        assert len(inside) > 100
+        first, last = inside[0], inside[-1]
+        expected = floor_cycles(first, last, base, error, FLOOR_TAU_S, FLOOR_RELEASE_S) / (last - first)
+        assert (len(inside) - 1) / (last - first) == pytest.approx(expected, rel=5e-4), (start, stop)
+
+
+def test_vco_floor_never_high_runs_on_the_table(tmp_path, typical):
+    vctrl, expected = quarter_point(typical)
+    params = params_with(tmp_path, floor_freq_error=0.08)
+    code, output = simulate(tmp_path, "rnm_vco_tb.sv", [f"+vctrl={vctrl:.9f}"], params)
+    assert code == 0 and "FATAL" not in output, output
+    assert figures(output)["frequency_hz"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"floor_freq_error": 0.5}, "floor_freq_error"),
+    ({"floor_freq_error": -0.5}, "floor_freq_error"),
+    ({"floor_tau_s": 0.0}, "floor_tau_s"),
+    ({"floor_tau_s": -4e-6}, "floor_tau_s"),
+])
+def test_vco_floor_parameters_out_of_range_stop(tmp_path, values, message):
+    assert message in failed(tmp_path, "rnm_vco_tb.sv", params=params_with(tmp_path, **values))

@@ -15,6 +15,7 @@ module pll_model #(
   input  logic [3:0] icp,
   input  logic [3:0] m,
   input  logic       preset,
+  input  logic       floor_settle,
   input  logic       locked,
   output logic       fb,
   output logic       clk_out
@@ -46,7 +47,8 @@ module pll_model #(
   lpf_model u_lpf (.current(current), .preset(preset), .locked(locked), .vc(vc), .vctrl(vctrl));
 
   vco_model u_vco (
-    .vctrl(vctrl), .band(band), .bias_ready(bias_ready), .freq_scale(freq_scale), .pin_hz(pin_hz),
+    .vctrl(vctrl), .band(band), .bias_ready(bias_ready), .floor_settle(floor_settle), .freq_scale(freq_scale),
+    .pin_hz(pin_hz),
     .drift_hz_per_s(drift_hz_per_s), .drift_start_s(drift_start_s), .table_shift_v(table_shift_v), .out(ring)
   );
 

@@ -1,11 +1,14 @@
 `timescale 1fs/1fs
 
 // a pin above zero forces the frequency, a shift moves the whole table along vctrl (the frequency at v becomes
-// the table's at v + shift), and the drift adds from drift_start_s
+// the table's at v + shift), and the drift adds from drift_start_s. The floor current's error scales the table by
+// 1 + floor_freq_error while floor_settle is high and decays with floor_tau_s from its fall; a ring whose
+// floor_settle has never been high runs on the table alone.
 module vco_model (
   input  real        vctrl,
   input  logic [3:0] band,
   input  logic       bias_ready,
+  input  logic       floor_settle,
   input  real        freq_scale,
   input  real        pin_hz,
   input  real        drift_hz_per_s,
@@ -20,6 +23,10 @@ module vco_model (
   real volts [MAX_POINTS];
   real tuning [16 * MAX_POINTS];
   real vdd, start;
+  real floor_error, floor_tau;
+  bit floor_held = 0;
+  bit floor_released = 0;
+  real floor_release = 0.0;
   bit ready = 0;
   bit started = 0;
   bit running = 0;
@@ -63,10 +70,16 @@ module vco_model (
     return f;
   endfunction
 
+  function real floor_factor();
+    if (floor_held) return 1.0 + floor_error;
+    if (floor_released) return 1.0 + floor_error * $exp(-(now - floor_release) / floor_tau);
+    return 1.0;
+  endfunction
+
   function real frequency();
     real f;
     if (pin_hz > 0.0) return pin_hz;
-    f = freq_scale * tuned(vctrl, band);
+    f = freq_scale * tuned(vctrl, band) * floor_factor();
     if (now > drift_start_s) f += drift_hz_per_s * (now - drift_start_s);
     if (!(freq_scale > 0.0)) $fatal(1, "vco_model: frequency scale %g is not positive", freq_scale);
     if (!(f > 0.0)) $fatal(1, "vco_model: frequency %g Hz is not positive at %0t", f, $realtime);
@@ -86,6 +99,11 @@ module vco_model (
     out = 1'b0;
     vdd = rnm::positive("vdd");
     start = rnm::positive("vco_start_s");
+    floor_error = rnm::param("floor_freq_error");
+    floor_tau = rnm::param("floor_tau_s");
+    if (!(floor_error > -0.5 && floor_error < 0.5))
+      $fatal(1, "vco_model: floor_freq_error %g is not inside -0.5 .. 0.5", floor_error);
+    if (!(floor_tau > 0.0)) $fatal(1, "vco_model: floor_tau_s %g is not positive", floor_tau);
     points = $rtoi(rnm::positive("vco_points"));
     if (points < 2 || points > MAX_POINTS) $fatal(1, "vco_model: vco_points %0d is not 2 .. %0d", points, MAX_POINTS);
     for (int k = 0; k < points; k++) begin
@@ -108,24 +126,32 @@ module vco_model (
     #(rnm::delay(start)) started = 1;
   end
 
-  always @(vctrl, band, bias_ready, started, freq_scale, pin_hz, drift_hz_per_s, table_shift_v) if (ready) begin
+  always @(vctrl, band, bias_ready, started, freq_scale, pin_hz, drift_hz_per_s, table_shift_v, floor_settle) begin
     now = $realtime * rnm::FEMTO;
-    if (running) begin
-      phase += 2.0 * freq * (now - time_last);
-      time_last = now;
+    if (floor_settle === 1'b1) floor_held = 1;
+    else if (floor_held) begin
+      floor_held = 0;
+      floor_released = 1;
+      floor_release = now;
     end
-    if (started && bias_ready === 1'b1) begin
-      if ($isunknown(band)) $fatal(1, "vco_model: band code is unknown at %0t", $realtime);
-      if (vctrl < 0.0 || vctrl > vdd) $fatal(1, "vco_model: vctrl %g V outside the rails at %0t", vctrl, $realtime);
-      if (!running) begin
-        running = 1;
-        phase = 0.0;
+    if (ready) begin
+      if (running) begin
+        phase += 2.0 * freq * (now - time_last);
         time_last = now;
       end
-      freq = frequency();
-      schedule();
-    end else if (running) begin
-      $fatal(1, "vco_model: the bias dropped while the ring ran at %0t", $realtime);
+      if (started && bias_ready === 1'b1) begin
+        if ($isunknown(band)) $fatal(1, "vco_model: band code is unknown at %0t", $realtime);
+        if (vctrl < 0.0 || vctrl > vdd) $fatal(1, "vco_model: vctrl %g V outside the rails at %0t", vctrl, $realtime);
+        if (!running) begin
+          running = 1;
+          phase = 0.0;
+          time_last = now;
+        end
+        freq = frequency();
+        schedule();
+      end else if (running) begin
+        $fatal(1, "vco_model: the bias dropped while the ring ran at %0t", $realtime);
+      end
     end
   end
 
