@@ -70,6 +70,12 @@ Ports
      - out
      - 1
      - high holds vc and C1 at vdd/2 with the loop open
+   * - ``floor_settle``
+     - out
+     - 1
+     - high enables the oscillator's five-fold copy that drives the floor current's gate. The gate's filter is 4 us,
+       so the floor current is brought to its final value by the copy while the logic holds ``floor_settle``, and
+       that does not depend on how fast the supply ramped.
    * - ``hit``
      - in
      - 16
@@ -119,7 +125,7 @@ Sequencer
      - next
    * - PRESET
      - high
-     - waits 50 cycles (200 ns)
+     - waits 50 cycles (200 ns), ``floor_settle`` high for the first 40
      - SEARCH
    * - SEARCH
      - high
@@ -138,7 +144,10 @@ Sequencer
      - ``fail`` high, band held
      - PRESET on a legal write of M
 
-Reset enters PRESET, so the reset wait and the preset wait of every later search are the same 50 cycles. The wait
+Reset enters PRESET, so the reset wait and the preset wait of every later search are the same 50 cycles.
+``floor_settle`` is a flop with a reset value of 1. It is high in reset and from every entry to PRESET (reset, a
+restart, the retry after a failure, a loss of lock) for 40 cycles, and low for the last 10 cycles before
+``search_start`` and in every other state. The wait
 covers the start-up seen in the transistor runs. After a supply ramp the ring still speeds up by 0.5 % over 16 ns at
 60 ns, and by less than 0.01 % at 120 ns, and the pump's replica amplifier takes about 100 ns to settle. On a search
 after loss of lock, vc may start at a rail, and the same wait lets the preset pull it back to vdd/2.
@@ -450,7 +459,7 @@ samples after the reference returns show a count far from one edge a cycle, the 
 and the sequencer searches again.
 
 The reset test (``benches/logic/tb_reset.sv``) resets ``skovel_ctrl`` with fb running and every input known, and
-checks all 40 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
+checks all 41 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
 108 clocks after release, with ``reg_rdata`` read at all 64 addresses at three of those moments. A bit that is X or Z
 at any check counts once in ``reset_unknowns``.
 

@@ -7,6 +7,7 @@ module sequencer (
   input  logic lock_declared,
   input  logic lock_lost,
   output logic preset,
+  output logic floor_settle,
   output logic search_start,
   output logic loop_closed,
   output logic locked,
@@ -15,6 +16,7 @@ module sequencer (
 );
 
   localparam int PRESET_CYCLES = 50;
+  localparam int FLOOR_SETTLE_CYCLES = 40;
   localparam int LOCK_TIMEOUT_CYCLES = 500;
   localparam int STABLE_CYCLES = 500;
 
@@ -50,6 +52,7 @@ module sequencer (
       timer <= 9'(PRESET_CYCLES - 1);
       retry_used <= 1'b0;
       preset <= 1'b1;
+      floor_settle <= 1'b1;
       search_start <= 1'b0;
       loop_closed <= 1'b0;
       locked <= 1'b0;
@@ -62,6 +65,7 @@ module sequencer (
         timer <= 9'(PRESET_CYCLES - 1);
         retry_used <= 1'b0;
         preset <= 1'b1;
+        floor_settle <= 1'b1;
         loop_closed <= 1'b0;
         locked <= 1'b0;
         fail <= 1'b0;
@@ -76,10 +80,12 @@ module sequencer (
         end else begin
           state <= PRESET;
           timer <= 9'(PRESET_CYCLES - 1);
+          floor_settle <= 1'b1;
         end
       end else begin
         case (state)
           PRESET: begin
+            if (timer == 9'(PRESET_CYCLES - FLOOR_SETTLE_CYCLES)) floor_settle <= 1'b0;
             if (timer == '0) begin
               state <= SEARCH;
               search_start <= 1'b1;
@@ -112,6 +118,7 @@ module sequencer (
               state <= PRESET;
               timer <= 9'(PRESET_CYCLES - 1);
               preset <= 1'b1;
+              floor_settle <= 1'b1;
               loop_closed <= 1'b0;
               locked <= 1'b0;
             end

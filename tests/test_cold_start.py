@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -92,3 +94,29 @@ def test_cold_start_locks(tmp_path):
     freqs = np.array([params[f"vco_f_{band}_{k}"] for k in range(points)])
     assert params["vctrl_low"] < result["vctrl_v"] < params["vctrl_high"]
     assert np.interp(result["vctrl_v"], volts, freqs) == pytest.approx(4e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("error", [0.01, -0.01])
+@pytest.mark.parametrize("n", cold_start.RATIOS)
+def test_cold_start_locks_with_a_floor_error(tmp_path, error, n):
+    # 400 ns after lock the ring must give N x 250 MHz from the table at vctrl with the rest of the floor error
+    text = open(cold_start.TYPICAL).read()
+    for name, value in (("floor_freq_error", error), ("floor_tau_s", 4e-6)):
+        line = re.compile(rf"^{name}\s+\S+$", re.M)
+        assert len(line.findall(text)) == 1
+        text = line.sub(f"{name} {value!r}", text)
+    params_path = tmp_path / "params.txt"
+    params_path.write_text(text)
+    params = cold_start.read_params(str(params_path))
+
+    result = cold_start.lock_time(str(tmp_path / "run"), str(params_path), n)
+    assert result["lock_time_s"] < 3.0e-6
+    assert params["vctrl_low"] < result["vctrl_v"] < params["vctrl_high"]
+    release = result["floor_release_s"]
+    assert result["reset_release_s"] < release < result["search_start_s"]
+    band = int(result["band"])
+    points = int(params["vco_points"])
+    volts = np.array([params[f"vco_v_{k}"] for k in range(points)])
+    freqs = np.array([params[f"vco_f_{band}_{k}"] for k in range(points)])
+    left = error * math.exp(-(result["locked_s"] + 400e-9 - release) / 4e-6)
+    assert np.interp(result["vctrl_v"], volts, freqs) * (1.0 + left) == pytest.approx(n * 250e6, rel=5e-4)

@@ -12,7 +12,7 @@ module cold_start_tb;
   logic rst_n;
   logic fb, clk_out;
   logic [3:0] band, icp, m;
-  logic preset;
+  logic preset, floor_settle;
   logic [15:0] hit;
   logic [5:0] coarse_code;
   logic arm, clear, sel_ext;
@@ -23,14 +23,14 @@ module cold_start_tb;
   logic locked, fail;
 
   skovel_ctrl u_ctrl (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .band(band), .icp(icp), .m(m), .preset(preset), .hit(hit),
-    .coarse_code(coarse_code), .arm(arm), .clear(clear), .sel_ext(sel_ext), .reg_we(reg_we),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .locked(locked), .fail(fail)
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .band(band), .icp(icp), .m(m), .preset(preset),
+    .floor_settle(floor_settle), .hit(hit), .coarse_code(coarse_code), .arm(arm), .clear(clear), .sel_ext(sel_ext),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .locked(locked), .fail(fail)
   );
 
   pll_model u_pll (
-    .ref_clk(ref_clk), .band(band), .icp(icp), .m(m), .preset(preset), .locked(locked), .fb(fb),
-    .clk_out(clk_out)
+    .ref_clk(ref_clk), .band(band), .icp(icp), .m(m), .preset(preset), .floor_settle(floor_settle),
+    .locked(locked), .fb(fb), .clk_out(clk_out)
   );
 
   assign hit = 16'h0000;
@@ -47,6 +47,7 @@ module cold_start_tb;
 
   real released, search_start = -1.0, closed = -1.0, lock_at = -1.0;
   real settled_at = -1.0;
+  real floor_release = -1.0;
   real ref_edge = 0.0;
   real error, error_at_lock;
   real search_vc_low = 1e9;
@@ -78,6 +79,8 @@ module cold_start_tb;
     settled_at = closed;
     closings++;
   end
+
+  always @(negedge floor_settle) if (rst_n === 1'b1) floor_release = now();
 
   always @(posedge locked) if (lock_at < 0.0) begin
     lock_at = now();
@@ -171,6 +174,7 @@ module cold_start_tb;
     $display("search_start_s = %.6e", search_start);
     $display("loop_closed_s = %.6e", closed);
     $display("locked_s = %.6e", lock_at);
+    $display("floor_release_s = %.6e", floor_release);
     $display("settled_10ps_s = %.6e", settled_at);
     $display("phase_error_at_lock_s = %.6e", error_at_lock);
     $display("vctrl_v = %.5f", u_pll.vctrl);

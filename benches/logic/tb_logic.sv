@@ -54,7 +54,7 @@ module tb_logic;
   logic [15:0] reg_wdata = '0;
   wire [15:0] reg_rdata;
   wire [3:0] band, icp, m;
-  wire preset, arm, clear, sel_ext, locked, fail;
+  wire preset, floor_settle, arm, clear, sel_ext, locked, fail;
   wire [5:0] coarse_code;
   wire pll_fb, clk_out;
   wire [15:0] monitor_hit;
@@ -80,6 +80,7 @@ module tb_logic;
     .icp(icp),
     .m(m),
     .preset(model_preset),
+    .floor_settle(floor_settle),
     .locked(locked),
     .fb(pll_fb),
     .clk_out(clk_out)
@@ -104,6 +105,7 @@ module tb_logic;
     .icp(icp),
     .m(m),
     .preset(preset),
+    .floor_settle(floor_settle),
     .hit(hit),
     .coarse_code(coarse_code),
     .arm(arm),

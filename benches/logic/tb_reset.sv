@@ -11,7 +11,7 @@ module tb_reset;
   wire [15:0] reg_rdata;
   wire [3:0] band, icp, m;
   wire [5:0] coarse_code;
-  wire preset, arm, clear, sel_ext, locked, fail;
+  wire preset, floor_settle, arm, clear, sel_ext, locked, fail;
 
   always #2000 ref_clk = !ref_clk;
   always #1990 fb = !fb;
@@ -24,6 +24,7 @@ module tb_reset;
     .icp(icp),
     .m(m),
     .preset(preset),
+    .floor_settle(floor_settle),
     .hit(hit),
     .coarse_code(coarse_code),
     .arm(arm),
@@ -38,13 +39,13 @@ module tb_reset;
   );
 
   // every output bit, with the read data of the address on reg_addr
-  wire [39:0] outputs = {band, icp, m, preset, coarse_code, arm, clear, sel_ext, locked, fail, reg_rdata};
+  wire [40:0] outputs = {band, icp, m, preset, floor_settle, coarse_code, arm, clear, sel_ext, locked, fail, reg_rdata};
 
-  logic [39:0] unknown = '0;
+  logic [40:0] unknown = '0;
   integer checks = 0;
 
   task automatic check(input string moment);
-    for (int i = 0; i < 40; i++)
+    for (int i = 0; i < 41; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         if (!unknown[i]) $display("unknown output bit %0d %s", i, moment);
         unknown[i] = 1'b1;
@@ -79,7 +80,7 @@ module tb_reset;
     repeat (100) @(posedge ref_clk);
     #1 check_addresses("108 clocks after release");
     count = 0;
-    for (int i = 0; i < 40; i++) if (unknown[i]) count = count + 1;
+    for (int i = 0; i < 41; i++) if (unknown[i]) count = count + 1;
     $display("RESET checks %0d unknowns %0d", checks, count);
     $finish;
   end
