@@ -23,6 +23,7 @@ CASES = (
     "r2_clamp_0p5", "r2_clamp_1p5", "r2_drift", "r3_synchroniser", "c3_slow_0p5", "c3_slow_1p2",
     "c4_m_up", "c4_m_down", "c6_saturation", "r6_code_zero", "r6_arm_during_search", "r6_search_in_vdl",
     "m_refused", "ref_stop", "monitor_dll", "monitor_recentre", "monitor_calibration", "monitor_calibration_clip",
+    "g3_m_up", "g3_m_down", "floor_settle_entries",
 )
 SEED = 5
 SYNC_SEED = 11

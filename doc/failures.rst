@@ -727,6 +727,15 @@ Constant selects in the read mux
    Icarus printed "sorry: constant selects in always_* processes" for part-selects of the 19-bit calibration sums in
    the register block's read mux. The sums are split into halves by continuous assigns.
 
+M written during the band search (design review G3)
+   A legal write of M restarted the sequencer but not the band search, which takes its start only when idle. A
+   search still running 50 cycles after the write went on with counts at the new ratio and its choice was taken.
+   M written from 8 to 6 about 120 cycles after reset declared LOCKED on band 8 with vctrl at 0.173 V, below the
+   window, where a search from idle gives band 4 at 0.354 V. Written at cycle 300, it locked only after a failed
+   attempt had used the retry. The restart pulse now cancels the search. Against the search without the cancel,
+   the logic bench's g3_m_down missed 6 of its 11 write points (five with a retry, one locked on band 9 at 0.129 V)
+   and g3_m_up missed 4 (locked on band 10 or 9 where band 11 is found from idle).
+
 Co-simulation
 -------------
 

@@ -159,7 +159,8 @@ makes a loop pinned 0.5 % slow end in FAIL, because a 96-cycle count cannot see 
 cycles) and lock can be declared before the first slip.
 
 A legal write of M clears LOCKED and FAIL and restarts from PRESET in every state, because the new ratio can need
-a different band and pump code even when no cycle is slipped.
+a different band and pump code even when no cycle is slipped. The same restart pulse cancels a band search in
+progress. Its counts would otherwise mix the two ratios, and its result would be taken in place of the new search.
 
 Band search
 -----------
@@ -446,10 +447,24 @@ clamped cases of R2 and C3 generate that fb in the bench.
        reading 1, a second CAL refused with ARM_REFUSED while the count runs on, three missing fb edges end the
        calibration without CAL_DONE, and after the new lock CAL in VDL at code 0 is refused
      - CAL_CLIP at the sixth read
+   * - g3_m_up, g3_m_down
+     - locked at M = 10 and M = 6 by a search from idle, then at each of 11 write points M = 9 is written and, at
+       the point of that search, M is written back. The points are the settle wait and the count window of bits 3
+       to 0 and of the final count (the search at M = 9 has one, on band 10), and 20 cycles into the wait for
+       lock. Each must lock within 750 cycles on the band from idle with one search and no retry, with vctrl
+       inside the window 50 cycles after lock
+     - bands 11 and 4 at every point, vctrl 0.336 and 0.354 V
+   * - floor_settle_entries
+     - bench fb, with reset, a loss of lock, a restart from LOCKED, a restart in PRESET after ``floor_settle`` has
+       fallen, fb 1.5 % slow to a loss, the retry and FAILED, and a restart from FAILED. In every cycle
+       ``floor_settle`` must be high in reset and in the 40 cycles from an entry and low otherwise, and
+       ``search_start`` must come in the cycle after the 10 low cycles of each preset
+     - passes, 7 entries
 
-Two runs of the bench took 88 and 98 CPU s on a shared machine. The full calibration took 22 and 33 s of that, and
-most of the rest went to the closed-loop model at about 2.5 CPU s a microsecond. The ref_stop case alone takes 21 to 26 s,
-because the model's pump then rests at its headroom and switches on and off at every refresh of the filter.
+A run of the bench took 182 CPU s on a shared machine. The full calibration took 27 s of that and the two search
+walks 48 s, and most of the rest went to the closed-loop model at about 2.5 CPU s a microsecond. The ref_stop case
+alone takes 21 to 29 s, because the model's pump then rests at its headroom and switches on and off at every refresh
+of the filter.
 
 ``benches/logic.py`` passes the first 64 codes of ``monitor_readout.calibration_order`` to the bench as
 ``+cal_order``, so the calibration case checks the logic against the readout's own order.

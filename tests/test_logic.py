@@ -77,7 +77,7 @@ def test_reset_garbled_missing_or_empty(text):
 
 
 def test_every_case_listed_once():
-    assert len(set(logic.CASES)) == len(logic.CASES) == 24
+    assert len(set(logic.CASES)) == len(logic.CASES) == 27
 
 
 def test_calibration_order():

@@ -216,6 +216,96 @@ module tb_logic;
     if (cal_recording && !dut.monitor.cal_busy && cal_cycles > 0 && cal_end_cycle < 0) cal_end_cycle = cycle;
   end
 
+  // searches started by the sequencer
+  integer search_starts = 0;
+
+  always @(posedge ref_clk) if (dut.search_start) search_starts = search_starts + 1;
+
+  // floor_settle against the entries to PRESET, sampled in mid-cycle: high in the 40 cycles from an entry, low in
+  // the next 10 and in every other state, and search_start in the cycle after those 10. An entry is the first
+  // cycle after reset, after a restart pulse, or in PRESET after another state.
+  localparam int FLOOR_CYCLES = 40;
+  localparam int PRESET_CYCLES = 50;
+  localparam int ENTRY_RESET = 0;
+  localparam int ENTRY_RESTART = 1;
+  localparam int ENTRY_RESTART_IN_PRESET = 2;
+  localparam int ENTRY_RESTART_FROM_FAILED = 3;
+  localparam int ENTRY_LOSS = 4;
+  localparam int ENTRY_RETRY = 5;
+  localparam int ENTRY_KINDS = 6;
+
+  logic check_floor = 1'b0;
+  integer floor_errors = 0;
+  string floor_first_error = "";
+  integer since_entry = -1;
+  integer entries [0:ENTRY_KINDS - 1];
+  logic last_reset_n = 1'b0;
+  logic last_restart = 1'b0;
+  logic [2:0] last_state = 3'd0;
+
+  task automatic floor_error(input string text);
+    if (floor_errors == 0) floor_first_error = $sformatf("%s at cycle %0d", text, cycle);
+    floor_errors = floor_errors + 1;
+  endtask
+
+  always @(negedge ref_clk) if (check_floor) begin
+    logic expected;
+    if (!rst_n || !dut.reset_n) begin
+      if (floor_settle !== 1'b1) floor_error($sformatf("floor_settle %b in reset", floor_settle));
+      since_entry = -1;
+    end else begin
+      if (!last_reset_n) begin
+        since_entry = 0;
+        entries[ENTRY_RESET] = entries[ENTRY_RESET] + 1;
+      end else if (last_restart) begin
+        since_entry = 0;
+        if (last_state == 3'd0) entries[ENTRY_RESTART_IN_PRESET] = entries[ENTRY_RESTART_IN_PRESET] + 1;
+        else if (last_state == 3'd4) entries[ENTRY_RESTART_FROM_FAILED] = entries[ENTRY_RESTART_FROM_FAILED] + 1;
+        else entries[ENTRY_RESTART] = entries[ENTRY_RESTART] + 1;
+      end else if (dut.sequencer_state == 3'd0 && last_state != 3'd0) begin
+        since_entry = 0;
+        if (last_state == 3'd3) entries[ENTRY_LOSS] = entries[ENTRY_LOSS] + 1;
+        else entries[ENTRY_RETRY] = entries[ENTRY_RETRY] + 1;
+      end else if (since_entry >= 0) since_entry = since_entry + 1;
+
+      expected = since_entry >= 0 && since_entry < FLOOR_CYCLES;
+      if (floor_settle !== expected)
+        floor_error($sformatf("floor_settle %b in cycle %0d after entry %0d", floor_settle, since_entry,
+                              entries[ENTRY_RESET] + entries[ENTRY_RESTART] + entries[ENTRY_RESTART_IN_PRESET]
+                              + entries[ENTRY_RESTART_FROM_FAILED] + entries[ENTRY_LOSS] + entries[ENTRY_RETRY]));
+      expected = since_entry == PRESET_CYCLES;
+      if (dut.search_start !== expected)
+        floor_error($sformatf("search_start %b in cycle %0d after an entry", dut.search_start, since_entry));
+      if (dut.sequencer_state == 3'd0 && since_entry < 0) floor_error("PRESET without an entry");
+    end
+    last_reset_n = rst_n && dut.reset_n;
+    last_restart = dut.restart;
+    last_state = dut.sequencer_state;
+  end
+
+  // write points of the search walk: the settle wait and the count window of bits 3 to 0 and of the final
+  // count of b or b + 1, then the wait for lock
+  localparam int WRITE_POINTS = 11;
+  localparam int LOCK_WAIT_POINT = WRITE_POINTS - 1;
+  localparam int WALK_HOLD = 50;
+
+  function automatic string point_name(input integer point);
+    string step;
+    if (point == LOCK_WAIT_POINT) return "wait for lock";
+    if (point < 8) step = $sformatf("bit %0d ", 3 - point / 2);
+    else step = "final ";
+    if (point % 2 == 0) return {step, "settle"};
+    return {step, "count"};
+  endfunction
+
+  function automatic logic at_point(input integer point);
+    logic phase, step;
+    if (point == LOCK_WAIT_POINT) return dut.sequencer_state == 3'd2;
+    phase = dut.search.state == (point % 2 == 0 ? 3'd1 : 3'd2);
+    step = point < 8 ? !dut.search.final_step && dut.search.bit_index == 2'(3 - point / 2) : dut.search.final_step;
+    return phase && step;
+  endfunction
+
   // parameters of the model
   real volts [0:15];
   real table_hz [0:15][0:15];
@@ -459,6 +549,135 @@ module tb_logic;
     check_window(in_window, text);
     if (!in_window || !locked) finish_case(1'b0, {"after the new search: ", text});
     finish_case(1'b1, $sformatf("M = %0d relocked, %s", divide, text));
+  endtask
+
+  // waits in mid-cycle for the point, moves into the count window or the wait for lock, and writes M; the write
+  // has landed when restart is high while the point still holds
+  task automatic write_at_point(input integer point, input integer divide, output logic landed);
+    integer waited;
+    waited = 0;
+    @(negedge ref_clk);
+    while (!at_point(point) && waited < 1000) begin
+      @(negedge ref_clk);
+      waited = waited + 1;
+    end
+    landed = 1'b0;
+    if (at_point(point)) begin
+      if (point % 2 == 1) cycles(28);
+      else if (point == LOCK_WAIT_POINT) cycles(20);
+      write_reg(ADDR_M, 16'(divide));
+      landed = dut.restart && at_point(point);
+    end
+  endtask
+
+  // locked at M = divide from a search from idle, then for each point a write of old_divide and, at the point of
+  // that search, a write of divide back; each must lock on the reference band with one search and no retry
+  task automatic m_write_walk(input integer divide, input integer old_divide);
+    logic reached, landed, in_window;
+    string text, misses;
+    integer reference, first_start, searches, missed;
+    real low_v, high_v;
+
+    reset_dut();
+    cycles(4);
+    write_reg(ADDR_M, 16'(divide));
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached || fail) finish_case(1'b0, $sformatf("no lock at M = %0d from idle", divide));
+    cycles(WALK_HOLD);
+    check_window(in_window, text);
+    if (!in_window || !locked) finish_case(1'b0, {"from idle: ", text});
+    reference = band;
+    low_v = pll.vctrl;
+    high_v = pll.vctrl;
+
+    misses = "";
+    missed = 0;
+    for (int point = 0; point < WRITE_POINTS; point++) begin
+      write_reg(ADDR_M, 16'(old_divide));
+      write_at_point(point, divide, landed);
+      if (!landed) begin
+        misses = {misses, $sformatf("; %s not reached at M = %0d", point_name(point), old_divide)};
+        missed = missed + 1;
+        continue;
+      end
+      first_start = search_starts;
+      wait_for(LOCK_LIMIT, 1'b1, reached);
+      if (reached) cycles(WALK_HOLD);
+      searches = search_starts - first_start;
+      check_window(in_window, text);
+      if (!reached || !locked || fail || band != reference || !in_window || searches != 1 || dut.control.retry_used)
+      begin
+        misses = {misses, $sformatf("; %s: %s, locked %0b, fail %0b, %0d searches, retry used %0b",
+                                    point_name(point), text, locked, fail, searches, dut.control.retry_used)};
+        missed = missed + 1;
+      end else begin
+        if (pll.vctrl < low_v) low_v = pll.vctrl;
+        if (pll.vctrl > high_v) high_v = pll.vctrl;
+      end
+    end
+    if (missed != 0)
+      finish_case(1'b0, $sformatf("M = %0d to %0d, %0d of %0d write points missed band %0d%s", old_divide, divide,
+                                  missed, WRITE_POINTS, reference, misses));
+    finish_case(1'b1, $sformatf({"M = %0d to %0d at %0d write points, each locked on band %0d as from idle with ",
+                                 "one search, vctrl %.3f to %.3f V"}, old_divide, divide, WRITE_POINTS, reference,
+                                low_v, high_v));
+  endtask
+
+  // every kind of entry to PRESET on the bench feedback, checked cycle by cycle
+  task automatic floor_settle_entries();
+    logic reached;
+    integer waited;
+    idle_model();
+    for (int kind = 0; kind < ENTRY_KINDS; kind++) entries[kind] = 0;
+    check_floor = 1'b1;
+    reset_dut();
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, "no lock after reset");
+
+    // a loss past the 500-cycle hold is not a failure
+    cycles(520);
+    swallow = 3;
+    wait_loss(64, waited);
+    if (waited < 0) finish_case(1'b0, "three missing fb edges without loss of lock");
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, "no lock after the loss");
+
+    // a restart from LOCKED, and one in PRESET after floor_settle has fallen
+    write_reg(ADDR_M, 16'd9);
+    waited = 0;
+    while ((floor_settle || dut.sequencer_state != 3'd0) && waited < 100) begin
+      @(negedge ref_clk);
+      waited = waited + 1;
+    end
+    if (floor_settle) finish_case(1'b0, "floor_settle still high 100 cycles after a restart");
+    cycles(3);
+    write_reg(ADDR_M, 16'd8);
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, "no lock after the restarts");
+
+    // fb 1.5 % slow: a loss, a failed search, the retry and FAILED
+    cycles(520);
+    fb_period = REF_PERIOD / (1.0 - 0.015);
+    wait_for(4000, 1'b0, reached);
+    if (!reached) finish_case(1'b0, "no FAIL with fb 1.5 % slow");
+    cycles(20);
+
+    // a restart from FAILED
+    fb_period = REF_PERIOD;
+    write_reg(ADDR_M, 16'd8);
+    wait_for(LOCK_LIMIT, 1'b1, reached);
+    if (!reached) finish_case(1'b0, "no lock after the restart from FAILED");
+    cycles(20);
+    check_floor = 1'b0;
+
+    if (floor_errors != 0) finish_case(1'b0, $sformatf("%0d errors, first: %s", floor_errors, floor_first_error));
+    for (int kind = 0; kind < ENTRY_KINDS; kind++)
+      if (entries[kind] == 0) finish_case(1'b0, $sformatf("no entry of kind %0d", kind));
+    finish_case(1'b1, $sformatf({"40 cycles high and 10 low before search_start at every entry: reset %0d, ",
+                                 "restart %0d, restart in PRESET %0d, restart from FAILED %0d, loss of lock %0d, ",
+                                 "retry %0d"}, entries[ENTRY_RESET], entries[ENTRY_RESTART],
+                                entries[ENTRY_RESTART_IN_PRESET], entries[ENTRY_RESTART_FROM_FAILED],
+                                entries[ENTRY_LOSS], entries[ENTRY_RETRY]));
   endtask
 
   task automatic c6_saturation();
@@ -936,6 +1155,9 @@ module tb_logic;
     else if (case_name == "monitor_recentre") monitor_recentre();
     else if (case_name == "monitor_calibration") monitor_calibration();
     else if (case_name == "monitor_calibration_clip") monitor_calibration_clip();
+    else if (case_name == "g3_m_up") m_write_walk(10, 9);
+    else if (case_name == "g3_m_down") m_write_walk(6, 9);
+    else if (case_name == "floor_settle_entries") floor_settle_entries();
     else begin
       $display("ERROR unknown case %s", case_name);
       $finish(2);
