@@ -461,10 +461,10 @@ clamped cases of R2 and C3 generate that fb in the bench.
        ``search_start`` must come in the cycle after the 10 low cycles of each preset
      - passes, 7 entries
 
-A run of the bench took 182 CPU s on a shared machine. The full calibration took 27 s of that and the two search
-walks 48 s, and most of the rest went to the closed-loop model at about 2.5 CPU s a microsecond. The ref_stop case
-alone takes 21 to 29 s, because the model's pump then rests at its headroom and switches on and off at every refresh
-of the filter.
+Two runs of the bench took 182 and 201 CPU s on a shared machine. The two search walks took 48 and 59 s of that and
+the full calibration 27 and 36 s, and most of the rest went to the closed-loop model at about 2.5 CPU s a
+microsecond. The ref_stop case alone takes 21 to 32 s, because the model's pump then rests at its headroom and
+switches on and off at every refresh of the filter.
 
 ``benches/logic.py`` passes the first 64 codes of ``monitor_readout.calibration_order`` to the bench as
 ``+cal_order``, so the calibration case checks the logic against the readout's own order.
