@@ -70,6 +70,12 @@ Ports
      - out
      - 1
      - high holds vc and C1 at vdd/2 with the loop open
+   * - ``floor_settle``
+     - out
+     - 1
+     - high enables the oscillator's five-fold copy that drives the floor current's gate. The gate's filter is 4 us,
+       so the floor current is brought to its final value by the copy while the logic holds ``floor_settle``, and
+       that does not depend on how fast the supply ramped.
    * - ``hit``
      - in
      - 16
@@ -119,7 +125,7 @@ Sequencer
      - next
    * - PRESET
      - high
-     - waits 50 cycles (200 ns)
+     - waits 50 cycles (200 ns), ``floor_settle`` high for the first 40
      - SEARCH
    * - SEARCH
      - high
@@ -138,7 +144,10 @@ Sequencer
      - ``fail`` high, band held
      - PRESET on a legal write of M
 
-Reset enters PRESET, so the reset wait and the preset wait of every later search are the same 50 cycles. The wait
+Reset enters PRESET, so the reset wait and the preset wait of every later search are the same 50 cycles.
+``floor_settle`` is a flop with a reset value of 1. It is high in reset and from every entry to PRESET (reset, a
+restart, the retry after a failure, a loss of lock) for 40 cycles, and low for the last 10 cycles before
+``search_start`` and in every other state. The wait
 covers the start-up seen in the transistor runs. After a supply ramp the ring still speeds up by 0.5 % over 16 ns at
 60 ns, and by less than 0.01 % at 120 ns, and the pump's replica amplifier takes about 100 ns to settle. On a search
 after loss of lock, vc may start at a rail, and the same wait lets the preset pull it back to vdd/2.
@@ -150,7 +159,8 @@ makes a loop pinned 0.5 % slow end in FAIL, because a 96-cycle count cannot see 
 cycles) and lock can be declared before the first slip.
 
 A legal write of M clears LOCKED and FAIL and restarts from PRESET in every state, because the new ratio can need
-a different band and pump code even when no cycle is slipped.
+a different band and pump code even when no cycle is slipped. The same restart pulse cancels a band search in
+progress. Its counts would otherwise mix the two ratios, and its result would be taken in place of the new search.
 
 Band search
 -----------
@@ -437,10 +447,24 @@ clamped cases of R2 and C3 generate that fb in the bench.
        reading 1, a second CAL refused with ARM_REFUSED while the count runs on, three missing fb edges end the
        calibration without CAL_DONE, and after the new lock CAL in VDL at code 0 is refused
      - CAL_CLIP at the sixth read
+   * - g3_m_up, g3_m_down
+     - locked at M = 10 and M = 6 by a search from idle, then at each of 11 write points M = 9 is written and, at
+       the point of that search, M is written back. The points are the settle wait and the count window of bits 3
+       to 0 and of the final count (the search at M = 9 has one, on band 10), and 20 cycles into the wait for
+       lock. Each must lock within 750 cycles on the band from idle with one search and no retry, with vctrl
+       inside the window 50 cycles after lock
+     - bands 11 and 4 at every point, vctrl 0.336 and 0.354 V
+   * - floor_settle_entries
+     - bench fb, with reset, a loss of lock, a restart from LOCKED, a restart in PRESET after ``floor_settle`` has
+       fallen, fb 1.5 % slow to a loss, the retry and FAILED, and a restart from FAILED. In every cycle
+       ``floor_settle`` must be high in reset and in the 40 cycles from an entry and low otherwise, and
+       ``search_start`` must come in the cycle after the 10 low cycles of each preset
+     - passes, 7 entries
 
-Two runs of the bench took 88 and 98 CPU s on a shared machine. The full calibration took 22 and 33 s of that, and
-most of the rest went to the closed-loop model at about 2.5 CPU s a microsecond. The ref_stop case alone takes 21 to 26 s,
-because the model's pump then rests at its headroom and switches on and off at every refresh of the filter.
+Two runs of the bench took 182 and 201 CPU s on a shared machine. The two search walks took 48 and 59 s of that and
+the full calibration 27 and 36 s, and most of the rest went to the closed-loop model at about 2.5 CPU s a
+microsecond. The ref_stop case alone takes 21 to 32 s, because the model's pump then rests at its headroom and
+switches on and off at every refresh of the filter.
 
 ``benches/logic.py`` passes the first 64 codes of ``monitor_readout.calibration_order`` to the bench as
 ``+cal_order``, so the calibration case checks the logic against the readout's own order.
@@ -450,7 +474,7 @@ samples after the reference returns show a count far from one edge a cycle, the 
 and the sequencer searches again.
 
 The reset test (``benches/logic/tb_reset.sv``) resets ``skovel_ctrl`` with fb running and every input known, and
-checks all 40 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
+checks all 41 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
 108 clocks after release, with ``reg_rdata`` read at all 64 addresses at three of those moments. A bit that is X or Z
 at any check counts once in ``reset_unknowns``.
 
