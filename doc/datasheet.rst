@@ -131,6 +131,80 @@ at every corner at 0 and 100 °C.
 The reference adds 66, 14 and 133 µW at 4 GHz at tt, ss and ff (0.507, 0.427 and 0.649 mW before). The osc bench
 CPU time is in the table of Run time.
 
+Power-up and supply dips
+------------------------
+
+The floor current is brought to its final value by the logic, not by the supply's ramp. The sequencer's
+``floor_settle`` is high through reset and for the first 40 of the 50 preset cycles after every entry to the preset
+(reset, a write of M, a retry, a loss of lock), and while it is high the five-fold copy drives the floor's gate. It
+falls 10 cycles before the search starts, so the copy is off and quiet in every count. The ramp bench runs the bias
+and the oscillator with the ring held (p1 through 100 Ohm to ground, so the floor device sees a steady drain) and
+reads the floor device's own drain current against its value at the operating point. floor_settle comes through a
+kit buffer on the logic's supply with the sequencer's own cycle counts, taken from ``rtl/``. Each supply event is
+followed by the release of the reset at its end, which is the worst case for the floor.
+
+.. list-table:: ramp bench, floor current against its settled value, held ring, vctrl at half the supply
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - error in the search's first count after a 1 us, 100 us or 1 ms ramp, %
+     - -0.080
+     - +0.148
+     - -0.191
+   * - the same after a dip to 0.5 V for 1 us with the reset held through it, %
+     - -0.080
+     - +0.148
+     - -0.191
+   * - time from the reset's release to within 0.5 %, ramps, ns
+     - 0
+     - 0
+     - 0
+   * - time from the end of the dip to within 0.5 %, ns
+     - 4.3
+     - 9.4
+     - 2.2
+   * - error left when floor_settle falls, %
+     - -0.082
+     - +0.150
+     - -0.196
+   * - a dip with the logic still locked (no fast settle): largest error after it, %
+     - -4.75
+     - -2.73
+     - -7.92
+   * - the same, time from the end of the dip to within 0.5 %, us
+     - 9.1
+     - 9.0
+     - 8.1
+   * - time constant of the floor's gate filter, read from that recovery, us
+     - 4.05
+     - 5.32
+     - 2.93
+   * - floor current at the operating point, uA, and its share of the ring current
+     - 385.5, 0.661
+     - 285.2, 0.639
+     - 500.5, 0.647
+   * - CPU seconds of the bench
+     - 28
+     - 32
+     - 37
+
+The bench fails when the error in the first count exceeds 0.5 %. With the floor at about 0.65 of the ring current
+that is 0.33 % in frequency, a fifth of the count's resolution of 1/64. The error that is left comes from the copy's diode, one fin
+over five times the mix diode, which sets the gate within 0.3 mV of the mix voltage, and from gate leakage through the
+1 MOhm resistor. Each event runs in two parts, the supply's own change at up to a 200th of a ramp and the time from
+the release at 1 ns, and is run again at half both steps; no figure moved by more than 0.0001 %. Gear integration is
+used, because trap stalled on the bias cell's ``nbias`` in the dip's falling edge at tt and nothing oscillates here.
+
+A dip that the logic does not see leaves the floor off by up to 8 % for about 9 us. The loop then corrects it
+like any other slow disturbance, and a loss of lock brings the preset and the fast settle back.
+
+The model bench runs the 1 us ramp and the locked dip at its corner and gives the cold start the error left at the
+release, scaled by the floor's share of the ring current (the ring's frequency taken as proportional to its
+current), and the filter's time constant, as floor_freq_error and floor_tau_s.
+
 Supply sensitivity
 ------------------
 
