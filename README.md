@@ -17,7 +17,7 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
 
 ```
  ref 250 MHz ─────────────────────────────────────────────────────────► logic (rtl/skovel_ctrl)
-      │                                                                  │ band[3:0] icp[3:0] m[3:0] preset
+      │                                                                  │ band[3:0] icp[3:0] m[3:0] preset settle
       ▼                                                                  ▼
    ┌─────┐ up/dn ┌────┐  vc  ┌─────┐ vctrl ┌───────────┐ p1..p3 ┌─────┐
    │ pfd ├──────►│ cp ├─────►│ lpf ├──────►│ vco       ├───────►│ buf ├──► out (20 fF)
@@ -38,7 +38,7 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
 | `pfd` | tri-state detector from static flops and a NAND reset | 54 |
 | `cp` | current-steering pump, replica amplifier on the dump node, Icp = 2 µA × code | 43 |
 | `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 20 k and C3 48.9 f, switched vdd/2 preset | 6 |
-| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current from a VGS/R reference and a bias copy behind a 40 kHz gate filter | 51 |
+| `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current from a VGS/R reference and a bias copy behind a 40 kHz gate filter, set by a copy while the logic holds settle | 51 |
 | `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
 | `div2` | TSPC divide-by-2 | 13 |
 | `divm` | synchronous down-counter, M = 6 to 10, retimed output | 112 |
@@ -53,7 +53,7 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
 
 Figures are from the schematic, each printed by the bench named in the last column, run as
 `signoff sim signoff/skovel.toml BENCH --corner CORNER`, and the same figures came out of the last whole `.ci/run`.
-The limits are the specification's, except the two marked as the loop bench's own checks, which fail the bench.
+The limits are the specification's, except those marked as a bench's own check, which fail that bench.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
@@ -63,6 +63,7 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | lowest and highest frequency at doubled wire loads, GHz | ≤ 3.0, ≥ 5.0 | 1.908, 8.735 | 1.419, 6.339 | 2.647, 11.795 | schematic, osc at wire = 2 |
 | vctrl for 4 GHz in a fixed band, 0 to 100 °C, mV | (window [0.2, vdd - 0.2] V) | +0.1 | -0.5 | +6.9 | schematic, osc |
 | supply-induced jitter, ps TIE pp | ≤ 25 | 4.78 | 5.18 | 5.40 | schematic, supply |
+| floor current in the search's first count after supply ramps of 1 µs to 1 ms and a 1 µs dip to 0.5 V, % | ±0.5 (bench check) | -0.080 | +0.148 | -0.191 | schematic, ramp |
 | reference spur, dBc | ≤ -32 | -99.29 | -79.72 | -96.33 | schematic, spur |
 | reference spur under mismatch, worst of seeds 101 to 108, dBc | ≤ -32 | -97.10 | | | schematic, mismatch |
 | Vernier DNL under mismatch, worst of seeds 101 to 108, step | ≤ 0.5 (stretch) | 0.423 (stage delays only) | | | schematic, mismatch |
