@@ -10,10 +10,12 @@ DELAY_STEPS = 40
 
 
 class Loop:
-    """Linear charge-pump loop: pump, filter, oscillator and divider, with the detector's sampling delay.
+    """Linear charge-pump loop: pump, filter, oscillator and divider.
 
-    Phase errors are taken at the detector as fb less ref, so a late fb is positive. The delay is half a reference
-    period unless delay_s says otherwise (0 leaves it out)."""
+    Phase errors are taken at the detector as fb less ref, so a late fb is positive. The transfers, the figures and
+    averaged_step_error average the pump current over the reference period and delay it by delay_s, half a period
+    unless given (0 leaves it out). phase_step_error takes the pump's charge at each reference edge and has no
+    delay term."""
 
     def __init__(self, icp_a, kvco_hz_per_v, n, r1, c1, c2, r3, c3, fref_hz=250e6, delay_s=None):
         values = dict(icp_a=icp_a, kvco_hz_per_v=kvco_hz_per_v, n=n, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
@@ -103,28 +105,50 @@ class Loop:
         return float(brentq(lambda f: float(function(f)), grid[k], grid[k + 1], xtol=1e-6, rtol=1e-12))
 
     # time response
-    def state_matrices(self):
-        """x = (vc, series node, vctrl, error in s); dx/dt = A x + B u, with u the delayed error."""
+    def state_matrix(self):
+        """A of dx/dt = A x with the pump off, for x = (vc, series node, vctrl, error in s)."""
         period = 1 / self.fref_hz
-        a = np.array([
+        return np.array([
             [-1 / (self.r1 * self.c2) - 1 / (self.r3 * self.c2), 1 / (self.r1 * self.c2), 1 / (self.r3 * self.c2), 0],
             [1 / (self.r1 * self.c1), -1 / (self.r1 * self.c1), 0, 0],
             [1 / (self.r3 * self.c3), 0, -1 / (self.r3 * self.c3), 0],
             [0, 0, -self.kvco_hz_per_v * period / self.n, 0],
         ])
-        # an error of e seconds lets the pump run for e every period
-        b = np.array([self.icp_a / (period * self.c2), 0, 0, 0])
-        return a, b
+
+    def kick(self):
+        """Change of x per second of error at a reference edge: the pump's charge Icp e lands on C2."""
+        return np.array([self.icp_a / self.c2, 0.0, 0.0, 0.0])
 
     def phase_step_error(self, initial_error_s, t_s):
-        """Detector phase error (s) at the times t_s after a reference phase step that leaves initial_error_s."""
-        t_s = np.asarray(t_s, dtype=float)
-        if not math.isfinite(initial_error_s):
-            raise ValueError("initial error is not finite")
-        if t_s.size == 0 or not np.all(np.isfinite(t_s)) or np.any(t_s < 0):
-            raise ValueError("times must be finite and not negative")
-        a, b = self.state_matrices()
+        """Detector phase error (s) at the times t_s after a reference phase step that leaves initial_error_s, from
+        the loop sampled at the reference edges.
+
+        The state x = (vc, series node, vctrl, error e) runs free between edges, x(t) = exp(A t) x. At edge k the
+        pump delivers its charge Icp e_k as one pulse onto C2, x_k+ = x_k + b e_k with b = (Icp/C2, 0, 0, 0), and
+        the next edge starts from x_k+1 = exp(A T) x_k+."""
+        t_s = checked_times(initial_error_s, t_s)
+        a, b = self.state_matrix(), self.kick()
         period = 1 / self.fref_hz
+        edge = np.floor(t_s / period).astype(int)
+        transition = expm(a * period)
+
+        # edge by edge
+        after = np.empty((edge.max() + 1, 4))
+        state = np.array([0.0, 0.0, 0.0, float(initial_error_s)])
+        for k in range(after.shape[0]):
+            after[k] = state + b * state[3]
+            state = transition @ after[k]
+
+        # free run from the last edge
+        free = expm(a * (t_s - edge * period)[:, None, None])
+        return np.einsum("tj,tj->t", free[:, 3, :], after[edge])
+
+    def averaged_step_error(self, initial_error_s, t_s):
+        """Detector phase error (s) at the times t_s after a reference phase step, from the averaged loop: the pump
+        current is Icp e / T, delayed by delay_s."""
+        t_s = checked_times(initial_error_s, t_s)
+        period = 1 / self.fref_hz
+        a, b = self.state_matrix(), self.kick() / period
         if self.delay_s > 0:
             step = self.delay_s / DELAY_STEPS
             lag = DELAY_STEPS
@@ -155,3 +179,12 @@ class Loop:
             errors[k + 1] = state[3]
         grid = step * np.arange(count + 1)
         return np.interp(t_s, grid, errors)
+
+
+def checked_times(initial_error_s, t_s):
+    t_s = np.asarray(t_s, dtype=float)
+    if not math.isfinite(initial_error_s):
+        raise ValueError("initial error is not finite")
+    if t_s.ndim != 1 or t_s.size == 0 or not np.all(np.isfinite(t_s)) or np.any(t_s < 0):
+        raise ValueError("times must be a list of finite values, none negative")
+    return t_s

@@ -105,11 +105,11 @@ def test_filter_impedance_limits():
     assert model.filter_impedance(low) == pytest.approx(1 / (2j * math.pi * low * total), rel=1e-3)
 
 
-def test_step_error_starts_decays_and_keeps_sign():
+def test_averaged_step_starts_decays_and_keeps_sign():
     model = loop.Loop(ICP, KVCO, RATIO, **PLAN)
     time = np.linspace(0, 3e-6, 30001)
-    late = model.phase_step_error(50e-12, time)
-    early = model.phase_step_error(-50e-12, time)
+    late = model.averaged_step_error(50e-12, time)
+    early = model.averaged_step_error(-50e-12, time)
     assert late[0] == pytest.approx(50e-12)
     # nothing moves before the delayed pump acts
     assert late[time <= 2e-9] == pytest.approx(50e-12)
@@ -119,16 +119,86 @@ def test_step_error_starts_decays_and_keeps_sign():
     assert late.min() < 0 and late.min() > -0.3 * 50e-12
 
 
-def test_step_error_moments():
+def test_averaged_step_moments():
     # for a type-2 loop the error's integral is zero and its first moment is -e0 Ctot N / (Icp Kvco)
     for delay in (None, 0):
         model = loop.Loop(ICP, KVCO, RATIO, **PLAN, delay_s=delay)
         time = np.linspace(0, 4e-6, 400001)
-        error = model.phase_step_error(50e-12, time)
+        error = model.averaged_step_error(50e-12, time)
         total = sum(PLAN[name] for name in ("c1", "c2", "c3"))
         assert abs(np.trapezoid(error, time)) < 1e-4 * 50e-12 * 1e-7
         expected = -50e-12 * total * RATIO / (ICP * KVCO)
         assert np.trapezoid(time * error, time) == pytest.approx(expected, rel=1e-4)
+
+
+def near_second_order():
+    # C2 a ten-thousandth of C1 and vctrl tied to vc, so each edge's charge passes R1 at once
+    return loop.Loop(ICP, KVCO, RATIO, 10e3, 10e-12, 1e-15, 1.0, 1e-18)
+
+
+def test_sampled_second_order_by_hand():
+    # with C1's voltage v: v' = v + Icp e / C1, and e' = e (1 - g Icp R1) - g T v' with g = Kvco T / N
+    period, r1, c1 = 4e-9, 10e3, 10e-12
+    g = KVCO * period / RATIO
+    voltage, error, edges, middles = 0.0, 50e-12, [], []
+    for _ in range(40):
+        edges.append(error)
+        voltage += ICP * error / c1
+        error *= 1 - g * ICP * r1
+        middles.append(error - g * period / 2 * voltage)
+        error -= g * period * voltage
+    model = near_second_order()
+    times = period * np.arange(40)
+    assert model.phase_step_error(50e-12, times) == pytest.approx(np.array(edges), rel=0, abs=1e-3 * 50e-12)
+    assert model.phase_step_error(50e-12, times + period / 2) == pytest.approx(np.array(middles), rel=0,
+                                                                              abs=1e-3 * 50e-12)
+    # the first edge's charge takes 13.5 % of the step through R1 and 0.54 % through C1
+    assert model.phase_step_error(50e-12, [period])[0] == pytest.approx(0.8596 * 50e-12, rel=1e-3)
+
+
+def test_sampled_step_starts_decays_and_keeps_sign():
+    model = loop.Loop(ICP, KVCO, RATIO, **PLAN)
+    time = np.linspace(0, 3e-6, 30001)
+    late = model.phase_step_error(50e-12, time)
+    early = model.phase_step_error(-50e-12, time)
+    assert late[0] == pytest.approx(50e-12)
+    # the first edge's charge acts at once, where the averaged loop waits half a period
+    assert late[time == 2e-9][0] < 49e-12
+    assert np.all(np.abs(late[time > 2e-6]) < 0.01e-12)
+    assert early == pytest.approx(-late, abs=1e-24)
+    assert late.min() < 0 and late.min() > -0.3 * 50e-12
+
+
+def test_sampled_step_moments():
+    # the edges' charges sum to zero, their first moment is -e0 Ctot N / (Icp Kvco T), and the error's
+    # integral is -e0 T / 2, the half of the first sample that continuous time does not see
+    model = loop.Loop(ICP, KVCO, RATIO, **PLAN)
+    period = 4e-9
+    edges = period * np.arange(1000)
+    sampled = model.phase_step_error(50e-12, edges)
+    total = sum(PLAN[name] for name in ("c1", "c2", "c3"))
+    assert abs(sampled.sum()) < 1e-6 * 50e-12
+    assert period * np.sum(edges * sampled) == pytest.approx(-50e-12 * total * RATIO / (ICP * KVCO), rel=1e-6)
+    time = np.linspace(0, 4e-6, 40001)
+    integral = np.trapezoid(model.phase_step_error(50e-12, time), time)
+    assert integral == pytest.approx(-50e-12 * period / 2, rel=1e-4)
+
+
+def largest_difference(scale):
+    model = loop.Loop(scale * ICP, KVCO, RATIO, **PLAN)
+    edges = 4e-9 * np.arange(int(60 / scale))
+    difference = model.phase_step_error(1.0, edges) - model.averaged_step_error(1.0, edges)
+    return np.abs(difference).max(), model.bandwidth_hz()
+
+
+def test_sampled_and_averaged_converge_as_the_bandwidth_falls():
+    # the largest difference follows bandwidth over fref: 10.8 % of the step at 8.3 MHz, 3.2 % at 2.5 MHz
+    full, full_bandwidth = largest_difference(1.0)
+    assert full == pytest.approx(0.1076, abs=0.002)
+    for scale in (0.5, 0.25):
+        difference, bandwidth = largest_difference(scale)
+        assert difference < 0.6 * full if scale == 0.5 else difference < 0.35 * full
+        assert difference / full == pytest.approx(bandwidth / full_bandwidth, rel=0.15)
 
 
 @pytest.mark.parametrize("name", ["icp_a", "kvco_hz_per_v", "n", "r1", "c1", "c2", "r3", "c3", "fref_hz"])
@@ -140,7 +210,14 @@ def test_bad_values_fail(name, value):
         loop.Loop(**values)
 
 
-@pytest.mark.parametrize("times", [[-1e-9, 0.0], [float("nan")], []])
-def test_bad_times_fail(times):
+@pytest.mark.parametrize("response", ["phase_step_error", "averaged_step_error"])
+@pytest.mark.parametrize("times", [[-1e-9, 0.0], [float("nan")], [], [[0.0, 4e-9]]])
+def test_bad_times_fail(response, times):
     with pytest.raises(ValueError):
-        loop.Loop(ICP, KVCO, RATIO, **PLAN).phase_step_error(50e-12, times)
+        getattr(loop.Loop(ICP, KVCO, RATIO, **PLAN), response)(50e-12, times)
+
+
+@pytest.mark.parametrize("response", ["phase_step_error", "averaged_step_error"])
+def test_bad_initial_error_fails(response):
+    with pytest.raises(ValueError):
+        getattr(loop.Loop(ICP, KVCO, RATIO, **PLAN), response)(float("nan"), [0.0, 4e-9])
