@@ -1,6 +1,8 @@
 import argparse
 import csv
 import importlib.util
+import json
+import math
 import os
 import re
 import resource
@@ -617,7 +619,8 @@ def pump_current(workdir, code):
 
 
 def linear_response(lock, icp, kvco_hz, filter):
-    """The linear loop at a run's operating point, and its error at the run's ref edges after the run's first error."""
+    """The sampled linear loop at a run's operating point, and its error at the run's ref edges after the run's
+    first error."""
     # the repository root goes first, so that model is the package and not the model bench
     if ROOT not in sys.path[:1]:
         sys.path.insert(0, ROOT)
@@ -748,7 +751,7 @@ def main(argv=None):
             count_edges("", lock)
         print(f"phase_error_ps = {lock['phase_error'] * 1e12:.3f}")
         print(f"phase_drift_ps = {lock['drift'] * 1e12:.3f}")
-        compare("", lock, code, kvco, workdir)
+        compare({"": lock}, code, kvco, workdir)
         print_bench_cpu()
         return 0
 
@@ -783,8 +786,8 @@ def main(argv=None):
     # the rows' figures: lock reached and held in the settling run, with the transistor run's count and sign shown
     print(f"phase_error_ps = {settle['phase_error'] * 1e12:.3f}")
     print(f"phase_drift_ps = {settle['drift'] * 1e12:.3f}")
-    # the model is held against the settling run, the only one that starts from a step and settles
-    compare("settle_", settle, code, kvco, workdir)
+    # the model is held against both runs, because the transistor run's start in lock is a phase step too
+    compare({"settle_": settle, "tr_": transistor}, code, kvco, workdir)
     print_bench_cpu()
     return 0
 
@@ -804,22 +807,45 @@ def count_edges(prefix, lock):
                          f"expected {2 * RATIO}")
 
 
-def compare(prefix, lock, code, kvco, workdir):
-    """The linear model against a run's response to its phase step; the row's figure is step_error_pct."""
+def compare(runs, code, kvco, workdir):
+    """The sampled linear loop against each run's response to its phase step, runs given by prefix; the row's figure
+    step_error_pct is the worst of them."""
     icp = pump_current(os.path.join(workdir, "pump"), code)
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         filter = filter_values(handle.read(), float(os.environ["SIGNOFF_RES_SCALE"]),
                                float(os.environ["SIGNOFF_CAP_SCALE"]))
-    model, times, model_errors = linear_response(lock, icp, kvco * 1e9, filter)
-    pct, worst = step_error(times, lock["errors"], times, model_errors)
-    write_lock(os.path.join(lock["workdir"], "lock.csv"), lock, model_errors)
+    figures = {}
+    for prefix, lock in runs.items():
+        model, times, model_errors = linear_response(lock, icp, kvco * 1e9, filter)
+        figures[prefix], worst = step_error(times, lock["errors"], times, model_errors)
+        write_lock(os.path.join(lock["workdir"], "lock.csv"), lock, model_errors)
+        write_model(os.path.join(lock["workdir"], "model.json"), model)
+        print(f"{prefix}step_error_cycle = {worst}")
+        if prefix:
+            print(f"{prefix}step_error_pct = {figures[prefix]:.2f}")
     print(f"model_icp_ua = {icp * 1e6:.3f}")
     print(f"model_crossover_mhz = {model.crossover_hz() / 1e6:.3f}")
     print(f"model_phase_margin_deg = {model.phase_margin_deg():.2f}")
-    print(f"{prefix}step_error_cycle = {worst}")
-    if prefix:
-        print(f"{prefix}step_error_pct = {pct:.2f}")
-    print(f"step_error_pct = {pct:.2f}")
+    print(f"step_error_pct = {worst_figure(figures)[1]:.2f}")
+
+
+def worst_figure(figures):
+    """The name and value of the largest figure."""
+    if not figures:
+        raise ValueError("no figure to choose from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"figure {name!r} is not finite")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def write_model(path, model):
+    """The linear loop's parameters beside a run's lock.csv, so the comparison can be made again by hand."""
+    names = ("icp_a", "kvco_hz_per_v", "n", "r1", "c1", "c2", "r3", "c3", "fref_hz")
+    with open(path, "w") as handle:
+        json.dump({name: getattr(model, name) for name in names}, handle, indent=1)
+        handle.write("\n")
 
 
 def print_lock(prefix, lock, cycles):

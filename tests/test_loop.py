@@ -419,6 +419,27 @@ def test_linear_response_at_the_run_edges():
     assert errors[10] < 25e-12
     assert errors.min() < 0
     assert model.n == 16
+    # the sampled loop, whose first edge's charge has moved fb by the second edge
+    assert errors == pytest.approx(model.phase_step_error(50e-12, times), rel=0, abs=1e-18)
+    assert errors[1] < 0.95 * 50e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_figure_in_either_order(order):
+    figures = dict(list({"settle_": 4.2, "tr_": 11.5}.items())[::order])
+    assert loop.worst_figure(figures) == ("tr_", 11.5)
+    figures = dict(list({"settle_": 11.5, "tr_": 4.2}.items())[::order])
+    assert loop.worst_figure(figures) == ("settle_", 11.5)
+    assert loop.worst_figure({"": 7.0}) == ("", 7.0)
+
+
+def test_worst_figure_of_nothing_or_nan_fails():
+    with pytest.raises(ValueError):
+        loop.worst_figure({})
+    with pytest.raises(ValueError):
+        loop.worst_figure({"settle_": 4.2, "tr_": float("nan")})
+    with pytest.raises(ValueError):
+        loop.worst_figure({"settle_": float("nan"), "tr_": 4.2})
 
 
 def test_write_lock_with_model(tmp_path):
