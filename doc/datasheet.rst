@@ -318,13 +318,19 @@ than 20 mV from vc. The settling run keeps its 10 ns power-up, 20 ns restart and
   charge must move in the sense that corrects it (up for a late fb). The charge is read from the filter's node
   voltages, with the capacitors taken from the netlist.
 
-The row model_agreement compares the linear loop of ``model/loop.py`` with the run that settles from a phase step,
-which is the one run at tt and the settling run at ss and ff. The model takes that run's operating point: the pump
-current at the band's code from the model bench's pump runs, Kvco from the oscillator runs, N = 16, and R1, C1, C2, R3
-and C3 of the lpf cell at the corner's scale. It starts from the run's first error and is read at the run's reference
-edges. The figure is the largest difference over the run as a share of that first error. In every run the transistor
-error begins to fall about one cycle before the model's, and it settles a few picoseconds from the model's, because
-the detector's static offset is not modelled.
+The row model_agreement compares the sampled linear loop of ``model/loop.py`` (see Loop dynamics from the model) with
+every run that starts from a phase step. These are the one run at tt, and at ss and ff both the settling run and the
+transistor run, whose start in lock with fb 20 ps late is a phase step on transistors alone. The model takes the
+run's operating point: the pump current at the band's code from the model bench's pump runs, Kvco from the oscillator
+runs, N = 16, and R1, C1, C2, R3 and C3 of the lpf cell at the corner's scale. It starts from the run's first error
+and is read at the run's reference edges. Each comparison's figure is the largest difference over its run as a share
+of that first error, printed with the run's prefix at ss and ff (``settle_step_error_pct``, ``tr_step_error_pct``),
+and the row takes the worst comparison at the corner. The bench writes the model's error beside the run's in the
+run's ``lock.csv`` and the model's parameters in its ``model.json``.
+
+The transistor runs lead the model. Their first-cycle charge is 16 % (ss) and 24 % (ff) above Icp times the first
+error, and the model with Icp scaled by 1.18 follows them within 1.7 % (ss) and 2.4 % (ff) of the step. The runs
+settle a few picoseconds from the model's final value, because the detector's static offset is not modelled.
 
 .. list-table:: loop bench, N = 16 (``signoff sim signoff/skovel.toml loop --corner CORNER``)
    :header-rows: 1
@@ -377,27 +383,89 @@ the detector's static offset is not modelled.
      - 11.879, 6.813, 61.21
      - 12.115, 7.638, 58.18
      - 16.123, 7.273, 60.62
-   * - model against the run, largest difference, % of the step (cycle)
-     - 16.06 (3)
-     - 17.87 (4)
-     - 16.26 (2)
+   * - sampled model against the run that settles, % of the step (cycle)
+     - 4.08 (7)
+     - 7.95 (10)
+     - 4.45 (9)
+   * - sampled model against the transistor run, % of the step (cycle)
+     - not run
+     - 7.59 (6)
+     - 8.01 (8)
+   * - model_agreement, the worst comparison, %
+     - 4.08
+     - 7.95
+     - 8.01
    * - CPU seconds of the closed runs, and of the whole bench (CI run)
      - 992 (310 devices, 181 ns); 1,381
      - settling 180, transistor 324; 977
      - settling 185, transistor 319; 1,027
+   * - the same, runs with the sampled model
+     - 1,180; 1,595
+     - settling 203, transistor 318; 1,124
+     - settling 131, transistor 271; 793
 
 The pump code is the register table's, 6 at tt and ss and 7 at ff, where the first cut's bench took round(27 / Kvco),
-4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz) and the model's
-agreement figure is larger (16 to 18 % against 10 to 15 %). The lock figures at tt also depend on the start beyond the
-trim. A start 0.010 % slow (vctrl 91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of
-2.888 and 0.689 ps in a hand run of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower
-after the restart, start within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps,
-because the error then settles from a different mix of phase and frequency step. Both are listed
-(loop_trim_sensitivity).
-The one run at tt is plotted with the model's response in ``doc/plots/lock_tt.png``, and the settling and transistor
-runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``. In the transistor runs at ss and
-ff the error falls from 20 ps through zero within ten cycles, and every judged cycle is corrected in the right sense. These are noiseless transients, so their residual error is no measure of
-random jitter.
+4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz). The rows of
+the sampled model come from runs of the bench at each corner, which repeated every other figure of the table apart
+from the CPU time. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
+91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run
+of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower after the restart, start
+within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps, because the error then
+settles from a different mix of phase and frequency step. Both are listed (loop_trim_sensitivity).
+The one run at tt is plotted with the sampled model's response in ``doc/plots/lock_tt.png``, and the settling and
+transistor runs at ss in ``doc/plots/lock_settle_ss.png`` and ``doc/plots/lock_transistor_ss.png``, each drawn by
+``benches/plot_lock.py`` from the run's ``lock.csv``. In the transistor runs at ss and ff the error falls from 20 ps
+through zero within ten cycles, and every judged cycle is corrected in the right sense. These are noiseless
+transients, so their residual error is no measure of random jitter.
+
+The row holds the model's loop gain only loosely. Scaling Icp·Kvco by 0.8 or 1.2 moves the sampled step response
+itself by 9.1 to 12.0 % of the step at the three corners' operating points, so a model that matched the runs exactly
+would still pass the limit of 20 % with a gain 20 % off. The table gives the comparison again with the model's Icp
+scaled, against the errors that the runs above recorded (``python3 benches/gain_error.py RUN --scales 0.65 0.8 1 1.18
+1.2``, with RUN the run's folder under the bench's output, such as ``spec/loop/ss/transistor``). Bisection on the
+same comparison puts the row's 20 % at gains of 0.73 and 1.57 times the model's at tt, 0.79 and 1.56 at ss and 0.78
+and 1.59 at ff, so the row catches a gain 30 % low at every corner, and neither a gain 20 % off nor one 30 %
+high.
+
+.. list-table:: sampled model with Icp scaled against the loop bench's runs, % of the step
+   :header-rows: 1
+
+   * - Icp scale
+     - tt, one run
+     - ss, settling run
+     - ss, transistor run
+     - ff, settling run
+     - ff, transistor run
+   * - 0.65
+     - 25.08
+     - 30.00
+     - 30.04
+     - 24.83
+     - 28.47
+   * - 0.8
+     - 15.25
+     - 19.28
+     - 19.51
+     - 15.00
+     - 18.64
+   * - 1
+     - 4.08
+     - 7.95
+     - 7.59
+     - 4.45
+     - 8.01
+   * - 1.18
+     - 4.57
+     - 7.92
+     - 1.73
+     - 4.75
+     - 2.36
+   * - 1.2
+     - 5.46
+     - 8.14
+     - 2.68
+     - 5.58
+     - 3.07
 
 ngspice's statistics show that ss, ff and tt take the same time points and iterations for a simulated nanosecond
 (10,038 points and 2.98 to 3.12 iterations a point for 10 ns at a 1 ps step, none rejected). The one run at ss and ff
@@ -460,9 +528,18 @@ three, the pump currents of
 codes 1 to 15, the filter from the netlist at the corner's scale, the detector's delay and reset pulse, the dividers'
 delay, the oscillator's start, the preset, and the monitor's coarse unit and Vernier step. It writes these as the
 real-number models' parameters. For each ratio it emulates the band search at the preset voltage and evaluates the
-exact linear loop of ``model/loop.py``, which holds the pump, R1 in series with C1, C2 across, R3 into C3, the
-detector's exp(-sT/2) delay, Kvco/s and 1/N, with the Kvco where the band reaches N × 250 MHz and the pump code that
-the rtl's reset table gives that band. Lock time comes from the cold start of ``rtl/`` around the real-number models.
+linear loop of ``model/loop.py`` with the Kvco where the band reaches N × 250 MHz and the pump code that the rtl's
+reset table gives that band. Lock time comes from the cold start of ``rtl/`` around the real-number models.
+
+The linear loop holds the pump, R1 in series with C1, C2 across, R3 into C3, Kvco/s and 1/N. Bandwidth and phase
+margin come from the averaged loop, in which the pump current is Icp·e/T and the detector adds the delay exp(-sT/2).
+The phase-step response that the loop bench compares with the runs comes from the loop sampled at the reference edges.
+The state x holds vc, the series node, vctrl and the phase error e. At edge k the pump puts the charge Icp·e_k onto C2
+as one pulse (x_k+ = x_k + b·e_k with b = (Icp/C2, 0, 0, 0)), and between edges the filter, oscillator and divider
+follow their exact response (x_k+1 = exp(A·T)·x_k+). At the loop bench's operating points (N = 16) the averaged step
+response differs from the sampled one by 13.5, 14.7 and 14.7 % of the step at tt, ss and ff with the delay and by 7.0,
+7.6 and 7.5 % without it, and the difference falls in proportion to the bandwidth over the reference frequency as Icp
+is cut.
 
 The pump table is made at tt and holds, for each band, the code whose Icp·Kvco/N is nearest 24 µA × 3 GHz/V / 16, a
 third above the plan's design point, because the noise budget is led by sources that the loop suppresses below its
@@ -521,6 +598,44 @@ band 0 runs 12 % above 3.0 GHz at the preset (a count of 72), and N = 12 is kept
 band 0 meets the fast corner's larger pump current. At ss the floor reference lowered the floor when hot, so the bands
 moved up by one or two codes and Kvco at the targets rose, which widens the loop (12.2 to 14.5 MHz) and lowers the
 phase margin to 57.4°.
+
+The delay term leaves the crossover where it is and takes ωc·T/2 from the phase margin, 4.9, 5.7 and 6.8° at the
+ratio with the lowest margin at tt, ss and ff. It raises the bandwidth by 10 to 17 %, because it adds peaking. The
+figures without the delay were computed by hand with ``model/loop.py`` and ``delay_s = 0`` at the Icp and Kvco that
+the model bench printed for each ratio in runs at each corner. Those runs gave the figures with the delay of the table
+above to the last digit.
+
+.. list-table:: averaged loop with and without the delay term, N = 12 to 20
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lowest phase margin with the delay, degrees (N)
+     - 61.07 (18)
+     - 57.36 (14)
+     - 59.29 (12)
+   * - the same ratio without the delay, degrees
+     - 66.02
+     - 63.10
+     - 66.04
+   * - crossover of that ratio, MHz
+     - 6.87
+     - 7.97
+     - 9.38
+   * - lowest phase margin without the delay, degrees (N)
+     - 66.02 (18)
+     - 63.10 (14)
+     - 65.07 (18)
+   * - highest bandwidth with the delay, MHz (N), and without it at the same ratio
+     - 11.53 (18), 10.26
+     - 14.50 (14), 12.89
+     - 16.40 (12), 13.98
+   * - lowest bandwidth with the delay, MHz (N), and without it at the same ratio
+     - 10.85 (14), 9.72
+     - 12.24 (20), 10.93
+     - 10.07 (18), 9.14
 
 .. list-table:: preset bench (``signoff sim signoff/skovel.toml preset --corner CORNER``, run by hand)
    :header-rows: 1

@@ -697,6 +697,15 @@ Model bench run time, second cut
    spectra). The bench's Newton iterations fell by 14 to 15 %. At ff, N = 12 locked one window earlier than with
    tables at 1 and 2 ps.
 
+Step response from the averaged loop
+   The model's phase-step response averaged the pump current over the reference period and delayed it by half a
+   period, while the pump delivers its charge as a pulse at each reference edge. With the same parameters the two
+   responses differ by 13.5 to 14.7 % of the step, most of the 16.1 to 17.9 % that model_agreement read, and at ss
+   and ff the model was held only against the settling run and its phase-domain oscillator. The step response now comes
+   from the loop sampled at each edge, and at ss and ff the model is also held against the transistor run. The row
+   reads 4.08, 7.95 and 8.01 % at tt, ss and ff, and it still passes a loop gain 20 % off (see the datasheet, Closed
+   loop). Bandwidth and phase margin still come from the averaged loop with its delay.
+
 Control logic
 -------------
 

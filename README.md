@@ -70,7 +70,7 @@ The limits are the specification's, except the two marked as the loop bench's ow
 | lock, drift over the last ten cycles, ps | ≤ 2 | 0.439 | 0.259 | 0.227 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
 | lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 4 | 0 of 4 | schematic, loop (transistor run) |
-| model against transistors, phase-step response, % of the step | ≤ 20 | 16.06 | 17.87 | 16.26 | model and schematic, loop |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 4.08 | 7.95 | 8.01 | sampled model and schematic, loop (one run at tt, worst of the settling and transistor runs at ss and ff, from bench runs after the last `.ci/run`) |
 | lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
 | closed-loop bandwidth over N, MHz | 4 to 20 | 10.85 to 11.53 | 12.24 to 14.50 | 10.07 to 16.40 | model, model |
 | phase margin, degrees | ≥ 50 | 61.1 | 57.4 | 59.3 | model, model |
