@@ -10,6 +10,7 @@ import ring
 import waves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TIMING_BENCH = os.path.join(ROOT, "benches", "logic", "settle_timing_tb.sv")
 REFERENCE = 4e-9
 EDGE = 10e-12
 RAMPS = (("ramp_1us", 1e-6), ("ramp_100us", 100e-6), ("ramp_1ms", 1e-3))
@@ -18,8 +19,6 @@ DIP = 1e-6
 DIP_EDGE = 10e-9
 DIP_START = 100e-9
 LIMIT_PCT = 0.5
-# the reset synchroniser's two flops
-SYNC_CYCLES = 2
 # a supply ramp needs no finer step than 1/200 of itself; after the reset's release the fast settle, its
 # release and the search's first count are resolved at 1 ns, and the convergence run halves both
 RAMP_STEPS = 200
@@ -43,28 +42,39 @@ class RampError(RuntimeError):
     pass
 
 
-def localparam(text, name):
-    found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-    if len(found) != 1:
-        raise RampError(f"localparam {name}: {len(found)} definitions")
-    return int(found[0])
+def read_timing(text):
+    """Reset-release times (s) of the floor_settle fall and of the band search's first count, from the timing
+    testbench's printout; floor_settle must be high in reset."""
+    values = {}
+    for name in ("settle_in_reset", "settle_fall_cycle", "search_start_cycle", "search_settle_cycles",
+                 "search_count_cycles"):
+        found = re.findall(rf"^{name} = (-?\d+)$", text, re.M)
+        if len(found) != 1:
+            raise RampError(f"timing testbench: {len(found)} values of {name}")
+        values[name] = int(found[0])
+    if values["settle_in_reset"] != 1:
+        raise RampError("floor_settle is not high in reset")
+    if not 0 < values["settle_fall_cycle"] < values["search_start_cycle"]:
+        raise RampError(f"floor_settle falls at cycle {values['settle_fall_cycle']}, the search starts at "
+                        f"{values['search_start_cycle']}")
+    # the band search takes start on the edge after the sequencer raises it
+    first = values["search_start_cycle"] + 1 + values["search_settle_cycles"]
+    return dict(release=values["settle_fall_cycle"] * REFERENCE, count_start=first * REFERENCE,
+                count_end=(first + values["search_count_cycles"]) * REFERENCE)
 
 
-def logic_timing(rtl=os.path.join(ROOT, "rtl")):
-    """Times after the reset's release (s) at which the logic drops floor_settle and starts and ends the band
-    search's first count, from the sequencer's and band search's own counts."""
-    with open(os.path.join(rtl, "sequencer.sv")) as handle:
-        sequencer = handle.read()
-    with open(os.path.join(rtl, "band_search.sv")) as handle:
-        search = handle.read()
-    preset = localparam(sequencer, "PRESET_CYCLES")
-    settle = localparam(sequencer, "FLOOR_SETTLE_CYCLES")
-    wait = localparam(search, "SETTLE_CYCLES")
-    count = localparam(search, "COUNT_CYCLES")
-    if not 0 < settle < preset:
-        raise RampError(f"FLOOR_SETTLE_CYCLES {settle} is not inside PRESET_CYCLES {preset}")
-    first = (SYNC_CYCLES + preset + wait) * REFERENCE
-    return dict(release=(SYNC_CYCLES + settle) * REFERENCE, count_start=first, count_end=first + count * REFERENCE)
+def logic_timing(workdir, rtl=os.path.join(ROOT, "rtl")):
+    """The timing of floor_settle and the first count, from a run of the control logic after its reset."""
+    sources = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
+    binary = os.path.join(workdir, "settle_timing.vvp")
+    build = ring.subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "settle_timing_tb", "-o", binary,
+                                 TIMING_BENCH, *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RampError(f"timing testbench does not compile: {build.stderr.strip()}")
+    done = ring.subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RampError(f"timing testbench failed: {done.stderr.strip()}")
+    return read_timing(done.stdout)
 
 
 def pwl(points):
@@ -300,7 +310,7 @@ def release_floor(workdir, wire=1.0):
     The ring's frequency is taken as proportional to its current, so the floor's error counts by its share."""
     os.makedirs(workdir, exist_ok=True)
     vdd = ring.corner_vdd()
-    timing = logic_timing()
+    timing = logic_timing(workdir)
     final, share = settled_floor(workdir, vdd, wire)
     result = measure_case(workdir, cases(vdd, timing)[0], final, timing, wire)
     dip = locked_dip(workdir, vdd, final, wire)
@@ -314,7 +324,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workdir = os.environ["SIGNOFF_DIR"]
     vdd = ring.corner_vdd()
-    timing = logic_timing()
+    timing = logic_timing(workdir)
     final, share = settled_floor(workdir, vdd, args.wire)
 
     # each event, and again at half the step

@@ -140,8 +140,10 @@ The floor current is brought to its final value by the logic, not by the supply'
 falls 10 cycles before the search starts, so the copy is off and quiet in every count. The ramp bench runs the bias
 and the oscillator with the ring held (p1 through 100 Ohm to ground, so the floor device sees a steady drain) and
 reads the floor device's own drain current against its value at the operating point. floor_settle comes through a
-kit buffer on the logic's supply with the sequencer's own cycle counts, taken from ``rtl/``. Each supply event is
-followed by the release of the reset at its end, which is the worst case for the floor.
+kit buffer on the logic's supply, with the timing of a run of ``rtl/`` after its reset
+(``benches/logic/settle_timing_tb.sv``): it falls 42 reference cycles after the reset's release, and the search's
+first count runs from cycle 61 to 125. Each supply event is followed by the release of the reset at its end, which
+is the worst case for the floor.
 
 .. list-table:: ramp bench, floor current against its settled value, held ring, vctrl at half the supply
    :header-rows: 1

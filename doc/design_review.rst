@@ -268,7 +268,7 @@ findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until i
        every preset (reset, restart, retry, loss of lock), so the floor's gate is brought to its final value at each
        search whatever the supply did before.
      - ramp bench at tt, ss and ff: supply ramps of 1 us, 100 us and 1 ms and a dip to 0.5 V for 1 us, each with the
-       logic's timing. RAMP_RESULT. The model bench measures the residual and the filter's time constant at its
+       logic's timing. The floor current is within 0.08, 0.15 and 0.19 % of its final value in the search's first count at tt, ss and ff after every event, and halving the step moves no figure by more than 0.0001 %. The model bench measures the residual and the filter's time constant at its
        corner and the cold start starts from them. Closed.
    * - G2
      - The gate's flop is NOR(s, clear) with its slave open while the clock is high, so a clear released in the high
@@ -283,16 +283,27 @@ findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until i
        6 about 120 cycles after reset let the old search finish with counts at the new ratio, and LOCKED was declared
        on band 8 with vctrl at 0.173 V, below the window.
      - wrong lock on a mode change
-     - G3_FIX
-     - G3_TEST
+     - A legal write of M now cancels a search in progress through the same restart pulse, so the new search starts
+       from idle after the preset.
+     - Logic bench cases g3_m_up (M 9 to 10) and g3_m_down (M 9 to 6) write M at 11 points: the settle wait and
+       the count of every bit and of the final b, b + 1 count, and the wait for lock. Every point locks on the band
+       of a search from idle (11 and 4), with vctrl inside the window and no retry. Without the cancel, g3_m_down
+       missed 6 points and g3_m_up 4. Closed.
    * - G4
      - The loop model averaged the pump current over the period and delayed it by half a period. With the same
        parameters that response differs from the loop sampled at each edge by 13.5 to 14.7 % of the step, most of
        the 16.1 to 17.9 % reported, so the 20 % row accepted loop gains of about 0.65 to 1.18 times the model's. At ss
        and ff the model was held only against the stand-in.
      - row cannot catch a 30 % loop-gain error
-     - G4_FIX
-     - G4_TEST
+     - The phase-step response now comes from the loop sampled at each reference edge (the pump's charge Icp e_k on
+       C2, then the exact response of the filter, oscillator and divider over one period). At ss and ff the model is
+       also held against the ten cycles on transistors, and the row takes the worst comparison. Bandwidth and phase
+       margin keep the averaged loop with its delay, which takes 4.9 to 6.8 degrees from the margin.
+     - Known-answer and convergence tests of the sampled loop. loop bench: 4.08, 7.95 and 8.01 % at tt, ss and ff
+       (16.06, 17.87 and 16.26 % before). With Icp scaled in the model the row's 20 % falls at 0.73 to 0.79 and
+       1.56 to 1.59 times the model's gain, so a gain 30 % low is caught at every corner. A gain 20 % off is not,
+       because such a gain moves the sampled response itself by only 9.1 to 12.0 % of the step. Closed for the
+       model, with that limit of the row listed (model_gain_sensitivity).
    * - G5
      - The monitor bench chooses its codes, its modulation phase and its sample counts from the known modulation, and
        drives the code, arm and clear from its own script, at a 2.5 ps step that is not converged (one interval 24.5

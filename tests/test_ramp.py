@@ -8,41 +8,39 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import ramp
 
-SEQUENCER = """module sequencer;
-  localparam int PRESET_CYCLES = 50;
-  localparam int FLOOR_SETTLE_CYCLES = 40;
-endmodule
-"""
-SEARCH = """module band_search;
-  localparam int SETTLE_CYCLES = 8;
-  localparam int COUNT_CYCLES = 64;
-endmodule
+TIMING = """settle_in_reset = 1
+settle_fall_cycle = 42
+search_start_cycle = 52
+search_settle_cycles = 8
+search_count_cycles = 64
 """
 
 
-def write_rtl(folder, sequencer=SEQUENCER, search=SEARCH):
-    (folder / "sequencer.sv").write_text(sequencer)
-    (folder / "band_search.sv").write_text(search)
-    return str(folder)
+def test_timing_from_the_testbench_printout():
+    timing = ramp.read_timing(TIMING)
+    assert timing["release"] == pytest.approx(42 * 4e-9)
+    assert timing["count_start"] == pytest.approx((52 + 1 + 8) * 4e-9)
+    assert timing["count_end"] == pytest.approx((52 + 1 + 8 + 64) * 4e-9)
 
 
-def test_logic_timing_from_the_counts(tmp_path):
-    timing = ramp.logic_timing(write_rtl(tmp_path))
-    assert timing["release"] == pytest.approx((2 + 40) * 4e-9)
-    assert timing["count_start"] == pytest.approx((2 + 50 + 8) * 4e-9)
-    assert timing["count_end"] == pytest.approx((2 + 50 + 8 + 64) * 4e-9)
-
-
-def test_logic_timing_missing_or_repeated_count(tmp_path):
+def test_timing_missing_repeated_or_wrong():
     with pytest.raises(ramp.RampError):
-        ramp.logic_timing(write_rtl(tmp_path, sequencer=SEQUENCER.replace("FLOOR_SETTLE_CYCLES", "OTHER")))
-    doubled = SEARCH.replace("endmodule", "  localparam int COUNT_CYCLES = 32;\nendmodule")
+        ramp.read_timing(TIMING.replace("search_count_cycles = 64\n", ""))
     with pytest.raises(ramp.RampError):
-        ramp.logic_timing(write_rtl(tmp_path, search=doubled))
+        ramp.read_timing(TIMING + "settle_fall_cycle = 40\n")
     with pytest.raises(ramp.RampError):
-        ramp.logic_timing(write_rtl(tmp_path, sequencer=SEQUENCER.replace("= 40", "= 60")))
-    with pytest.raises(FileNotFoundError):
-        ramp.logic_timing(str(tmp_path / "none"))
+        ramp.read_timing(TIMING.replace("settle_in_reset = 1", "settle_in_reset = 0"))
+    with pytest.raises(ramp.RampError):
+        ramp.read_timing(TIMING.replace("settle_fall_cycle = 42", "settle_fall_cycle = 60"))
+    with pytest.raises(ramp.RampError):
+        ramp.read_timing(TIMING.replace("= 42", "= x"))
+
+
+def test_timing_from_the_rtl(tmp_path):
+    # floor_settle high through reset and the first 40 of the 50 preset cycles, after two synchroniser cycles
+    timing = ramp.logic_timing(str(tmp_path))
+    assert timing["release"] == pytest.approx(42 * 4e-9)
+    assert timing["count_start"] == pytest.approx(61 * 4e-9)
 
 
 def test_relative_error_keeps_the_sign():
@@ -103,8 +101,8 @@ def test_points_after_the_release():
     assert [time for time, _ in shifted[1:]] == pytest.approx([0.2e-6, 0.21e-6])
 
 
-def test_cases_hold_the_settle_until_the_logic_drops_it(tmp_path):
-    timing = ramp.logic_timing(write_rtl(tmp_path))
+def test_cases_hold_the_settle_until_the_logic_drops_it():
+    timing = ramp.read_timing(TIMING)
     found = {case[0]: case for case in ramp.cases(0.7, timing)}
     assert set(found) == {"ramp_1us", "ramp_100us", "ramp_1ms", "dip"}
     name, supply, settle, end, step = found["ramp_1ms"]
