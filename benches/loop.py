@@ -38,12 +38,14 @@ FIRST_EDGE = 0.4e-9
 POWER_UP = 10e-9
 POWER_UP_STEP = 1e-12
 WARM_UP = 20e-9
-# a ring on transistors can power up with p1 held low, so nothing switches and 20 ps steps serve, because the
+# a ring on transistors can power up with p1 held low, so nothing switches and 10 ps steps serve, because the
 # restart's operating point solves the oscillator's slow nodes again and the ring starts from the held node
 # the loop's own runs keep the running power-up: from a still one the ring restarted 0.064 % slower at tt and the
 # one run's lock figures moved from 2.860 and 0.678 ps to 4.272 and 0.801 ps, and at ss the pump was left railed
 STILL_POWER_UP = 2e-9
-STILL_STEP = 20e-12
+# 20 ps stalled on the reference driver's input in the power bench's warm-up at tt once the oscillator's fast
+# settle came from its settle input
+STILL_STEP = 10e-12
 RING_STOP = {"xloop.p1": 0.0}
 # the restart's fb rate over its last 12 ns gives the first trim, within about 0.01 %
 RATE_WINDOW = 12e-9

@@ -1124,7 +1124,8 @@ Power
    * - transistors, CPU seconds of the power run and of the whole bench (CI run)
      - 1,906, 558, 795
 
-The run starts from a 2 ns power-up at a 20 ps step with p1 held at 0 V and a 12 ns restart of the loop, and vctrl is
+The run starts from a 2 ns power-up at a 10 ps step (20 ps stalled once the oscillator took its settle input) with
+p1 held at 0 V and a 12 ns restart of the loop, and vctrl is
 trimmed on the restart's fb rate. The ref buffer's delay is read behind fb in the restart. The loop then runs on to
 1 ns ahead of its next fb edge, and from there the whole IP is simulated, with the reference placed on the fb edges, to
 250 ps past the third reference edge. The power is averaged over the two cycles between the first and third edge.
