@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -67,11 +68,11 @@ def logic_timing(workdir, rtl=os.path.join(ROOT, "rtl")):
     """The timing of floor_settle and the first count, from a run of the control logic after its reset."""
     sources = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
     binary = os.path.join(workdir, "settle_timing.vvp")
-    build = ring.subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "settle_timing_tb", "-o", binary,
-                                 TIMING_BENCH, *sources], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", f"-I{rtl}", "-s", "settle_timing_tb", "-o", binary,
+                            TIMING_BENCH, *sources], capture_output=True, text=True)
     if build.returncode != 0:
         raise RampError(f"timing testbench does not compile: {build.stderr.strip()}")
-    done = ring.subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
     if done.returncode != 0:
         raise RampError(f"timing testbench failed: {done.stderr.strip()}")
     return read_timing(done.stdout)
@@ -81,52 +82,40 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9e} {level}" for time, level in points) + ")"
 
 
-def deck(name, supply, settle, stop, step, wire, start=None, record=True):
-    """One run of the bias and the oscillator with the ring held; supply and settle are PWL point lists."""
+def circuit(supply, settle, wire):
+    """The bias and the oscillator with the ring held; supply and settle are the sources' values."""
     body = [line for line in ring.netlist_body(wire).splitlines()
             if not line.startswith((".ic", "vsup", "vbias", "vhold", "vsettle", "xvco"))]
-    lines = [
-        f"* floor current, {name}",
+    return [
         *body,
-        f"vsup vdd 0 {pwl(supply)}",
+        f"vsup vdd 0 {supply}",
         "vbias vddb vdd 0",
         "* the preset holds vc at half the supply",
         "evhold vctrl 0 vdd 0 0.5",
-        f"vsettle settle_in 0 {pwl(settle)}",
+        f"vsettle settle_in 0 {settle}",
         "xsettle 0 vdd settle_in settle BUFx2_ASAP7_75t_R",
         "Cw_settle settle 0 {0.15f*cap_scale}",
         f"xvco vctrl band3 band2 band1 band0 pbias settle p1 p2 p3 vdd 0 vco wire={wire:g}",
         "* the ring is held, so the floor device sees a steady drain and its current is read directly",
         "rhold p1 0 100",
     ]
+
+
+def deck(name, supply, settle, stop, step, wire, start=None, record=True):
+    """One transient; supply and settle are PWL point lists, and start a file of node voltages to begin from."""
+    lines = [f"* floor current, {name}", *circuit(pwl(supply), pwl(settle), wire)]
     if start:
         lines.append(f".include {start}")
-    control = [OPTIONS, f"save {FLOOR} {TAIL}"]
+    control = [OPTIONS, f"save {FLOOR} {TAIL}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     if record:
-        control += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "set wr_singlescale", "set wr_vecnames",
-                    f"wrdata {name}.txt {FLOOR}"]
-    else:
-        control += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+        control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {FLOOR}"]
     control += [f"wrnodev {name}.ic", "rusage totiter"]
     return "\n".join([*lines, ".control", *control, "quit", ".endc", ".end", ""])
 
 
 def final_deck(vdd, wire):
-    body = [line for line in ring.netlist_body(wire).splitlines()
-            if not line.startswith((".ic", "vsup", "vbias", "vhold", "vsettle", "xvco"))]
-    return "\n".join([
-        "* floor current after settling, the operating point",
-        *body,
-        f"vsup vdd 0 {vdd:.6g}",
-        "vbias vddb vdd 0",
-        "evhold vctrl 0 vdd 0 0.5",
-        "vsettle settle_in 0 0",
-        "xsettle 0 vdd settle_in settle BUFx2_ASAP7_75t_R",
-        "Cw_settle settle 0 {0.15f*cap_scale}",
-        f"xvco vctrl band3 band2 band1 band0 pbias settle p1 p2 p3 vdd 0 vco wire={wire:g}",
-        "rhold p1 0 100",
-        ".control", OPTIONS, "op", f"print {FLOOR} {TAIL}", "quit", ".endc", ".end", "",
-    ])
+    return "\n".join(["* floor current after settling, the operating point", *circuit(f"{vdd:.6g}", "0", wire),
+                      ".control", OPTIONS, "op", f"print {FLOOR} {TAIL}", "quit", ".endc", ".end", ""])
 
 
 def run(workdir, name, text):
@@ -136,7 +125,7 @@ def run(workdir, name, text):
         path = os.path.join(workdir, name + ending)
         if os.path.exists(path):
             os.remove(path)
-    done = ring.subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(log)
