@@ -3,13 +3,13 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 signoff wire2 crossings monitor-rates sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp signoff wire2 crossings monitor-rates sim sweep cold-start clean
 
 all: test
 
-# the project's test command: unit tests, the logic and model build, the range at doubled wire loads, then the
-# whole sign-off
-check: test rtl cosim osc-wire2 signoff
+# the project's test command: unit tests, the logic and model build, the range at doubled wire loads, the floor
+# current after supply ramps and a dip, then the whole sign-off
+check: test rtl cosim osc-wire2 ramp signoff
 
 test:
 	python3 -m pytest -q tests
@@ -41,6 +41,11 @@ cosim:
 # range rows with the ring and vernier wire loads doubled, at every corner; signoff sim exits 1 on a missed row
 osc-wire2:
 	signoff sim $(CONFIG) osc -D wire=2 --out build/signoff/skovel-wire2-osc
+
+# the ramp bench has no row of its own, so the sign-off does not run it; it exits 1 when the floor current is
+# off by more than 0.5 % in the band search's first count, and signoff sim then exits 1
+ramp:
+	signoff sim $(CONFIG) ramp --out build/signoff/skovel-ramp
 
 signoff:
 	signoff run $(CONFIG)

@@ -108,8 +108,8 @@ The typical closed-loop lock, every block as transistors:
     make sim BENCH=loop CORNER=tt
 
 The tests, as CI runs them (unit tests of the measurement code and the models, the logic's lint, compile and
-synthesis, the monitor state machine under d_cosim, the oscillator bench at doubled wire loads at every corner, then
-the whole sign-off):
+synthesis, the monitor state machine under d_cosim, the oscillator bench at doubled wire loads and the ramp bench at
+every corner, then the whole sign-off):
 
     make check
 
