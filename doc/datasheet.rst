@@ -422,16 +422,16 @@ settle a few picoseconds from the model's final value, because the detector's st
      - 11, 6, 5.653
      - 3, 7, 5.764
    * - run that settles, initial error, ps
-     - one run, 29.98
+     - one run, 29.99
      - settling run, 49.99
      - settling run, 50.00
    * - largest phase error over the last ten cycles, ps
-     - 2.469
-     - 4.958
+     - 2.492
+     - 4.960
      - 1.755
    * - change across the last ten cycles, ps
-     - 0.439
-     - 0.259
+     - 0.448
+     - 0.263
      - 0.227
    * - time to stay within 10 ps, ns
      - 24
@@ -447,8 +447,8 @@ settle a few picoseconds from the model's final value, because the detector's st
      - 16 (transistor run)
    * - transistor run, error at the start and after ten cycles, ps
      - not run
-     - 19.98, -1.09
-     - 19.97, -1.22
+     - 19.99, -1.10
+     - 19.96, -1.20
    * - transistor run, cycles judged, corrected in the wrong sense
      - not run
      - 4, 0
@@ -456,36 +456,33 @@ settle a few picoseconds from the model's final value, because the detector's st
    * - transistor run, net pump charge in the first cycle, fC
      - not run
      - 0.2798
-     - 0.3979
+     - 0.3978
    * - model, Icp µA, crossover MHz, phase margin degrees
      - 11.879, 6.813, 61.21
      - 12.115, 7.638, 58.18
      - 16.123, 7.273, 60.62
    * - sampled model against the run that settles, % of the step (cycle)
-     - 4.08 (7)
+     - 4.26 (7)
      - 7.95 (10)
      - 4.45 (9)
    * - sampled model against the transistor run, % of the step (cycle)
      - not run
-     - 7.59 (6)
-     - 8.01 (8)
+     - 7.65 (6)
+     - 7.93 (8)
    * - model_agreement, the worst comparison, %
-     - 4.08
+     - 4.26
      - 7.95
-     - 8.01
+     - 7.93
    * - CPU seconds of the closed runs, and of the whole bench (CI run)
-     - 992 (310 devices, 181 ns); 1,381
-     - settling 180, transistor 324; 977
-     - settling 185, transistor 319; 1,027
-   * - the same, runs with the sampled model
-     - 1,180; 1,595
-     - settling 203, transistor 318; 1,124
-     - settling 131, transistor 271; 793
+     - 765 (310 devices, 181 ns); 1,140
+     - settling 167, transistor 222; 849
+     - settling 177, transistor 227; 868
 
 The pump code is the register table's, 6 at tt and ss and 7 at ff, where the first cut's bench took round(27 / Kvco),
-4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz). The rows of
-the sampled model come from runs of the bench at each corner, which repeated every other figure of the table apart
-from the CPU time. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
+4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz). The table is
+the clean-clone CI run's, with the oscillator's settle input and the still power-up at a 10 ps step. Against the
+previous CI run the one run at tt moved from 2.469 and 0.439 ps to 2.492 and 0.448 ps and the ss settling run from
+4.958 and 0.259 ps to 4.960 and 0.263 ps. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
 91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run
 of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower after the restart, start
 within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps, because the error then
@@ -499,11 +496,11 @@ transients, so their residual error is no measure of random jitter.
 The row holds the model's loop gain only loosely. Scaling Icp·Kvco by 0.8 or 1.2 moves the sampled step response
 itself by 9.1 to 12.0 % of the step at the three corners' operating points, so a model that matched the runs exactly
 would still pass the limit of 20 % with a gain 20 % off. The table gives the comparison again with the model's Icp
-scaled, against the errors that the runs above recorded (``python3 benches/gain_error.py RUN --scales 0.65 0.8 1 1.18
-1.2``, with RUN the run's folder under the bench's output, such as ``spec/loop/ss/transistor``). Bisection on the
-same comparison puts the row's 20 % at gains of 0.73 and 1.57 times the model's at tt, 0.79 and 1.56 at ss and 0.78
-and 1.59 at ff, so the row catches a gain 30 % low at every corner, and neither a gain 20 % off nor one 30 %
-high.
+scaled, against the errors that the CI run's loop runs recorded (``python3 benches/gain_error.py RUN --scales 0.65
+0.8 1 1.18 1.2``, with RUN the run's folder under the bench's output, such as ``spec/loop/ss/transistor``). Bisection
+on the same comparison, made on hand runs of the bench before the oscillator took its settle input, put the row's
+20 % at gains of 0.73 and 1.57 times the model's at tt, 0.79 and 1.56 at ss and 0.78 and 1.59 at ff, so the row
+catches a gain 30 % low at every corner, and neither a gain 20 % off nor one 30 % high.
 
 .. list-table:: sampled model with Icp scaled against the loop bench's runs, % of the step
    :header-rows: 1
@@ -515,35 +512,35 @@ high.
      - ff, settling run
      - ff, transistor run
    * - 0.65
-     - 25.08
+     - 25.26
      - 30.00
-     - 30.04
+     - 30.11
      - 24.83
-     - 28.47
+     - 28.40
    * - 0.8
-     - 15.25
+     - 15.43
      - 19.28
-     - 19.51
+     - 19.58
      - 15.00
-     - 18.64
+     - 18.57
    * - 1
-     - 4.08
+     - 4.26
      - 7.95
-     - 7.59
+     - 7.65
      - 4.45
-     - 8.01
+     - 7.93
    * - 1.18
-     - 4.57
-     - 7.92
-     - 1.73
+     - 4.41
+     - 7.93
+     - 1.68
      - 4.75
-     - 2.36
+     - 2.41
    * - 1.2
-     - 5.46
-     - 8.14
-     - 2.68
+     - 5.29
+     - 8.15
+     - 2.63
      - 5.58
-     - 3.07
+     - 3.12
 
 ngspice's statistics show that ss, ff and tt take the same time points and iterations for a simulated nanosecond
 (10,038 points and 2.98 to 3.12 iterations a point for 10 ns at a 1 ps step, none rejected). The one run at ss and ff
@@ -1055,50 +1052,55 @@ them (loop at ss 977 against 672, osc at tt 197 against 122).
      - ss
      - ff
    * - osc, and again at wire = 2
-     - 197, 154
-     - 183, 152
-     - 188, 154
+     - 172, 176
+     - 177, 177
+     - 176, 192
    * - supply, and again under the floor filter fault
-     - 110, 113
-     - 102, 104
-     - 115, 130
+     - 116, 86
+     - 112, 81
+     - 109, 95
    * - spur
-     - 218
-     - 233
-     - 258
+     - 171
+     - 182
+     - 217
    * - model, and again under the loop filter fault
-     - 319, 345
-     - 325, 332
-     - 349, 307
+     - 297, 243
+     - 289, 237
+     - 310, 256
    * - loop (tt one run; ss and ff two-run form)
-     - 1,381
-     - 977
-     - 1,027
+     - 1,140
+     - 849
+     - 868
    * - monitor
-     - 1,523
-     - 1,790
-     - 1,540
+     - 1,295
+     - 1,515
+     - 1,296
    * - power
-     - 795
+     - 674
      -
      -
    * - mismatch
-     - 726
+     - 633
      -
      -
    * - logic, and again under the logic fault
-     - 99, 144
+     - 114, 149
      -
      -
+   * - ramp (in ``make check``, hand run of the same code)
+     - 28
+     - 32
+     - 37
 
-That run took 243.4 CPU minutes and 46 minutes of wall time on 8 cores, with the faults, the unit tests and the logic
-build, and a second clean-clone run of the same code (documents changed only) took 214.4 CPU minutes and 40 minutes
-with the same figures. Two earlier runs, before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and
-the third fault were added, took 196.2 and 226.1 CPU minutes. The whole run is above the 200 CPU minutes that a 2-core
-machine allows in CI's 120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop
-together take half of it.
+That run (commit with the ramp bench, the logic's settle output, the search cancel and the sampled loop model, before
+``make check`` ran the ramp bench) took 210.6 CPU minutes and 40 minutes of wall time on 8 cores, with the faults,
+the unit tests and the logic build. The two runs before it took 243.4 and 214.4 CPU minutes, and two earlier runs,
+before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and the third fault were
+added, took 196.2 and 226.1. The whole run is at or above the 200 CPU minutes that a 2-core machine allows in CI's
+120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop together take over
+half of it.
 
-Since those runs, the loop's warm-up takes its trim from the restart's fb rate with one open-loop check, the power
+Earlier cuts left the figures as they were. The loop's warm-up takes its trim from the restart's fb rate with one open-loop check, the power
 run starts from a power-up with the ring held still and a shorter restart, the model bench's oscillator table runs at
 2.5 ps with 21 kicks and source stepping in its noise decks, the spur search takes its first step from the measured up
 current, and the fixed-band oscillator runs aim their second step with Kvco. Against the first cut (434 CPU minutes)

@@ -299,7 +299,7 @@ findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until i
        C2, then the exact response of the filter, oscillator and divider over one period). At ss and ff the model is
        also held against the ten cycles on transistors, and the row takes the worst comparison. Bandwidth and phase
        margin keep the averaged loop with its delay, which takes 4.9 to 6.8 degrees from the margin.
-     - Known-answer and convergence tests of the sampled loop. loop bench: 4.08, 7.95 and 8.01 % at tt, ss and ff
+     - Known-answer and convergence tests of the sampled loop. loop bench: 4.26, 7.95 and 7.93 % at tt, ss and ff
        (16.06, 17.87 and 16.26 % before). With Icp scaled in the model the row's 20 % falls at 0.73 to 0.79 and
        1.56 to 1.59 times the model's gain, so a gain 30 % low is caught at every corner. A gain 20 % off is not,
        because such a gain moves the sampled response itself by only 9.1 to 12.0 % of the step. Closed for the

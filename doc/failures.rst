@@ -712,7 +712,7 @@ Step response from the averaged loop
    responses differ by 13.5 to 14.7 % of the step, most of the 16.1 to 17.9 % that model_agreement read, and at ss
    and ff the model was held only against the settling run and its phase-domain oscillator. The step response now comes
    from the loop sampled at each edge, and at ss and ff the model is also held against the transistor run. The row
-   reads 4.08, 7.95 and 8.01 % at tt, ss and ff, and it still passes a loop gain 20 % off (see the datasheet, Closed
+   reads 4.26, 7.95 and 7.93 % at tt, ss and ff, and it still passes a loop gain 20 % off (see the datasheet, Closed
    loop). Bandwidth and phase margin still come from the averaged loop with its delay.
 
 Control logic

@@ -67,11 +67,11 @@ The limits are the specification's, except those marked as a bench's own check, 
 | reference spur, dBc | ≤ -32 | -99.29 | -79.72 | -96.33 | schematic, spur |
 | reference spur under mismatch, worst of seeds 101 to 108, dBc | ≤ -32 | -97.10 | | | schematic, mismatch |
 | Vernier DNL under mismatch, worst of seeds 101 to 108, step | ≤ 0.5 (stretch) | 0.423 (stage delays only) | | | schematic, mismatch |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.469 | 4.958 | 1.755 | schematic, loop (one run at tt, settling run at ss and ff) |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.439 | 0.259 | 0.227 | schematic, loop (same runs) |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.492 | 4.960 | 1.755 | schematic, loop (one run at tt, settling run at ss and ff) |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.448 | 0.263 | 0.227 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
 | lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 4 | 0 of 4 | schematic, loop (transistor run) |
-| model against transistors, phase-step response, % of the step | ≤ 20 | 4.08 | 7.95 | 8.01 | sampled model and schematic, loop (one run at tt, worst of the settling and transistor runs at ss and ff, from bench runs after the last `.ci/run`) |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 4.26 | 7.95 | 7.93 | sampled model and schematic, loop (one run at tt, worst of the settling and transistor runs at ss and ff) |
 | lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
 | closed-loop bandwidth over N, MHz | 4 to 20 | 10.85 to 11.53 | 12.24 to 14.50 | 10.07 to 16.40 | model, model |
 | phase margin, degrees | ≥ 50 | 61.1 | 57.4 | 59.3 | model, model |
@@ -114,8 +114,9 @@ every corner, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (243 and 214 CPU minutes, 46 and 40 minutes of wall time on 8 cores in the last two runs, above
-the 200 CPU minutes that a 2-core machine allows within CI's two hours, which is listed as ci_run_time). The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (210.6 CPU minutes and 40 minutes of wall time on 8 cores in the last whole run, 243 and 214
+in the two before it, at or above the 200 CPU minutes that a 2-core machine allows within CI's two hours, which is
+listed as ci_run_time). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
