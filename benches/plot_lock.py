@@ -34,7 +34,7 @@ def main(argv=None):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
     upper.plot(lock["time_ns"], lock["phase_error_ps"], marker=".", linewidth=1, label=args.label)
     if "model_error_ps" in lock:
-        upper.plot(lock["time_ns"], lock["model_error_ps"], linewidth=1, linestyle="--", label="linear model")
+        upper.plot(lock["time_ns"], lock["model_error_ps"], linewidth=1, linestyle="--", label="sampled linear model")
         upper.legend(fontsize=8)
     upper.axhline(0, color="gray", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
