@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -74,16 +73,7 @@ class StepError(RuntimeError):
     pass
 
 
-def run_deck(workdir, name, text):
-    os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    ring.check_log(log, done.returncode)
-    return log
+run_deck = ring.run_deck
 
 
 def fresh(path):

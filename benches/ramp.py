@@ -119,18 +119,12 @@ def final_deck(vdd, wire):
 
 
 def run(workdir, name, text):
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write(text)
+    # a run that stops early must not leave an older record or end state in its place
     for ending in (".txt", ".ic"):
         path = os.path.join(workdir, name + ending)
         if os.path.exists(path):
             os.remove(path)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    ring.check_log(log, done.returncode)
-    return log
+    return ring.run_deck(workdir, name, text)
 
 
 def printed(log, name):

@@ -113,19 +113,24 @@ def simulate(workdir, points, wire=1, stop=None, step=STEP, supply=None, vctrl_f
         outputs.append(os.path.join(workdir, path))
     deck = "\n".join([f"* {name}", netlist_body(wire, supply, vctrl_filter),
                       ".control", *lines, "quit", ".endc", ".end", ""])
-    deck_path = os.path.join(workdir, f"{name}.sp")
-    with open(deck_path, "w") as handle:
-        handle.write(deck)
     for path in outputs:
         if os.path.exists(path):
             os.remove(path)
+    run_deck(workdir, name, deck)
+    return outputs
 
+
+def run_deck(workdir, name, text):
+    """Writes and runs one deck in workdir; its log is kept beside it and any ngspice failure raises."""
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
+        handle.write(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(log)
     check_log(log, done.returncode)
-    return outputs
+    return log
 
 
 def check_log(log, returncode=0):
