@@ -646,6 +646,13 @@ Loose test tolerances
    they could not fail, and two of their expected capacitances were wrong (12.15 pF where the netlist gives
    12.00015 pF). Each check now sets its tolerance.
 
+Still power-up stalled after the settle input
+   Once the oscillator's fast settle came from its settle input, tied to the ramping supply in a power-up, the power
+   bench's 2 ns still power-up at tt stopped at 150 ps with the time step too small on the reference driver's input.
+   The same deck with settle tied low stalled as well, so the 20 ps step was marginal rather than the input at fault.
+   The still power-up of the loop and power benches now runs at 10 ps, and the loop rows at ss and ff and the power
+   row came out as before.
+
 Model and preset
 ----------------
 
