@@ -1097,7 +1097,8 @@ That run (commit with the ramp bench, the logic's settle output, the search canc
 the unit tests and the logic build. A second clean-clone run, with the ramp bench in ``make check`` (about 1.6 CPU
 minutes) and every figure the same, took 244.9 CPU minutes and 46 minutes: its monitor took 1,564, 1,812 and 1,569 CPU
 s, its loop 1,492, 1,118 and 1,207 and its power bench 824, 20 to 40 % more than in the first run, so the spread
-between runs of the same benches is larger than any cut made here. The two runs before it took 243.4 and 214.4 CPU minutes, and two earlier runs,
+between runs of the same benches is larger than any cut made here. A third run, after a change that only moved the
+benches' deck runner into one function, took 258.5 CPU minutes and 51 minutes, again with every figure the same. The two runs before it took 243.4 and 214.4 CPU minutes, and two earlier runs,
 before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and the third fault were
 added, took 196.2 and 226.1. The whole run is at or above the 200 CPU minutes that a 2-core machine allows in CI's
 120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop together take over
