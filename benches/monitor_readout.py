@@ -147,3 +147,55 @@ def read(samples, period_ps, samples_per_code=None):
         code=calibration.code,
         samples=len(samples),
     )
+
+
+BINS = WIDTH + 1
+BIN_FULL = 4095
+
+
+def calibration_counts():
+    # samples at the base code and at the code below it in one whole calibration
+    order = calibration_order()
+    return int(np.sum(order == 0)), int(np.sum(order == 1))
+
+
+def histogram_moments(histogram):
+    # mean, variance and span of the 17 bins as the logic counts them
+    counts = list(histogram) if histogram is not None else None
+    if counts is None or len(counts) != BINS:
+        raise ValueError(f"histogram {histogram!r} has not {BINS} bins")
+    for count in counts:
+        if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)):
+            raise ValueError(f"bin {count!r} is not an integer")
+        if not 0 <= count <= BIN_FULL:
+            raise ValueError(f"bin {count} is outside 0 to {BIN_FULL}")
+    if counts[0] or counts[-1]:
+        raise ValueError("the histogram holds samples outside the window")
+    total = sum(counts)
+    if total < 2:
+        raise ValueError(f"the histogram holds {total} samples")
+
+    bins = np.arange(BINS)
+    weights = np.array(counts, dtype=float)
+    mean = float(np.sum(bins * weights) / total)
+    variance = float(np.sum((bins - mean) ** 2 * weights) / total)
+    occupied = np.nonzero(weights)[0]
+    return mean, variance, int(occupied[-1] - occupied[0]), int(total)
+
+
+def read_registers(histogram, code, sums, counts, period_ps):
+    # the reading that software makes from HIST0 to HIST16, CAL_CODE, CAL_UPPER and CAL_LOWER. A histogram whose
+    # variance lies within the quantisation of one bin reads 0, the monitor's floor.
+    calibration = calibrate_sums(code, sums, counts, period_ps)
+    _, variance, span, total = histogram_moments(histogram)
+    reading = modulation_ps(variance, calibration.step_ps) if variance > 1.0 / 12.0 else 0.0
+    return Reading(
+        reading_ps=float(reading),
+        step_ps=calibration.step_ps,
+        span_bins=span,
+        sigma_bins=float(np.sqrt(variance)),
+        unit_bins=calibration.unit_bins,
+        mean_bin=calibration.mean_bin,
+        code=calibration.code,
+        samples=total,
+    )

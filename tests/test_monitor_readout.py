@@ -294,3 +294,42 @@ def test_calibration_order_holds_at_every_rate(rate):
         assert worst["alternating"] > 0.1
     if rate == 1.0002:
         assert worst["blocks"] > 0.1
+
+
+def test_calibration_counts():
+    assert monitor_readout.calibration_counts() == (32767, 32768)
+
+
+@pytest.mark.parametrize("low, high, mean, variance", [(300, 100, 5.5, 0.75), (100, 300, 6.5, 0.75)])
+def test_histogram_moments_known_answer(low, high, mean, variance):
+    histogram = [0] * 17
+    histogram[5], histogram[7] = low, high
+    assert monitor_readout.histogram_moments(histogram) == pytest.approx((mean, variance, 2, 400))
+
+
+def test_register_reading_known_answer():
+    # step 3.0 ps from the sums' known answer, and bins 6 and 8 equally full give a variance of 1 bin^2
+    histogram = [0] * 17
+    histogram[6] = histogram[8] = 2000
+    reading = monitor_readout.read_registers(histogram, 30, (1700, 3320), (600, 600), PERIOD_PS)
+    assert reading.step_ps == pytest.approx(3.0)
+    assert reading.reading_ps == pytest.approx(2 * np.sqrt(2) * 3.0 * np.sqrt(11 / 12))
+    assert reading.span_bins == 2 and reading.samples == 4000 and reading.code == 30
+
+    # one occupied bin is within the quantisation and reads the monitor's floor
+    histogram = [0] * 17
+    histogram[7] = 4095
+    single = monitor_readout.read_registers(histogram, 30, (1700, 3320), (600, 600), PERIOD_PS)
+    assert single.reading_ps == 0.0 and single.span_bins == 0
+
+
+@pytest.mark.parametrize("histogram", [
+    None, [0] * 16, [0] * 18, [0] * 17, [0, 1] + [0] * 15, [0, 0, 5] + [0] * 13 + [1], [3, 0, 5] + [0] * 14,
+    [0, 4096, 5] + [0] * 14, [0, -1, 5] + [0] * 14, [0, True, 5] + [0] * 14, [0, 2.0, 5] + [0] * 14,
+    [0, "2", 5] + [0] * 14,
+])
+def test_garbled_histogram_fails(histogram):
+    with pytest.raises(ValueError):
+        monitor_readout.histogram_moments(histogram)
+    with pytest.raises(ValueError):
+        monitor_readout.read_registers(histogram, 30, (1700, 3320), (600, 600), PERIOD_PS)
