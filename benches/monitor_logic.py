@@ -31,13 +31,12 @@ PHASES = 8
 AMPLITUDE_S = 20e-12
 OTHER_AMPLITUDES_S = (12e-12, 32e-12)
 
-# the climb, 65,538 calibration cycles and a histogram spread evenly over the whole window take about 175,000
+# the climb, 65,538 calibration cycles and a histogram spread evenly over the whole window take about 127,000
 # cycles, so a case still running at this count is stuck
 CYCLE_LIMIT = 400_000
 
-REGISTERS = ("cycles", "attempts", "timeout", "went_idle", "start_error", "range_error", "arm_refused", "cal_clip",
-             "cal_busy", "cal_done", "done", "state", "coarse_code", "frozen_code", "cal_base", "cal_sum_upper",
-             "cal_sum_lower")
+REGISTERS = ("cycles", "timeout", "went_idle", "start_error", "range_error", "arm_refused", "cal_clip", "cal_busy",
+             "cal_done", "done", "state", "coarse_code", "frozen_code", "cal_base", "cal_sum_upper", "cal_sum_lower")
 _LINE = re.compile(r"^(\w+) = (-?\d+(?: \d+)*)$")
 _SAMPLE = re.compile(r"^sample (\d+) (\d+) (\d+) (\S+) (\S+) ([01]{16}) (\S+)$")
 _PROBLEM = re.compile(r"%Error|%Fatal|%Warning|monitor_transfer_tb: ")
@@ -106,10 +105,8 @@ def case_line(entry):
             + f" {entry.start_code} {entry.jitter_s:.17e} {entry.seed}\n")
 
 
-def simulate(binary, transfer_path, cases_path, workdir, log_path=None, limit=CYCLE_LIMIT, attempts=1):
-    # attempts above 1 repeat a clipped calibration from a new climb, a study of the software sequence
-    command = [binary, f"+transfer={transfer_path}", f"+cases={cases_path}", f"+limit={limit}",
-               f"+attempts={attempts}"]
+def simulate(binary, transfer_path, cases_path, workdir, log_path=None, limit=CYCLE_LIMIT):
+    command = [binary, f"+transfer={transfer_path}", f"+cases={cases_path}", f"+limit={limit}"]
     if log_path:
         command.append(f"+log={log_path}")
     done = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
@@ -200,7 +197,7 @@ def reading(registers, period_s):
         raise MonitorLogicError(f"registers do not read: {error}") from None
 
 
-def run_cases(transfer, cases, workdir=None, binary=None, log=False, limit=CYCLE_LIMIT, attempts=1):
+def run_cases(transfer, cases, workdir=None, binary=None, log=False, limit=CYCLE_LIMIT):
     if not cases:
         raise ValueError("no cases")
     owned = None
@@ -218,7 +215,7 @@ def run_cases(transfer, cases, workdir=None, binary=None, log=False, limit=CYCLE
         write_transfer(transfer, transfer_path)
         with open(cases_path, "w") as handle:
             handle.writelines(case_line(entry) for entry in cases)
-        text = simulate(binary, transfer_path, cases_path, workdir, log_path, limit, attempts)
+        text = simulate(binary, transfer_path, cases_path, workdir, log_path, limit)
         blocks = parse_registers(text, len(cases))
         samples = parse_samples(log_path, len(cases)) if log else [None] * len(cases)
     finally:

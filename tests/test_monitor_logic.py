@@ -129,6 +129,21 @@ def test_pipeline_matches_the_state_machine(binary, tmp_path):
     assert {sample.code for sample in samples[last + 1 - sum(histogram):last + 1]} == {result.registers["coarse_code"]}
 
 
+def test_seeded_jitter(binary, tmp_path):
+    # 2 ps rms of period jitter on an unmodulated clock: the logged periods carry it, the histogram widens to
+    # sqrt((2 / 2.9)^2 + 1/12) bins, and one seed gives one run
+    transfer = centred_line()
+    first = monitor_logic.run(transfer, RATE, 0.0, 0.0, jitter_s=2e-12, seed=7, log=True, workdir=tmp_path,
+                              binary=binary)
+    spread = np.std([sample.period_s for sample in first.samples]) * 1e12
+    assert spread == pytest.approx(2.0, rel=0.03)
+    assert first.sigma_bins == pytest.approx(np.sqrt((2 / 2.9) ** 2 + 1 / 12), rel=0.1)
+    again = monitor_logic.run(transfer, RATE, 0.0, 0.0, jitter_s=2e-12, seed=7, workdir=tmp_path, binary=binary)
+    other = monitor_logic.run(transfer, RATE, 0.0, 0.0, jitter_s=2e-12, seed=8, workdir=tmp_path, binary=binary)
+    assert again.registers == first.registers
+    assert other.registers["histogram"] != first.registers["histogram"]
+
+
 def fake(result, error):
     return monitor_logic.Result(**(result._asdict() | {"error_ps": error}))
 

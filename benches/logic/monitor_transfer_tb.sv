@@ -13,7 +13,6 @@ module monitor_transfer_tb;
   logic ref_clk = 1'b0;
   logic reset_n = 1'b0;
   logic run_request = 1'b0;
-  logic stop_request = 1'b0;
   logic cal_request = 1'b0;
   logic [5:0] start_code = '0;
   logic [15:0] hit = '0;
@@ -30,7 +29,7 @@ module monitor_transfer_tb;
     .locked(1'b1),
     .restart(1'b0),
     .run_request(run_request),
-    .stop_request(stop_request),
+    .stop_request(1'b0),
     .clear_request(1'b0),
     .cal_request(cal_request),
     .hold(1'b0),
@@ -154,11 +153,10 @@ module monitor_transfer_tb;
     previous = bits;
   endtask
 
-  task automatic print_registers(bit timeout, bit went_idle, bit [3:0] flags, integer attempt);
+  task automatic print_registers(bit timeout, bit went_idle, bit [3:0] flags);
     string text;
     $display("case = %0d", case_index);
     $display("cycles = %0d", cycle);
-    $display("attempts = %0d", attempt);
     $display("timeout = %0d", timeout);
     $display("went_idle = %0d", went_idle);
     $display("start_error = %0d", flags[0]);
@@ -180,17 +178,15 @@ module monitor_transfer_tb;
     $display("end = %0d", case_index);
   endtask
 
-  task automatic run_case(longint limit, integer attempts);
-    typedef enum {WRITE_RUN, WAIT_VDL, WAIT_CAL, WAIT_DONE, STOPPING} step_t;
+  task automatic run_case(longint limit);
+    typedef enum {WRITE_RUN, WAIT_VDL, WAIT_CAL, WAIT_DONE} step_t;
     step_t step;
     bit ended, timeout, went_idle;
     bit [3:0] flags;
-    integer attempt;
 
     // reset
     reset_n = 1'b0;
     run_request = 1'b0;
-    stop_request = 1'b0;
     cal_request = 1'b0;
     hit = '0;
     repeat (2) begin
@@ -207,7 +203,6 @@ module monitor_transfer_tb;
     previous = '0;
     pending = '0;
     step = WRITE_RUN;
-    attempt = 1;
     ended = 1'b0;
     timeout = 1'b0;
     went_idle = 1'b0;
@@ -217,16 +212,14 @@ module monitor_transfer_tb;
       ref_clk = 1'b1;
       #1000;
 
-      // software: RUN, then CAL in VDL, then CAL_DONE and DONE. A clipped calibration is stopped with RUN = 0
-      // and run again from a new climb while attempts remain.
+      // software: RUN, then CAL in VDL, then CAL_DONE and DONE
       flags = flags | {cal_clip, arm_refused, range_error, start_error};
       run_request = 1'b0;
-      stop_request = 1'b0;
       cal_request = 1'b0;
       if (cycle >= limit) begin
         timeout = 1'b1;
         ended = 1'b1;
-      end else if (step != WRITE_RUN && step != STOPPING && state_code == IDLE) begin
+      end else if (step != WRITE_RUN && state_code == IDLE) begin
         went_idle = 1'b1;
         ended = 1'b1;
       end else begin
@@ -239,22 +232,12 @@ module monitor_transfer_tb;
             cal_request = 1'b1;
             step = WAIT_CAL;
           end
-          WAIT_CAL: if (cal_done) begin
-            if (flags[3] && attempt < attempts) begin
-              stop_request = 1'b1;
-              step = STOPPING;
-            end else step = WAIT_DONE;
-          end
+          WAIT_CAL: if (cal_done) step = WAIT_DONE;
           WAIT_DONE: if (done) ended = 1'b1;
-          STOPPING: if (state_code == IDLE) begin
-            flags[3] = 1'b0;
-            attempt = attempt + 1;
-            step = WRITE_RUN;
-          end
           default: ;
         endcase
       end
-      if (ended) print_registers(timeout, went_idle, flags, attempt);
+      if (ended) print_registers(timeout, went_idle, flags);
 
       #1000;
       ref_clk = 1'b0;
@@ -274,13 +257,10 @@ module monitor_transfer_tb;
     longint limit;
     integer code;
     longint case_seed;
-    integer attempts;
 
     if (!$value$plusargs("transfer=%s", transfer_path)) $fatal(1, "monitor_transfer_tb: no +transfer");
     if (!$value$plusargs("cases=%s", cases_path)) $fatal(1, "monitor_transfer_tb: no +cases");
     if (!$value$plusargs("limit=%d", limit) || limit <= 0) $fatal(1, "monitor_transfer_tb: no +limit");
-    if (!$value$plusargs("attempts=%d", attempts)) attempts = 1;
-    if (attempts < 1) $fatal(1, "monitor_transfer_tb: +attempts must be 1 or more");
     if ($value$plusargs("log=%s", log_path)) begin
       log_file = $fopen(log_path, "w");
       if (log_file == 0) $fatal(1, "monitor_transfer_tb: cannot write %s", log_path);
@@ -298,7 +278,7 @@ module monitor_transfer_tb;
       start_code = 6'(code);
       seed = 64'(case_seed);
       radians_per_period = TWO_PI * rate * period / REFERENCE_S;
-      run_case(limit, attempts);
+      run_case(limit);
       case_index = case_index + 1;
     end
     $fclose(cases_file);
