@@ -332,6 +332,7 @@ def ideal_transfer(unit_s=8.2e-12, step_s=2.9e-12, offset_s=-6e-12, skew_s=-0.2e
         "coarse_delay_s": [code * unit_s for code in range(monitor_transfer.CODES)],
         "gate_skew_s": skew_s,
         "thresholds_s": [list(thresholds), list(thresholds)],
+        "dither_s": [0.0] * monitor_transfer.DITHERS,
     }
 
 

@@ -213,7 +213,7 @@ Monitor
      - CENTRE, or IDLE with an error flag
    * - CENTRE
      - frozen code less one, then down one a step, saturates at 0
-     - backs off until a sample has at least 7 ones of 16, near the window's centre at 8
+     - takes 16 samples at each code and backs off until they average at least 6 ones
      - VDL
    * - VDL
      - up one on a sample of 16 ones, down one on a sample of 0 ones, the calibration order while CAL reads 1
@@ -226,7 +226,11 @@ the rising edge and its copy on the falling edge, so it has no glitch. The gate 
 edge, the retime cell loads the result at the next falling edge and the logic registers it at the rising edge after
 that. A sample therefore belongs to the code driven two rising edges before it is registered, and the state machine
 carries every cycle's code along until its sample arrives. After a change of code in CENTRE or VDL the two samples
-still in flight are dropped, so a step takes three cycles.
+still in flight are dropped, so a step takes three cycles in VDL and 18 in CENTRE.
+
+CENTRE averages 16 samples because the calibration runs at the VDL code and the code below it, about three bins
+higher. Stopping on a single sample of 7 ones let a modulated period stop CENTRE near the bottom of its swing, and
+with a 20 ps modulation the lower code's samples then reached 16 ones and clipped the calibration.
 
 A first sample with hit[0] = 0 (at code 0 unless MON_START is set) sets START_ERROR and returns to IDLE without a
 freeze, because the step calibration would then divide by zero. A sample with hit[0] = 1 at code 63 sets
@@ -502,7 +506,7 @@ requests as ``regs`` does.
 
 ``make cosim`` builds the library with Verilator and runs ``benches/cosim/monitor_cosim_check.sp``; CI runs it as part
 of ``make check``. From a start code of 20 with h0 falling on the sample of code 27, the check requires a freeze at 27,
-CENTRE at 26 and then VDL at 26, and arm, clear and the freeze within 16 ± 2 ps of their reference edges (1 ps adc
+CENTRE at 26 and then VDL at 26 after its 16 samples, and arm, clear and the freeze within 16 ± 2 ps of their reference edges (1 ps adc
 bridge, 10 ps d_cosim delay, half of a 10 ps dac edge). A run read 27 and 16.5 ps, in about 3 CPU s for the deck and
 14 CPU s for the build.
 

@@ -28,7 +28,10 @@ module monitor_fsm (
   output logic [18:0] cal_sum_lower
 );
 
-  localparam int CENTRE_ONES = 7;
+  // CENTRE stops at the first code whose 16 samples average 6 ones or more, so that the calibration's pair of codes,
+  // about 3 bins apart, keeps a modulated period inside the window
+  localparam int CENTRE_SAMPLES = 16;
+  localparam logic [8:0] CENTRE_SUM = 9'(6 * CENTRE_SAMPLES);
   localparam logic [5:0] TOP_CODE = 6'd63;
   localparam logic [11:0] BIN_FULL = 12'd4095;
   localparam logic [15:0] LFSR_START = 16'hFFFF;
@@ -60,6 +63,9 @@ module monitor_fsm (
   logic [15:0] lfsr;
   logic [15:0] cal_count;
   logic recentre;
+  logic [4:0] centre_count;
+  logic [8:0] centre_sum;
+  logic centre_full;
 
   assign state_code = state;
   assign usable = sample_valid[1];
@@ -89,6 +95,22 @@ module monitor_fsm (
   end
 
   assign drop = !locked || restart;
+
+  // samples of the current CENTRE code
+  assign centre_full = usable && centre_count == 5'(CENTRE_SAMPLES - 1);
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      centre_count <= '0;
+      centre_sum <= '0;
+    end else if (state != CENTRE || flush) begin
+      centre_count <= '0;
+      centre_sum <= '0;
+    end else if (usable) begin
+      centre_count <= centre_count + 5'd1;
+      centre_sum <= centre_sum + 9'(ones);
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -219,7 +241,7 @@ module monitor_fsm (
         end
 
         CENTRE: begin
-          if (!drop && !stop_request && usable && state_next == CENTRE) coarse_code <= coarse_code - 6'd1;
+          if (!drop && !stop_request && centre_full && state_next == CENTRE) coarse_code <= coarse_code - 6'd1;
           if (!drop && state_next == VDL) begin
             histogram <= '0;
             done <= 1'b0;
@@ -275,8 +297,8 @@ module monitor_fsm (
 
       CENTRE: begin
         if (drop || stop_request) state_next = IDLE;
-        else if (usable) begin
-          if (ones >= 5'(CENTRE_ONES) || coarse_code == '0) state_next = VDL;
+        else if (centre_full) begin
+          if (centre_sum + 9'(ones) >= CENTRE_SUM || coarse_code == '0) state_next = VDL;
           flush = 1'b1;
         end
       end

@@ -15,6 +15,7 @@ def ideal(unit=8e-12, step=3e-12, skew=-0.5e-12, offset=1e-12):
         "gate_skew_s": skew,
         "thresholds_s": [[offset + cell * step for cell in range(16)],
                          [offset + cell * step + 0.2e-12 for cell in range(16)]],
+        "dither_s": [setting * 0.4e-12 for setting in range(8)],
     }
 
 
@@ -42,6 +43,16 @@ def test_code_and_skew_signs():
     assert monitor_transfer.interval(later, 250e-12, 30) == pytest.approx(10.5e-12)
 
 
+def test_dither_delays_the_stop_edge():
+    transfer = ideal()
+    # setting 3 adds 1.2 ps: 9.5 ps becomes 10.7 ps, past cell 3 at 10 ps
+    bits, margin = monitor_transfer.predict(transfer, 250e-12, 30, [0] * 16, dither=3)
+    assert sum(bits) == 4
+    assert margin == pytest.approx(0.7e-12)
+    with pytest.raises(ValueError):
+        monitor_transfer.interval(transfer, 250e-12, 30, dither=8)
+
+
 def test_round_trip(tmp_path):
     path = tmp_path / "transfer.json"
     monitor_transfer.dump(ideal(), path)
@@ -57,6 +68,9 @@ def test_round_trip(tmp_path):
     lambda t: t["coarse_delay_s"].__setitem__(5, 0.0),
     lambda t: t.update(gate_skew_s=True),
     lambda t: t.update(gate_skew_s=3.0),
+    lambda t: t.pop("dither_s"),
+    lambda t: t["dither_s"].pop(),
+    lambda t: t["dither_s"].__setitem__(0, 0.1e-12),
 ])
 def test_garbled_transfer_fails(damage):
     transfer = copy.deepcopy(ideal())

@@ -9,7 +9,8 @@ vzero zero_a 0 0
 
 * retimed hits
 * the climb starts at code 20 on edge 4 (17 ns), so code 27 runs from edge 11 and its sample is loaded at
-* the falling edge at 51 ns. Codes 27 to 29 read no hit and the centring code 26 reads h0 to h7.
+* the falling edge at 51 ns. Codes 27 to 29 read no hit and the centring code 26 reads h0 to h7, so its 16
+* samples, the first registered at 65 ns after the two flushed ones, take the monitor to VDL at 129 ns.
 vlow low_a 0 pwl(0 0.7 50.995n 0.7 51.005n 0 62.995n 0 63.005n 0.7)
 vhigh high_a 0 pwl(0 0.7 50.995n 0.7 51.005n 0)
 
@@ -32,7 +33,7 @@ aout [c5 c4 c3 c2 c1 c0 arm clear s1 s0 done f5 f4 f3 f2 f1 f0 start_error range
 set num_threads=1
 
 * an adc bridge reports a crossing at the next time point, so the step is held to 1 ps
-tran 1p 120n 0 1p
+tran 1p 150n 0 1p
 let failures = 0
 
 * decoded outputs
@@ -68,7 +69,7 @@ end
 * columns: time, code, state, frozen code, arm, clear
 compose checks values 15n 0 0 0 0 1 18n 20 1 0 1 1 20n 20 1 0 1 0 22n 21 1 0 1 1 24n 21 1 0 1 0
 + 48n 27 1 0 1 0 52n 28 1 0 1 0 56n 29 1 0 1 0 60n 26 2 27 1 0 64n 26 2 27 1 0 68n 26 2 27 1 0
-+ 72n 26 3 27 1 0 116n 26 3 27 1 0
++ 124n 26 2 27 1 0 132n 26 3 27 1 0 148n 26 3 27 1 0
 let row = 0
 while row < length(checks) / 6
   let at = checks[6 * row]

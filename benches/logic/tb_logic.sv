@@ -933,7 +933,7 @@ module tb_logic;
                                 total));
   endtask
 
-  // a ramp of 3 bins a code around codes 20 to 23: the climb freezes at 24, and CENTRE stops at 21 with 9 ones
+  // a ramp of 3 bins a code around codes 20 to 23: the climb freezes at 24, and CENTRE stops at 22 with 6 ones
   task automatic code_hit_ramp();
     for (int c = 0; c < 64; c++) code_ones[c] = c <= 19 ? 16 : (c >= 24 ? 0 : 12 - 3 * (c - 20));
     use_bench_hit = 1'b1;
@@ -964,7 +964,7 @@ module tb_logic;
     cycles(20);
     read_reg(ADDR_MON_STATUS, value);
     code = value[8:3];
-    if (value[1:0] != 2'd3 || code != 21) finish_case(1'b0, $sformatf("state %0d at code %0d, not VDL at 21",
+    if (value[1:0] != 2'd3 || code != 22) finish_case(1'b0, $sformatf("state %0d at code %0d, not VDL at 22",
                                                                       value[1:0], code));
   endtask
 
