@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -597,6 +598,10 @@ def main():
     sys.stdout.flush()
     cpu["nominal"] = ring.cpu_seconds() - spent
 
+    # the monitor's error budget applies these deviations to the monitor bench's transfer
+    monitor_record = {"nominal": {"vernier_points_s": [float(value) for value in points],
+                                  "unit_delays_s": [float(value) for value in line_nominal]}, "seeds": {}}
+
     spurs, dnls, shares, lines, offsets = {}, {}, {}, [], []
     for seed in chosen:
         folder = os.path.join(workdir, f"seed{seed}")
@@ -643,6 +648,8 @@ def main():
         spent = ring.cpu_seconds()
         delays, iterations = line_units(os.path.join(folder, "line"), header, path, rewritten, vdd)
         lines.append(delays)
+        monitor_record["seeds"][str(seed)] = {"vernier_points_s": [float(value) for value in points],
+                                              "unit_delays_s": [float(value) for value in delays]}
         counts["line"] += iterations
         cpu["line"] = cpu.get("line", 0.0) + ring.cpu_seconds() - spent
 
@@ -659,6 +666,9 @@ def main():
         print(f"seed{seed}_vernier_step_ps = {(points[-1] - points[0]) / (len(points) - 1) * 1e12:.3f}")
         print(f"seed{seed}_unit_mean_ps = {float(np.mean(delays)) * 1e12:.3f}")
         sys.stdout.flush()
+
+    with open(os.path.join(workdir, "monitor_mismatch.json"), "w") as handle:
+        json.dump(monitor_record, handle, indent=1)
 
     spread = unit_spread(line_nominal, lines)
     print(f"spur_worst_seed = {worst_seed(spurs)}")
