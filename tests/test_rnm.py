@@ -130,6 +130,16 @@ def test_vernier_thermometer(tmp_path, typical, code):
     assert result["thermometer"] == 1
 
 
+@pytest.mark.parametrize("release_ps, first_edge_ps", [(400, 2625), (520, 2625), (600, 2625), (640, 2875)])
+def test_gate_takes_the_release_at_an_edge(tmp_path, release_ps, first_edge_ps):
+    # ext rises at 125 ps and every 250 ps after, and the release comes release_ps after a reference edge at 2 ns
+    # (mod 4 ns). It is taken at the first rising edge after it, and start follows one period and the model's
+    # 50 ps path later, so a release in the high phase (400 ps) no longer starts on the edge before it.
+    result = passed(tmp_path, "rnm_monitor_tb.sv", ["+armed", f"+release_ps={release_ps}"])
+    expected = first_edge_ps + 250 + 50 - (2000 + release_ps)
+    assert result["start_after_release_ps"] == pytest.approx(expected, abs=1e-3)
+
+
 def test_params_list_matches_typical(typical):
     names = cold_start.parameter_names(int(typical["vco_points"]))
     assert sorted(names) == sorted(typical)

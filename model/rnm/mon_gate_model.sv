@@ -20,6 +20,7 @@ module mon_gate_model (
   real skew;
   logic ck;
   logic enable = 1'b0;
+  logic taken = 1'b0;
   logic started = 1'b0;
   logic stopped = 1'b0;
   real now, shift;
@@ -37,6 +38,7 @@ module mon_gate_model (
   always @(ck, arm) if (ck === 1'b0) enable = arm;
 
   always @(posedge clear) begin
+    taken = 1'b0;
     started = 1'b0;
     stopped = 1'b0;
     start <= 1'b0;
@@ -46,7 +48,9 @@ module mon_gate_model (
   always @(posedge ck) if (clear !== 1'b1 && enable === 1'b1) begin
     if ($isunknown(sel_ext)) $fatal(1, "mon_gate_model: sel_ext is unknown at %0t", $realtime);
     now = $realtime * rnm::FEMTO;
-    if (!started) begin
+    // a synchroniser takes the release at one edge, so start comes on the next and stop on the one after
+    if (!taken) taken = 1'b1;
+    else if (!started) begin
       started = 1'b1;
       start <= #(rnm::delay(PATH)) 1'b1;
     end else if (!stopped) begin
