@@ -3,13 +3,14 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp signoff wire2 crossings monitor-rates sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-rates sim sweep cold-start clean
 
 all: test
 
 # the project's test command: unit tests, the logic and model build, the range at doubled wire loads, the floor
-# current after supply ramps and a dip, then the whole sign-off
-check: test rtl cosim osc-wire2 ramp signoff
+# current after supply ramps and a dip, the monitor gate under the state machine's arm and clear, then the whole
+# sign-off
+check: test rtl cosim osc-wire2 ramp gate signoff
 
 test:
 	python3 -m pytest -q tests
@@ -46,6 +47,11 @@ osc-wire2:
 # off by more than 0.5 % in the band search's first count, and signoff sim then exits 1
 ramp:
 	signoff sim $(CONFIG) ramp --out build/signoff/skovel-ramp
+
+# the gate bench has no row either; it exits 1 on a wrong interval or a missed sample, or when half the time step
+# moves an interval by more than 0.1 ps
+gate:
+	signoff sim $(CONFIG) gate --out build/signoff/skovel-gate
 
 signoff:
 	signoff run $(CONFIG)
