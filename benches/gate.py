@@ -333,12 +333,17 @@ FAULTS = {"early": "a flop set before the release", "dropped": "start or stop fe
           "ungated": "the gated clock ran with arm low"}
 
 
+def in_order(sample):
+    return sample["kind"] == "edges" and sample["release"] < sample["start_edge"] and \
+        sample["stop_edge"] == sample["next_edge"]
+
+
 def classify(samples, tolerance=TOLERANCE):
     """Marks every sample clean, wrong or missed against the run's clean start delay and skew, the medians over
-    its samples with both edges; returns the skew."""
-    measured = [sample for sample in samples if sample["kind"] == "edges"]
+    its samples whose start follows an edge after the release and whose stop follows the next; returns the skew."""
+    measured = [sample for sample in samples if in_order(sample)]
     if not measured:
-        raise GateError("no sample has a start and a stop")
+        raise GateError("no sample starts on an edge after its release and stops on the next")
     skew = float(np.median([sample["stop_delay"] - sample["start_delay"] for sample in measured]))
     start_delay = float(np.median([sample["start_delay"] for sample in measured]))
     for sample in samples:

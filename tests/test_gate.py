@@ -96,7 +96,7 @@ def test_a_right_sample(samples):
 def test_verdicts_against_the_run_skew(samples):
     ordered = [samples[name] for name in ("right", "short", "right2", "no_stop", "right3", "off_edge")]
     skew = gate.classify(ordered)
-    # the median of 0.06, 0.06, 0.06, 0.06, -0.94 and 0.06 - (185 - 100) ps
+    # the median of 0.06, 0.06, 0.06, 0.06 and -0.94 ps; the start ahead of its release is left out
     assert skew == pytest.approx(0.06 * PS, abs=1e-16)
     verdicts = {name: samples[name]["verdict"] for name in samples}
     assert verdicts == {"right": "clean", "right2": "clean", "right3": "clean", "short": "wrong", "no_stop": "missed",
@@ -118,6 +118,17 @@ def test_a_release_in_the_high_phase_that_starts_at_once_is_wrong(tmp_path):
     gate.classify(good + [bad])
     assert bad["verdict"] == "wrong"
     assert bad["interval"] == pytest.approx(edge(1) + 50 * PS - 185 * PS, abs=1e-15)
+
+
+def test_right_samples_stay_clean_among_more_wrong_ones(tmp_path):
+    right = [sample_from(record(tmp_path / f"right{index}.txt", edge(2) + 50 * PS, edge(3) + 50.2 * PS))
+             for index in range(2)]
+    wrong = [sample_from(record(tmp_path / f"wrong{index}.txt", (170 + 10 * index) * PS, edge(2) + 50 * PS))
+             for index in range(3)]
+    assert gate.classify(wrong + right) == pytest.approx(0.2 * PS, abs=1e-16)
+    assert [sample["verdict"] for sample in right + wrong] == ["clean"] * 2 + ["wrong"] * 3
+    with pytest.raises(gate.GateError):
+        gate.classify(wrong)
 
 
 def test_a_flop_set_before_the_release_or_a_start_that_falls(tmp_path):
