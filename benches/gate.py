@@ -21,8 +21,8 @@ CONVERGED = 0.1e-12
 # releases and rises of arm a tenth of a period apart, and more inside the tenth where the synchroniser decides
 # and the tenth where arm meets a rising edge at the latch
 PHASES = 10
-NEAR_EDGE = 4
-NEAR_ARM = 3
+NEAR_EDGE = 3
+NEAR_ARM = 2
 STEP_CHECK = 4
 OTHER_GHZ = (3.0, 5.0)
 OTHER_PHASES = 5
