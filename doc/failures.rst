@@ -452,6 +452,23 @@ Device bypass
    ngspice's bypass option left a monitor sample run's Newton iterations (1,293), its run time and its output
    unchanged, so it gives no saving with the kit's OSDI devices.
 
+Start at a release in the clock's high phase
+   The start flop's data input was tied to vdd and its output was NOR(s, clear) with the slave open while the clock
+   was high, so a release of clear in the high phase raised start at once, off any edge. The gate bench read wrong
+   intervals at 7 of 10 release phases at tt (131 to 251 ps for 250 ps). A synchroniser clocked by the gated clock now
+   takes the release at a rising edge and feeds the start flop, so start and stop follow on the next two edges.
+
+Deciding edge in line with the own loop's release
+   A synchroniser on the falling edge was planned first. A short run of the oscillator, buffer and dividers put the
+   monitor tap's falling edges within about 5 ps of fb at 4 GHz, so in lock the release would land on its deciding
+   edge. The synchroniser decides on the rising edge, 68 to 113 ps from the release at 4 GHz.
+
+Calibration clipped after a one-sample centring
+   CENTRE stopped on the first sample of 7 ones or more. A modulated period could stop it near the bottom of its
+   swing, and the code below, about three bins higher, then reached 16 ones in the calibration. On an ideal line the
+   logic bench clipped 21 of 48 calibrations at 20 and 32 ps with the step up to 25 % high and a worst reading of
+   +5.35 ps. CENTRE now averages 16 samples a code and stops at a mean of 6 ones, and no calibration clipped at 20 ps.
+
 Mismatch bench
 --------------
 
