@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-rates sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-rates monitor-budget sim sweep cold-start clean
 
 all: test
 
@@ -69,6 +69,15 @@ monitor-rates:
 	for rate in 5/11 4/13; do \
 	  MONITOR_RATE=$$rate signoff sim $(CONFIG) monitor --corner $(CORNER) \
 	    --out build/monitor-rates/$(CORNER)_$$(echo $$rate | tr / _) || exit 1; \
+	done
+
+# the monitor's error budget from the transfers of the last sign-off and its mismatch run's seeds, outside CI
+monitor-budget:
+	for corner in tt ss ff; do \
+	  python3 benches/monitor_budget.py --transfer build/signoff/skovel/spec/monitor/$$corner/transfer.json \
+	    --mismatch build/signoff/skovel/spec/mismatch/tt/monitor_mismatch.json \
+	    --workdir build/monitor-budget/$$corner > build/monitor-budget-$$corner.txt || exit 1; \
+	  echo "$$corner:"; cat build/monitor-budget-$$corner.txt; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=osc CORNER=ss
