@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-rates monitor-budget sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-budget sim sweep cold-start clean
 
 all: test
 
@@ -63,13 +63,6 @@ wire2:
 # each block's shortest bench at the corner crossings, outside CI (about 4 CPU hours, over half of it the monitor)
 crossings:
 	signoff run benches/crossings.toml
-
-# the monitor at two more modulation rates than the row's 9/28, outside CI: make monitor-rates CORNER=ss
-monitor-rates:
-	for rate in 5/11 4/13; do \
-	  MONITOR_RATE=$$rate signoff sim $(CONFIG) monitor --corner $(CORNER) \
-	    --out build/monitor-rates/$(CORNER)_$$(echo $$rate | tr / _) || exit 1; \
-	done
 
 # the monitor's error budget from the transfers of the last sign-off and its mismatch run's seeds, outside CI
 monitor-budget:

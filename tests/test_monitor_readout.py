@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import monitor
 import monitor_readout
 
 PERIOD_PS = 250.0
@@ -103,6 +102,33 @@ def test_step_with_offset_and_local_unit(offset, local):
     calibration = monitor_readout.calibrate(monitor_readout.histogram_bins(taken), PERIOD_PS)
     assert calibration.step_ps == pytest.approx(expected, rel=0.002)
     assert abs(calibration.step_ps / step - 1) < 0.08
+
+
+class monitor:
+    # the sample scheme of the earlier monitor bench, two blocks of samples a whole number of sampled
+    # modulation periods apart, kept to document its quantisation miss; the bench now reads the state machine's
+    # 65,535-cycle calibration and full histogram instead
+    SAMPLES_PER_CODE = 14
+
+    @staticmethod
+    def block_length(rate):
+        period = Fraction(rate).denominator
+        return period * (monitor.SAMPLES_PER_CODE // period) if period <= monitor.SAMPLES_PER_CODE \
+            else monitor.SAMPLES_PER_CODE
+
+    @staticmethod
+    def block_gap(rate):
+        period = Fraction(rate).denominator
+        return period * -(-(monitor.block_length(rate) + 1) // period)
+
+    @staticmethod
+    def sample_schedule(climb_codes, codes, rate):
+        start, gap, length = len(climb_codes), monitor.block_gap(rate), monitor.block_length(rate)
+        schedule = [(cycle, code, False) for cycle, code in enumerate(climb_codes)]
+        schedule += [(start + index, codes[0], True) for index in range(length)]
+        schedule.append((start + gap - 1, codes[1], False))
+        schedule += [(start + gap + index, codes[1], True) for index in range(length)]
+        return schedule
 
 
 def scheduled(step, unit, codes, rate, start, alternate=False):
