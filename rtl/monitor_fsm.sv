@@ -13,6 +13,7 @@ module monitor_fsm (
   output logic arm,
   output logic clear,
   output logic [5:0] coarse_code,
+  output logic [2:0] dither,
   output logic [1:0] state_code,
   output logic done,
   output logic [5:0] frozen_code,
@@ -193,6 +194,7 @@ module monitor_fsm (
     if (!reset_n) begin
       state <= IDLE;
       coarse_code <= '0;
+      dither <= '0;
       frozen_code <= '0;
       first_sample <= 1'b0;
       done <= 1'b0;
@@ -204,6 +206,7 @@ module monitor_fsm (
       arm_refused <= cal_request && !cal_start;
       start_error <= 1'b0;
       range_error <= 1'b0;
+      dither <= '0;
       state <= state_next;
 
       if (drop && state != IDLE) begin
@@ -253,7 +256,12 @@ module monitor_fsm (
             histogram <= '0;
             done <= 1'b0;
           end else if (cal_busy) begin
-            if (!drop && !stop_request) coarse_code <= cal_finish ? cal_base : cal_base - {5'b0, lfsr[0]};
+            // the dither spreads each code's samples over eight offsets within a bin, because a modulation
+            // commensurate with the reference leaves each code only a few distinct periods
+            if (!drop && !stop_request) begin
+              coarse_code <= cal_finish ? cal_base : cal_base - {5'b0, lfsr[0]};
+              if (!cal_finish) dither <= lfsr[3:1];
+            end
           end else if (!drop && !stop_request && usable && !clear_request) begin
             if (!hold && ones == 5'd16 && coarse_code != TOP_CODE) begin
               coarse_code <= coarse_code + 6'd1;

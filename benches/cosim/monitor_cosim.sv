@@ -2,7 +2,7 @@
 // through one packed input and one packed output, most significant bit first in the instance line
 module monitor_cosim (
   input  logic [25:0] pins_in,
-  output logic [18:0] pins_out
+  output logic [21:0] pins_out
 );
 
   logic ref_clk;
@@ -35,6 +35,7 @@ module monitor_cosim (
   logic arm;
   logic clear;
   logic [5:0] coarse_code;
+  logic [2:0] dither;
   logic [1:0] state_code;
   logic done;
   logic [5:0] frozen_code;
@@ -68,6 +69,7 @@ module monitor_cosim (
     .arm(arm),
     .clear(clear),
     .coarse_code(coarse_code),
+    .dither(dither),
     .state_code(state_code),
     .done(done),
     .frozen_code(frozen_code),
@@ -83,6 +85,6 @@ module monitor_cosim (
     .cal_sum_lower(cal_sum_lower)
   );
 
-  assign pins_out = {coarse_code, arm, clear, state_code, done, frozen_code, start_error, range_error};
+  assign pins_out = {coarse_code, dither, arm, clear, state_code, done, frozen_code, start_error, range_error};
 
 endmodule

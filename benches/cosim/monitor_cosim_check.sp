@@ -20,12 +20,12 @@ abridge [clk_a reset_a enable_a one_a zero_a low_a high_a] [clk reset_n enable o
 * input order: ref_clk reset_n enable hold start_code[5:0] hit[15:0]
 adut [clk reset_n enable zero zero one zero one zero zero
 + high high high high high high high high low low low low low low low low]
-+ [c5 c4 c3 c2 c1 c0 arm clear s1 s0 done f5 f4 f3 f2 f1 f0 start_error range_error] monitor
++ [c5 c4 c3 c2 c1 c0 d2 d1 d0 arm clear s1 s0 done f5 f4 f3 f2 f1 f0 start_error range_error] monitor
 * the output delay defaults to 1 ns, a quarter of the reference period, so it is set near a flop's own
 .model monitor d_cosim simulation="./monitor_cosim.so" delay=10p
 
-aout [c5 c4 c3 c2 c1 c0 arm clear s1 s0 done f5 f4 f3 f2 f1 f0 start_error range_error]
-+ [c5_a c4_a c3_a c2_a c1_a c0_a arm_a clear_a s1_a s0_a done_a f5_a f4_a f3_a f2_a f1_a f0_a
+aout [c5 c4 c3 c2 c1 c0 d2 d1 d0 arm clear s1 s0 done f5 f4 f3 f2 f1 f0 start_error range_error]
++ [c5_a c4_a c3_a c2_a c1_a c0_a d2_a d1_a d0_a arm_a clear_a s1_a s0_a done_a f5_a f4_a f3_a f2_a f1_a f0_a
 + start_error_a range_error_a] to_level
 .model to_level dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p
 
@@ -40,7 +40,7 @@ let failures = 0
 let code = 32*(v(c5_a) gt 0.35) + 16*(v(c4_a) gt 0.35) + 8*(v(c3_a) gt 0.35) + 4*(v(c2_a) gt 0.35) + 2*(v(c1_a) gt 0.35) + (v(c0_a) gt 0.35)
 let frozen = 32*(v(f5_a) gt 0.35) + 16*(v(f4_a) gt 0.35) + 8*(v(f3_a) gt 0.35) + 4*(v(f2_a) gt 0.35) + 2*(v(f1_a) gt 0.35) + (v(f0_a) gt 0.35)
 let state = 2*(v(s1_a) gt 0.35) + (v(s0_a) gt 0.35)
-let flags = v(start_error_a) + v(range_error_a) + v(done_a)
+let flags = v(start_error_a) + v(range_error_a) + v(done_a) + v(d2_a) + v(d1_a) + v(d0_a)
 
 * edges against their reference edges (adc 1 ps, d_cosim 10 ps, half the dac edge 5 ps)
 let latency = 16p
@@ -91,11 +91,11 @@ while row < length(checks) / 6
   let row = row + 1
 end
 
-* error flags and done stay low
+* error flags, done and the dither stay low
 let peak = -1
 meas tran peak max flags
 if peak < 0 or peak > 0.35
-  echo fail: an error flag or done was asserted
+  echo fail: an error flag, done or a dither bit was asserted
   let failures = failures + 1
 end
 

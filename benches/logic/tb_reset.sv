@@ -11,6 +11,7 @@ module tb_reset;
   wire [15:0] reg_rdata;
   wire [3:0] band, icp, m;
   wire [5:0] coarse_code;
+  wire [2:0] mon_dither;
   wire preset, floor_settle, arm, clear, sel_ext, locked, fail;
 
   always #2000 ref_clk = !ref_clk;
@@ -27,6 +28,7 @@ module tb_reset;
     .floor_settle(floor_settle),
     .hit(hit),
     .coarse_code(coarse_code),
+    .mon_dither(mon_dither),
     .arm(arm),
     .clear(clear),
     .sel_ext(sel_ext),
@@ -39,13 +41,14 @@ module tb_reset;
   );
 
   // every output bit, with the read data of the address on reg_addr
-  wire [40:0] outputs = {band, icp, m, preset, floor_settle, coarse_code, arm, clear, sel_ext, locked, fail, reg_rdata};
+  wire [43:0] outputs = {band, icp, m, preset, floor_settle, coarse_code, mon_dither, arm, clear, sel_ext, locked, fail,
+                         reg_rdata};
 
-  logic [40:0] unknown = '0;
+  logic [43:0] unknown = '0;
   integer checks = 0;
 
   task automatic check(input string moment);
-    for (int i = 0; i < 41; i++)
+    for (int i = 0; i < 44; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         if (!unknown[i]) $display("unknown output bit %0d %s", i, moment);
         unknown[i] = 1'b1;
@@ -80,7 +83,7 @@ module tb_reset;
     repeat (100) @(posedge ref_clk);
     #1 check_addresses("108 clocks after release");
     count = 0;
-    for (int i = 0; i < 41; i++) if (unknown[i]) count = count + 1;
+    for (int i = 0; i < 44; i++) if (unknown[i]) count = count + 1;
     $display("RESET checks %0d unknowns %0d", checks, count);
     $finish;
   end
