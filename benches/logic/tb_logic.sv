@@ -56,6 +56,7 @@ module tb_logic;
   wire [3:0] band, icp, m;
   wire preset, floor_settle, arm, clear, sel_ext, locked, fail;
   wire [5:0] coarse_code;
+  wire [2:0] mon_dither;
   wire pll_fb, clk_out;
   wire [15:0] monitor_hit;
 
@@ -94,6 +95,7 @@ module tb_logic;
     .arm(arm),
     .clear(clear),
     .coarse_code(coarse_code),
+    .dither(mon_dither),
     .hit(monitor_hit)
   );
 
@@ -108,6 +110,7 @@ module tb_logic;
     .floor_settle(floor_settle),
     .hit(hit),
     .coarse_code(coarse_code),
+    .mon_dither(mon_dither),
     .arm(arm),
     .clear(clear),
     .sel_ext(sel_ext),
@@ -202,17 +205,24 @@ module tb_logic;
 
   always @(negedge ref_clk) if (use_code_hit) bench_hit = thermometer(code_ones[code_last]);
 
-  // codes of a calibration as driven, from the cycle of its start edge on
+  // codes and dither settings of a calibration as driven, from the cycle of its start edge on, and the cycles
+  // outside every calibration whose dither is not 0
   logic cal_recording = 1'b0;
   integer cal_cycles = 0;
   integer cal_codes [0:CAL_RECORDED];
+  integer cal_dithers [0:CAL_RECORDED];
   integer cal_end_cycle = -1;
+  integer dither_outside = 0;
 
   always @(posedge ref_clk) begin
     if (cal_recording && dut.monitor.cal_busy) begin
-      if (cal_cycles <= CAL_RECORDED) cal_codes[cal_cycles] = coarse_code;
+      if (cal_cycles <= CAL_RECORDED) begin
+        cal_codes[cal_cycles] = coarse_code;
+        cal_dithers[cal_cycles] = mon_dither;
+      end
       cal_cycles = cal_cycles + 1;
     end
+    if (dut.reset_n && !dut.monitor.cal_busy && mon_dither !== 3'd0) dither_outside = dither_outside + 1;
     if (cal_recording && !dut.monitor.cal_busy && cal_cycles > 0 && cal_end_cycle < 0) cal_end_cycle = cycle;
   end
 
@@ -971,7 +981,7 @@ module tb_logic;
   task automatic monitor_calibration();
     logic [15:0] value;
     string order;
-    integer base, upper, lower, want_upper, want_lower, samples, elapsed, busy_reads, code;
+    integer base, upper, lower, want_upper, want_lower, samples, elapsed, busy_reads, code, setting;
     if (!$value$plusargs("cal_order=%s", order) || order.len() != CAL_RECORDED)
       finish_case(1'b0, $sformatf("no +cal_order of %0d codes", CAL_RECORDED));
     for (int k = 0; k < CAL_RECORDED; k++)
@@ -1014,10 +1024,18 @@ module tb_logic;
     if (cal_cycles != CAL_SAMPLES + 3)
       finish_case(1'b0, $sformatf("busy for %0d cycles, not %0d", cal_cycles, CAL_SAMPLES + 3));
     if (cal_codes[0] != base) finish_case(1'b0, $sformatf("code %0d in the start cycle", cal_codes[0]));
+    if (cal_dithers[0] != 0) finish_case(1'b0, $sformatf("dither %0d in the start cycle", cal_dithers[0]));
     for (int k = 0; k < CAL_RECORDED; k++) begin
       code = order[k] == "1" ? base - 1 : base;
       if (cal_codes[k + 1] != code)
         finish_case(1'b0, $sformatf("driven code %0d is %0d, the order gives %0d", k, cal_codes[k + 1], code));
+    end
+
+    // the sequence register shifts towards bit 0, so its bits 3 to 1 in a cycle are the order's next three codes
+    for (int k = 0; k + 3 < CAL_RECORDED; k++) begin
+      setting = 4 * (order[k + 3] == "1") + 2 * (order[k + 2] == "1") + (order[k + 1] == "1");
+      if (cal_dithers[k + 1] != setting)
+        finish_case(1'b0, $sformatf("dither %0d is %0d, the order gives %0d", k, cal_dithers[k + 1], setting));
     end
 
     read_reg(ADDR_MON_STATUS, value);
@@ -1048,9 +1066,12 @@ module tb_logic;
     end
     if (samples < elapsed - 3 || samples > elapsed)
       finish_case(1'b0, $sformatf("%0d samples in VDL %0d cycles after the calibration", samples, elapsed));
-    finish_case(1'b1, $sformatf({"refused in IDLE, base %0d, first %0d codes in order, busy %0d cycles, ",
-                                 "sums %0d and %0d, %0d samples in VDL %0d cycles after"},
-                                base, CAL_RECORDED, cal_cycles, upper, lower, samples, elapsed));
+    if (dither_outside != 0)
+      finish_case(1'b0, $sformatf("dither not 0 in %0d cycles outside the calibration", dither_outside));
+    finish_case(1'b1, $sformatf({"refused in IDLE, base %0d, first %0d codes and %0d dither settings in order, ",
+                                 "busy %0d cycles, sums %0d and %0d, %0d samples in VDL %0d cycles after, dither 0 ",
+                                 "outside"},
+                                base, CAL_RECORDED, CAL_RECORDED - 3, cal_cycles, upper, lower, samples, elapsed));
   endtask
 
   task automatic monitor_calibration_clip();

@@ -7,12 +7,14 @@ module rnm_monitor_tb;
   logic arm = 1'b0;
   logic clear = 1'b1;
   logic [5:0] code = 6'd28;
+  logic [2:0] dither = 3'd0;
   logic [15:0] hit;
   int code_value = 28;
+  int dither_value = 0;
 
   monitor_model u_monitor (
     .ref_clk(ref_clk), .clk(1'b0), .ext_clk(ext_clk), .sel_ext(1'b1), .arm(arm), .clear(clear),
-    .coarse_code(code), .hit(hit)
+    .coarse_code(code), .dither(dither), .hit(hit)
   );
 
   always #2_000_000 ref_clk = ~ref_clk;
@@ -21,7 +23,9 @@ module rnm_monitor_tb;
   // one sample a reference cycle: clear, arm, read after the retime
   initial begin
     void'($value$plusargs("code=%d", code_value));
+    void'($value$plusargs("dither=%d", dither_value));
     code = 6'(code_value);
+    dither = 3'(dither_value);
     repeat (3) begin
       @(posedge ref_clk);
       #400_000 clear = 1'b0;
