@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "logic", "monitor_transfer_tb.sv")
 STATE_MACHINE = os.path.join(ROOT, "rtl", "monitor_fsm.sv")
 TOP = "monitor_transfer_tb"
-TEXT_FORMAT = "skovel monitor transfer text 1"
+TEXT_FORMAT = "skovel monitor transfer text 2"
 
 REFERENCE_S = 4e-9
 PERIOD_S = 250e-12
@@ -38,10 +38,10 @@ CYCLE_LIMIT = 400_000
 REGISTERS = ("cycles", "timeout", "went_idle", "start_error", "range_error", "arm_refused", "cal_clip", "cal_busy",
              "cal_done", "done", "state", "coarse_code", "frozen_code", "cal_base", "cal_sum_upper", "cal_sum_lower")
 _LINE = re.compile(r"^(\w+) = (-?\d+(?: \d+)*)$")
-_SAMPLE = re.compile(r"^sample (\d+) (\d+) (\d+) (\S+) (\S+) ([01]{16}) (\S+)$")
+_SAMPLE = re.compile(r"^sample (\d+) (\d+) (\d+) ([0-7]) (\S+) (\S+) ([01]{16}) (\S+)$")
 _PROBLEM = re.compile(r"%Error|%Fatal|%Warning|monitor_transfer_tb: ")
 
-Sample = namedtuple("Sample", "cycle code period_s interval_s bits margin_s")
+Sample = namedtuple("Sample", "cycle code dither period_s interval_s bits margin_s")
 Result = namedtuple("Result", "rate phase amplitude_s reading_ps error_ps step_ps unit_bins mean_bin sigma_bins "
                               "span_bins frozen_code cal_code cal_clip cycles registers samples")
 
@@ -74,7 +74,7 @@ def write_transfer(transfer, path):
     # the testbench reads the transfer as plain numbers in seconds, in the order of the json fields
     monitor_transfer.check(transfer)
     values = (list(transfer["coarse_delay_s"]) + [transfer["gate_skew_s"]]
-              + list(transfer["thresholds_s"][0]) + list(transfer["thresholds_s"][1]))
+              + list(transfer["thresholds_s"][0]) + list(transfer["thresholds_s"][1]) + list(transfer["dither_s"]))
     with open(path, "w") as handle:
         handle.write(TEXT_FORMAT + "\n")
         handle.writelines(f"{float(value):.17e}\n" for value in values)
@@ -174,10 +174,10 @@ def parse_samples(path, count):
             match = _SAMPLE.match(line.strip())
             if not match:
                 raise MonitorLogicError(f"garbled sample: {line.strip()!r}")
-            index, cycle, code, period, interval, bits, margin = match.groups()
+            index, cycle, code, dither, period, interval, bits, margin = match.groups()
             if int(index) >= count:
                 raise MonitorLogicError(f"sample of case {index}")
-            samples[int(index)].append(Sample(int(cycle), int(code), float(period), float(interval),
+            samples[int(index)].append(Sample(int(cycle), int(code), int(dither), float(period), float(interval),
                                               tuple(int(bit) for bit in bits), float(margin)))
     return samples
 

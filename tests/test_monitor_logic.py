@@ -86,9 +86,9 @@ def test_testbench_sample_is_the_transfer_prediction(binary, tmp_path):
     previous = [0] * 16
     after_one = 0
     for sample in result.samples:
-        bits, margin = monitor_transfer.predict(transfer, sample.period_s, sample.code, previous)
+        bits, margin = monitor_transfer.predict(transfer, sample.period_s, sample.code, previous, sample.dither)
         assert list(sample.bits) == bits
-        assert sample.interval_s == monitor_transfer.interval(transfer, sample.period_s, sample.code)
+        assert sample.interval_s == monitor_transfer.interval(transfer, sample.period_s, sample.code, sample.dither)
         assert sample.margin_s == pytest.approx(margin, rel=1e-12, abs=1e-21)
         after_one += sum(previous)
         previous = bits
@@ -127,6 +127,56 @@ def test_pipeline_matches_the_state_machine(binary, tmp_path):
     counted = ones[last + 1 - sum(histogram):last + 1]
     assert np.bincount(counted, minlength=17).tolist() == histogram
     assert {sample.code for sample in samples[last + 1 - sum(histogram):last + 1]} == {result.registers["coarse_code"]}
+
+
+def sequence_states(count):
+    # the calibration's sequence register cycle by cycle, its bit 0 being the order of codes
+    state, states = 0xFFFF, []
+    for _ in range(count):
+        states.append(state)
+        feedback = (state ^ (state >> 1) ^ (state >> 3) ^ (state >> 12)) & 1
+        state = (state >> 1) | (feedback << 15)
+    return np.array(states)
+
+
+def test_sequence_register_gives_the_readout_order():
+    assert np.array_equal(sequence_states(monitor_readout.CALIBRATION_CYCLES) & 1, monitor_readout.calibration_order())
+
+
+def test_dither_follows_the_sequence_and_moves_the_sums(binary, tmp_path):
+    # unmodulated ideal line: 12.0 ps at code 29 lies 2.3 ps below the threshold of cell 7, and 20.2 ps at code 28
+    # lies 2.8 ps below that of cell 10. With 0.5 ps a setting, settings 5 to 7 add one hit at 29 and settings 6
+    # and 7 add one at 28, so the sums rise by those cycles only.
+    transfer = monitor_logic.ideal_transfer()
+    transfer["dither_s"] = [setting * 0.5e-12 for setting in range(monitor_transfer.DITHERS)]
+    result = monitor_logic.run(transfer, RATE, 0.0, 0.0, log=True, workdir=tmp_path, binary=binary)
+    assert result.frozen_code == 32
+    assert result.cal_code == 29
+
+    states = sequence_states(monitor_readout.CALIBRATION_CYCLES)
+    lower, dither = states & 1, (states >> 1) & 7
+    assert result.registers["cal_sum_upper"] == 32767 * 7 + int(np.sum((lower == 0) & (dither >= 5)))
+    assert result.registers["cal_sum_lower"] == 32768 * 10 + int(np.sum((lower == 1) & (dither >= 6)))
+    assert np.sum((lower == 0) & (dither >= 5)) > 10000
+
+    # sample by sample: the dither in each calibration cycle and 0 in every other, and its delay in the interval
+    samples = result.samples
+    codes = np.array([sample.code for sample in samples])
+    wanted = 29 - lower
+    starts = [index for index in range(len(samples) - len(wanted)) if np.array_equal(codes[index:index + 64], wanted[:64])
+              and np.array_equal(codes[index:index + len(wanted)], wanted)]
+    assert len(starts) == 1
+    driven = np.array([sample.dither for sample in samples])
+    window = slice(starts[0], starts[0] + len(wanted))
+    assert np.array_equal(driven[window], dither)
+    outside = np.ones(len(samples), dtype=bool)
+    outside[window] = False
+    # the two cycles driven after the last counted sample carry the sequence on, and are flushed
+    assert np.array_equal(driven[window.stop:window.stop + 2], dither[:2])
+    outside[window.stop:window.stop + 2] = False
+    assert not np.any(driven[outside])
+    for sample in samples:
+        assert sample.interval_s == monitor_transfer.interval(transfer, sample.period_s, sample.code, sample.dither)
 
 
 def test_seeded_jitter(binary, tmp_path):

@@ -3,9 +3,10 @@ module monitor_transfer_tb;
 
   localparam int WIDTH = 16;
   localparam int CODES = 64;
+  localparam int DITHERS = 8;
   localparam real REFERENCE_S = 4e-9;
   localparam real TWO_PI = 6.283185307179586;
-  localparam string FORMAT = "skovel monitor transfer text 1";
+  localparam string FORMAT = "skovel monitor transfer text 2";
   localparam logic [1:0] IDLE = 2'd0;
   localparam logic [1:0] VDL = 2'd3;
 
@@ -19,6 +20,7 @@ module monitor_transfer_tb;
 
   wire arm, clear, done, arm_refused, start_error, range_error, cal_busy, cal_done, cal_clip;
   wire [5:0] coarse_code, frozen_code, cal_base;
+  wire [2:0] dither;
   wire [1:0] state_code;
   wire [16:0][11:0] histogram;
   wire [18:0] cal_sum_upper, cal_sum_lower;
@@ -38,6 +40,7 @@ module monitor_transfer_tb;
     .arm(arm),
     .clear(clear),
     .coarse_code(coarse_code),
+    .dither(dither),
     .state_code(state_code),
     .done(done),
     .frozen_code(frozen_code),
@@ -57,6 +60,7 @@ module monitor_transfer_tb;
   real coarse_delay [CODES];
   real gate_skew;
   real thresholds [2][WIDTH];
+  real dither_delay [DITHERS];
 
   // clock under test and gate of one case
   real rate, phase, amplitude, period, offset, release_delay, setup, jitter;
@@ -121,12 +125,15 @@ module monitor_transfer_tb;
     for (int row = 0; row < 2; row++)
       for (int position = 0; position < WIDTH; position++)
         read_number(file, $sformatf("threshold %0d of row %0d", position, row), thresholds[row][position]);
+    for (int setting = 0; setting < DITHERS; setting++)
+      read_number(file, $sformatf("dither %0d", setting), dither_delay[setting]);
     $fclose(file);
   endtask
 
   // one sample of an armed cycle: clear is released at the falling reference edge plus the release delay, the
   // synchroniser takes it at the first falling clock edge a set-up time later, and start and stop follow on the
-  // next two rising edges, so the sampled period is the one that begins at the start edge
+  // next two rising edges, so the sampled period is the one that begins at the start edge. The code and the dither
+  // setting are those registered at the rising edge of the cycle.
   task automatic take_sample();
     real release_time, sampled, interval, threshold, distance, margin;
     logic [WIDTH-1:0] bits;
@@ -137,7 +144,7 @@ module monitor_transfer_tb;
     end
     sampled = period_of(clock_index + 1);
 
-    interval = sampled + gate_skew - coarse_delay[coarse_code];
+    interval = sampled + gate_skew + dither_delay[dither] - coarse_delay[coarse_code];
     margin = 1.0;
     for (int i = 0; i < WIDTH; i++) begin
       threshold = thresholds[previous[i]][i];
@@ -147,8 +154,8 @@ module monitor_transfer_tb;
     end
 
     if (log_file != 0)
-      $fwrite(log_file, "sample %0d %0d %0d %.17e %.17e %s %.17e\n", case_index, cycle, coarse_code, sampled, interval,
-              bit_string(bits), margin);
+      $fwrite(log_file, "sample %0d %0d %0d %0d %.17e %.17e %s %.17e\n", case_index, cycle, coarse_code, dither, sampled,
+              interval, bit_string(bits), margin);
     pending = bits;
     previous = bits;
   endtask
