@@ -43,7 +43,7 @@ def monitor_state(workdir, clock, wire):
                       f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {os.path.join(loop.ROOT, 'cells', 'monitor.sp')}",
                       f"vdd vdd 0 PWL(0 0 {RAMP:.4g} {{vdd}})", f"vclock clock 0 PWL(0 0 {RAMP:.4g} {clock:.6g})",
-                      f"xmonitor clock 0 0 0 vdd 0 0 0 0 0 0 vdd {outputs} vdd 0 monitor wire={wire:g}",
+                      f"xmonitor clock 0 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd {outputs} vdd 0 monitor wire={wire:g}",
                       ".control", "set wr_singlescale", "set wr_vecnames", f"option method=trap {TOLERANCES}",
                       f"tran 1p {IDLE:.4g} {IDLE - 20e-12:.4g} 1p uic", "wrdata monitor.txt all",
                       "quit", ".endc", ".end", ""])
@@ -80,7 +80,7 @@ def deck(workdir, band, code, held, ref_source, refb_source, stop, step, wire):
              "vdd vdd 0 {vdd}", "vbench bench 0 {vdd}", ref_source, refb_source,
              "xref 0 bench src ref BUFx2_ASAP7_75t_R", "xrefb 0 bench srcb refb BUFx2_ASAP7_75t_R",
              "* monitor idle: disarmed and held clear, internal clock selected, code zero",
-             f"xip ref refb {codes} 0 vdd 0 0 0 0 vdd 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
+             f"xip ref refb {codes} 0 vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 {outputs} out fb vctrl vdd 0 skovel wire={wire:g}",
              "cout out 0 20f",
              "* every ip node is held at its warm-up or power-up voltage in the operating point",
              "* uic is avoided, because the device charges then start from zero and the ring restarts slow",

@@ -1,7 +1,8 @@
-.subckt monitor clk ext sel_ext arm clear c5 c4 c3 c2 c1 c0 retime_clk
+.subckt monitor clk ext sel_ext arm clear c5 c4 c3 c2 c1 c0 d2 d1 d0 retime_clk
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss params: wire=1
 
 Xgate clk ext sel_ext arm clear start stop vdd vss mon_gate
+Xdither start stop d2 d1 d0 vdd vss mon_dither
 Xcoarse start stop c5 c4 c3 c2 c1 c0 start_d stop_d vdd vss coarse_line
 Xvernier start_d stop_d h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 vdd vss vernier wire={wire}
 Xretime h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 retime_clk
