@@ -84,6 +84,10 @@ Ports
      - out
      - 6
      - coarse line code
+   * - ``mon_dither``
+     - out
+     - 3
+     - setting of the stop edge's dither cell, 0 outside the step calibration
    * - ``arm``
      - out
      - 1
@@ -261,6 +265,15 @@ While CAL reads 1, every cycle drives the base code when bit 0 of the sequence r
 one when it is 1. The register then shifts towards bit 0, and bit 15 takes the exclusive-or of bits 0, 1, 3 and 12.
 The sequence has maximal length and begins with sixteen cycles at the lower code. The code does not recentre and the
 histogram does not count.
+
+In the same cycles ``mon_dither`` takes bits 3 to 1 of the sequence register, registered at the same edge as the
+code. The dither cell (``cells/mon_dither.sp``) loads the stop net with switched capacitors, so that setting d delays
+the stop edge by about d/8 of a Vernier step. Each code is then sampled at eight offsets spread over one bin, and its
+mean bin follows the mean interval, where a noiseless modulation commensurate with the reference would leave it on
+the few distinct periods that the code happens to see. Both codes see every setting equally often, so the dither
+cancels from r. It raises m by its mean, about 7/16 bin against k·r + m - 1/2 of about 90 bins, so the step reads
+about 0.5 % low. ``mon_dither`` is 0 in reset, in every other state, in the calibration's start cycle and from the
+cycle that returns the code to the base code, so the histogram is taken without it.
 
 Every sample of a cycle whose code came from the sequence adds its number of ones to CAL_UPPER (base code) or
 CAL_LOWER (base code less one) and is counted. The two samples in flight at the start and the sample of the start
@@ -440,12 +453,14 @@ clamped cases of R2 and C3 generate that fb in the bench.
        bins 0 and 16 stay empty
      - code 29 to 31
    * - monitor_calibration
-     - bench fb, hits set by the code of their cycle (9 ones at code 21, 12 at code 20); CAL in IDLE refused with
-       ARM_REFUSED, then VDL at 21 and CAL. The 64 codes after the start cycle follow
-       ``monitor_readout.calibration_order(64)`` with 1 at the lower code, CAL reads 1 for 65,538 cycles and the
-       histogram stays empty, the sums are 32,767 × 9 and 32,768 × 12, CAL_DONE and CAL_CODE = 21 are set with no
-       error flag, and afterwards the code is 21 and only bin 9 counts, one sample a cycle from the third cycle
-     - sums 294,903 and 393,216, 142 samples 144 cycles after the end
+     - bench fb, hits set by the code of their cycle (6 ones at code 22, 9 at code 21); CAL in IDLE refused with
+       ARM_REFUSED, then VDL at 22 and CAL. The 64 codes after the start cycle follow
+       ``monitor_readout.calibration_order(64)`` with 1 at the lower code, and the dither of each of the first 61
+       is the order's next three codes (bits 3 to 1 of the sequence register). The dither is 0 in the start cycle
+       and in every cycle outside the calibration. CAL reads 1 for 65,538 cycles and the histogram stays empty,
+       the sums are 32,767 × 6 and 32,768 × 9, CAL_DONE and CAL_CODE = 22 are set with no error flag, and
+       afterwards the code is 22 and only bin 6 counts, one sample a cycle from the third cycle
+     - sums 196,602 and 294,912, 139 samples 140 cycles after the end
    * - monitor_calibration_clip
      - as monitor_calibration with 16 ones at code 20; CAL_CLIP within 40 cycles of the start with CAL still
        reading 1, a second CAL refused with ARM_REFUSED while the count runs on, three missing fb edges end the
@@ -478,7 +493,7 @@ samples after the reference returns show a count far from one edge a cycle, the 
 and the sequencer searches again.
 
 The reset test (``benches/logic/tb_reset.sv``) resets ``skovel_ctrl`` with fb running and every input known, and
-checks all 41 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
+checks all 44 output bits at reset, after the first clock in reset, at each of the first 8 clocks after release and
 108 clocks after release, with ``reg_rdata`` read at all 64 addresses at three of those moments. A bit that is X or Z
 at any check counts once in ``reset_unknowns``.
 
@@ -490,7 +505,8 @@ Co-simulation
 
 ``benches/cosim/monitor_cosim.sv`` wraps ``monitor_fsm`` for ngspice's d_cosim with one packed input and one packed
 output, because vlnggen reorders separate ports and ngspice's Verilator shim takes at most 32 bits a port. The
-histogram and the calibration outputs stay inside, and ``cal_request`` is tied low. ``locked`` is tied high, and a level on ``enable`` is registered into the run and stop
+histogram and the calibration outputs stay inside, and ``cal_request`` is tied low, so the dither, which is brought out
+for the monitor's d2 to d0, stays 0. ``locked`` is tied high, and a level on ``enable`` is registered into the run and stop
 requests as ``regs`` does.
 
 .. list-table:: d_cosim vectors, most significant bit first
@@ -500,13 +516,13 @@ requests as ``regs`` does.
      - bits
    * - ``pins_in[25:0]``
      - ``ref_clk``, ``reset_n``, ``enable``, ``hold``, ``start_code[5:0]``, ``hit[15:0]``
-   * - ``pins_out[18:0]``
-     - ``coarse_code[5:0]``, ``arm``, ``clear``, ``state_code[1:0]``, ``done``, ``frozen_code[5:0]``,
-       ``start_error``, ``range_error``
+   * - ``pins_out[21:0]``
+     - ``coarse_code[5:0]``, ``dither[2:0]``, ``arm``, ``clear``, ``state_code[1:0]``, ``done``,
+       ``frozen_code[5:0]``, ``start_error``, ``range_error``
 
 ``make cosim`` builds the library with Verilator and runs ``benches/cosim/monitor_cosim_check.sp``; CI runs it as part
 of ``make check``. From a start code of 20 with h0 falling on the sample of code 27, the check requires a freeze at 27,
-CENTRE at 26 and then VDL at 26 after its 16 samples, and arm, clear and the freeze within 16 ± 2 ps of their reference edges (1 ps adc
+CENTRE at 26 and then VDL at 26 after its 16 samples, no error flag, DONE or dither bit, and arm, clear and the freeze within 16 ± 2 ps of their reference edges (1 ps adc
 bridge, 10 ps d_cosim delay, half of a 10 ps dac edge). A run read 27 and 16.5 ps, in about 3 CPU s for the deck and
 14 CPU s for the build.
 
