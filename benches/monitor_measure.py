@@ -33,8 +33,9 @@ VERNIER_STEP = 1.0e-12
 # drift runs on at this step from the saved nodes. 5 ps changed the outcome of such a drift, 2 ps did not.
 HANG_STEP = 2e-12
 HANG_PIECE = 500e-12
-# the logic retimes a hit about 3 ns after its sample, so a flop that still moves then is undecided
-HANG_LIMIT = 3e-9
+# a flop still drifting this long after its edges counts as a 1 (every such drift went on towards 1, some for
+# 2 ns at tt; the logic retimes a hit about 3 ns after its sample)
+HANG_LIMIT = 1.5e-9
 HANG_VOLTAGE = 0.3e-3
 QUIET_STEP = 5e-12
 OPTIONS = "abstol=1e-10"
@@ -251,11 +252,17 @@ def monitor_wires(path=TOP_CELL):
     return [text for text in cell["body"] if text[0].lower() == "c"]
 
 
-def sense_nets(netlist):
-    # the nets inside a sense flop, which must all be at rest before its decision is read
+def sense_nets(netlist, hit="q"):
+    # the nets that decide a sense flop's hit: the hit and the gates that drive it, two levels deep. Nodes inside
+    # transistor stacks drift by leakage for nanoseconds at 100 C without moving the hit, so they are left out.
     cell = subckt(netlist, "vernier_sense")
-    nets = {node for text in cell["body"] for node in element(text)[1]}
-    return sorted(nets - set(cell["ports"]) - set(SUPPLIES))
+    if hit not in cell["ports"]:
+        raise Failure(f"the sense flop has no port {hit}")
+    devices = [element(text) for text in cell["body"] if text[0].lower() in "nm"]
+    found = {hit}
+    for _ in range(2):
+        found |= {nets[1] for _, nets, _ in devices if {nets[0], nets[2]} & found}
+    return sorted(found - set(cell["ports"]) - set(SUPPLIES))
 
 
 # runs
@@ -312,6 +319,19 @@ def simulate(folder, name, lines, stop, vdd, until=None, after=0.0):
     result = finish(folder, name, code, text, stop, until, after)
     result["vdd"] = vdd
     return result
+
+
+def quiet(folder, name, lines, stop, vdd, vectors, start="", state=None):
+    # a run without edges at the quiet step; at ff a power-up at that step stalled in a kit buffer's parasitic
+    # nodes, so a stalled run is repeated at the step of the edges with the default charge tolerance
+    try:
+        return simulate(folder, name, lines + control(stop, QUIET_STEP, vectors, f"{name}.txt", start, state,
+                                                      QUIET_OPTIONS), stop, vdd)
+    except Failure as error:
+        if "too small" not in str(error):
+            raise
+    return simulate(folder, name, lines + control(stop, 2 * LINE_STEPS[0], vectors, f"{name}.txt", start, state),
+                    stop, vdd)
 
 
 def finish(folder, name, code, text, stop, until=None, after=0.0):
@@ -623,9 +643,7 @@ def line_power(env, netlist, folder, code=0):
     name = "line_power"
     lines = line_deck(env, netlist, "monitor measurement: line power-up", line_sources(vdd, code, "power"),
                       supply=ramp())
-    result = simulate(folder, name, lines + control(POWER_UP, QUIET_STEP, ["start", "stop", "start_d", "stop_d"],
-                                                      f"{name}.txt", "uic", f"{name}.ic", QUIET_OPTIONS),
-                      POWER_UP, vdd)
+    result = quiet(folder, name, lines, POWER_UP, vdd, ["start", "stop", "start_d", "stop_d"], "uic", f"{name}.ic")
     for net in ("start", "stop", "start_d", "stop_d"):
         if level(result, net) != 0:
             raise Failure(f"{name}: {net} does not rest low after the power-up")
@@ -706,11 +724,12 @@ FAMILY = {0: TOP_CODE // 2, 1: TOP_CODE}
 NEAR = (-1, 0, 1)
 
 
-def measure_line(env, netlist, folder):
+def measure_line(env, netlist, folder, first_threshold):
     # every tap from one edge at code 31 and one at code 63 (each half of the line with its top code bit), both
     # extrapolated to zero step, and the codes around the freeze measured directly at the coarse step and moved
     # to zero step by the extrapolation of their taps and tree. Code 31 runs at a quarter step as well for the
-    # halving check.
+    # halving check. The climb freezes at the first code whose interval falls below cell 0's threshold after a 1,
+    # which first_threshold() gives once the vernier has it.
     coarse, fine = LINE_STEPS
     power = line_power(env, netlist, folder)
 
@@ -735,10 +754,11 @@ def measure_line(env, netlist, folder):
     def tap_based(code):
         return taps[half(code)][f"tap{code}"] + tree - stop_path
 
-    # the freeze code: the first whose tap-based delay reaches the period
-    above = [code for code in range(1, CODES) if tap_based(code) >= PERIOD]
+    # the freeze code by the tap-based delays
+    limit = PERIOD + taps[1]["skew"] - first_threshold()
+    above = [code for code in range(1, CODES) if tap_based(code) > limit]
     if not above or above[0] < 2:
-        raise Failure(f"no code of the line reaches {PERIOD * 1e12:g} ps")
+        raise Failure(f"no code of the line reaches {limit * 1e12:.1f} ps")
     freeze = above[0]
     near = [freeze + offset for offset in NEAR if 0 < freeze + offset < TOP_CODE]
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -787,7 +807,7 @@ PAIR_EDGE = 15e-12
 CONDITION_LEAD = {"stage": 20e-12, "chain": 0.0}
 # half a reference cycle, and the time given to the edges of a conditioning pair
 CONDITION_HALF = 2e-9
-CONDITION_EDGES = 0.45e-9
+CONDITION_EDGES = 0.6e-9
 
 
 class Deck:
@@ -806,14 +826,12 @@ class Deck:
         else:
             raise Failure(f"no vernier deck of kind {kind}")
 
-    def sources(self, start=None, stop=None, width=None):
-        # each side rests, then takes an edge at its time (and back after width)
+    def sources(self, start=None, stop=None):
+        # each side rests, then takes an edge at its time
         found = {"retime_clk": levels([], 0, self.vdd)}
         for side, moment in (("start", start), ("stop", stop)):
             rest = self.rest[side]
             changes = [] if moment is None else [(moment, 1 - rest)]
-            if moment is not None and width:
-                changes.append((moment + width, rest))
             for net in self.sides[side]:
                 found[net] = levels(changes, rest, self.vdd)
         found |= {f"c{bit}": levels([], 0, self.vdd) for bit in range(6)}
@@ -840,8 +858,7 @@ class Deck:
 def vernier_power(deck, folder, name):
     lines = deck.lines(f"monitor measurement: {name} power-up", deck.sources(), supply=ramp())
     vectors = ["start_d", "stop_d"] + [f"h{cell}" for cell in range(deck.cells)]
-    result = simulate(folder, name, lines + control(POWER_UP, QUIET_STEP, vectors, f"{name}.txt", "uic",
-                                                    f"{name}.ic", QUIET_OPTIONS), POWER_UP, deck.vdd)
+    result = quiet(folder, name, lines, POWER_UP, deck.vdd, vectors, "uic", f"{name}.ic")
     low = [net for net in ("start_d", "stop_d") if level(result, net) != 0]
     if low:
         raise Failure(f"{name}: {' and '.join(low)} do not rest low after the power-up")
@@ -852,32 +869,31 @@ def vernier_rest(deck, folder, name, state):
     # the decisions every later run copies, left as the monitor leaves them for its next sample: one pair that
     # sets the first cells to 1 and the last to 0, its edges held for half a reference cycle until clear, then
     # low for the other half. The edges run at the line step and the quiet stretches at the quiet step. A cell
-    # that meets its threshold with that pair would not rest, so a second pair comes half a step later.
+    # that meets its threshold with that pair may not rest in time, so a second pair comes half a step later.
     hits = [f"h{cell}" for cell in range(deck.cells)]
     nets = hits + ["start_d", "stop_d"]
     for shift in (0.0, 1.4e-12):
         lead = CONDITION_LEAD[deck.kind] + shift
         high = {side: (PAIR_EDGE + (lead if side == "stop" else 0.0)) for side in deck.sides}
         pieces = [
-            ("rise", deck.sources(high["start"], high["stop"]), CONDITION_EDGES, 2 * LINE_STEPS[0], OPTIONS),
-            ("high", deck.final(), CONDITION_HALF - CONDITION_EDGES, QUIET_STEP, QUIET_OPTIONS),
-            ("fall", falling(deck), CONDITION_EDGES, 2 * LINE_STEPS[0], OPTIONS),
-            ("low", deck.sources(), CONDITION_HALF - CONDITION_EDGES, QUIET_STEP, QUIET_OPTIONS),
+            ("rise", deck.sources(high["start"], high["stop"]), CONDITION_EDGES, False),
+            ("high", deck.final(), CONDITION_HALF - CONDITION_EDGES, True),
+            ("fall", falling(deck), CONDITION_EDGES, False),
+            ("low", deck.sources(), CONDITION_HALF - CONDITION_EDGES, True),
         ]
         current = state
-        for label, sources, length, step, options in pieces:
+        for label, sources, length, still in pieces:
             piece = f"{name}_{label}"
             lines = deck.lines(f"monitor measurement: {piece}", sources, state=current)
-            result = simulate(folder, piece, lines + control(length, step, nets, f"{piece}.txt", state=f"{piece}.ic",
-                                                             options=options), length, deck.vdd)
+            if still:
+                result = quiet(folder, piece, lines, length, deck.vdd, nets, state=f"{piece}.ic")
+            else:
+                result = simulate(folder, piece, lines + control(length, 2 * LINE_STEPS[0], nets, f"{piece}.txt",
+                                                                 state=f"{piece}.ic"), length, deck.vdd)
             current = f"{piece}.ic"
-            if label == "rise" and moving(result, nets):
-                break
-        else:
+        if not moving(result, nets):
             break
     else:
-        raise Failure(f"{name}: the vernier is not at rest after its pair")
-    if moving(result, nets):
         raise Failure(f"{name}: the vernier is not at rest before the next sample")
     bits = [level(result, hit) for hit in hits]
     if 0 not in bits or 1 not in bits:
@@ -917,7 +933,7 @@ def pair_run(deck, folder, name, separation, cell, pattern, rest, step, decide=T
     # cell, then runs on while the cell's flop still moves. Returns the edges at every cell's inputs up to cell
     # (or upto) and the decision.
     state = write_state(with_pattern(*rest, pattern), os.path.join(folder, f"{name}_start.ic"), f"rest with {pattern}")
-    sources = deck.sources(PAIR_EDGE, PAIR_EDGE + separation)
+    sources = deck.sources(PAIR_EDGE + max(0.0, -separation), PAIR_EDGE + max(0.0, separation))
     cells = deck.cells if deck.kind != "stage" else min(deck.cells, (upto if upto is not None else cell) + 2)
     last = upto if upto is not None else cell
     # the retime flops load only the hits, so runs that read no decision go without them
@@ -1024,25 +1040,23 @@ def decision(deck, folder, name, result, cell, step):
 
 def search(decide, first, width, resolution, figure, tries=8):
     # the separation where the bit turns from 0 to 1, to a resolution in the figure that each reading carries.
-    # Returns the readings on either side; an undecided reading is the threshold itself.
+    # Returns the readings on either side. A flop still drifting at the retime budget counts as a 1: every such
+    # drift seen went on towards 1, and the 0 side settles within the run.
     def run(separation):
         reading = decide(separation)
         reading["separation"] = separation
+        reading["counted"] = 0 if reading["bit"] == 0 else 1
         return reading
 
     reading = run(first)
-    if reading["bit"] is None:
-        return reading, reading
-    below, above = (None, reading) if reading["bit"] else (reading, None)
+    below, above = (None, reading) if reading["counted"] else (reading, None)
     count = 0
     while below is None or above is None:
         if count == tries:
             raise Failure(f"no change of decision within {width * 2 ** tries * 1e12:.1f} ps of {first * 1e12:.2f} ps")
         shift = width * 2 ** count
         reading = run(first - shift if below is None else first + shift)
-        if reading["bit"] is None:
-            return reading, reading
-        if reading["bit"]:
+        if reading["counted"]:
             above = reading
         else:
             below = reading
@@ -1053,9 +1067,7 @@ def search(decide, first, width, resolution, figure, tries=8):
             raise Failure(f"decisions are not monotone: 1 at {figure(above) * 1e12:.3f} ps, "
                           f"0 at {figure(below) * 1e12:.3f} ps")
         reading = run((below["separation"] + above["separation"]) / 2)
-        if reading["bit"] is None:
-            return reading, reading
-        if reading["bit"]:
+        if reading["counted"]:
             above = reading
         else:
             below = reading
@@ -1094,7 +1106,7 @@ def counter(name):
     return lambda: f"{name}_{next(numbers):02d}"
 
 
-def measure_front(deck, folder, rest, offsets, step, tag="front"):
+def measure_front(deck, folder, rest, offsets, step, tag="front", first=None):
     # cells 0 and 1 behind the coarse line's output stage, found directly in the interval at the vernier's inputs;
     # the chain's offsets give the first guess
     figure = interval(0)
@@ -1110,6 +1122,8 @@ def measure_front(deck, folder, rest, offsets, step, tag="front"):
             jobs[previous] = pool.submit(search, decide, offsets[previous], 1e-12, RESOLUTION, figure)
         for previous, job in jobs.items():
             found[(0, previous)] = job.result()
+        if first is not None:
+            first.put(middle(found[(0, 1)], figure))
 
         # cell 1 from the interval at its own inputs in the cell 0 runs
         jobs = {}
@@ -1136,10 +1150,10 @@ def reference_run(deck, folder, rest, cell, separation, step, name, upto=None):
     return reading
 
 
-# a reference serves the cells whose offset lies within this of the interval at their inputs; the interval moves
-# with the one at the vernier's inputs by a slope that changes by about 0.0125 a picosecond, so the linear step
-# from a run half a vernier step away is good to about 0.01 ps
-REACH = 1.6e-12
+# a reference serves the cells whose offset lies within REACH of the interval at their inputs, in vernier steps;
+# the interval moves with the one at the vernier's inputs by a slope that changes by about 0.0125 a picosecond,
+# so the linear step from a run half a vernier step away is good to about 0.01 ps
+REACH = 0.6
 
 
 def measure_references(deck, folder, rest, offsets, front, step):
@@ -1156,13 +1170,14 @@ def measure_references(deck, folder, rest, offsets, front, step):
                            key=lambda reading: abs(interval(cell)(reading) - aim))
             if not known:
                 raise Failure(f"no run reaches cell {cell}")
-            if abs(interval(cell)(known[0]) - aim) < REACH and (attempt or len(known) > 1):
-                break
-            if attempt == 4:
-                raise Failure(f"no run came within {REACH * 1e12:g} ps of the offset of cell {cell}")
-            # half a step above the cell's offset, half a step below the next cell's
             nearest = known[0]
             spacing = interval(cell - 1)(nearest) - interval(cell)(nearest)
+            onward = cell == WIDTH - 1 or any(len(reading["edges"]) > cell + 1 for reading in readings)
+            if abs(interval(cell)(nearest) - aim) < REACH * spacing and (attempt or len(known) > 1) and onward:
+                break
+            if attempt == 4:
+                raise Failure(f"no run came within {REACH:g} of a step of the offset of cell {cell}")
+            # half a step above the cell's offset, half a step below the next cell's
             goal = aim + (spacing / 2 if cell < WIDTH - 1 else 0.0)
             separation = nearest["separation"] + (goal - interval(cell)(nearest)) / local_slope(known, cell)
             readings.append(reference_run(deck, folder, rest, cell, separation, step, name(), upto=cell + 2))
@@ -1191,7 +1206,25 @@ def local_slope(known, cell):
 CHECKED_CELL = WIDTH // 2
 
 
-def measure_vernier(env, netlist, folder):
+class Handover:
+    # a figure that one thread waits for while another measures it; a failure in the other thread ends the wait
+    def __init__(self):
+        self.ready = threading.Event()
+        self.value = None
+
+    def put(self, value):
+        self.value = value
+        self.ready.set()
+
+    def wait(self, job):
+        while not self.ready.wait(1.0):
+            if job.done():
+                job.result()
+                raise Failure("the vernier measurement ended without cell 0's threshold")
+        return self.value
+
+
+def measure_vernier(env, netlist, folder, first=None):
     stage = Deck(env, netlist, "stage", WIDTH)
     front = Deck(env, netlist, "stage", FRONT_CELLS)
     chains = {"chain": Deck(env, netlist, "chain", CHAIN_CELLS)}
@@ -1210,7 +1243,7 @@ def measure_vernier(env, netlist, folder):
         searches = {key: job.result() for key, job in jobs.items()}
     offsets = {key: {previous: middle(pair, interval(CHAIN_TARGET)) for previous, pair in found.items()}
                for key, found in searches.items()}
-    found = measure_front(front, folder, rests["stage"], offsets["chain"], VERNIER_STEP)
+    found = measure_front(front, folder, rests["stage"], offsets["chain"], VERNIER_STEP, first=first)
     thresholds = {key: middle(pair, interval(0)) for key, pair in found.items()}
     later, details, readings = measure_references(stage, folder, rests["stage"], offsets["chain"], found,
                                                   VERNIER_STEP)
@@ -1226,7 +1259,7 @@ def measure_vernier(env, netlist, folder):
             pattern = [1] * cell + [0] * (WIDTH - cell)
             sides[bit] = pool.submit(pair_run, stage, folder, f"check_{bit}", separation, cell, pattern,
                                      rests["stage"], VERNIER_STEP)
-        sides = {bit: job.result()["bit"] for bit, job in sides.items()}
+        sides = {bit: 1 if job.result()["bit"] is None else job.result()["bit"] for bit, job in sides.items()}
         halving = pool.submit(halve_vernier, chains["chain"], front, stage, folder, rests, searches, found,
                               details, offsets)
         halved = halving.result()
@@ -1280,9 +1313,10 @@ def measurement(env, folder):
     # the transfer, the figures behind it, and the checks that it misses
     os.makedirs(folder, exist_ok=True)
     netlist = read_netlist(env["SIGNOFF_NETLIST"])
+    first = Handover()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        line = pool.submit(measure_line, env, netlist, folder)
-        vernier = pool.submit(measure_vernier, env, netlist, folder)
+        vernier = pool.submit(measure_vernier, env, netlist, folder, first)
+        line = pool.submit(measure_line, env, netlist, folder, lambda: first.wait(vernier))
         line, vernier = line.result(), vernier.result()
 
     transfer = {

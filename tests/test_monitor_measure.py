@@ -226,10 +226,14 @@ def test_search_reports_the_interval_not_the_separation():
     assert measure.middle(pair, lambda reading: reading["separation"]) == pytest.approx(5e-12, abs=measure.RESOLUTION)
 
 
-def test_search_takes_an_undecided_flop_as_the_threshold():
-    decide, _ = fake_cell(1.4e-12, undecided=(1.5e-12,))
+def test_search_counts_an_undecided_flop_as_a_one():
+    # a band of flops still drifting above the threshold: the search finds its lower edge
+    def decide(separation):
+        bit = None if 1.4e-12 < separation < 1.8e-12 else int(separation > 1.4e-12)
+        return {"bit": bit, "edges": [(0.0, separation)]}
     below, above = measure.search(decide, 0.0, 0.5e-12, measure.RESOLUTION, measure.interval(0))
-    assert below is above and below["bit"] is None
+    assert below["bit"] == 0 and above["bit"] is None
+    assert measure.middle((below, above), measure.interval(0)) == pytest.approx(1.4e-12, abs=measure.RESOLUTION)
 
 
 def test_search_fails_without_a_change_of_decision():
@@ -243,6 +247,25 @@ def test_search_fails_on_decisions_that_are_not_monotone():
         return {"bit": int(separation < 0), "edges": [(0.0, separation)]}
     with pytest.raises(measure.Failure):
         measure.search(decide, 0.5e-12, 1e-12, measure.RESOLUTION, measure.interval(0))
+
+
+def test_sense_nets_leave_out_stack_nodes():
+    netlist = measure.parse_subckts("""
+.subckt vernier_sense clk d db q vdd vss
+Nn1 tail clk vss vss nmos_lvt nfin=2 l=21n
+Nn2 a d tail vss nmos_lvt nfin=2 l=21n
+Nn4 outa outb a vss nmos_lvt nfin=1 l=21n
+Np1 outa outb vdd vdd pmos_lvt nfin=1 l=21n
+Np7 q outa vdd vdd pmos_lvt nfin=1 l=21n
+Nn6 q outa sa vss nmos_lvt nfin=1 l=21n
+Nn7 sa qb vss vss nmos_lvt nfin=1 l=21n
+Np8 q qb vdd vdd pmos_lvt nfin=1 l=21n
+Np9 qb outb vdd vdd pmos_lvt nfin=1 l=21n
+.ends vernier_sense
+""")
+    assert measure.sense_nets(netlist) == ["outa", "outb", "qb"]
+    with pytest.raises(measure.Failure):
+        measure.sense_nets(netlist, hit="z")
 
 
 def test_local_slope_between_the_nearest_runs():
@@ -354,3 +377,18 @@ def test_codes_outside_the_line_fail():
     for code in (-1, 64, True, 3.0):
         with pytest.raises(measure.Failure):
             measure.code_bits(code)
+
+
+def test_handover_passes_a_value_and_fails_with_its_thread():
+    from concurrent.futures import ThreadPoolExecutor
+    handover = measure.Handover()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(lambda: handover.put(-7.3e-12))
+        assert handover.wait(job) == -7.3e-12
+
+    def broken():
+        raise measure.Failure("vernier run failed")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(broken)
+        with pytest.raises(measure.Failure):
+            measure.Handover().wait(job)
