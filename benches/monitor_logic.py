@@ -24,7 +24,7 @@ TEXT_FORMAT = "skovel monitor transfer text 2"
 REFERENCE_S = 4e-9
 PERIOD_S = 250e-12
 RELEASE_S = 60e-12
-SETUP_S = 10e-12
+SETUP_S = 30e-12
 
 RATES = (Fraction(9, 28), Fraction(5, 11), Fraction(4, 13), Fraction(1, 5))
 PHASES = 8

@@ -546,6 +546,17 @@ def gate_line(path=TOP_CELL):
     raise Failure("the monitor holds no mon_gate")
 
 
+def dither_line(path=TOP_CELL):
+    # the dither cell as the monitor wires it, at setting 0 as outside the calibration
+    cell = subckt(read_netlist(path), "monitor")
+    for text in cell["body"]:
+        name, nets, master = element(text)
+        if master == "mon_dither":
+            words = text.split()
+            return " ".join(["vss" if word in ("d2", "d1", "d0") else word for word in words])
+    raise Failure("the monitor holds no mon_dither")
+
+
 GATE_INPUTS = ("clk", "ext", "sel_ext", "arm", "clear")
 GATE_OUTPUTS = ("start", "stop")
 
@@ -563,6 +574,7 @@ def line_deck(env, netlist, title, sources, begin=0.0, supply="{vdd}", state=Non
         lines += driven(net, sources[net], begin)
     lines += [
         text,
+        dither_line(),
         "Xcoarse start stop c5 c4 c3 c2 c1 c0 start_d stop_d vdd vss coarse_line",
         f"Xvernier start_d stop_d {' '.join(hits)} vdd vss vernier_{LINE_LOAD_CELLS} wire={{wire}}",
     ]

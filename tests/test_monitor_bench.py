@@ -11,8 +11,8 @@ def test_report_prints_the_row_and_each_case():
     import io
     from collections import namedtuple
 
-    result = namedtuple("Result", "rate phase amplitude_s reading_ps step_ps frozen_code cal_code cal_clip")
-    low = result(0.2, 0.0, 20e-12, 17.0, 2.7, 32, 30, False)
+    result = namedtuple("Result", "rate phase amplitude_s reading_ps error_ps step_ps frozen_code cal_code cal_clip")
+    low = result(0.2, 0.0, 20e-12, 17.0, -3.0, 2.7, 32, 30, False)
     summary = {"readings": [low], "worst_by_rate": {0.2: low}, "worst": low, "error_ps": -3.0,
                "worst_by_amplitude": {}, "step_in_place_ps": 2.7, "step_in_place_min_ps": 2.7,
                "step_in_place_max_ps": 2.7, "step_thresholds_ps": 2.77, "step_error_pct": -2.5, "cal_clipped": 0,

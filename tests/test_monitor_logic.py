@@ -64,10 +64,17 @@ def test_swapped_rate_or_phase_keeps_the_reading(binary, tmp_path):
     assert all(abs(reading - 20.0) <= QUANTISATION_BOUND_PS for reading in readings)
 
 
+def dithered_line(step_s):
+    # the calibration's dither over one step, as the monitor's dither cell gives it
+    transfer = centred_line(step_s)
+    transfer["dither_s"] = [setting * step_s / 8 for setting in range(8)]
+    return transfer
+
+
 def test_double_step_halves_the_width(binary, tmp_path):
     cases = [monitor_logic.case(RATE, 0.0, 20e-12)]
-    fine = monitor_logic.run_cases(centred_line(2.9e-12), cases, tmp_path / "fine", binary)[0]
-    coarse = monitor_logic.run_cases(centred_line(5.8e-12), cases, tmp_path / "coarse", binary)[0]
+    fine = monitor_logic.run_cases(dithered_line(2.9e-12), cases, tmp_path / "fine", binary)[0]
+    coarse = monitor_logic.run_cases(dithered_line(5.8e-12), cases, tmp_path / "coarse", binary)[0]
     assert coarse.sigma_bins / fine.sigma_bins == pytest.approx(0.5, abs=0.08)
     assert coarse.step_ps / fine.step_ps == pytest.approx(2.0, abs=0.15)
     assert coarse.unit_bins / fine.unit_bins == pytest.approx(0.5, abs=0.05)

@@ -131,14 +131,14 @@ module monitor_transfer_tb;
   endtask
 
   // one sample of an armed cycle: clear is released at the falling reference edge plus the release delay, the
-  // synchroniser takes it at the first falling clock edge a set-up time later, and start and stop follow on the
+  // synchroniser takes it at the first rising clock edge a set-up time later, and start and stop follow on the
   // next two rising edges, so the sampled period is the one that begins at the start edge. The code and the dither
   // setting are those registered at the rising edge of the cycle.
   task automatic take_sample();
     real release_time, sampled, interval, threshold, distance, margin;
     logic [WIDTH-1:0] bits;
     release_time = $itor(cycle) * REFERENCE_S + REFERENCE_S / 2.0 + release_delay;
-    while (clock_time + period_of(clock_index) / 2.0 < release_time + setup) begin
+    while (clock_time < release_time + setup) begin
       clock_time = clock_time + period_of(clock_index);
       clock_index = clock_index + 1;
     end
