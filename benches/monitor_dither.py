@@ -163,7 +163,8 @@ def circuit(header, netlist, whole_line=False):
              "vhigh high 0 {vdd}",
              f"xbhigh 0 vdd high arm {KIT_BUFFER}",
              f"xblow 0 vdd 0 low {KIT_BUFFER}"]
-    lines += [f"xb{name} 0 vdd {name}_in {name} {KIT_BUFFER}" for name in ["clk", "clear"] + [f"d{bit}" for bit in range(BITS)]]
+    lines += [f"xb{name} 0 vdd {name}_in {name} {KIT_BUFFER}"
+              for name in ["clk", "clear"] + [f"d{bit}" for bit in range(BITS)]]
     lines += ["xgate clk low low arm clear start stop vdd 0 mon_gate",
               "xdither start stop d2 d1 d0 vdd 0 mon_dither"]
 
@@ -193,7 +194,7 @@ def power_up_deck(header, netlist, result, whole_line=False):
              "vclk clk_in 0 0",
              "vclear clear_in 0 {vdd}",
              *(f"vd{bit} d{bit}_in 0 0" for bit in range(BITS)),
-             ".control", "set wr_singlescale", "set wr_vecnames", POWER_UP_OPTIONS,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", POWER_UP_OPTIONS,
              f"tran {POWER_UP_STEP:.4g} {POWER_UP:.4g} 0 {POWER_UP_STEP:.4g} uic",
              f"wrdata {result} all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -208,7 +209,7 @@ def measurement_deck(header, netlist, state, step, result, whole_line=False):
              *(f"vd{bit} d{bit}_in 0 {pwl(bits[bit])}" for bit in range(BITS)),
              # every node starts from the power-up's end, which the operating point only has to hold
              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(state.items())),
-             ".control", "set wr_singlescale", "set wr_vecnames", OPTIONS,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTIONS,
              f"tran {step:.4g} {stop_time():.5e} 0 {step:.4g}",
              f"wrdata {result} v(clk) v(stop_d)", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

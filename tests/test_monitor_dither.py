@@ -80,6 +80,10 @@ def waveform(time, edges, low_high=(0.0, 0.7)):
     return low_high[0] + value * (low_high[1] - low_high[0])
 
 
+def last_edge(slot):
+    return monitor_dither.slot_start(slot) + monitor_dither.FIRST_EDGE + (monitor_dither.EDGES - 1) * monitor_dither.PERIOD
+
+
 def synthetic(delays, stop_edges=None):
     # clock from the bench's own burst, stop_d rising the given delay after each slot's last clock edge and falling
     # 40 ps into the next slot
@@ -90,8 +94,7 @@ def synthetic(delays, stop_edges=None):
     if stop_edges is None:
         stop_edges = []
         for slot, delay in enumerate(delays):
-            last = monitor_dither.slot_start(slot) + monitor_dither.FIRST_EDGE + (monitor_dither.EDGES - 1) * monitor_dither.PERIOD
-            stop_edges.append((last + delay, monitor_dither.slot_start(slot + 1) + 40e-12))
+            stop_edges.append((last_edge(slot) + delay, monitor_dither.slot_start(slot + 1) + 40e-12))
     return time, clock_wave, waveform(time, stop_edges)
 
 
@@ -166,8 +169,7 @@ def test_missing_stop_edge_fails():
     for slot, delay in enumerate(delays):
         if slot == 4:
             continue
-        last = monitor_dither.slot_start(slot) + monitor_dither.FIRST_EDGE + 2 * monitor_dither.PERIOD
-        edges.append((last + delay, monitor_dither.slot_start(slot + 1) + 40e-12))
+        edges.append((last_edge(slot) + delay, monitor_dither.slot_start(slot + 1) + 40e-12))
     _, _, stop_d = synthetic(delays, edges)
     with pytest.raises(monitor_dither.DitherError, match="0 rising stop_d edges in slot 4"):
         monitor_dither.stop_delays(time, clock, stop_d, 0.35)
@@ -178,9 +180,8 @@ def test_stop_edge_that_is_not_cleared_fails():
     time, clock, _ = synthetic(delays)
     edges = []
     for slot, delay in enumerate(delays):
-        last = monitor_dither.slot_start(slot) + monitor_dither.FIRST_EDGE + 2 * monitor_dither.PERIOD
         fall = monitor_dither.slot_start(slot + 1) + (400e-12 if slot == 2 else 40e-12)
-        edges.append((last + delay, fall))
+        edges.append((last_edge(slot) + delay, fall))
     _, _, stop_d = synthetic(delays, edges)
     with pytest.raises(monitor_dither.DitherError):
         monitor_dither.stop_delays(time, clock, stop_d, 0.35)

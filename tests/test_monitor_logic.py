@@ -163,7 +163,8 @@ def test_dither_follows_the_sequence_and_moves_the_sums(binary, tmp_path):
     samples = result.samples
     codes = np.array([sample.code for sample in samples])
     wanted = 29 - lower
-    starts = [index for index in range(len(samples) - len(wanted)) if np.array_equal(codes[index:index + 64], wanted[:64])
+    starts = [index for index in range(len(samples) - len(wanted))
+              if np.array_equal(codes[index:index + 64], wanted[:64])
               and np.array_equal(codes[index:index + len(wanted)], wanted)]
     assert len(starts) == 1
     driven = np.array([sample.dither for sample in samples])
