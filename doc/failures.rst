@@ -469,6 +469,30 @@ Calibration clipped after a one-sample centring
    logic bench clipped 21 of 48 calibrations at 20 and 32 ps with the step up to 25 % high and a worst reading of
    +5.35 ps. CENTRE now averages 16 samples a code and stops at a mean of 6 ones, and no calibration clipped at 20 ps.
 
+In-place step quantised on a noiseless clock
+   A sinusoidal modulation at a rate that divides the reference gives each code only a few distinct periods, so the
+   mean bins of the two calibration codes carry up to about 0.2 bin of quantisation error, which k multiplies. On an
+   ideal line the in-place step ranged from -5.9 to +6.8 % over four rates and eight phases. The state machine now
+   drives a dither of the stop edge from bits 3 to 1 of its sequence register in every calibration cycle, 8 settings
+   over about one Vernier step (``mon_dither``), and the same line gave -2.8 to +0.7 %.
+
+nmos dither capacitors too weak
+   Seven fins of nmos capacitors on the stop net moved stop_d by only 0.2 ps at tt. An nmos plate at vss forms a
+   channel only above its threshold, in the upper half of the rising stop edge, after the coarse line's first unit
+   has switched. pmos capacitors with their plate at vdd hold a channel through the lower half and give 0.37 ps a fin
+   at l = 63 nm.
+
+Uneven dither weights
+   With a one-fin driver on every plate the bits of 1, 2 and 4 fins gave 0.52, 0.90 and 1.32 ps, so setting 4 came
+   below setting 3, because the larger capacitors' plates bounced on their driver. The driver now has one fin for
+   each capacitor fin, and the weights are even within 4 %.
+
+Dither bench operating point
+   The operating point of the gate and coarse line went to NaN with KLU and with gmin stepping. The dither bench
+   powers up at reltol 1e-2 and starts its measurement from that state. The first stop edge after the power-up read
+   0.14 to 0.21 ps apart from all later ones, so the bench runs a warm-up slot and repeats setting 0 at the end, which
+   must agree within 0.05 ps.
+
 Mismatch bench
 --------------
 
