@@ -985,9 +985,9 @@ def sense_wiring(netlist, deck, cell):
 
 
 def resolve(deck, folder, name, cell, state, step):
-    # a flop that still drifts when its edges have passed runs on alone: its inputs held by kit buffers at the
-    # levels the pair left them, its hit loaded by its wire and retime flop, from the saved nodes. It runs up to
-    # the retime budget, and a flop still moving then is undecided.
+    # a flop that still drifts when its edges have passed runs on alone: its inputs tied to the rails that the
+    # pair left them at, its hit loaded by its wire and retime flop, from the saved nodes. Kit buffers would hold
+    # no better than the rails here, and their operating point does not always converge under held nodes.
     voltages = read_state(os.path.join(folder, state))
     instance, wiring = sense_wiring(deck.netlist, deck, cell)
     ports = subckt(deck.netlist, "vernier_sense")["ports"]
@@ -1004,11 +1004,9 @@ def resolve(deck, folder, name, cell, state, step):
             value = voltages.get(wiring[port].lower())
             if value is None or 0.1 * deck.vdd < value < 0.9 * deck.vdd:
                 raise Failure(f"{name}: input {port} of the sense flop is not at a rail when its edges have passed")
-            lines += driven(port, levels([], int(value > deck.vdd / 2), deck.vdd))
-            nets.append(port)
+            nets.append("vdd" if value > deck.vdd / 2 else "vss")
     lines.append(f"Xsense {' '.join(nets)} vernier_sense")
-    lines += driven("retime_clk", levels([], 0, deck.vdd))
-    lines.append("Xretime h0 retime_clk q0 vdd vss retime_1")
+    lines.append("Xretime h0 vss q0 vdd vss retime_1")
     lines += ["Nload_n0 load0 q0 vss vss nmos_rvt nfin=2 l=21n", "Nload_p0 load0 q0 vdd vdd pmos_rvt nfin=2 l=21n",
               "Cw_q0 q0 vss {0.15f*cap_scale}", "Cw_load0 load0 vss {0.15f*cap_scale}"]
     lines += [text.replace(f"h{cell}", "h0") for text in wires([f"h{cell}"])]
