@@ -4,7 +4,6 @@ import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-import monitor_dither
 import monitor_logic
 import monitor_measure
 import monitor_transfer
@@ -52,8 +51,6 @@ def main(argv=None):
 
     # the analog part once, at a converged step
     transfer = monitor_measure.measure(env, os.path.join(folder, "measure"))
-    transfer["format"] = monitor_transfer.FORMAT
-    transfer["dither_s"] = monitor_dither.dither_delays(env, os.path.join(folder, "dither"))
     path = os.path.join(folder, "transfer.json")
     monitor_transfer.dump(transfer, path)
     cpu_measure = children_cpu() - start

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+import monitor_dither
 import monitor_transfer
 import waves
 
@@ -1328,6 +1329,7 @@ def measurement(env, folder):
         vernier = pool.submit(measure_vernier, env, netlist, folder, first)
         line = pool.submit(measure_line, env, netlist, folder, lambda: first.wait(vernier))
         line, vernier = line.result(), vernier.result()
+    dither = monitor_dither.dither_delays(env, os.path.join(folder, "dither"))
 
     transfer = {
         "format": monitor_transfer.FORMAT,
@@ -1335,6 +1337,7 @@ def measurement(env, folder):
         "gate_skew_s": float(line["skew"]),
         "thresholds_s": [[float(vernier["thresholds"][(cell, previous)]) for cell in range(WIDTH)]
                          for previous in (0, 1)],
+        "dither_s": [float(delay) for delay in dither],
     }
     monitor_transfer.check(transfer)
 
