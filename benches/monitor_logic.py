@@ -29,7 +29,7 @@ SETUP_S = 30e-12
 RATES = (Fraction(9, 28), Fraction(5, 11), Fraction(4, 13), Fraction(1, 5))
 PHASES = 8
 AMPLITUDE_S = 20e-12
-OTHER_AMPLITUDES_S = (12e-12, 32e-12)
+OTHER_AMPLITUDES_S = (12e-12, 24e-12)
 
 # the climb, 65,538 calibration cycles and a histogram spread evenly over the whole window take about 127,000
 # cycles, so a case still running at this count is stuck

@@ -238,8 +238,11 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - The monitor bench keeps the clock's edges at least 40 ps after arm and the edge before 25 ps ahead, so the gate
        is never shown with an edge at arm, and a 20 ps modulation at a fifth of the reference cannot be run.
      - monitor reading unverified for most modulations
-     - Show the gate with an edge swept across arm and give the own loop's margin. Not made yet.
-     - Open.
+     - The gate takes its pair after a synchronised release (G2), and the monitor bench makes only the clock, so any
+       modulation runs.
+     - gate bench: an edge swept across the rise of arm at ten phases and two near the latch's edge gives a clean
+       sample at every corner, with the shortest gated-clock pulse (99 ps at ss) while clear is high. The monitor
+       bench reads 1/5 of the reference at every corner. Closed.
 
 Review of the second landing
 ----------------------------
@@ -275,9 +278,15 @@ findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until i
        phase raises start at once. At tt a release 45 ps into the high phase read a steady 233.3 ps for a 250 ps
        period.
      - blocks monitor_accuracy in product use
-     - Not mended yet. The release must take effect only on a clean pair of edges, or the sample must be marked bad,
-       and the gate's model must follow the netlist.
-     - Open (monitor_edge_at_arm, monitor_under_logic).
+     - A synchroniser clocked by the gated clock takes the release of clear at a rising edge, and the synchroniser,
+       start flop and stop flop form one shift register, so start and stop come on the next two edges wherever clear
+       falls. It decides on the rising edge because the own loop's release lands within about 5 ps of a falling edge
+       at 4 GHz. The gate's model takes the release at a rising edge too.
+     - gate bench at tt, ss and ff (``make gate``, in CI) with the state machine's arm and clear from an Icarus run:
+       the release swept over ten phases of a 4 GHz period and three near the deciding edge, and the rise of arm over
+       ten phases and two near the latch's edge. 0 wrong intervals and 0 missed samples at every corner (the old gate
+       read 7 of 10 wrong at tt), interval error at most 0.021 ps, own-loop margin +96, +68 and +113 ps. The rnm
+       test covers releases in both clock phases. Closed.
    * - G3
      - A restart reset the sequencer but not the band search, which takes start only when idle. M written from 8 to
        6 about 120 cycles after reset let the old search finish with counts at the new ratio, and LOCKED was declared
