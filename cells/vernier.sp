@@ -13,23 +13,32 @@ Np4 outb clk vdd vdd pmos_lvt nfin=1 l=21n
 Np5 a clk vdd vdd pmos_lvt nfin=1 l=21n ; precharged a and b leave no memory of the last decision
 Np6 b clk vdd vdd pmos_lvt nfin=1 l=21n
 
-* nand sr latch holds q while the latch precharges
-Np7 q outa vdd vdd pmos_lvt nfin=1 l=21n
-Np8 q qb vdd vdd pmos_lvt nfin=1 l=21n
-Nn6 q outa sa vss nmos_lvt nfin=1 l=21n
-Nn7 sa qb vss vss nmos_lvt nfin=1 l=21n
-Np9 qb outb vdd vdd pmos_lvt nfin=1 l=21n
-Np10 qb q vdd vdd pmos_lvt nfin=1 l=21n
-Nn8 qb outb sb vss nmos_lvt nfin=1 l=21n
-Nn9 sb q vss vss nmos_lvt nfin=1 l=21n
+* inverters put the same load on outa and outb whatever the latch holds, so the last decision does not move the
+* threshold
+Np7 ia outa vdd vdd pmos_lvt nfin=1 l=21n ; minimum gate, the only load on outa
+Nn6 ia outa vss vss nmos_lvt nfin=1 l=21n
+Np8 ib outb vdd vdd pmos_lvt nfin=1 l=21n ; minimum gate, the only load on outb
+Nn7 ib outb vss vss nmos_lvt nfin=1 l=21n
+
+* nor sr latch holds q while the latch precharges
+Np9 pa qb vdd vdd pmos_lvt nfin=1 l=21n ; q = nor(ib, qb), timing is set by the retime edge ns later
+Np10 q ib pa vdd pmos_lvt nfin=1 l=21n
+Nn8 q ib vss vss nmos_lvt nfin=1 l=21n
+Nn9 q qb vss vss nmos_lvt nfin=1 l=21n
+Np11 pb q vdd vdd pmos_lvt nfin=1 l=21n ; qb = nor(ia, q)
+Np12 qb ia pb vdd pmos_lvt nfin=1 l=21n
+Nn10 qb ia vss vss nmos_lvt nfin=1 l=21n
+Nn11 qb q vss vss nmos_lvt nfin=1 l=21n
 
 Cw_tail tail vss {0.15f*cap_scale}
 Cw_a a vss {0.15f*cap_scale}
 Cw_b b vss {0.15f*cap_scale}
 Cw_outa outa vss {0.15f*cap_scale}
 Cw_outb outb vss {0.15f*cap_scale}
-Cw_sa sa vss {0.15f*cap_scale}
-Cw_sb sb vss {0.15f*cap_scale}
+Cw_ia ia vss {0.15f*cap_scale}
+Cw_ib ib vss {0.15f*cap_scale}
+Cw_pa pa vss {0.15f*cap_scale}
+Cw_pb pb vss {0.15f*cap_scale}
 Cw_qb qb vss {0.15f*cap_scale}
 .ends vernier_sense
 

@@ -493,6 +493,14 @@ Dither bench operating point
    0.14 to 0.21 ps apart from all later ones, so the bench runs a warm-up slot and repeats setting 0 at the end, which
    must agree within 0.05 ps.
 
+Sense flop threshold followed its last decision
+   The transfer measured at a converged step put every cell's threshold 1.3 to 1.6 ps lower after a 1 than after a 0
+   at tt and 2.8 to 3.4 ps lower at ss. The NAND latch loaded outa and outb through gates whose Miller and source
+   capacitance depend on the state it holds. With a modulated clock a cell turned on at the higher threshold and off
+   at the lower one, so the histogram lost about that much of its width: the state machine read 15.6 to 17.3 ps for
+   20 ps at ss (-4.42 ps worst) and 7.7 ps for 12 ps. An inverter on each strongarm output now drives a NOR latch, so
+   the strongarm sees the same load whatever the latch holds.
+
 Mismatch bench
 --------------
 
