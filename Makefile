@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp signoff wire2 crossings monitor-rates sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp signoff wire2 crossings monitor-rates monitor-climb sim sweep cold-start clean
 
 all: test
 
@@ -63,6 +63,14 @@ monitor-rates:
 	for rate in 5/11 4/13; do \
 	  MONITOR_RATE=$$rate signoff sim $(CONFIG) monitor --corner $(CORNER) \
 	    --out build/monitor-rates/$(CORNER)_$$(echo $$rate | tr / _) || exit 1; \
+	done
+
+# the direct transistor run of the monitor under its state machine with the climb from code 0, at every corner,
+# outside CI. It reads the corner's transfer from build/monitor_transfer/CORNER.json.
+monitor-climb: cosim
+	for corner in tt ss ff; do \
+	  MONITOR_START_CODE=0 signoff sim $(CONFIG) monitor_direct --corner $$corner \
+	    --out build/monitor-climb/$$corner || exit 1; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=osc CORNER=ss
