@@ -50,7 +50,9 @@ LATENCY = 2
 
 # a start whose delay from its clock edge differs from the stop's by more than CLEAN_SKEW was not made by that
 # edge alone
-RETIME_SETTLE = 0.15e-9
+RETIME_SETTLE = 0.1e-9
+# the retime edge reaches refb through its kit buffer about 15 ps late
+RUN_MARGIN = 0.05e-9
 CLEAN_SKEW = 1e-12
 BAND = 0.2e-12
 
@@ -130,7 +132,7 @@ def plan(transfer, start_code=None):
 
 def stop_time(last):
     # the retime edge of the last read cycle and the settling of q after it
-    return REF_START + (last + 1) * REFERENCE + REFERENCE / 2 + RETIME_SETTLE
+    return REF_START + (last + 1) * REFERENCE + REFERENCE / 2 + RETIME_SETTLE + RUN_MARGIN
 
 
 # deck
@@ -167,6 +169,16 @@ def reference_source(cycles, high, low, edge):
 
 def driven(net, source):
     return [f"V{net} {net}_src 0 {source}", f"Xdrive_{net} vss vdd {net}_src {net} {KIT_BUFFER}"]
+
+
+def modulation_rate(text):
+    try:
+        rate = Fraction(text)
+    except (TypeError, ValueError, ZeroDivisionError):
+        raise ValueError(f"modulation rate {text!r} is not a fraction") from None
+    if not rate > 0:
+        raise ValueError(f"modulation rate {text!r} is not positive")
+    return rate
 
 
 def code_bits(code):
@@ -226,7 +238,7 @@ def deck(env, cosim, start_code, stop, edges, max_step=MAX_STEP, charge_toleranc
         "Vzero zero_a 0 0",
         "abridge [ref_a reset_a one_a zero_a " + " ".join(RETIMED_NETS[::-1]) + "]",
         f"+ [d_ref d_reset d_one d_zero {hits}] to_logic",
-        f".model to_logic adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-15 fall_delay=1e-15",
+        f".model to_logic adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
         f"alogic [d_ref d_reset d_one d_zero {start} {hits}]",
         "+ [" + " ".join(f"d_{net}" for net in logic_out + STATUS_NETS) + "] logic",
         f".model logic d_cosim simulation=\"{cosim}\" delay={COSIM_DELAY:.3e}",
@@ -506,27 +518,29 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(env, folder, cosim, start_code, last, name, max_step=MAX_STEP, charge_tolerance=CHARGE_TOLERANCE):
+def simulate(env, folder, cosim, start_code, last, name, rate=MODULATION_RATE, max_step=MAX_STEP,
+             charge_tolerance=CHARGE_TOLERANCE):
     stop = stop_time(last)
-    lines = deck(env, cosim, start_code, stop, clock_edges(stop), max_step, charge_tolerance, f"{name}.txt")
+    lines = deck(env, cosim, start_code, stop, clock_edges(stop, rate), max_step, charge_tolerance, f"{name}.txt")
     wave, counts = run_deck(folder, name, lines, stop)
     return wave, counts
 
 
-def direct(env, folder, transfer, start_code=None, cosim=COSIM):
+def direct(env, folder, transfer, start_code=None, cosim=COSIM, rate=MODULATION_RATE):
     """The whole monitor on transistors under its state machine, sample by sample against the transfer."""
     monitor_transfer.check(transfer)
     cosim = check_cosim(cosim)
     os.makedirs(folder, exist_ok=True)
     start_code, _, last = plan(transfer, start_code)
     cpu = children_cpu()
-    wave, counts = simulate(env, folder, cosim, start_code, last, "direct")
+    wave, counts = simulate(env, folder, cosim, start_code, last, "direct", rate)
     return analyse(wave, float(env["SIGNOFF_VDD"]), transfer, last) | counts | {"cpu_s": children_cpu() - cpu}
 
 
 def last_cycle(wave):
     # the last cycle whose retime edge and q fit in the waveform
-    last = int((wave["time"][-1] - REF_START - REFERENCE / 2 - RETIME_SETTLE) / REFERENCE) - 1
+    span = (wave["time"][-1] - REF_START - REFERENCE / 2 - RETIME_SETTLE - RUN_MARGIN) / REFERENCE
+    last = math.floor(span + 1e-6) - 1
     if last < FIRST_ARMED:
         raise DirectError(f"waveform ends at {wave['time'][-1]:.4e} s, before the first sample")
     return last
@@ -542,7 +556,7 @@ def analyse(wave, vdd, transfer, last=None):
     return result | {"rows": rows, "start_code": rows[0]["code"], "cycles": last + 1, "final_state": state["state"]}
 
 
-def step_check(env, folder, transfer, start_code=None, cosim=COSIM, cycles=CHECK_CYCLES):
+def step_check(env, folder, transfer, start_code=None, cosim=COSIM, rate=MODULATION_RATE, cycles=CHECK_CYCLES):
     # the first cycles at the run's own step controls and at tightened ones, interval by interval
     cosim = check_cosim(cosim)
     vdd = float(env["SIGNOFF_VDD"])
@@ -552,7 +566,7 @@ def step_check(env, folder, transfer, start_code=None, cosim=COSIM, cycles=CHECK
     runs = []
     for name, max_step, tolerance in (("check_run", MAX_STEP, CHARGE_TOLERANCE),
                                       ("check_fine", CHECK_MAX_STEP, CHECK_CHARGE_TOLERANCE)):
-        wave, _ = simulate(env, folder, cosim, start_code, last, name, max_step, tolerance)
+        wave, _ = simulate(env, folder, cosim, start_code, last, name, rate, max_step, tolerance)
         runs.append(read_samples(wave, vdd, last))
     return interval_change(*runs) | {"cpu_s": children_cpu() - cpu}
 
@@ -576,13 +590,16 @@ def main(argv=None):
     parser.add_argument("--cosim", default=COSIM, help="the state machine as a d_cosim library")
     parser.add_argument("--step-check", action="store_true", help="compare the first cycles at tightened steps")
     parser.add_argument("--waveform", help="compare an earlier run's waveform instead of simulating")
+    parser.add_argument("--rate", default=os.environ.get("MONITOR_RATE", str(MODULATION_RATE)),
+                        help="modulation rate as a fraction of the reference")
     args = parser.parse_args(argv)
     env = environment(args.wire)
     transfer = monitor_transfer.load(args.transfer)
+    rate = modulation_rate(args.rate)
     folder = env["SIGNOFF_DIR"]
 
     if args.step_check:
-        check = step_check(env, folder, transfer, args.start_code, args.cosim)
+        check = step_check(env, folder, transfer, args.start_code, args.cosim, rate)
         print(f"step_check_samples = {check['samples']}")
         print(f"interval_change_ps = {check['interval_change'] * 1e12:.4f}")
         print(f"bit_changes = {check['bit_changes']}")
@@ -595,7 +612,7 @@ def main(argv=None):
         result = analyse(waves.read_wrdata(args.waveform), float(env["SIGNOFF_VDD"]), transfer)
         report(result, keys=FIGURES)
     else:
-        result = direct(env, folder, transfer, args.start_code, args.cosim)
+        result = direct(env, folder, transfer, args.start_code, args.cosim, rate)
         report(result)
     if result["failures"]:
         raise DirectError("; ".join(result["failures"]))

@@ -362,3 +362,25 @@ def test_interval_error_takes_the_worst(errors):
     result = monitor_direct.summary(monitor_direct.compare(rows, transfer), 32)
     assert result["interval_error_worst"] == pytest.approx(-0.08 * PS, abs=1e-16)
     assert result["interval_error_mean"] == pytest.approx(-0.05 * PS / 3, abs=1e-16)
+
+
+def test_last_cycle_of_a_run_that_stops_on_time():
+    for last in (1, 6, 29):
+        time = np.linspace(0.0, monitor_direct.stop_time(last), 11)
+        assert monitor_direct.last_cycle({"time": time}) == last
+
+
+@pytest.mark.parametrize("text", ["9/0", "fast", "-1/3", "0"])
+def test_bad_modulation_rate_fails(text):
+    with pytest.raises(ValueError):
+        monitor_direct.modulation_rate(text)
+
+
+def test_faster_modulation_moves_the_edges_less():
+    def wander(rate):
+        edges = monitor_direct.clock_edges(120e-9, rate)
+        drift = edges - (monitor_direct.CLOCK_START + 250 * PS * np.arange(len(edges)))
+        return drift.max() - drift.min()
+    # a sum of the sinusoid's periods wanders 10 ps / sin(pi r / 16) peak to peak
+    assert wander(monitor_direct.modulation_rate("9/28")) == pytest.approx(158.4 * PS, abs=1 * PS)
+    assert wander(monitor_direct.modulation_rate("13/14")) == pytest.approx(55.0 * PS, abs=1 * PS)
