@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-budget sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-budget monitor-climb monitor-direct sim sweep cold-start clean
 
 all: test
 
@@ -71,6 +71,20 @@ monitor-budget:
 	    --mismatch build/signoff/skovel/spec/mismatch/tt/monitor_mismatch.json \
 	    --workdir build/monitor-budget/$$corner > build/monitor-budget-$$corner.txt || exit 1; \
 	  echo "$$corner:"; cat build/monitor-budget-$$corner.txt; \
+	done
+
+# the direct transistor run of the monitor under its state machine with the climb from code 0, at every corner,
+# outside CI. It reads the corner's transfer from build/monitor_transfer/CORNER.json.
+# the whole monitor on transistors under its state machine, a few codes below the freeze, against the transfer of
+# the last sign-off at tt, outside CI (over an hour of CPU)
+monitor-direct: cosim
+	signoff sim $(CONFIG) monitor_direct --corner tt --out build/monitor-direct
+
+# the same with the climb from code 0 at every corner, outside CI
+monitor-climb: cosim
+	for corner in tt ss ff; do \
+	  MONITOR_START_CODE=0 signoff sim $(CONFIG) monitor_direct --corner $$corner \
+	    --out build/monitor-climb/$$corner || exit 1; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=osc CORNER=ss
