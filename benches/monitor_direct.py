@@ -40,7 +40,7 @@ DAC_EDGE = 10e-12
 # monitor_fsm
 STATES = {0: "IDLE", 1: "DLL", 2: "CENTRE", 3: "VDL"}
 CENTRE_SAMPLES = 16
-CENTRE_MEAN = 6
+CENTRE_MEAN = 5
 
 # run length
 CLIMB = 3

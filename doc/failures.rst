@@ -467,7 +467,8 @@ Calibration clipped after a one-sample centring
    CENTRE stopped on the first sample of 7 ones or more. A modulated period could stop it near the bottom of its
    swing, and the code below, about three bins higher, then reached 16 ones in the calibration. On an ideal line the
    logic bench clipped 21 of 48 calibrations at 20 and 32 ps with the step up to 25 % high and a worst reading of
-   +5.35 ps. CENTRE now averages 16 samples a code and stops at a mean of 6 ones, and no calibration clipped at 20 ps.
+   +5.35 ps. CENTRE now averages 16 samples a code. With a mean of 6 ones as its target the measured ff line still clipped
+   39 of 48 calibrations, because a code is 3 bins there and the 20 ps swing 8.6 bins, so the target is a mean of 5.
 
 In-place step quantised on a noiseless clock
    A sinusoidal modulation at a rate that divides the reference gives each code only a few distinct periods, so the

@@ -217,7 +217,7 @@ Monitor
      - CENTRE, or IDLE with an error flag
    * - CENTRE
      - frozen code less one, then down one a step, saturates at 0
-     - takes 16 samples at each code and backs off until they average at least 6 ones
+     - takes 16 samples at each code and backs off until they average at least 5 ones
      - VDL
    * - VDL
      - up one on a sample of 16 ones, down one on a sample of 0 ones, the calibration order while CAL reads 1

@@ -29,10 +29,10 @@ module monitor_fsm (
   output logic [18:0] cal_sum_lower
 );
 
-  // CENTRE stops at the first code whose 16 samples average 6 ones or more, so that the calibration's pair of codes,
+  // CENTRE stops at the first code whose 16 samples average 5 ones or more, so that the calibration's pair of codes,
   // about 3 bins apart, keeps a modulated period inside the window
   localparam int CENTRE_SAMPLES = 16;
-  localparam logic [8:0] CENTRE_SUM = 9'(6 * CENTRE_SAMPLES);
+  localparam logic [8:0] CENTRE_SUM = 9'(5 * CENTRE_SAMPLES);
   localparam logic [5:0] TOP_CODE = 6'd63;
   localparam logic [11:0] BIN_FULL = 12'd4095;
   localparam logic [15:0] LFSR_START = 16'hFFFF;

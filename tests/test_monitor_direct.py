@@ -227,7 +227,7 @@ def test_no_freeze_in_the_climb_fails():
 
 def test_plan_from_the_transfer():
     # 249.5 ps less 8 ps a code reaches cell 0 (1.2 ps after a hit) at code 32; codes 31, 30 and 29 read
-    # 1, 3 and 6 hits, so the centring stops at 29, its mean of 6; the run reads 16 samples after the freeze
+    # 1, 3 and 6 hits, so the centring stops at 29, the first to average 5; the run reads 16 samples after the freeze
     transfer = ideal()
     assert monitor_direct.freeze_estimate(transfer) == 32
     assert monitor_direct.centre_steps(transfer, 32) == 3

@@ -943,7 +943,7 @@ module tb_logic;
                                 total));
   endtask
 
-  // a ramp of 3 bins a code around codes 20 to 23: the climb freezes at 24, and CENTRE stops at 22 with 6 ones
+  // a ramp of 3 bins a code around codes 20 to 23: the climb freezes at 24, and CENTRE stops at 22 with 6 ones, its first mean of 5 or more
   task automatic code_hit_ramp();
     for (int c = 0; c < 64; c++) code_ones[c] = c <= 19 ? 16 : (c >= 24 ? 0 : 12 - 3 * (c - 20));
     use_bench_hit = 1'b1;
