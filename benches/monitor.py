@@ -50,7 +50,15 @@ def main(argv=None):
     start = children_cpu()
 
     # the analog part once, at a converged step
-    transfer = monitor_measure.measure(env, os.path.join(folder, "measure"))
+    found = monitor_measure.measurement(env, os.path.join(folder, "measure"))
+    if found["misses"]:
+        raise MonitorError("; ".join(found["misses"]))
+    transfer = found["transfer"]
+    for text in monitor_measure.figures(found):
+        print(text)
+    print(f"dither_span_ps = {transfer['dither_s'][-1] * 1e12:.4f}")
+    for previous, row in enumerate(transfer["thresholds_s"]):
+        print(f"thresholds after {previous}: " + " ".join(f"{value * 1e12:.3f}" for value in row), file=sys.stderr)
     path = os.path.join(folder, "transfer.json")
     monitor_transfer.dump(transfer, path)
     cpu_measure = children_cpu() - start
