@@ -863,160 +863,215 @@ both directions (vctrl ending at 0.134 to 0.189 V and 0.519 to 0.585 V at tt).
 Jitter monitor
 --------------
 
-Each reference cycle the gate sets start on one edge of the clock under test and stop on the next, as levels. The
-coarse line delays start by D = k u, and the Vernier line compares the remaining interval Δ = P - D in 16 steps of
-s = τslow - τfast. Each sample is therefore one period P of the clock under test against the frozen delay, and the
-histogram of samples is the distribution of the period. The monitor reads the peak-to-peak period jitter as
-2√2 √(σ² - s²/12) from that histogram, which is exact for a sinusoidal period modulation, and reports the span of
-occupied bins beside it.
+Each armed reference cycle the gate sets start on one rising edge of the clock under test and stop on the next, as
+levels. The coarse line delays start by D(k), and the Vernier line compares the remaining interval
+Δ = P + skew - D(k) in 16 cells with a step s near 3 ps. Each sample is therefore one period P of the clock under test
+against the frozen delay, and the histogram of samples is the distribution of the period. The monitor reads the
+peak-to-peak period jitter as 2√2 √(σ² - s²/12) from that histogram, which is exact for a sinusoidal period
+modulation, and reports the span of occupied bins beside it. The state machine of ``rtl/monitor_fsm.sv`` picks the
+code (``doc/logic.rst``), and software turns its registers into the reading (``monitor_readout.read_registers``).
 
-.. list-table:: coarse line and Vernier, scratch runs
+Gate
+~~~~
+
+The state machine keeps arm high while armed and releases clear at every falling reference edge. A synchroniser
+clocked by the gated clock takes the release at a rising edge, and the synchroniser, start flop and stop flop form
+one shift register, so start and stop come on the next two rising edges wherever the release falls. Arm is latched
+while the clock is low, so the gated clock never starts with a runt. The gate has 114 devices.
+
+.. list-table:: gate bench (``make gate``), 4 GHz, arm and clear with the state machine's timing from an Icarus run
    :header-rows: 1
 
    * - figure
      - tt
      - ss
      - ff
-   * - coarse unit u = (D63 - D0)/63, ps
-     - 7.95
-     - 10.46
-     - 6.64
-   * - coarse code 0 offset, ps
-     - -0.53
-     - -0.46
-     - -0.63
-   * - start/stop skew of the gate at 4 GHz, ps
-     - -0.10
+   * - releases over one period (ten phases and three near the deciding edge), wrong or missed samples
+     - 0 of 13
+     - 0 of 13
+     - 0 of 13
+   * - rises of arm over one period (ten phases and two near the latch's edge), wrong or missed samples
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+   * - start and stop skew, ps
+     - 0.059
+     - -0.002
+     - 0.100
+   * - release to start, ps
+     - 306 to 554
+     - 329 to 575
+     - 294 to 539
+   * - synchroniser set-up, ps
+     - 31.4
+     - 45.4
+     - 23.2
+   * - own loop's margin from the release to the deciding edge, ps
+     - +96
+     - +68
+     - +113
+   * - largest change of an interval at half the step, ps
+     - 0.002
+     - 0.001
+     - 0.005
+
+A sample is wrong when it starts on an edge before the release, does not stop on the next edge, or has an interval
+more than 0.2 ps from the period plus the run's skew. The gate drives the coarse line's first unit and 0.6 fF, and
+the whole line added 0.14 ps to the stop delay in one tt run. The own loop's margin comes from the fb and monitor-tap
+edges of the oscillator, buffer and dividers at 4 GHz and the release half a reference period after the rising
+reference edge. It leaves out the logic's clock-to-output delay, the detector's offset and the reference's duty
+cycle, so it is nominal. 3 and 5 GHz were run by hand with five release phases each and gave clean samples at every
+corner.
+
+Transfer
+~~~~~~~~
+
+The monitor bench measures the analog part once a corner and writes it as a transfer
+(``benches/monitor_transfer.py``): the coarse line's delay at every code, the gate's skew, each Vernier cell's
+threshold in Δ after a previous decision of 0 and of 1, and the stop edge's delay at each dither setting. One start
+edge through the line gives every tap, and the codes around the freeze are measured directly through the selection
+tree. Every run of the bench halves the step on the line, the skew and some thresholds and fails if a figure moves by
+more than 0.1 ps.
+
+.. list-table:: monitor bench transfer, hand runs of the three corners
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - coarse unit (D63 - D0)/63, ps
+     - 7.911
+     - 10.436
+     - 6.584
+   * - coarse unit between adjacent codes, lowest and highest, ps
+     - 7.43, 8.49
+     - 9.68, 11.12
+     - 6.14, 6.95
+   * - D(0), ps
+     - -0.28
      - -0.26
-     - -0.03
-   * - gate idle power, µW
-     - 3.3
-     - 3.0
-     - 3.9
-   * - Vernier step s, ps
-     - 2.80
-     - 3.56
-     - 2.35
-   * - sense flop offset, ps
-     - -5.6
-     - -8.4
-     - not run
+     - -0.34
+   * - gate skew, ps
+     - 0.080
+     - 0.024
+     - 0.112
+   * - threshold of cell 0, ps
+     - -7.00
+     - -12.87
+     - -5.05
+   * - Vernier step from the thresholds, ps
+     - 2.773
+     - 3.539
+     - 2.322
+   * - first cell's step, ps
+     - 2.68
+     - 3.55
+     - 2.28
+   * - threshold after a 1 less after a 0, ps
+     - 0.00
+     - 0.00
+     - 0.00
+   * - dither at setting 7, ps
+     - 2.54
+     - 2.96
+     - 2.49
+   * - CPU seconds of the bench, measurement and logic
+     - 575
+     - 652
+     - 550
 
-.. list-table:: monitor bench, 4 GHz clock with 20 ps peak-to-peak sinusoidal period modulation at 9/28 of the reference
+The adjacent units vary because the selection tree's delay differs from code to code by up to 0.5 ps, mostly where
+the high code bits change. The first cell's step is within 4 % of the line's.
+
+Reading under the state machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the measured transfer, the real ``rtl/monitor_fsm.sv`` runs in Verilator (``benches/monitor_logic.py``) with the
+testbench acting as software. It writes RUN with a start code of 0, writes CAL once the state is VDL, waits for
+CAL_DONE and then DONE, and reads HIST0 to HIST16, CAL_CODE, CAL_UPPER and CAL_LOWER. The clock under test is a 4 GHz
+clock with a 20 ps peak-to-peak sinusoidal period modulation. The gate takes its pair at the first rising edge 30 ps
+after the release, 60 ps after the falling reference edge, and each sample's hits follow the transfer with each cell's
+own previous decision. Nothing that produces the reading knows the modulation. The row is the worst of four rates and
+eight phases of the modulation against the reference.
+
+.. list-table:: monitor bench, reading less the modulation (worst over eight phases), ps
    :header-rows: 1
 
-   * - figure
+   * - modulation
      - tt
      - ss
      - ff
-   * - reading less 20 ps, ps
-     - -3.58
-     - -2.86
+   * - 20 ps at 9/28 of the reference
+     - -1.29
+     - -0.61
+     - -0.59
+   * - 20 ps at 5/11
+     - -1.81
      - -1.66
-   * - reading, ps
-     - 16.42
-     - 17.14
-     - 18.34
-   * - step from the in-place calibration, ps
-     - 2.531
-     - 3.253
-     - 2.207
-   * - step measured directly, ps
-     - 2.957
-     - 3.633
-     - 2.364
-   * - freeze code (predicted)
-     - 31 (31)
-     - 24 (24)
-     - 36 (36)
-   * - coarse unit, average and near the freeze code, ps
-     - 8.17, 8.63
-     - 10.63, 11.30
-     - 6.92, 6.92
-   * - span of occupied bins
-     - 6
-     - 6
-     - 8
-   * - transistors, CPU seconds of the bench (CI run)
-     - 1,696, 1,523
-     - 1,696, 1,790
-     - 1,696, 1,540
+     - -0.92
+   * - 20 ps at 4/13
+     - -1.77
+     - -2.41
+     - -0.82
+   * - 20 ps at 1/5
+     - -1.68
+     - -1.82
+     - +1.66
+   * - monitor_accuracy (worst of the above)
+     - -1.81
+     - -2.41
+     - +1.66
+   * - 12 ps at the worst rate
+     - -1.11
+     - +1.13
+     - -0.51
+   * - 24 ps at the worst rate
+     - -2.65
+     - -2.65
+     - -1.50
+   * - in-place step, lowest and highest over the 20 ps cases, ps
+     - 2.590, 2.766
+     - 3.284, 3.397
+     - 2.216, 2.336
+   * - worst in-place step against the thresholds' step, %
+     - -6.6
+     - -7.2
+     - -4.6
+   * - calibrations clipped (of 48)
+     - 4, all at 24 ps
+     - 0
+     - 3, all at 24 ps
+
+The logic takes about 20 CPU s a corner. The calibration needs the modulation and one coarse unit inside the window,
+so a 24 ps modulation clips a few calibrations at tt and ff, where CAL_CLIP is set and software should not take the
+step. 32 ps clips most of them.
+
+Step calibration
+~~~~~~~~~~~~~~~~
 
 The step is calibrated in place as s = T/(k r + m - 1/2), with r the rise of the mean bin from code k to code k - 1
-and m the mean bin at code k. r is right only when both codes see the same distribution of periods. The logic
-therefore takes the code of each of 65,535 calibration cycles from a 16-bit maximal-length sequence, which no
-modulation rate follows (``monitor_readout.calibration_order`` and ``calibrate_sums``). The state machine runs it when
-MON_CTRL[4] CAL is written and leaves the two sums in CAL_UPPER and CAL_LOWER and the code in CAL_CODE
-(``doc/logic.rst``). On an ideal line with 1 ps rms
-of period jitter its step error stays within 1.5 % at every rate tried, where an order that alternates every cycle is
-12.5 % off at 0.4999 of the reference and two fixed blocks are 11.7 % off at 1.0002 of it. The gate cannot give a
-modulation-free interval from one edge, because the stop flop takes the start level only at a later edge of the same
-gated clock.
+and m the mean bin at code k. The logic takes the code of each of 65,535 calibration cycles from a 16-bit
+maximal-length sequence, which no modulation rate follows, so both codes see the same periods. In each of those
+cycles it also drives the dither cell from three other bits of the sequence, which delays the stop edge by up to
+about one step in eight settings. Without it a modulation at a rate that divides the reference gives each code only a
+few distinct periods, and the quantisation of the two mean bins moved the step by -5.9 to +6.8 % on an ideal line.
+With it the same line gave -2.8 to +0.7 %. CENTRE averages 16 samples a code and stops at a mean of 5 ones, so the
+pair of codes keeps a 20 ps modulation inside the window.
 
-The bench cannot simulate 65,535 cycles. It takes a block at code k and a block at code k - 1 that starts a whole
-number of sampled modulation periods later, so both codes see the same periods, which is the limit that the sequence
-reaches. A block has 14 cycles, or whole sampled periods where they fit (11 at 5/11, 13 at 4/13), so that it sees every
-phase equally often. The cycle before the second block takes the code change and is simulated for its decisions, and
-it is not read, because the logic drops it. The first cut alternated the codes every cycle and read -8.0 ps at 5/11
-with the step 35 % low, and -2.59, -3.15 and -0.80 ps at 9/28.
+The formula assumes D(k) = k u with the Vernier's zero at the cell 0 threshold. The threshold of cell 0 lies 2.2 to
+3.6 steps below zero, and the local unit at the base code differs from the average by the tree's code-to-code delay,
+so the in-place step reads 4.6 to 7.2 % below the step from the thresholds in the worst case. The readings stay within
+2.41 ps of 20 ps because the histogram's width carries the rest. This is listed in ``signoff/pending``
+(monitor_step_error, coarse_tree_dnl).
 
-.. list-table:: monitor bench at tt by modulation rate (``make monitor-rates`` for 5/11 and 4/13)
-   :header-rows: 1
+Direct run
+~~~~~~~~~~
 
-   * - figure
-     - 9/28
-     - 5/11
-     - 4/13
-   * - reading less 20 ps, ps
-     - -3.58
-     - -4.40
-     - -3.66
-   * - in-place step, ps
-     - 2.531
-     - 2.437
-     - 2.471
-   * - direct step, ps
-     - 2.957
-     - 2.900
-     - 2.865
-   * - samples a code
-     - 14
-     - 11
-     - 13
-
-At 5/11 the row is missed by 0.40 ps. Between the codes, 3 of 11 pairs of equal periods moved by four bins instead of
-three, at the short first Vernier cell, and no code order removes this. The common -10 to -16 % on the step is the
-local unit, the first cell and the offsets that no in-place calibration sees. 5/11 and 4/13 were not run at ss and ff,
-and a rate of 1/7 or slower moves the clock's edges across arm, which the bench does not allow yet.
-
-Each sample is simulated on its own, because the cycles are independent after each clear apart from the decisions that
-the Vernier cells hold. The first cycle runs from zero under clear through its whole cycle. Its end is run once for
-every code of a later cycle, and each pair of successive codes gets a ready state 30 ps ahead of the earliest start
-edge, after the clear, the code change and arm. A sample starts from the ready state of its code pair with the
-previous cycle's decisions copied into its sense flops and retime flops, and the clock under test gives only the start
-and stop edges, because the gate needs arm latched while the clock is low and then the two edges. Earlier edges moved
-no interval by more than 0.005 ps. The sample run ends 80 coarse units after the start edge, and never less than
-0.62 ns after it, and runs on in 0.2 ns pieces while a hit or a sense flop still moves by more than 1 mV in 30 ps. The
-quiet time up to the retime edge is skipped, and the retime edge is simulated from 20 ps before it to 100 ps after it,
-with q read at the end. Each piece starts from an operating point with every node held at the voltage that the
-previous one ended at.
-
-The coarse line is measured at codes 0 and 63 and from six codes below to two codes above the estimated freeze code,
-each from the line at rest after power-up with the code before it set 0.15 ns ahead, until the Vernier has decided.
-Pieces with an edge use a 2.5 ps maximum step, and quiet pieces use 5 ps with a charge tolerance of 1e-16 C. Against
-the earlier bench, which chained every cycle, every interval agreed within 0.02 ps (one ff sample within 0.11 ps) and
-every bin agreed at tt and ff. At ss one sample whose sense flop hung for 1 ns resolved to the other bin, which moved
-the reading from -3.04 to -3.15 ps. The bench took 77,491, 93,119 and 78,038 Newton iterations at tt, ss and ff, less
-than half of the 166,781 to 170,370 before.
-
-The 2.5 ps step is not converged. On one tt sample the interval read 24.5 ps at 2.5 ps, 29.6 ps at 1.25 ps and
-31.0 ps at 0.625 ps, because the start path runs about 8 ps late through some 30 coarse units at 2.5 ps. The line runs
-share the step, so the codes that the bench picks agree with its own samples. The whole bench at tt with a 1.25 ps
-maximum step read -2.93 ps against -2.59 ps, with the in-place step at 2.538 against 2.587 ps, the direct step at
-2.900 ps, the coarse unit at 7.98 against 8.17 ps and the freeze at code 32 against 31, for 2,279 CPU s against about
-1,400 (a hand run beside other work). The row holds at the finer step at tt, but it is taken at a step that is not
-converged, and the finer step does not fit the CI budget yet. This is listed in ``signoff/pending``
-(monitor_step_error).
+``make monitor-direct`` runs the whole monitor on transistors with the state machine in the loop through d_cosim and
+compares every sample with the transfer's prediction, and ``make monitor-climb`` does the same from code 0 at every
+corner. A run costs over an hour of CPU and has not been made on the present gate, dither cell and sense flop, so the
+sample-by-sample agreement is not shown yet (monitor_direct_run in ``signoff/pending``).
 
 Port from the 90 nm original
 ----------------------------

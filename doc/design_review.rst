@@ -195,11 +195,9 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
        between codes.
      - blocks monitor_accuracy
      - The calibration takes each cycle's code from a 16-bit maximal-length sequence over 65,535 cycles, which no
-       modulation rate follows, and the bench gives both codes the same periods, the limit of that order. The monitor
-       under its own state machine during the bench is not made yet.
-     - monitor bench at tt: -3.58, -4.40 and -3.66 ps at 9/28, 5/11 and 4/13 of the reference (``make
-       monitor-rates``), with the step 14 to 16 % low from the short first Vernier cell and offsets, not from the
-       modulation. Open: 5/11 misses by 0.40 ps, and the other rates are not run at ss and ff (listed).
+       modulation rate follows, and the row is read under the state machine itself (G5).
+     - monitor bench at tt, ss and ff: worst of 9/28, 5/11, 4/13 and 1/5 of the reference at eight phases each,
+       -1.81, -2.41 and +1.66 ps, every rate's worst printed. Closed.
    * - F4
      - Every bench tied the filter's preset low, so the vdd/2 network, the precharge of C1 and the release were never
        simulated, and the lock runs started with vctrl trimmed to the exact frequency.
@@ -250,7 +248,7 @@ Review of the second landing
 The tree after the logic, the models, the noise budget and part of the corners work was read as a design review:
 the oscillator, gate and loop netlists, the loop model, the noise budget, the monitor bench and readout, the
 sequencer, band search and monitor state machine, the datasheet and the pending list. Short runs backed four of the
-findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until it is built.
+findings.
 
 .. list-table::
    :header-rows: 1
@@ -318,16 +316,30 @@ findings. G2, G5, G6 and G7 belong to the monitor's repair and stay open until i
        drives the code, arm and clear from its own script, at a 2.5 ps step that is not converged (one interval 24.5
        ps against 31.0 ps at 0.625 ps).
      - monitor row taken under conditions the product never makes
-     - Not mended yet. The row must be read by the state machine of ``rtl/`` from a transfer measured once a corner
-       at a converged step, and checked sample by sample against a direct run.
-     - Open (monitor_modulation_rate, monitor_under_logic, monitor_step_error, monitor_params_corners).
+     - The monitor bench measures the analog part once a corner as a transfer (the coarse line at every code, with
+       the codes around the freeze through the tree, the gate's skew, each cell's threshold after a 0 and after a 1,
+       and the dither's delays), halving the step in every run. The real state machine then runs in Verilator on that
+       transfer from code 0 through its climb, centring, 65,535-cycle calibration and full histogram, with the
+       testbench as software and the clock as the only stimulus. A direct run of the whole monitor under the state
+       machine through d_cosim is built (``make monitor-direct``).
+     - monitor bench at tt, ss and ff: the largest change at half the step is under 0.1 ps, and the worst of four
+       rates (9/28, 5/11, 4/13 and 1/5) and eight phases reads -1.81, -2.41 and +1.66 ps. Closed for the row. The
+       direct run has not been made on the present cells (monitor_direct_run), and the transistor climb from code 0
+       is not run (monitor_full_climb).
    * - G6
      - The in-place step reads 2.531, 3.253 and 2.207 ps at tt, ss and ff against 2.957, 3.633 and 2.364 ps measured
        directly, so every reading is about 0.86 of the truth. The first Vernier cell's step is 1.8 ps against 2.8 ps
        inside the line.
      - monitor_accuracy met only by the margin
-     - Not mended yet, in the first cell or in a calibration from the bins it does not bias.
-     - Open (vernier_first_step).
+     - The converged transfer put the first cell's step within 4 % of the line's. It also showed every sense flop's
+       threshold 1.3 to 3.4 ps lower after a 1 than after a 0, which took that much from the histogram's width: the
+       sense flop's strongarm now drives a NOR latch through inverters, and the thresholds agree both ways. CENTRE
+       averages 16 samples a code, so the calibration no longer clips at 20 ps, and a dither of the stop edge in the
+       calibration cycles removes most of the quantisation of the two mean bins.
+     - monitor bench: readings of 20 ps within 2.41 ps at every corner, and of 12 and 24 ps within 2.65 ps. The
+       in-place step is still 4.6 to 7.2 % low in the worst case, from cell 0's offset and the coarse line's local
+       unit (monitor_step_error, coarse_tree_dnl). The error budget with the mismatch run's seeds is built
+       (``make monitor-budget``).
    * - G7
      - Two clean-clone CI runs took 243.4 and 214.4 CPU minutes, most of it the monitor (1,523 to 1,790 CPU s a
        corner) and the loop (977 to 1,381).

@@ -502,6 +502,33 @@ Sense flop threshold followed its last decision
    20 ps at ss (-4.42 ps worst) and 7.7 ps for 12 ps. An inverter on each strongarm output now drives a NOR latch, so
    the strongarm sees the same load whatever the latch holds.
 
+Coarse taps depend on the top code bit
+   The first-level tree multiplexers that the top code bit selects load half of the tap inverters, and that load
+   reaches the line. One tap run at code 63 put the taps of codes below 32 up to 0.6 ps late at tt. The transfer
+   reads the taps of the lower half from a run at code 31 and those of the upper half from a run at code 63.
+
+Tree delay changes between codes
+   The tree delay from a tap to start_d spans 0.77 ps at tt and 0.97 ps at ss, because the multiplexers' idle inputs
+   switch before or after the selected tap, and a tap-based delay with one tree delay missed the direct delay by up
+   to 0.72 ps. The codes around the freeze are measured directly through the tree. Not mended in the cell: the local
+   unit there varies by about 5 % from code to code, which the in-place step calibration takes for the unit.
+
+Sense flop decides late near its threshold
+   About 0.2 ps above its threshold a sense flop sets its hit only after 1 to 2 ns, because its low output stops near
+   0.3 V once its discharge path is cut and the other output leaks down through the opposite side. Read after
+   0.6 ns, a threshold came out about 0.1 ps high. The measurement runs such a flop on alone for 1.5 ns. Not mended in
+   the cell, so a hit that close to its threshold may still be moving at the retime edge.
+
+Threshold depends on the rest since the last sample
+   A rest of 0.45 ns after the previous pair moved the thresholds by 0.15 to 0.2 ps against a full reference cycle
+   of rest. The measurement's rest follows the reference cycle.
+
+Held operating points in the measurement
+   A quiet power-up at a 5 ps step with chgtol 1e-16 stopped on a too-small time step in a kit buffer's parasitic
+   node at ff, and a sense flop continued on its own behind kit buffers failed its held operating point at tt. Quiet
+   runs are repeated at 2.5 ps with the default charge tolerance, and a flop that runs on alone has its inputs tied
+   to the rails.
+
 Mismatch bench
 --------------
 

@@ -29,7 +29,7 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
       │                                                       └──────┘│  └──────┘  │
       └──────────────────────────────────────── fb (÷2M, M = 6..10) ◄─┼────────────┘
                                                                       ▼
- monitor: mon or ext ─► mon_gate ─► coarse_line (64 taps) ─► vernier (16 cells) ─► retime ─► q[15:0]
+ monitor: mon or ext ─► mon_gate ─► mon_dither ─► coarse_line (64 taps) ─► vernier (16 cells) ─► retime ─► q[15:0]
 ```
 
 | cell | function | devices |
@@ -42,9 +42,10 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
 | `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
 | `div2` | TSPC divide-by-2 | 13 |
 | `divm` | synchronous down-counter, M = 6 to 10, retimed output | 112 |
-| `mon_gate` | clock select, start and stop levels on edges n and n + 1 | 88 |
+| `mon_gate` | clock select, release of clear synchronised at a rising edge, start and stop levels on the next two edges | 114 |
+| `mon_dither` | switched capacitors on the stop net for the calibration's dither, matched on start | 24 |
 | `coarse_line` | 64-unit tapped line with a matched selection tree | 748 |
-| `vernier` | 16 cells, step near 3 ps, StrongARM sense flops | 496 |
+| `vernier` | 16 cells, step near 3 ps, StrongARM sense flops with an isolated NOR latch | 560 |
 | `retime` | 16 static flops on the inverted reference | 260 |
 
 `cells/skovel_loop.sp` joins the loop's blocks and `cells/skovel.sp` adds the monitor.
@@ -76,7 +77,7 @@ The limits are the specification's, except those marked as a bench's own check, 
 | closed-loop bandwidth over N, MHz | 4 to 20 | 10.85 to 11.53 | 12.24 to 14.50 | 10.07 to 16.40 | model, model |
 | phase margin, degrees | ≥ 50 | 61.1 | 57.4 | 59.3 | model, model |
 | random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.68 | 3.45 | model and noise budget, model |
-| monitor reading less 20 ps, ps | ±4 | -3.58 | -2.86 | -1.66 | schematic, monitor |
+| monitor reading less 20 ps, worst of 4 rates and 8 phases, ps | ±4 | -1.81 | -2.41 | +1.66 | schematic transfer read by the state machine, monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | 0.626 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 
@@ -108,8 +109,8 @@ The typical closed-loop lock, every block as transistors:
     make sim BENCH=loop CORNER=tt
 
 The tests, as CI runs them (unit tests of the measurement code and the models, the logic's lint, compile and
-synthesis, the monitor state machine under d_cosim, the oscillator bench at doubled wire loads and the ramp bench at
-every corner, then the whole sign-off):
+synthesis, the monitor state machine under d_cosim, the oscillator bench at doubled wire loads, the ramp bench and
+the monitor gate bench at every corner, then the whole sign-off):
 
     make check
 
@@ -121,8 +122,9 @@ with the band drift case is `make cold-start`. `make cosim` builds the monitor s
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
 `make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`, the whole configuration at doubled wire
-loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`) and the monitor at the
-modulation rates 5/11 and 4/13 (`make monitor-rates CORNER=tt`).
+loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`), the whole monitor on
+transistors under its state machine (`make monitor-direct` at tt, `make monitor-climb` from code 0 at every corner)
+and the monitor's error budget with the mismatch run's seeds (`make monitor-budget`, after a sign-off).
 
 ## Layout of the tree
 
