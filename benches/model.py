@@ -695,7 +695,8 @@ def vernier_step(workdir, deltas_ps=VERNIER_DELTAS_PS, wire=1.0):
         if any(abs(level - half) < 0.3 * vdd for level in levels):
             raise StepError("a hit is not at a logic level when sampled")
         hits.append([int(level > half) for level in levels])
-    return vernier_figures(gaps, hits)
+    # kit buffers drive cell 0 here, not the coarse line's output stage, so its offset is left out of the bracket
+    return vernier_figures(np.asarray(gaps)[:, 1:], np.asarray(hits)[:, 1:])
 
 
 # parameters

@@ -1065,6 +1065,48 @@ so the in-place step reads 4.6 to 7.2 % below the step from the thresholds in th
 2.41 ps of 20 ps because the histogram's width carries the rest. This is listed in ``signoff/pending``
 (monitor_step_error, coarse_tree_dnl).
 
+Error budget
+~~~~~~~~~~~~
+
+``make monitor-budget`` splits each corner's worst 20 ps reading into the part that quantisation and the histogram
+leave at the true step and the part that the in-place step adds, and then runs the state machine again on the
+transfer with each seed of the mismatch run applied: its Vernier points and coarse units less their nominal values,
+scaled to the corner's step. The mismatch run's points come from the stage delays alone, so the sense flops' own
+offsets are not in them (mismatch_dnl_flops), and its seeds were run at tt with the sense flop before its NOR latch,
+which leaves the stage delays as they are. The table comes from the hand-run transfers above and the mismatch bench's
+tt run.
+
+.. list-table:: monitor error budget at 20 ps, worst over four rates and eight phases, ps
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - reading less 20 ps, nominal
+     - -1.81
+     - -2.41
+     - +1.66
+   * - at the true step (quantisation and histogram)
+     - +1.73
+     - +1.97
+     - +1.66
+   * - from the in-place step
+     - -1.43
+     - -1.54
+     - -0.93
+   * - worst seed of eight with mismatch
+     - -5.17 (seed 108)
+     - -3.97 (seed 103)
+     - -3.71 (seed 103)
+   * - seeds outside ±4 ps
+     - 1 of 8
+     - 0 of 8
+     - 0 of 8
+
+With mismatch the in-place step reads 6 to 10 % low at tt, because the seeds' coarse units move the local unit at the
+base code, and seed 108 reads 14.83 ps for 20 ps. This is listed in ``signoff/pending`` (monitor_mismatch).
+
 Direct run
 ~~~~~~~~~~
 
@@ -1098,6 +1140,12 @@ A BSIM-CMG device costs about 7 to 9 µs an iteration here. The CPU seconds belo
 for each bench's simulations in the whole ``.ci/run`` on a clean clone, on 8 cores with the benches running side by
 side, which raised the CPU time of each by 30 to 60 % against hand runs of the same benches with fewer runs beside
 them (loop at ss 977 against 672, osc at tt 197 against 122).
+
+The last clean-clone run, with the monitor read by its state machine on a measured transfer and the gate bench in
+``make check``, took 191.2 CPU minutes and 51 minutes of wall time on 8 cores. Its monitor took 650, 696 and 609 CPU s
+at tt, ss and ff, its gate bench 89, 91 and 89 and its mismatch bench 695. It ended in SIGNOFF FAIL because the model
+bench's Vernier bracket failed at ff after the sense flop change, which is mended (``doc/failures.rst``), and it has
+not been repeated. The table below is from the run before, with the earlier monitor bench.
 
 .. list-table:: CPU seconds of each bench in the whole CI run
    :header-rows: 1

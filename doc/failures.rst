@@ -799,6 +799,12 @@ Step response from the averaged loop
    reads 4.26, 7.95 and 7.93 % at tt, ss and ff, and it still passes a loop gain 20 % off (see the datasheet, Closed
    loop). Bandwidth and phase margin still come from the averaged loop with its delay.
 
+Vernier offset bracket at ff after the sense flop change
+   With the NOR latch the model bench's first cell, which kit buffers drive in its Vernier deck, read 1 at -3.71 ps
+   while cell 1 read 0 at -3.57 ps at ff, so the one offset bracket over all cells failed and the model bench stopped
+   at ff in a clean-clone CI run. The bracket now leaves out cell 0, whose inputs are not those of the line, and the
+   model bench passes at ff again.
+
 Control logic
 -------------
 

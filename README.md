@@ -115,9 +115,9 @@ the monitor gate bench at every corner, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (210.6, 244.9 and 258.5 CPU minutes, 40, 46 and 51 minutes of wall time on 8 cores, in the last
-three whole runs, the last two with the ramp bench in `make check` and every figure the same, at or above the 200 CPU minutes that a 2-core machine allows within CI's two hours, which is
-listed as ci_run_time). The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (191.2 CPU minutes and 51 minutes of wall time on 8 cores in the last whole run, with the
+monitor bench read by its state machine, under the 200 CPU minutes that a 2-core machine allows within CI's two hours
+and above the 150 aimed at, which is listed as ci_run_time). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
