@@ -1,31 +1,16 @@
 import argparse
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 import monitor_logic
 import monitor_measure
 import monitor_transfer
+import ring
 
 
 class MonitorError(RuntimeError):
     pass
-
-
-def environment(wire_scale=1.0):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MonitorError(f"not set: {' '.join(missing)}")
-    if not wire_scale > 0:
-        raise ValueError(f"wire scale {wire_scale} is not positive")
-    return {name: os.environ[name] for name in names} | {"WIRE": f"{wire_scale:g}"}
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def report(summary, cpu, out=sys.stdout, lines=sys.stderr):
@@ -44,10 +29,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--wire", type=float, default=1.0, help="scale of the vernier line's wire loads")
     args = parser.parse_args(argv)
-    env = environment(args.wire)
+    env = monitor_measure.environment(args.wire)
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
-    start = children_cpu()
+    start = ring.cpu_seconds()
 
     # the analog part once, at a converged step
     found = monitor_measure.measurement(env, os.path.join(folder, "measure"))
@@ -61,12 +46,12 @@ def main(argv=None):
         print(f"thresholds after {previous}: " + " ".join(f"{value * 1e12:.3f}" for value in row), file=sys.stderr)
     path = os.path.join(folder, "transfer.json")
     monitor_transfer.dump(transfer, path)
-    cpu_measure = children_cpu() - start
+    cpu_measure = ring.cpu_seconds() - start
 
     # the state machine over its climb, calibration and histogram at every rate and phase
     summary = monitor_logic.sweep(transfer, workdir=os.path.join(folder, "logic"))
-    cpu_logic = children_cpu() - start - cpu_measure
-    report(summary, {"cpu_measure_s": cpu_measure, "cpu_logic_s": cpu_logic, "cpu_s": children_cpu() - start})
+    cpu_logic = ring.cpu_seconds() - start - cpu_measure
+    report(summary, {"cpu_measure_s": cpu_measure, "cpu_logic_s": cpu_logic, "cpu_s": ring.cpu_seconds() - start})
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from fractions import Fraction
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import monitor_transfer
+import ring
 import waves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -79,13 +79,7 @@ class DirectError(RuntimeError):
 
 
 def environment(wire_scale=1.0):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise DirectError(f"not set: {' '.join(missing)}")
-    if not wire_scale > 0:
-        raise ValueError(f"wire scale {wire_scale} is not positive")
-    return {name: os.environ[name] for name in names} | {"WIRE": f"{wire_scale:g}"}
+    return ring.environment(wire_scale, DirectError)
 
 
 def check_cosim(path):
@@ -519,11 +513,6 @@ def report(result, out=sys.stdout, lines=sys.stderr, keys=FIGURES + RUN_FIGURES)
 
 # the run
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(env, folder, cosim, start_code, last, name, rate=MODULATION_RATE, max_step=MAX_STEP,
              charge_tolerance=CHARGE_TOLERANCE):
     stop = stop_time(last)
@@ -538,9 +527,9 @@ def direct(env, folder, transfer, start_code=None, cosim=COSIM, rate=MODULATION_
     cosim = check_cosim(cosim)
     os.makedirs(folder, exist_ok=True)
     start_code, _, last = plan(transfer, start_code)
-    cpu = children_cpu()
+    cpu = ring.cpu_seconds()
     wave, counts = simulate(env, folder, cosim, start_code, last, "direct", rate)
-    return analyse(wave, float(env["SIGNOFF_VDD"]), transfer, last) | counts | {"cpu_s": children_cpu() - cpu}
+    return analyse(wave, float(env["SIGNOFF_VDD"]), transfer, last) | counts | {"cpu_s": ring.cpu_seconds() - cpu}
 
 
 def last_cycle(wave):
@@ -568,13 +557,13 @@ def step_check(env, folder, transfer, start_code=None, cosim=COSIM, rate=MODULAT
     vdd = float(env["SIGNOFF_VDD"])
     start_code, _, _ = plan(transfer, start_code)
     last = FIRST_ARMED + cycles - 1
-    cpu = children_cpu()
+    cpu = ring.cpu_seconds()
     runs = []
     for name, max_step, tolerance in (("check_run", MAX_STEP, CHARGE_TOLERANCE),
                                       ("check_fine", CHECK_MAX_STEP, CHECK_CHARGE_TOLERANCE)):
         wave, _ = simulate(env, folder, cosim, start_code, last, name, rate, max_step, tolerance)
         runs.append(read_samples(wave, vdd, last))
-    return interval_change(*runs) | {"cpu_s": children_cpu() - cpu}
+    return interval_change(*runs) | {"cpu_s": ring.cpu_seconds() - cpu}
 
 
 def interval_change(coarse, fine):

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 
 import numpy as np
@@ -312,19 +311,14 @@ def dither_delays(env, folder, whole_line=False, converge=False, report=None):
     return delays
 
 
-def cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the stop edge's delay at each dither setting")
     parser.add_argument("--whole-line", action="store_true", help="the whole coarse line in place of its stop path")
     parser.add_argument("--converge", action="store_true", help="also run at half the step and compare")
     args = parser.parse_args(argv)
-    env = {name: os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
     report = {}
     try:
+        env = ring.environment(error=DitherError)
         delays = dither_delays(env, env["SIGNOFF_DIR"], args.whole_line, args.converge, report)
     except (DitherError, ring.SimulationError, ValueError, OSError) as error:
         print(f"monitor dither error: {error}", file=sys.stderr)
@@ -339,7 +333,7 @@ def main(argv=None):
         for setting, delay in enumerate(report["finer"]):
             print(f"dither{setting}_half_step_ps = {delay * 1e12:.4f}")
         print(f"step_change_ps = {report['change'] * 1e12:.4f}")
-    print(f"cpu_s = {cpu_s():.1f}")
+    print(f"cpu_s = {ring.cpu_seconds():.1f}")
     if smallest <= 0:
         print("monitor dither error: the delay does not rise with every setting", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 import monitor_dither
 import monitor_transfer
+import ring
 import waves
 
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
@@ -273,13 +273,7 @@ SLOTS = threading.BoundedSemaphore(WORKERS)
 
 
 def environment(wire_scale=1.0):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise Failure(f"not set: {' '.join(missing)}")
-    if not wire_scale > 0:
-        raise Failure(f"wire scale {wire_scale} is not positive")
-    return {name: os.environ[name] for name in names} | {"WIRE": f"{wire_scale:g}"}
+    return ring.environment(wire_scale, Failure)
 
 
 def control(stop, step, vectors, data, start="", state=None, options=OPTIONS, until=None, after=0.0):
@@ -1315,11 +1309,6 @@ def halve_vernier(chain, front, stage, folder, rests, searches, found, details, 
 
 # the whole measurement
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measurement(env, folder):
     # the transfer, the figures behind it, and the checks that it misses
     os.makedirs(folder, exist_ok=True)
@@ -1419,7 +1408,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     env = environment(args.wire)
     folder = env["SIGNOFF_DIR"]
-    cpu = children_cpu()
+    cpu = ring.cpu_seconds()
     found = measurement(env, folder)
     monitor_transfer.dump(found["transfer"], os.path.join(folder, "transfer.json"))
 
@@ -1433,7 +1422,7 @@ def main(argv=None):
         print(f"change_{key.replace(' ', '_')}_ps = {value * 1e12:.4f}", file=sys.stderr)
     for previous, row in enumerate(found["transfer"]["thresholds_s"]):
         print(f"thresholds after {previous}: " + " ".join(f"{value * 1e12:.3f}" for value in row), file=sys.stderr)
-    print(f"cpu_s = {children_cpu() - cpu:.1f}")
+    print(f"cpu_s = {ring.cpu_seconds() - cpu:.1f}")
     if found["misses"]:
         raise Failure("; ".join(found["misses"]))
 

@@ -37,6 +37,19 @@ class SimulationError(RuntimeError):
     pass
 
 
+BENCH_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+def environment(wire_scale=1.0, error=SimulationError):
+    # the sign-off's variables for a command bench, and the wire scale
+    missing = [name for name in BENCH_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise error(f"not set: {' '.join(missing)}")
+    if not wire_scale > 0:
+        raise ValueError(f"wire scale {wire_scale} is not positive")
+    return {name: os.environ[name] for name in BENCH_VARIABLES} | {"WIRE": f"{wire_scale:g}"}
+
+
 def corner_vdd():
     return float(os.environ["SIGNOFF_VDD"])
 

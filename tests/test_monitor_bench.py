@@ -27,7 +27,7 @@ def test_report_prints_the_row_and_each_case():
 def test_environment_needs_every_variable(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.setenv(name, "x")
-    assert bench.environment(2.0)["WIRE"] == "2"
+    assert bench.monitor_measure.environment(2.0)["WIRE"] == "2"
     monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(bench.MonitorError):
-        bench.environment()
+    with pytest.raises(bench.monitor_measure.Failure):
+        bench.monitor_measure.environment()
