@@ -73,8 +73,6 @@ monitor-budget:
 	  echo "$$corner:"; cat build/monitor-budget-$$corner.txt; \
 	done
 
-# the direct transistor run of the monitor under its state machine with the climb from code 0, at every corner,
-# outside CI. It reads the corner's transfer from build/monitor_transfer/CORNER.json.
 # the whole monitor on transistors under its state machine, a few codes below the freeze, against the transfer of
 # the last sign-off at tt, outside CI (over an hour of CPU)
 monitor-direct: cosim

@@ -61,6 +61,17 @@ def shares(result, true_step_ps, amplitude_ps):
     return {"quantisation_ps": at_true_step - amplitude_ps, "calibration_ps": result.reading_ps - at_true_step}
 
 
+def without_offset(transfer):
+    # the thresholds moved so that their straight line passes through 0 at cell 0, where the step calibration
+    # takes it to be; the offset is that line's value at cell 0, in steps
+    thresholds = np.mean(np.array(transfer["thresholds_s"], dtype=float), axis=0)
+    step, offset = np.polyfit(np.arange(monitor_transfer.WIDTH), thresholds, 1)
+    shifted = copy.deepcopy(transfer)
+    for row in shifted["thresholds_s"]:
+        row[:] = [float(value - offset) for value in row]
+    return monitor_transfer.check(shifted), float(offset / step)
+
+
 def worst_signed(values):
     values = list(values)
     if not values:
@@ -79,8 +90,16 @@ def budget(transfer, record, workdir, rates=monitor_logic.RATES):
         "error_ps": nominal["error_ps"],
         "quantisation_ps": worst_signed(entry["quantisation_ps"] for entry in split),
         "calibration_ps": worst_signed(entry["calibration_ps"] for entry in split),
+        "step_error_pct": nominal["step_error_pct"],
         "scale": scale,
     }
+
+    # the same line with the vernier's zero moved to cell 0, the share of the step error that the offset makes
+    centred, offset_steps = without_offset(transfer)
+    summary = monitor_logic.sweep(centred, rates=rates, amplitudes=(), workdir=os.path.join(workdir, "centred"))
+    figures["offset_steps"] = offset_steps
+    figures["centred_error_ps"] = summary["error_ps"]
+    figures["centred_step_error_pct"] = summary["step_error_pct"]
 
     errors = {}
     for name, seed in sorted(record["seeds"].items()):

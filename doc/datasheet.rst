@@ -1059,11 +1059,19 @@ few distinct periods, and the quantisation of the two mean bins moved the step b
 With it the same line gave -2.8 to +0.7 %. CENTRE averages 16 samples a code and stops at a mean of 5 ones, so the
 pair of codes keeps a 20 ps modulation inside the window.
 
-The formula assumes D(k) = k u with the Vernier's zero at the cell 0 threshold. The threshold of cell 0 lies 2.2 to
-3.6 steps below zero, and the local unit at the base code differs from the average by the tree's code-to-code delay,
-so the in-place step reads 4.6 to 7.2 % below the step from the thresholds in the worst case. The readings stay within
-2.41 ps of 20 ps because the histogram's width carries the rest. This is listed in ``signoff/pending``
-(monitor_step_error, coarse_tree_dnl).
+The formula assumes D(k) = k u with the Vernier's zero at the cell 0 threshold. The straight line through the
+thresholds passes 2.5, 3.6 and 2.2 steps below zero at cell 0 at tt, ss and ff, because a sense flop still takes a start
+edge that arrives a few picoseconds after its stop edge, and the local unit at the base code differs from the average
+by the tree's code-to-code delay. The in-place step reads 4.6 to 7.2 % below the step from the thresholds in the worst
+case. The readings stay within 2.41 ps of 20 ps because the histogram's width carries the rest.
+
+One period gives two equations (the mean bins at codes k and k - 1) for three unknowns (the step, the unit and the
+Vernier's zero), so the calibration cannot take out the offset by itself. ``make monitor-budget`` runs the state machine
+again on each transfer with its thresholds moved so that their line passes through zero at cell 0. The step error then
+falls to -3.1, -2.4 and -3.5 %, and the worst reading moves to -2.04, -2.88 and -1.99 ps, so a delay in the start path
+that cancels the offset would not meet 3 % at tt and ff and would worsen the row at every corner. What remains is the
+local unit and the quantisation of the two mean bins. This is listed in ``signoff/pending`` (monitor_step_error,
+coarse_tree_dnl).
 
 Error budget
 ~~~~~~~~~~~~
@@ -1103,6 +1111,18 @@ tt run.
      - 1 of 8
      - 0 of 8
      - 0 of 8
+   * - Vernier zero below cell 0, steps
+     - 2.54
+     - 3.60
+     - 2.20
+   * - reading less 20 ps with that offset taken out
+     - -2.04
+     - -2.88
+     - -1.99
+   * - worst in-place step error with that offset taken out, %
+     - -3.1
+     - -2.4
+     - -3.5
 
 With mismatch the in-place step reads 6 to 10 % low at tt, because the seeds' coarse units move the local unit at the
 base code, and seed 108 reads 14.83 ps for 20 ps. This is listed in ``signoff/pending`` (monitor_mismatch).

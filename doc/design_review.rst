@@ -337,12 +337,15 @@ findings.
        averages 16 samples a code, so the calibration no longer clips at 20 ps, and a dither of the stop edge in the
        calibration cycles removes most of the quantisation of the two mean bins.
      - monitor bench: readings of 20 ps within 2.41 ps at every corner, and of 12 and 24 ps within 2.65 ps. The
-       in-place step is still 4.6 to 7.2 % low in the worst case, from cell 0's offset and the coarse line's local
-       unit (monitor_step_error, coarse_tree_dnl). The error budget with the mismatch run's seeds is built
-       (``make monitor-budget``).
+       in-place step is still 4.6 to 7.2 % low in the worst case, from the Vernier's zero 2.2 to 3.6 steps below
+       cell 0 and the coarse line's local unit (monitor_step_error, coarse_tree_dnl). With the zero moved to cell 0
+       in the transfer the step is still 2.4 to 3.5 % low and the readings are worse, so no offset trim was added.
+       The error budget with the mismatch run's seeds is built (``make monitor-budget``).
    * - G7
      - Two clean-clone CI runs took 243.4 and 214.4 CPU minutes, most of it the monitor (1,523 to 1,790 CPU s a
        corner) and the loop (977 to 1,381).
      - submissions may not land on a 2-core machine
-     - Not mended yet. The monitor's new method must stay under 600 CPU s a corner.
-     - Open (ci_run_time).
+     - The monitor reads its row from a transfer measured once a corner and the state machine run on it in
+       Verilator, 575 to 652 CPU s a corner in hand runs against 1,523 to 1,790 before.
+     - Open (monitor_cpu, ci_run_time): the measurement alone is 520 to 630 CPU s, and the figures of the last CI run
+       are in ``signoff/pending``.

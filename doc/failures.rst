@@ -513,6 +513,14 @@ Tree delay changes between codes
    to 0.72 ps. The codes around the freeze are measured directly through the tree. Not mended in the cell: the local
    unit there varies by about 5 % from code to code, which the in-place step calibration takes for the unit.
 
+Vernier zero below cell 0
+   The step calibration takes the Vernier's zero at cell 0's threshold, but the line through the thresholds passes
+   2.2 to 3.6 steps lower, because a sense flop still takes a start edge that arrives a few picoseconds after its
+   stop edge. This is most of the in-place step error at tt and ss. A delay in the start path was weighed first: the
+   state machine run again on the measured transfers with that offset taken out gave a step error of -3.1, -2.4 and
+   -3.5 % and worse readings at all three corners (-2.04, -2.88 and -1.99 ps against -1.81, -2.41 and +1.66), so
+   the delay was not added. Not mended; the step error is listed.
+
 Sense flop decides late near its threshold
    About 0.2 ps above its threshold a sense flop sets its hit only after 1 to 2 ns, because its low output stops near
    0.3 V once its discharge path is cut and the other output leaks down through the opposite side. Read after

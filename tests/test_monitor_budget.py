@@ -35,6 +35,21 @@ def test_seed_moves_its_cell_and_every_code_past_its_unit():
     assert changes[3:] == pytest.approx([0.5e-12] * 61)
 
 
+def test_offset_is_taken_out_of_both_rows_in_steps():
+    transfer = monitor_logic.ideal_transfer(step_s=2.9e-12, offset_s=-6e-12)
+    transfer["thresholds_s"][1] = [value + 0.2e-12 for value in transfer["thresholds_s"][1]]
+    centred, offset_steps = monitor_budget.without_offset(transfer)
+    # the rows' mean line starts at -5.9 ps, about two steps below cell 0
+    assert offset_steps == pytest.approx(-5.9 / 2.9)
+    assert centred["thresholds_s"][0][0] == pytest.approx(-0.1e-12)
+    assert centred["thresholds_s"][1][0] == pytest.approx(0.1e-12)
+    assert centred["thresholds_s"][0][5] - centred["thresholds_s"][0][4] == pytest.approx(2.9e-12)
+    assert transfer["thresholds_s"][0][0] == pytest.approx(-6e-12)
+
+    above = monitor_logic.ideal_transfer(step_s=2.9e-12, offset_s=3e-12)
+    assert monitor_budget.without_offset(above)[1] == pytest.approx(3 / 2.9)
+
+
 def test_scale_multiplies_the_deviation():
     transfer = monitor_logic.ideal_transfer()
     mismatch = record(points_shift=[(5, 1e-12)])
