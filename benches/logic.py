@@ -6,7 +6,8 @@ import resource
 import subprocess
 import sys
 
-import monitor_readout
+sys.path.append(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from readout import monitor as monitor_readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")

@@ -12,8 +12,9 @@ from fractions import Fraction
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import monitor_readout
+sys.path.append(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import monitor_transfer
+from readout import monitor as monitor_readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "logic", "monitor_transfer_tb.sv")

@@ -82,7 +82,7 @@ First review
      - blocks monitor_accuracy
      - In-place calibration s = T/(k r + m) and the reading 2 sqrt(2) sqrt(sigma^2 - s^2/12), span reported beside it.
        The built calibration takes the bin centre, s = T/(k r + m - 1/2).
-     - ``tests/test_monitor_readout.py`` on synthetic thermometer codes passes. The monitor bench meets the row after
+     - ``tests/test_readout.py`` on synthetic thermometer codes passes. The monitor bench meets the row after
        the second attempt, -2.59, -3.04 and -0.80 ps at tt, ss and ff in the last whole CI run.
    * - R9
      - About 1,000 devices for 240 to 320 ns is 40 to 70 minutes a corner, so the row fails by time-out.
@@ -144,7 +144,7 @@ Second review
      - Partly fixed: the bench alternates two codes every cycle, 14 samples each, with modulation at 9/28 of the
        reference, so phases do not repeat, and the review's case is a test. A sweep of phase and offset gives a worst
        quantisation error of 2.9 ps against the 2 ps budget, which stands as a listed miss in
-       ``tests/test_monitor_readout.py``.
+       ``tests/test_readout.py``.
    * - C6
      - 12-bit histogram bins fill in 16 us on a quiet clock, after which saturation or wrapping corrupts the reading.
      - wrong reading

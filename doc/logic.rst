@@ -284,7 +284,7 @@ The 65,535th counted sample sets CAL_DONE and returns the code to the base code.
 at the base code and 32,768 below it. The two samples still in flight are dropped and VDL carries on with an empty
 histogram. CAL reads 1 for 65,538 cycles (262 us). With k the base code and T the measured period, the step is
 s = T / (k·r + m - 1/2), where m = CAL_UPPER / 32,767 and r = CAL_LOWER / 32,768 - m
-(``monitor_readout.calibrate_sums``).
+(``readout.monitor.calibrate_sums``).
 
 Loss of lock, a legal write of M and a write of RUN = 0 end a calibration without CAL_DONE. The sums are read as two
 registers each, so they must be read while CAL reads 0. The sums, CAL_CODE and CAL_DONE of a complete calibration
@@ -455,7 +455,7 @@ clamped cases of R2 and C3 generate that fb in the bench.
    * - monitor_calibration
      - bench fb, hits set by the code of their cycle (6 ones at code 22, 9 at code 21); CAL in IDLE refused with
        ARM_REFUSED, then VDL at 22 and CAL. The 64 codes after the start cycle follow
-       ``monitor_readout.calibration_order(64)`` with 1 at the lower code, and the dither of each of the first 61
+       ``readout.monitor.calibration_order(64)`` with 1 at the lower code, and the dither of each of the first 61
        is the order's next three codes (bits 3 to 1 of the sequence register). The dither is 0 in the start cycle
        and in every cycle outside the calibration. CAL reads 1 for 65,538 cycles and the histogram stays empty,
        the sums are 32,767 × 6 and 32,768 × 9, CAL_DONE and CAL_CODE = 22 are set with no error flag, and
@@ -485,7 +485,7 @@ the full calibration 27 and 36 s, and most of the rest went to the closed-loop m
 microsecond. The ref_stop case alone takes 21 to 32 s, because the model's pump then rests at its headroom and
 switches on and off at every refresh of the filter.
 
-``benches/logic.py`` passes the first 64 codes of ``monitor_readout.calibration_order`` to the bench as
+``benches/logic.py`` passes the first 64 codes of ``readout.monitor.calibration_order`` to the bench as
 ``+cal_order``, so the calibration case checks the logic against the readout's own order.
 
 A reference that stops is recovered by the ordinary rules. The Gray counter keeps running on fb, so the first

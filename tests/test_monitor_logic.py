@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.append(os.path.join(os.path.dirname(__file__), ".."))
 import monitor_logic
-import monitor_readout
 import monitor_transfer
+from readout import monitor as monitor_readout
 
 pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 
