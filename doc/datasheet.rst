@@ -869,7 +869,7 @@ levels. The coarse line delays start by D(k), and the Vernier line compares the 
 against the frozen delay, and the histogram of samples is the distribution of the period. The monitor reads the
 peak-to-peak period jitter as 2√2 √(σ² - s²/12) from that histogram, which is exact for a sinusoidal period
 modulation, and reports the span of occupied bins beside it. The state machine of ``rtl/monitor_fsm.sv`` picks the
-code (``doc/logic.rst``), and software turns its registers into the reading (``monitor_readout.read_registers``).
+code (``doc/logic.rst``), and software turns its registers into the reading (``readout.monitor.read_registers``, run on register values by ``python3 -m readout``, see ``doc/integration.rst``).
 
 Gate
 ~~~~

@@ -313,7 +313,7 @@ Registers are 16 bits wide. A write is taken at the rising edge of ``ref_clk`` w
    * - 0x01
      - STATUS
      - r
-     - 0x0n80
+     - 0x0080
      - [0] LOCKED, [1] FAIL, [7:4] band, [11:8] pump code in use, [14:12] sequencer state (0 PRESET, 1 SEARCH,
        2 LOCK_WAIT, 3 LOCKED, 4 FAILED)
    * - 0x02
