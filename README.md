@@ -37,7 +37,7 @@ verdict is SIGNOFF OPEN (see `signoff/pending`).
 | `bias` | constant-gm reference with start-up, 2 µA unit mirrors | 7 |
 | `pfd` | tri-state detector from static flops and a NAND reset | 54 |
 | `cp` | current-steering pump, replica amplifier on the dump node, Icp = 2 µA × code | 43 |
-| `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 20 k and C3 48.9 f, switched vdd/2 preset | 6 |
+| `lpf` | R1 10 k and C1 12 p, C2 0.4 p, R3 10 k and C3 98.9 f, switched vdd/2 preset | 6 |
 | `vco` | three current-starved inverters under one PMOS tail, 4-bit capacitor bank, floor current from a VGS/R reference and a bias copy behind a 40 kHz gate filter, set by a copy while the logic holds settle | 51 |
 | `buf` | equal first stage on each ring node, taper into 20 fF, divider and monitor taps | 16 |
 | `div2` | TSPC divide-by-2 | 13 |
@@ -91,7 +91,8 @@ corner's oscillator runs, and ten cycles on transistors alone started in lock. T
 compared with the run that settles. The tuning curves at tt are in `doc/plots/tuning_tt.png` (osc, tt), the lock
 transients in `doc/plots/lock_tt.png` (loop, tt), `doc/plots/lock_settle_ss.png` and
 `doc/plots/lock_transistor_ss.png` (loop, ss), and the phase noise by source in `doc/plots/phase_noise_tt.png` (the
-noise budget at tt). Supporting figures are in `doc/datasheet.rst`, the logic's ports and registers in `doc/logic.rst`.
+noise budget at tt). Supporting figures are in `doc/datasheet.rst`, the logic's ports and registers in `doc/logic.rst`, and what a chip
+team needs to place and start the IP in `doc/integration.rst`.
 
 ## Tools
 
@@ -133,8 +134,9 @@ and the monitor's error budget with the mismatch run's seeds (`make monitor-budg
 | `cells/` | one subcircuit a block, and the top levels `skovel_loop.sp` and `skovel.sp` |
 | `rtl/` | the control logic, one module a file, with the generated pump table |
 | `benches/` | the command benches and their measurement code, and the logic and cold-start testbenches |
+| `readout/` | the monitor's readout, which turns its registers into a jitter reading (`python3 -m readout`) |
 | `model/` | the linear loop (`loop.py`), the noise budget (`noise.py`) and the real-number models (`rnm/`) |
 | `model/spice/` | behavioural stand-ins: the phase-domain oscillator and dividers of the loop's settling run, and those used to bring the loop up |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the models, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures and the logic's rules |
+| `doc/` | datasheet, integration guide, design review, design failures and the logic's rules |
