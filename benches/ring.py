@@ -76,7 +76,7 @@ def netlist_body(wire=1, supply=None, vctrl_filter=False):
         source = "vsup vdd 0 {vdd}"
         bias_source = "vbias vddb 0 {vdd}"
     if vctrl_filter:
-        control = ["vhold vhold 0 0.35", "r3 vhold vctrl {20k*res_scale}", "c3 vctrl 0 {50f*cap_scale}"]
+        control = ["vhold vhold 0 0.35", "r3 vhold vctrl {10k*res_scale}", "c3 vctrl 0 {100f*cap_scale}"]
     else:
         control = ["vhold vctrl 0 0.35"]
     return "\n".join([

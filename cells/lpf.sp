@@ -4,8 +4,8 @@
 R1 vc series {10k*res_scale}
 C1 series vss {12p*cap_scale}
 C2 vc vss {0.4p*cap_scale}
-R3 vc vctrl {20k*res_scale}
-C3 vctrl vss {48.9f*cap_scale} ; 50 fF less the 1.1 fF that the vco's v-to-i input adds
+R3 vc vctrl {10k*res_scale}
+C3 vctrl vss {98.9f*cap_scale} ; 100 fF less the 1.1 fF that the vco's v-to-i input adds
 
 * preset to vdd/2
 Ntop top presetb vdd vdd pmos_lvt nfin=12 ; weaker pmos, 1.5 times the nmos fins so vdd/2 holds within 3 mV
