@@ -280,7 +280,7 @@ Detector, filter and reference spur
 
 The detector is two static resettable flops and a NAND reset with no added delay chain, because the reset loop alone
 gives a 43 ps pulse at tt. Each output pair is matched by a 56 nm pass gate standing in for one inverter. The filter
-holds R1 10 kOhm, C1 12 pF, C2 0.4 pF, R3 20 kOhm and C3 48.9 fF (50 fF less the VCO's input), with a preset that
+holds R1 10 kOhm, C1 12 pF, C2 0.4 pF, R3 10 kOhm and C3 98.9 fF (100 fF less the VCO's input), with a preset that
 switches a two-resistor vdd/2 divider onto vc and C1.
 
 .. list-table:: spur bench: detector, pump and filter in steady lock with equal inputs, oscillator gain measured first
@@ -759,41 +759,41 @@ is taken as noiseless.
      - ss
      - ff
    * - R3
-     - 2.38
-     - 2.65
-     - 1.90
+     - 1.67
+     - 1.86
+     - 1.34
    * - R1
-     - 1.55
+     - 1.54
      - 1.67
      - 1.25
    * - tail mirror
-     - 1.55
-     - 1.72
-     - 1.29
+     - 1.56
+     - 1.75
+     - 1.30
    * - ring PMOS devices
-     - 1.48
-     - 1.83
-     - 1.16
+     - 1.50
+     - 1.85
+     - 1.17
    * - pump
      - 1.29
      - 1.35
      - 1.06
    * - floor current's filter resistor
-     - 1.02
-     - 0.71
-     - 1.04
-   * - V-to-I
-     - 0.97
-     - 1.13
-     - 0.76
-   * - floor current device
-     - 0.95
-     - 1.00
-     - 0.77
-   * - ring NMOS devices
-     - 0.74
+     - 1.03
+     - 0.72
      - 1.05
-     - 0.56
+   * - V-to-I
+     - 0.98
+     - 1.15
+     - 0.77
+   * - floor current device
+     - 0.96
+     - 1.02
+     - 0.78
+   * - ring NMOS devices
+     - 0.75
+     - 1.06
+     - 0.57
    * - floor reference and floor mix
      - 0.10
      - 0.09
@@ -803,11 +803,13 @@ is taken as noiseless.
      - 0.23
      - 0.12
    * - total, root sum of squares
-     - 4.22
-     - 4.68
-     - 3.45
+     - 3.88
+     - 4.31
+     - 3.19
 
-The total meets the 5 ps row at every corner and misses the 4 ps stretch row at tt and ss. At ss the floor falls
+The total meets the 5 ps row at every corner and the 4 ps stretch row at tt and ff. R3 was halved to 10 k with C3
+doubled, the same pole, which took the totals down from 4.22, 4.68 and 3.45 ps (``doc/failures.rst``, random jitter at
+ss, attempt 2). At ss the floor falls
 when hot, so Kvco at 4 GHz rose from 4.99 to 5.65 GHz/V with the floor reference (5.50 GHz/V at the model's point),
 and the filter and tail terms rose with it (4.48 ps before). The reference and the mix add under 0.1 ps, because their
 noise reaches the ring only through the 40 kHz filter. The first cut's floor

@@ -49,7 +49,7 @@ First review
      - The first filter values gave 51.3 degrees with the detector delay at tt and under 50 degrees at ss.
      - blocks phase_margin
      - R1 10 k, C1 12 p, C2 0.4 p, R3 20 k, C3 50 f, Icp 18 uA at Kvco 3 GHz/V. Icp per corner comes from the pump
-       bench.
+       bench. R3 was later halved to 10 k with C3 doubled, the same pole, to cut its noise.
      - ``tests/test_model_loop.py`` reproduces the plan's 62.0 degrees, 5.28 MHz crossover and 8.34 MHz bandwidth,
        and 55.8 degrees and 5.05 MHz for the first filter without the delay (the review's 5.85 MHz was not
        reproduced). The model bench's phase_margin and bandwidth rows at every corner. Closed.

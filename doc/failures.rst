@@ -782,6 +782,14 @@ Random jitter at ss, attempt 1
    by a third (24 uA at 3 GHz/V), which gives code 6 at band 10. The model bench then gives 4.22, 4.48 and 3.79 ps at
    tt, ss and ff, with bandwidths of 10.2 to 17.9 MHz and phase margins of 58.7 degrees or more.
 
+Random jitter at ss, attempt 2
+   R3 (2.38, 2.65 and 1.90 ps) led the budget at every corner, with 4.22, 4.68 and 3.45 ps in all against the 4 ps
+   stretch row. R3 was halved to 10 k and C3 doubled to 100 fF, which keeps the extra pole at 159 MHz and the spur's
+   attenuation at the reference and halves R3's noise density. The model bench then gives 3.88, 4.31 and 3.19 ps, with
+   R3 at 1.67, 1.86 and 1.34 ps and phase margins of 60.1, 56.0 and 58.3 degrees. The stretch row is met at tt and ff.
+   At ss the ring, tail mirror, R1 and pump terms alone add up to 3.6 ps, so a further cut of R3 would leave it above
+   4 ps.
+
 Source stepping in the pump's operating points
    With gmin stepping turned off, the operating points of the model bench's pump deck (the pump cell driven by kit
    buffers) ended in NaN and printed no current. The pump runs keep gmin stepping, at about 500 Newton iterations a

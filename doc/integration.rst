@@ -135,7 +135,7 @@ Analog top cell
      - 0.7 V supply and ground
 
 ``skovel`` has the parameter ``wire`` (default 1), which scales the estimated wire load of the ring and the Vernier
-line in simulation and is 1 for the chip. Any load on ``vctrl`` adds to the filter's C3 of 48.9 fF and moves its
+line in simulation and is 1 for the chip. Any load on ``vctrl`` adds to the filter's C3 of 98.9 fF and moves its
 pole, so ``vctrl`` should stay unconnected outside a test. ``out`` is the only output meant for the clock tree.
 
 ``skovel_loop`` carries the loop's ports of the table above (``ref``, the codes, ``preset``, ``presetb``, ``settle``,
