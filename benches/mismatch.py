@@ -243,7 +243,7 @@ def cell_inputs():
     return taps
 
 
-def vernier_deck(header, netlist_path, vdd, delta):
+def vernier_deck(header, netlist_path, vdd, delta, wire=1.0):
     start, stop = [(0, 0)], [(0, 0)]
     base = VERNIER_SETTLE
     vernier.pulse(stop, base + vernier.CLEAR_RISE, base + vernier.CLEAR_FALL, vdd)
@@ -255,15 +255,17 @@ def vernier_deck(header, netlist_path, vdd, delta):
         "* vernier steps",
         f".include {header}",
         f".include {netlist_path}",
+        f".param wire={wire:g}",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         f"vstart start_in 0 {vernier.pwl(start)}",
         f"vstop stop_in 0 {vernier.pwl(stop)}",
         f"xstart vss vdd start_in start_d {KIT_BUFFER}",
         f"xstop vss vdd stop_in stop_d {KIT_BUFFER}",
-        f"xvernier start_d stop_d {' '.join(hits)} vdd vss vernier",
+        f"xvernier start_d stop_d {' '.join(hits)} vdd vss vernier wire={{wire}}",
         # the retime flops are left out: they load only the latched outputs, after each decision
-        *(f"Cw_{net} {net} vss {{0.15f*cap_scale}}" for net in ["start_d", "stop_d"] + hits),
+        *(f"Cw_{net} {net} vss {{0.15f*cap_scale*wire}}" for net in ["start_d", "stop_d"]),
+        *(f"Cw_{net} {net} vss {{0.15f*cap_scale}}" for net in hits),
         ".ic " + " ".join(f"v({net})=0" for net in hits),
         ".options method=trap abstol=1e-10 chgtol=1e-16",
         ".control",
@@ -316,12 +318,12 @@ def vernier_points(gaps, delta):
     return points
 
 
-def vernier_steps(workdir, header, netlist_path, vdd):
+def vernier_steps(workdir, header, netlist_path, vdd, wire=1.0):
     os.makedirs(workdir, exist_ok=True)
     result = os.path.join(workdir, "vernier.txt")
     if os.path.exists(result):
         os.remove(result)
-    log = spur.simulate(workdir, "vernier", vernier_deck(header, netlist_path, vdd, VERNIER_DELTA))
+    log = spur.simulate(workdir, "vernier", vernier_deck(header, netlist_path, vdd, VERNIER_DELTA, wire))
     data = waves.read_wrdata(result)
     if data["time"][-1] < 0.999 * VERNIER_STOP:
         raise MismatchError(f"the vernier run ended at {data['time'][-1]:.4g} s")
@@ -560,9 +562,8 @@ def main():
                         help="comma-separated subset of the seeds, for hand runs split over processes")
     parser.add_argument("--wire", type=float, default=1.0)
     args = parser.parse_args()
-    # the seeded copies of the vernier line do not scale its wire loads yet, so a doubled-wire run stops here
-    if args.wire != 1.0:
-        raise SystemExit(f"mismatch: wire = {args.wire:g} is not supported, only the drawn wire loads (1)")
+    if not args.wire > 0:
+        raise SystemExit(f"mismatch: wire = {args.wire:g} is not a scale")
     chosen = [int(seed) for seed in args.seeds.split(",")]
     if not chosen or any(seed not in SEEDS for seed in chosen):
         raise SystemExit(f"seeds must be taken from {SEEDS}")
@@ -575,7 +576,7 @@ def main():
         netlist = handle.read()
 
     # nominal lock point, as the spur bench finds it
-    tuned = ring.tune(os.path.join(workdir, "ring"), spur.TARGET_GHZ)
+    tuned = ring.tune(os.path.join(workdir, "ring"), spur.TARGET_GHZ, wire=args.wire)
     kvco = tuned["kvco_ghz_per_v"] * 1e9
     vctrl = tuned["vctrl"]
     code = spur.table_code(tuned["band"])
@@ -591,7 +592,7 @@ def main():
     restart = free_nodes(spur.seed_nodes(nominal, header, netlist_path, netlist, vctrl, code), nominal)
     line_nominal, iterations = line_units(os.path.join(nominal, "line"), header, netlist_path, netlist, vdd)
     counts = {"line": iterations}
-    points, iterations = vernier_steps(os.path.join(nominal, "vernier"), header, netlist_path, vdd)
+    points, iterations = vernier_steps(os.path.join(nominal, "vernier"), header, netlist_path, vdd, args.wire)
     counts["vernier"] = iterations
     print(f"nominal_dnl_lsb = {worst_magnitude(vernier_dnl(points)):.3f}")
     print(f"nominal_vernier_step_ps = {(points[-1] - points[0]) / (len(points) - 1) * 1e12:.3f}")
@@ -640,7 +641,7 @@ def main():
         spurs[seed] = spur.spur_dbc(kvco, results[best]["ripple"])
 
         spent = ring.cpu_seconds()
-        points, iterations = vernier_steps(os.path.join(folder, "vernier"), header, path, vdd)
+        points, iterations = vernier_steps(os.path.join(folder, "vernier"), header, path, vdd, args.wire)
         dnls[seed] = worst_magnitude(vernier_dnl(points))
         counts["vernier"] += iterations
         cpu["vernier"] = cpu.get("vernier", 0.0) + ring.cpu_seconds() - spent

@@ -274,3 +274,18 @@ def test_charge_zero_refuses_a_falling_or_flat_line():
         mismatch.charge_zero([-6e-12, -2e-12], [10e-18, -10e-18])
     with pytest.raises(ValueError):
         mismatch.charge_zero([-2e-12, -2e-12], [1e-18, 2e-18])
+
+
+def test_vernier_deck_follows_the_wire_scale():
+    drawn = mismatch.vernier_deck("header.spice", "cells.spice", 0.7, 5e-12)
+    doubled = mismatch.vernier_deck("header.spice", "cells.spice", 0.7, 5e-12, wire=2.0)
+    assert ".param wire=1\n" in drawn and ".param wire=2\n" in doubled
+    assert "vernier wire={wire}" in doubled
+    # the line's inputs follow the scale, the hits keep their own load
+    assert "Cw_start_d start_d vss {0.15f*cap_scale*wire}" in doubled
+    assert "Cw_h0 h0 vss {0.15f*cap_scale}\n" in doubled
+    with_mismatch, _ = mismatch.with_mismatch(
+        ".subckt vernier a b params: wire=1\nXcell0 a b vernier_cell wire={wire}\n.ends vernier\n"
+        ".subckt vernier_cell a b params: wire=1\nNn1 a b 0 0 nmos_lvt nfin=2\nCw a 0 {0.15f*wire}\n.ends vernier_cell\n",
+        101, ["vernier"])
+    assert "vernier_cell_mm0 wire={wire}" in with_mismatch
