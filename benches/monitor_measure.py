@@ -38,6 +38,9 @@ HANG_PIECE = 500e-12
 # 2 ns at tt; the logic retimes a hit about 3 ns after its sample)
 HANG_LIMIT = 1.5e-9
 HANG_VOLTAGE = 0.3e-3
+# a flop whose nodes all lie this close to a rail has decided, however its leakage still moves them (at ff and
+# 100 degrees a decided output leaks by about 20 mV a nanosecond)
+RAIL_SHARE = 0.1
 QUIET_STEP = 5e-12
 OPTIONS = "abstol=1e-10"
 # with the default charge tolerance a step of 5 ps or more diverges in the kit buffers' parasitic nodes
@@ -450,6 +453,16 @@ def moving(result, nets, guard=REST_GUARD, tolerance=REST_VOLTAGE):
         if (len(crossed) and crossed.max() > end - guard) or drift > tolerance:
             found.append(net)
     return found
+
+
+def undecided(result, nets, tolerance=HANG_VOLTAGE):
+    # the moving nets of a flop, unless every net ends within RAIL_SHARE of a rail without a late crossing
+    found = moving(result, nets, tolerance=tolerance)
+    if not found:
+        return found
+    vdd = result["vdd"]
+    near = all(min(result[f"v({net})"][-1], vdd - result[f"v({net})"][-1]) < RAIL_SHARE * vdd for net in nets)
+    return [] if near and not moving(result, nets, tolerance=vdd) else found
 
 
 def extrapolate(coarse, fine):
@@ -1028,7 +1041,7 @@ def resolve(deck, folder, name, cell, state, step):
                           + control(HANG_PIECE, HANG_STEP * step / VERNIER_STEP, nodes, f"{piece}.txt",
                                     state=f"{piece}.ic"), HANG_PIECE, deck.vdd)
         hang += HANG_PIECE
-        if not moving(result, nodes, tolerance=HANG_VOLTAGE):
+        if not undecided(result, nodes):
             return level(result, "h0"), hang
         if hang >= HANG_LIMIT:
             return None, hang
@@ -1038,7 +1051,7 @@ def resolve(deck, folder, name, cell, state, step):
 def decision(deck, folder, name, result, cell, step):
     # the hit once the cell's flop is at rest, after running on alone while it still drifts
     nodes = deck.nodes(cell)[2:]
-    if not moving(result, nodes, tolerance=HANG_VOLTAGE):
+    if not undecided(result, nodes):
         return level(result, f"h{cell}"), 0.0
     return resolve(deck, folder, name, cell, f"{name}.ic", step)
 

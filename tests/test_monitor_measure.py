@@ -141,6 +141,28 @@ def test_moving_sees_drift_and_late_crossings():
         measure.moving(result(time[:10], still=np.zeros(10)), ["still"])
 
 
+def test_a_leaking_flop_near_its_rails_has_decided():
+    time = np.linspace(0, 500e-12, 501)
+    vdd = 0.735
+    # a decided output leaking up by 20 mV a nanosecond, with the other nets at the rails
+    leaking = result(time, low=0.028 + 20e6 * time, high=np.full(501, vdd), hit=np.zeros(501))
+    leaking["vdd"] = vdd
+    assert measure.moving(leaking, ["low", "high", "hit"], tolerance=measure.HANG_VOLTAGE) == ["low"]
+    assert measure.undecided(leaking, ["low", "high", "hit"]) == []
+    # a stalled output near 0.3 V still moves and has not decided
+    stalled = result(time, low=0.28 + 40e6 * time, high=0.69 - 40e6 * time, hit=np.zeros(501))
+    stalled["vdd"] = vdd
+    assert measure.undecided(stalled, ["low", "high", "hit"]) == ["low", "high"]
+    # a net that crosses half the supply late has not decided, even if it ends near a rail
+    late = result(time, low=ramp(time, 480e-12) * vdd / 0.7, high=np.full(501, vdd), hit=np.zeros(501))
+    late["vdd"] = vdd
+    assert measure.undecided(late, ["low", "high", "hit"]) == ["low"]
+    # a still flop is decided wherever its nodes lie
+    still = result(time, low=np.full(501, 0.3), high=np.full(501, 0.4), hit=np.zeros(501))
+    still["vdd"] = vdd
+    assert measure.undecided(still, ["low", "high", "hit"]) == []
+
+
 # step extrapolation
 
 def test_extrapolation_removes_a_square_step_error():
