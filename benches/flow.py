@@ -1,0 +1,198 @@
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN_SCRIPT = os.path.join(ROOT, "flow", "run.sh")
+PLATFORM = "asap7"
+DESIGN = "skovel_ctrl"
+VARIANT = "base"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+
+SLACK_HEADING = "worst slack, ps"
+POWER_HEADING = "power, fast corner"
+# the stock report rounds the worst slack to 4 digits, the corner section to 3
+METRIC_TOLERANCE_PS = 0.01
+
+_SLACK = re.compile(r"^(\w+) (\w+) (\S+)$")
+_POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+class FlowBenchError(RuntimeError):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowBenchError(f"{what} is not a number: {text!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise FlowBenchError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise FlowBenchError(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def sections(text):
+    """Lines of the corner report under each of its two headings, which must appear once each and in order."""
+    lines = text.splitlines()
+    places = {}
+    for heading in (SLACK_HEADING, POWER_HEADING):
+        found = [index for index, line in enumerate(lines) if line.strip() == heading]
+        if len(found) != 1:
+            raise FlowBenchError(f"{len(found)} sections '{heading}' in the corner report, not one")
+        places[heading] = found[0]
+    if places[SLACK_HEADING] > places[POWER_HEADING]:
+        raise FlowBenchError("the corner report's sections are out of order")
+    return (lines[places[SLACK_HEADING] + 1:places[POWER_HEADING]], lines[places[POWER_HEADING] + 1:])
+
+
+def parse_slacks(text):
+    """Worst slack in ps of every corner and check; each must be given exactly once."""
+    slacks = {}
+    for line in sections(text)[0]:
+        line = line.strip()
+        if not line:
+            continue
+        match = _SLACK.match(line)
+        if not match or match.group(1) not in CORNERS or match.group(2) not in CHECKS:
+            raise FlowBenchError(f"garbled slack line: {line!r}")
+        key = (match.group(1), match.group(2))
+        if key in slacks:
+            raise FlowBenchError(f"{key[1]} slack at {key[0]} given twice")
+        slacks[key] = number(match.group(3), f"{key[1]} slack at {key[0]}")
+    missing = [f"{check} at {corner}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
+    if missing:
+        raise FlowBenchError(f"no slack for {', '.join(missing)}")
+    return slacks
+
+
+def worst_slack(slacks, check):
+    return min(slacks[(corner, check)] for corner in CORNERS)
+
+
+def parse_power_uw(text):
+    """Total power of the report_power table in the power section, in uW."""
+    lines = sections(text)[1]
+    if not any("Watts" in line for line in lines):
+        raise FlowBenchError("the power table does not give its unit as Watts")
+    totals = [_POWER_TOTAL.match(line.strip()) for line in lines if line.strip().startswith("Total")]
+    if len(totals) != 1 or totals[0] is None:
+        raise FlowBenchError(f"{len(totals)} total lines in the power table, or a garbled one")
+    internal, switching, leakage, total = (number(value, "power") for value in totals[0].groups())
+    if min(internal, switching, leakage) < 0 or total <= 0:
+        raise FlowBenchError(f"negative or zero power in {lines!r}")
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise FlowBenchError("the power table's total is not the sum of its parts")
+    return total * 1e6
+
+
+def load_metrics(text, what):
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowBenchError(f"{what} metrics are not JSON: {error}") from None
+    if not isinstance(metrics, dict):
+        raise FlowBenchError(f"{what} metrics are not a table")
+    return metrics
+
+
+def count(metrics, key):
+    if key not in metrics:
+        raise FlowBenchError(f"no {key} in the metrics")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FlowBenchError(f"{key} is not a count: {value!r}")
+    return value
+
+
+def parse_route(text):
+    """Detailed-route violations and antenna violations (nets and pins) after the last antenna repair."""
+    metrics = load_metrics(text, "route")
+    antennas = (count(metrics, "detailedroute__antenna__violating__nets")
+                + count(metrics, "detailedroute__antenna__violating__pins"))
+    return count(metrics, "detailedroute__route__drc_errors"), antennas
+
+
+def parse_setup_metric(text):
+    """The stock final report's worst setup slack in ps, over every corner."""
+    metrics = load_metrics(text, "final")
+    key = "finish__timing__setup__ws"
+    if key not in metrics:
+        raise FlowBenchError(f"no {key} in the final metrics")
+    return number(str(metrics[key]), key)
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_flow(workdir):
+    log = os.path.join(workdir, "flow.log")
+    with open(log, "w") as handle:
+        done = subprocess.run([RUN_SCRIPT, os.path.join(workdir, "orfs")], cwd=ROOT, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = read_text(log).strip().splitlines()[-20:]
+        raise FlowBenchError(f"the flow stopped with code {done.returncode}:\n" + "\n".join(tail))
+    return os.path.join(workdir, "orfs")
+
+
+def figures(work):
+    logs = os.path.join(work, "logs", PLATFORM, DESIGN, VARIANT)
+    reports = os.path.join(work, "reports", PLATFORM, DESIGN, VARIANT)
+    corner_report = read_text(os.path.join(reports, "6_skovel.rpt"))
+    slacks = parse_slacks(corner_report)
+    setup = worst_slack(slacks, "setup")
+    stock = parse_setup_metric(read_text(os.path.join(logs, "6_report.json")))
+    if abs(stock - setup) > METRIC_TOLERANCE_PS:
+        raise FlowBenchError(f"worst setup slack {setup} ps at the corners against {stock} ps in the final metrics")
+    route_errors, antenna_violations = parse_route(read_text(os.path.join(logs, "5_2_route.json")))
+    return {
+        "setup_slack_ps": setup,
+        "hold_slack_ps": worst_slack(slacks, "hold"),
+        "route_errors": route_errors,
+        "antenna_violations": antenna_violations,
+        "logic_power_uw": parse_power_uw(corner_report),
+        **{f"{check}_slack_{corner}_ps": slacks[(corner, check)] for corner in CORNERS for check in CHECKS},
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="control logic through the stock OpenROAD flow")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "flow", "run")))
+    args = parser.parse_args()
+    args.workdir = os.path.abspath(args.workdir)
+    os.makedirs(args.workdir, exist_ok=True)
+
+    try:
+        found = figures(run_flow(args.workdir))
+    except (FlowBenchError, OSError) as error:
+        print(f"flow bench error: {error}", file=sys.stderr)
+        return 1
+
+    found["route_violations"] = found["route_errors"] + found["antenna_violations"]
+    for key in ("setup_slack_ps", "hold_slack_ps", "route_violations", "route_errors", "antenna_violations"):
+        print(f"{key} = {found[key]:g}")
+    for corner in CORNERS:
+        for check in CHECKS:
+            print(f"{check}_slack_{corner}_ps = {found[f'{check}_slack_{corner}_ps']:g}")
+    print(f"logic_power_uw = {found['logic_power_uw']:.2f}")
+    print(f"cpu_s = {child_cpu_s():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
