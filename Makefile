@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp gate signoff wire2 crossings monitor-budget monitor-climb monitor-direct sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate flow flow-plot signoff wire2 crossings monitor-budget monitor-climb monitor-direct sim sweep cold-start clean
 
 all: test
 
@@ -52,6 +52,14 @@ ramp:
 # moves an interval by more than 0.1 ps
 gate:
 	signoff sim $(CONFIG) gate --out build/signoff/skovel-gate
+
+# the logic through the stock OpenROAD flow (about half an hour of CPU), then its picture from the final GDS
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_routed.py build/flow/spec/flow/tt/orfs/results/asap7/skovel_ctrl/base/6_final.gds \
+	  doc/plots/logic_routed.png
 
 signoff:
 	signoff run $(CONFIG)
