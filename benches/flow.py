@@ -3,6 +3,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -125,10 +126,10 @@ def parse_route(text):
     return count(metrics, "detailedroute__route__drc_errors"), antennas
 
 
-def parse_setup_metric(text):
-    """The stock final report's worst setup slack in ps, over every corner."""
+def parse_final_slack(text, check):
+    """The stock final report's worst slack in ps over every corner."""
     metrics = load_metrics(text, "final")
-    key = "finish__timing__setup__ws"
+    key = f"finish__timing__{check}__ws"
     if key not in metrics:
         raise FlowBenchError(f"no {key} in the final metrics")
     return number(str(metrics[key]), key)
@@ -140,14 +141,16 @@ def child_cpu_s():
 
 
 def run_flow(workdir):
+    # the stock Makefile keeps whatever it finds up to date, so every run starts from an empty folder
+    work = os.path.join(workdir, "orfs")
+    shutil.rmtree(work, ignore_errors=True)
     log = os.path.join(workdir, "flow.log")
     with open(log, "w") as handle:
-        done = subprocess.run([RUN_SCRIPT, os.path.join(workdir, "orfs")], cwd=ROOT, stdout=handle,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run([RUN_SCRIPT, work], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = read_text(log).strip().splitlines()[-20:]
         raise FlowBenchError(f"the flow stopped with code {done.returncode}:\n" + "\n".join(tail))
-    return os.path.join(workdir, "orfs")
+    return work
 
 
 def figures(work):
@@ -155,13 +158,15 @@ def figures(work):
     reports = os.path.join(work, "reports", PLATFORM, DESIGN, VARIANT)
     corner_report = read_text(os.path.join(reports, "6_skovel.rpt"))
     slacks = parse_slacks(corner_report)
-    setup = worst_slack(slacks, "setup")
-    stock = parse_setup_metric(read_text(os.path.join(logs, "6_report.json")))
-    if abs(stock - setup) > METRIC_TOLERANCE_PS:
-        raise FlowBenchError(f"worst setup slack {setup} ps at the corners against {stock} ps in the final metrics")
+    final = read_text(os.path.join(logs, "6_report.json"))
+    for check in CHECKS:
+        stock = parse_final_slack(final, check)
+        if abs(stock - worst_slack(slacks, check)) > METRIC_TOLERANCE_PS:
+            raise FlowBenchError(f"worst {check} slack {worst_slack(slacks, check)} ps at the corners against {stock} ps "
+                                 "in the final metrics")
     route_errors, antenna_violations = parse_route(read_text(os.path.join(logs, "5_2_route.json")))
     return {
-        "setup_slack_ps": setup,
+        "setup_slack_ps": worst_slack(slacks, "setup"),
         "hold_slack_ps": worst_slack(slacks, "hold"),
         "route_errors": route_errors,
         "antenna_violations": antenna_violations,

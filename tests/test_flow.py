@@ -112,10 +112,13 @@ def test_route_not_json():
         flow.parse_route(case("flow_route.json")[:-5])
 
 
-def test_setup_metric():
-    assert flow.parse_setup_metric(case("flow_final.json")) == 90.7299
+def test_final_slack():
+    assert flow.parse_final_slack(case("flow_final.json"), "setup") == 90.7299
+    assert flow.parse_final_slack(case("flow_final.json"), "hold") == 23.1513
     with pytest.raises(flow.FlowBenchError):
-        flow.parse_setup_metric("{}")
+        flow.parse_final_slack("{}", "setup")
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_final_slack('{"finish__timing__hold__ws": "23.1x"}', "hold")
 
 
 def run_folder(root):
@@ -137,10 +140,11 @@ def test_figures_of_a_run(tmp_path):
     assert found["route_errors"] == 0
 
 
-def test_figures_disagree_with_final_metrics(tmp_path):
+@pytest.mark.parametrize("setup, hold", [(478.592, 23.1513), (90.7299, 50.741)])
+def test_figures_disagree_with_final_metrics(tmp_path, setup, hold):
     logs, _ = run_folder(str(tmp_path))
     with open(os.path.join(logs, "6_report.json"), "w") as handle:
-        json.dump({"finish__timing__setup__ws": 478.592}, handle)
+        json.dump({"finish__timing__setup__ws": setup, "finish__timing__hold__ws": hold}, handle)
     with pytest.raises(flow.FlowBenchError):
         flow.figures(str(tmp_path))
 
