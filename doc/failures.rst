@@ -844,6 +844,20 @@ M written during the band search (design review G3)
    the logic bench's g3_m_down missed 6 of its 11 write points (five with a retry, one locked on band 9 at 0.129 V)
    and g3_m_up missed 4 (locked on band 10 or 9 where band 11 is found from idle).
 
+Logic flow
+----------
+
+Second clock on fb
+   The first constraints put a 1 GHz clock for the band search on fb beside the 250 MHz clock of lock, and the clock
+   tree builder stopped with CTS-0114 (a clock that overlaps a previous one). The search rate is now a 1 ns maximum
+   delay on the paths from fb to fb, and fb keeps the one clock of lock.
+
+Detailed routing's CPU time
+   The first whole run took 1,977 CPU s on one thread, 1,593 of it in detailed routing (pin access, 1,082 violations
+   after the first pass and six passes to none) and 157 in global routing. A core utilisation of 25 % in place of 40 %,
+   and one of 55 % with routing up to M5, left the first pass at 7 to 8 minutes with about 1,000 violations, so
+   neither is kept.
+
 Co-simulation
 -------------
 

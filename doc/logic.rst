@@ -531,3 +531,128 @@ reference edge to the falling edge, and the code changes on the rising edge. The
 clear from 0 to 0.4 ns, arm from 0.5 to 3.6 ns and the code at 0.2 ns of each cycle, so its window differs from the
 state machine's until the bench takes its controls from the library.
 
+Layout flow
+-----------
+
+The logic is placed and routed by the stock OpenROAD flow scripts of the ASAP7 platform. ``flow/run.sh`` runs the
+flow's own Makefile from ``$FLOW_HOME`` with ``flow/skovel_ctrl/config.mk`` and ``flow/skovel_ctrl/constraint.sdc`` on
+one thread, from a run folder under ``build/`` that takes every result, report and log. Yosys reads the SystemVerilog
+through slang with ``rtl/`` as the include folder and maps at the slow corner. Placement, the clock trees, timing repair
+and routing then see both corners in one session, with setup and hold margins of 20 ps. A hook after the final report
+(``flow/skovel_ctrl/final.tcl``) writes the worst setup and hold slack of each corner and the power of a locked loop.
+
+.. list-table:: corners of the flow
+   :header-rows: 1
+
+   * - corner
+     - libraries
+     - supply
+     - temperature
+   * - slow
+     - SS (the platform's WC set)
+     - 0.63 V
+     - 100 °C
+   * - fast
+     - FF (the platform's BC set)
+     - 0.77 V
+     - 25 °C
+
+The kit has no libraries at the specification's 0.665 and 0.735 V, so both corners lie beyond its supply range. Every
+cell and net delay is derated by 5 % at both corners (0.95 early, 1.05 late). OpenSTA warns (STA-1111) that the fast
+library's XOR, XNOR and half-adder cells carry arcs that the slow library lacks; this is the platform's own pairing of
+libraries and was not looked into further.
+
+The SDC is in ps and fF.
+
+.. list-table:: constraints
+   :header-rows: 1
+
+   * - ports or paths
+     - constraint
+     - reason
+   * - ``ref_clk``
+     - 4 ns clock
+     - the 250 MHz reference
+   * - ``fb``
+     - 4 ns clock in phase with ``ref_clk``
+     - In lock fb rises with the reference, so the Gray count reaches the first synchroniser stage, which samples on
+       the falling edge, half a cycle later. This is the half-cycle path of the lock detector.
+   * - ``fb`` to ``fb``
+     - 1 ns maximum delay
+     - During the band search fb runs unlocked up to 985 MHz (band 15 at vdd - 0.2 V at ff, 11.8 GHz, over N = 12).
+       A second clock on fb stops the clock tree builder (Design failures, Logic flow).
+   * - ``fb`` to ``ref_clk``
+     - 200 ps uncertainty
+     - The divider's clock-to-fb delay (40.7 to 69.3 ps) lies inside the loop, so in lock only the detector's offset
+       and the two wires part fb from the reference. That offset is not measured.
+   * - ``rst_n``
+     - 4 ns maximum delay, no hold check
+     - The reset is asynchronous and is released through ``reset_sync``. The fb domain's first count is used 50 cycles
+       after the release.
+   * - ``hit[15:0]``
+     - input delay 0 to 1 ns after the falling edge
+     - The retime cell loads the hits at the falling edge. Its clock-to-output delay and the retime clock's delay from
+       the reference are not measured, so a quarter cycle is taken for both.
+   * - ``reg_we``, ``reg_addr``, ``reg_wdata``, ``reg_rdata``, ``locked``, ``fail``
+     - input and output delays of 0 to 1.6 ns
+     - The host's timing is not known, so 40 % of the cycle is left to it on each side.
+   * - ``band``, ``icp``, ``m``, ``preset``, ``floor_settle``, ``coarse_code``, ``mon_dither``, ``arm``, ``sel_ext``
+     - output delay of 0 to 2 ns
+     - The controls must settle within half a cycle. The coarse line needs its code before the start edge, which
+       leaves the gate at least 294 ps after the falling-edge release (gate bench, ff). The other controls are levels
+       that the analog blocks do not sample on the reference.
+   * - ``clear``
+     - output delay of 0 to 1 ns after either edge
+     - Clear rises after the rising edge and falls after the falling edge. The gate takes the release at any phase
+       (gate bench, releases over one period), so each edge only needs to settle within a quarter cycle.
+   * - every input, every output
+     - driven by ``BUFx2_ASAP7_75t_R``, loaded by 2 fF
+     - The analog benches meet the logic through that kit buffer. The load is an estimate of a buffer's input and its
+       wire, not a measured figure.
+
+The bench ``flow`` (``make flow``, ``benches/flow.py``) runs the script once and reads the flow's own reports: the
+corner section of the hook, the final metrics, whose worst setup and hold slack must agree with the corners' within 0.01 ps,
+and the route step's metrics for the violations that detailed routing leaves and the antenna check after it. It prints
+the worst of the two corners, and stops with an error when the flow fails or a report, a section or a figure is
+missing or garbled. ASAP7 has no antenna diode cell, so the flow can only reroute an antenna fault.
+
+.. list-table:: flow bench, one run of ``signoff sim signoff/skovel.toml flow`` (slow and fast corners in one session)
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - worst setup slack, ps (slow corner, ``reg_addr`` to ``reg_rdata``)
+     - 90.73
+     - at least 0
+   * - worst hold slack, ps (fast corner, between two flops of the monitor)
+     - 23.15
+     - at least 0
+   * - setup slack at the fast corner, hold slack at the slow corner, ps
+     - 478.59, 50.74
+     -
+   * - detailed-route violations, antenna violations
+     - 0, 0
+     - 0 in all
+   * - half-cycle path from the Gray counter to the first synchroniser stage, setup slack at the slow corner, ps
+       (read with OpenSTA from the run's final database, not printed by the bench)
+     - 1,729
+     -
+   * - power at the fast corner, locked loop with the monitor idle, µW
+     - 293
+     -
+   * - CPU time on one thread, s (1,977 in an earlier run of the same flow, 1,593 of it in detailed routing)
+     - 2,112
+     -
+
+``logic_power_uw`` is report_power at the fast corner of the routed layout with its extracted parasitics. Both clocks
+run at 250 MHz, as in lock, and every other input is held (``set_power_activity -input -activity 0``), so the monitor
+and the register port are idle and the registers switch only as the tool propagates from there. That leaves out the
+lock detector's counters, which count in lock. The fast corner's 0.77 V lies above the typical 0.7 V, so the figure
+should lie above the typical one, which was not computed.
+
+``doc/plots/logic_routed.png`` shows metals M1 to M6 of the routed block. It is generated by ``flow/plot_routed.py``
+from the run's final GDS (``make flow-plot`` after ``make flow``).
+
+LVS of the logic is not run, because the flow's ``make lvs`` fails as installed, and the platform's KLayout DRC is not
+run either. The layout's only checks are the detailed router's own and the antenna check.

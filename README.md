@@ -9,7 +9,7 @@ subcircuit simulated in ngspice 45, the control logic is synthesisable SystemVer
 real-number model fitted at each corner. This is a pre-layout design, so every transistor figure below comes from the
 schematic, and the lock time, bandwidth, phase margin and random jitter come from the model.
 
-The OpenROAD flow of the logic and the layout step's fault are not built yet, the whole configuration has not been run
+The layout step's fault is not built yet, the whole configuration has not been run
 at doubled wire loads, and the corner crossings have not been run with the present oscillator cell, so the sign-off
 verdict is SIGNOFF OPEN (see `signoff/pending`).
 
@@ -80,6 +80,7 @@ The limits are the specification's, except those marked as a bench's own check, 
 | monitor reading less 20 ps, worst of 4 rates and 8 phases, ps | ±4 | -1.81 | -2.41 | +1.66 | schematic transfer read by the state machine, monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | 0.626 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
+| logic setup and hold slack, ps, and route violations | ≥ 0, ≥ 0, 0 | 90.73, 23.15, 0 | | | routed logic, flow (the kit's slow and fast libraries in one run, 5 % derate) |
 
 The model rows hold at every N = 12 to 20, and the table
 gives the worst. Random jitter is an estimate from the oscillator's simulated impulse sensitivity and the devices'
@@ -124,7 +125,9 @@ with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation
 `make sweep BENCH=coarse CORNER=ss` and `make sweep BENCH=vernier CORNER=tt`, the whole configuration at doubled wire
 loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`), the whole monitor on
 transistors under its state machine (`make monitor-direct` at tt, `make monitor-climb` from code 0 at every corner)
-and the monitor's error budget with the mismatch run's seeds (`make monitor-budget`, after a sign-off).
+and the monitor's error budget with the mismatch run's seeds (`make monitor-budget`, after a sign-off). `make flow` takes
+the logic alone through the stock OpenROAD flow (about 35 CPU minutes on one thread), and `make flow-plot` draws
+`doc/plots/logic_routed.png` from its GDS.
 
 ## Layout of the tree
 
@@ -132,6 +135,7 @@ and the monitor's error budget with the mismatch run's seeds (`make monitor-budg
 |---|---|
 | `cells/` | one subcircuit a block, and the top levels `skovel_loop.sp` and `skovel.sp` |
 | `rtl/` | the control logic, one module a file, with the generated pump table |
+| `flow/` | the logic's stock OpenROAD flow: its script, configuration, constraints and report hook |
 | `benches/` | the command benches and their measurement code, and the logic and cold-start testbenches |
 | `model/` | the linear loop (`loop.py`), the noise budget (`noise.py`) and the real-number models (`rnm/`) |
 | `model/spice/` | behavioural stand-ins: the phase-domain oscillator and dividers of the loop's settling run, and those used to bring the loop up |
