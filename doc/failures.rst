@@ -854,9 +854,10 @@ Second clock on fb
 
 Detailed routing's CPU time
    The first whole run took 1,977 CPU s on one thread, 1,593 of it in detailed routing (pin access, 1,082 violations
-   after the first pass and six passes to none) and 157 in global routing. A core utilisation of 25 % in place of 40 %,
-   and one of 55 % with routing up to M5, left the first pass at 7 to 8 minutes with about 1,000 violations, so
-   neither is kept.
+   after the first pass and six passes to none) and 157 in global routing, 125 of that in pin access. A core
+   utilisation of 25 % in place of 40 %, and one of 55 % with routing up to M5, left the first pass at 7 to 8 minutes
+   with about 1,000 violations. One site of padding beside every cell in both placements took pin access in global
+   routing to 32 s and detailed routing to four passes and 1,290 s, 1,609 CPU s in all, and is kept.
 
 Co-simulation
 -------------

@@ -538,7 +538,7 @@ The logic is placed and routed by the stock OpenROAD flow scripts of the ASAP7 p
 flow's own Makefile from ``$FLOW_HOME`` with ``flow/skovel_ctrl/config.mk`` and ``flow/skovel_ctrl/constraint.sdc`` on
 one thread, from a run folder under ``build/`` that takes every result, report and log. Yosys reads the SystemVerilog
 through slang with ``rtl/`` as the include folder and maps at the slow corner. Placement, the clock trees, timing repair
-and routing then see both corners in one session, with setup and hold margins of 20 ps. A hook after the final report
+and routing then see both corners in one session, with setup and hold margins of 20 ps and one site of padding beside every cell. A hook after the final report
 (``flow/skovel_ctrl/final.tcl``) writes the worst setup and hold slack of each corner and the power of a locked loop.
 
 .. list-table:: corners of the flow
@@ -623,26 +623,26 @@ missing or garbled. ASAP7 has no antenna diode cell, so the flow can only rerout
      - value
      - limit
    * - worst setup slack, ps (slow corner, ``reg_addr`` to ``reg_rdata``)
-     - 90.73
+     - 63.30
      - at least 0
    * - worst hold slack, ps (fast corner, between two flops of the monitor)
-     - 23.15
+     - 23.42
      - at least 0
    * - setup slack at the fast corner, hold slack at the slow corner, ps
-     - 478.59, 50.74
+     - 447.47, 51.80
      -
    * - detailed-route violations, antenna violations
      - 0, 0
      - 0 in all
    * - half-cycle path from the Gray counter to the first synchroniser stage, setup slack at the slow corner, ps
        (read with OpenSTA from the run's final database, not printed by the bench)
-     - 1,729
+     - 1,726
      -
    * - power at the fast corner, locked loop with the monitor idle, µW
-     - 293
+     - 291
      -
-   * - CPU time on one thread, s (1,977 in an earlier run of the same flow, 1,593 of it in detailed routing)
-     - 2,112
+   * - CPU time on one thread, s (1,301 s of the run's wall time went to detailed routing)
+     - 1,585
      -
 
 ``logic_power_uw`` is report_power at the fast corner of the routed layout with its extracted parasitics. Both clocks

@@ -80,7 +80,7 @@ The limits are the specification's, except those marked as a bench's own check, 
 | monitor reading less 20 ps, worst of 4 rates and 8 phases, ps | ±4 | -1.81 | -2.41 | +1.66 | schematic transfer read by the state machine, monitor |
 | power at 4 GHz, monitor idle, mW | ≤ 14 | 0.626 | | | schematic, power |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
-| logic setup and hold slack, ps, and route violations | ≥ 0, ≥ 0, 0 | 90.73, 23.15, 0 | | | routed logic, flow (the kit's slow and fast libraries in one run, 5 % derate) |
+| logic setup and hold slack, ps, and route violations | ≥ 0, ≥ 0, 0 | 63.30, 23.42, 0 | | | routed logic, flow (the kit's slow and fast libraries in one run, 5 % derate) |
 
 The model rows hold at every N = 12 to 20, and the table
 gives the worst. Random jitter is an estimate from the oscillator's simulated impulse sensitivity and the devices'
@@ -126,7 +126,7 @@ with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation
 loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`), the whole monitor on
 transistors under its state machine (`make monitor-direct` at tt, `make monitor-climb` from code 0 at every corner)
 and the monitor's error budget with the mismatch run's seeds (`make monitor-budget`, after a sign-off). `make flow` takes
-the logic alone through the stock OpenROAD flow (about 35 CPU minutes on one thread), and `make flow-plot` draws
+the logic alone through the stock OpenROAD flow (about 27 CPU minutes on one thread), and `make flow-plot` draws
 `doc/plots/logic_routed.png` from its GDS.
 
 ## Layout of the tree
