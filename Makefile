@@ -3,7 +3,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 RNM := model/rnm/rnm.sv $(filter-out model/rnm/rnm.sv,$(sort $(wildcard model/rnm/*.sv)))
 
-.PHONY: all check test rtl cosim osc-wire2 ramp gate flow flow-plot signoff wire2 crossings monitor-budget monitor-climb monitor-direct sim sweep cold-start clean
+.PHONY: all check test rtl cosim osc-wire2 ramp gate flow flow-plot signoff wire2 crossings monitor-budget monitor-climb monitor-direct flow-constraints sim sweep cold-start clean
 
 all: test
 
@@ -56,6 +56,10 @@ gate:
 # the logic through the stock OpenROAD flow (about half an hour of CPU), then its picture from the final GDS
 flow:
 	signoff sim $(CONFIG) flow --out build/flow
+
+# synthesis and the clocks of the constraints alone, a minute of CPU
+flow-constraints:
+	python3 benches/flow.py --constraints-only --workdir build/flow-constraints
 
 flow-plot:
 	$${PYTHON_EXE:-python3} flow/plot_routed.py build/flow/spec/flow/tt/orfs/results/asap7/skovel_ctrl/base/6_final.gds \

@@ -15,12 +15,17 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
+# the reference is 250 MHz, and the kit's constraints are in ps; fb runs at the reference rate in lock
+REFERENCE_PERIOD_PS = 4000.0
+CLOCKS = ("ref_clk", "fb")
+
 SLACK_HEADING = "worst slack, ps"
 POWER_HEADING = "power, fast corner"
 # the stock report rounds the worst slack to 4 digits, the corner section to 3
 METRIC_TOLERANCE_PS = 0.01
 
 _SLACK = re.compile(r"^(\w+) (\w+) (\S+)$")
+_CLOCK = re.compile(r"^create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)\s")
 _POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
@@ -77,6 +82,33 @@ def parse_slacks(text):
     if missing:
         raise FlowBenchError(f"no slack for {', '.join(missing)}")
     return slacks
+
+
+def parse_clocks(text):
+    """Period in ps of each clock in the constraints as OpenSTA writes them out, each defined exactly once."""
+    periods = {}
+    for line in text.splitlines():
+        if not line.startswith("create_clock"):
+            continue
+        match = _CLOCK.match(line)
+        if not match:
+            raise FlowBenchError(f"garbled clock line: {line!r}")
+        name = match.group(1)
+        if name in periods:
+            raise FlowBenchError(f"clock {name} defined twice")
+        periods[name] = number(match.group(2), f"period of {name}")
+    return periods
+
+
+def check_clocks(periods):
+    missing = [name for name in CLOCKS if name not in periods]
+    if missing:
+        raise FlowBenchError(f"the constraints define no clock {', '.join(missing)}")
+    for name in CLOCKS:
+        if abs(periods[name] - REFERENCE_PERIOD_PS) > 1e-6 * REFERENCE_PERIOD_PS:
+            raise FlowBenchError(f"clock {name} has a period of {periods[name]:g} ps in the constraints, not the "
+                                 f"{REFERENCE_PERIOD_PS:g} ps of the 250 MHz reference")
+    return periods
 
 
 def worst_slack(slacks, check):
@@ -140,17 +172,29 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_flow(workdir):
+def run_step(work, target, log):
+    with open(log, "a") as handle:
+        done = subprocess.run([RUN_SCRIPT, work, target], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = read_text(log).strip().splitlines()[-20:]
+        raise FlowBenchError(f"the flow stopped with code {done.returncode}:\n" + "\n".join(tail))
+
+
+def run_flow(workdir, constraints_only=False):
     # the stock Makefile keeps whatever it finds up to date, so every run starts from an empty folder
     work = os.path.join(workdir, "orfs")
     shutil.rmtree(work, ignore_errors=True)
     log = os.path.join(workdir, "flow.log")
-    with open(log, "w") as handle:
-        done = subprocess.run([RUN_SCRIPT, work], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        tail = read_text(log).strip().splitlines()[-20:]
-        raise FlowBenchError(f"the flow stopped with code {done.returncode}:\n" + "\n".join(tail))
-    return work
+    open(log, "w").close()
+
+    # The clocks are checked as the tool read them once synthesis is done, because a period typed in ns where the
+    # kit takes ps leaves repair and routing running for long on a clock they cannot meet.
+    run_step(work, "synth", log)
+    periods = check_clocks(parse_clocks(read_text(os.path.join(work, "results", PLATFORM, DESIGN, VARIANT,
+                                                                 "1_synth.sdc"))))
+    if not constraints_only:
+        run_step(work, "finish", log)
+    return work, periods
 
 
 def figures(work):
@@ -178,14 +222,21 @@ def figures(work):
 def main():
     parser = argparse.ArgumentParser(description="control logic through the stock OpenROAD flow")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "flow", "run")))
+    parser.add_argument("--constraints-only", action="store_true",
+                        help="synthesise and check the clocks of the constraints, without the layout")
     args = parser.parse_args()
     args.workdir = os.path.abspath(args.workdir)
     os.makedirs(args.workdir, exist_ok=True)
 
     try:
-        found = figures(run_flow(args.workdir))
+        work, periods = run_flow(args.workdir, args.constraints_only)
+        if args.constraints_only:
+            for name in CLOCKS:
+                print(f"{name}_period_ps = {periods[name]:g}")
+            return 0
+        found = figures(work)
     except (FlowBenchError, OSError) as error:
-        print(f"flow bench error: {error}", file=sys.stderr)
+        print(f"flow bench error: {error}")
         return 1
 
     found["route_violations"] = found["route_errors"] + found["antenna_violations"]

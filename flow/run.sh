@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh [RUN_FOLDER]
+# usage: flow/run.sh [RUN_FOLDER [TARGET]]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,4 +15,4 @@ cd "$run"
 make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
   DESIGN_CONFIG="$root/flow/skovel_ctrl/config.mk" \
   WORK_HOME="$run" FLOW_VARIANT=base NUM_CORES=1 \
-  finish
+  "${2:-finish}"

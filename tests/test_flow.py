@@ -154,3 +154,40 @@ def test_figures_missing_report(tmp_path):
     os.remove(os.path.join(reports, "6_skovel.rpt"))
     with pytest.raises(flow.FlowBenchError):
         flow.figures(str(tmp_path))
+
+
+# clocks in the constraints
+
+def test_clocks_of_a_run():
+    periods = flow.check_clocks(flow.parse_clocks(case("flow_synth.sdc")))
+    assert periods == {"ref_clk": 4000.0, "fb": 4000.0}
+
+
+@pytest.mark.parametrize("period", ["4.0000", "400.0000", "8000.0000"])
+def test_wrong_period_refused(period):
+    text = case("flow_synth.sdc").replace("-name ref_clk -period 4000.0000", f"-name ref_clk -period {period}")
+    with pytest.raises(flow.FlowBenchError, match="ref_clk"):
+        flow.check_clocks(flow.parse_clocks(text))
+
+
+def test_fb_period_checked_too():
+    text = case("flow_synth.sdc").replace("-name fb -period 4000.0000", "-name fb -period 2000.0000")
+    with pytest.raises(flow.FlowBenchError, match="fb"):
+        flow.check_clocks(flow.parse_clocks(text))
+
+
+def test_missing_or_repeated_clock():
+    text = case("flow_synth.sdc")
+    without = "\n".join(line for line in text.splitlines() if "-name fb " not in line)
+    with pytest.raises(flow.FlowBenchError, match="no clock fb"):
+        flow.check_clocks(flow.parse_clocks(without))
+    line = next(line for line in text.splitlines() if "-name ref_clk " in line)
+    with pytest.raises(flow.FlowBenchError, match="twice"):
+        flow.parse_clocks(text + "\n" + line + "\n")
+
+
+@pytest.mark.parametrize("line", ["create_clock -name ref_clk -period four [get_ports {ref_clk}]",
+                                  "create_clock -period 4000 [get_ports {ref_clk}]"])
+def test_garbled_clock_line(line):
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_clocks(line + "\n")
