@@ -54,15 +54,16 @@ gate:
 	signoff sim $(CONFIG) gate --out build/signoff/skovel-gate
 
 # the logic through the stock OpenROAD flow (about half an hour of CPU), then its picture from the final GDS
+# the flow bench by hand, which also writes the logic's power that the power bench adds to the ip's
 flow:
-	signoff sim $(CONFIG) flow --out build/flow
+	python3 benches/flow.py --write-power --workdir build/flow/run
 
 # synthesis and the clocks of the constraints alone, a minute of CPU
 flow-constraints:
 	python3 benches/flow.py --constraints-only --workdir build/flow-constraints
 
 flow-plot:
-	$${PYTHON_EXE:-python3} flow/plot_routed.py build/flow/spec/flow/tt/orfs/results/asap7/skovel_ctrl/base/6_final.gds \
+	$${PYTHON_EXE:-python3} flow/plot_routed.py build/flow/run/orfs/results/asap7/skovel_ctrl/base/6_final.gds \
 	  doc/plots/logic_routed.png
 
 signoff:

@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.dirname(__file__))
 import loop
 import waves
 
+LOGIC_POWER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow", "skovel_ctrl",
+                           "logic_power.txt")
 CYCLES = 2
 LEAD = 1e-9
 TAIL = 250e-12
@@ -128,6 +130,28 @@ def buffer_delay(fb_edges, ref_edges, end, count=2):
     return float(np.mean(delays))
 
 
+def logic_power_mw(path=LOGIC_POWER):
+    # the control logic's power from its flow run, which the transistor run of the ip leaves out
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.split("#")[0].strip()
+            if not line:
+                continue
+            name, _, value = line.partition("=")
+            if name.strip() != "logic_power_uw" or not value.strip():
+                raise ValueError(f"{path}: garbled line {line!r}")
+            try:
+                found.append(float(value))
+            except ValueError:
+                raise ValueError(f"{path}: {value.strip()!r} is not a number") from None
+    if len(found) != 1 or not 0 < found[0] < 1e5:
+        raise ValueError(f"{path}: not one positive logic_power_uw")
+    return found[0] / 1e3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", type=float, default=loop.ONE_STEP)
@@ -179,9 +203,12 @@ def main(argv=None):
     if ref_edges.size != CYCLES + 1:
         raise ValueError(f"{ref_edges.size} ref edges, expected {CYCLES + 1}")
     errors = loop.phase_errors(ref_edges, loop.edges_of(data, "v(fb)", vdd))
-    total = mean_power(data["time"], data["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
+    analog = mean_power(data["time"], data["i(vdd)"], vdd, ref_edges[0], ref_edges[-1])
+    logic = logic_power_mw()
 
-    print(f"total_mw = {total * 1e3:.3f}")
+    print(f"analog_mw = {analog * 1e3:.3f}")
+    print(f"logic_mw = {logic:.3f}")
+    print(f"total_mw = {analog * 1e3 + logic:.3f}")
     print(f"phase_error_ps = {np.max(np.abs(errors)) * 1e12:.3f}")
     print(f"band = {band}")
     print(f"pump_code = {code}")

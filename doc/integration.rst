@@ -9,8 +9,9 @@ is reached through a 64-word register port. After reset the logic presets the lo
 at the reset ratio (N = 16, 4 GHz). Software writes M to change the ratio and runs the monitor through the registers.
 
 This is a pre-layout design. Every figure below comes from the schematic or from the model, as the Skovel datasheet
-states for each table, and is named by the bench that printed it. The logic has not been through the OpenROAD flow,
-so no timing, area or power figure exists for it.
+states for each table, and is named by the bench that printed it. The logic's timing and power come from the stock
+OpenROAD flow of the kit (the flow bench, described under Layout flow in the logic manual), at the kit's slow and fast
+libraries with a 5 % derate.
 
 Connections
 -----------

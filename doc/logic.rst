@@ -610,7 +610,12 @@ The SDC is in ps and fF.
      - The analog benches meet the logic through that kit buffer. The load is an estimate of a buffer's input and its
        wire, not a measured figure.
 
-The bench ``flow`` (``make flow``, ``benches/flow.py``) runs the script once and reads the flow's own reports: the
+The bench ``flow`` (``make flow``, ``benches/flow.py``) first runs synthesis alone and reads the clocks back from the
+constraints that OpenSTA writes after it. Both must have the 4000 ps period of the 250 MHz reference, because a period
+typed in ns where the kit takes ps (4 for 4000) leaves repair and routing working for a long time against a clock they
+cannot meet. ``make flow-constraints`` runs this check alone in about a minute, and the planted fault
+``tests/faults/flow_period_ns.patch`` (the reference period typed as 4) must make it fail. The bench then runs the rest
+of the flow and reads the flow's own reports: the
 corner section of the hook, the final metrics, whose worst setup and hold slack must agree with the corners' within 0.01 ps,
 and the route step's metrics for the violations that detailed routing leaves and the antenna check after it. It prints
 the worst of the two corners, and stops with an error when the flow fails or a report, a section or a figure is

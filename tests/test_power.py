@@ -76,3 +76,24 @@ def test_buffer_delay_missing_or_early_ref():
         power.buffer_delay(fb, fb - 12e-12, end)
     with pytest.raises(ValueError):
         power.buffer_delay(fb, fb + 12e-12, fb[0] + 1e-9)
+
+
+def test_logic_power_read_in_milliwatts(tmp_path):
+    path = tmp_path / "logic_power.txt"
+    path.write_text("# generated\nlogic_power_uw = 291.00\n")
+    assert power.logic_power_mw(str(path)) == pytest.approx(0.291)
+
+
+@pytest.mark.parametrize("text", ["", "logic_power_uw = \n", "logic_power_uw = many\n", "power_uw = 291\n",
+                                  "logic_power_uw = 291\nlogic_power_uw = 292\n", "logic_power_uw = -3\n"])
+def test_logic_power_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "logic_power.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        power.logic_power_mw(str(path))
+    with pytest.raises(ValueError):
+        power.logic_power_mw(str(tmp_path / "missing.txt"))
+
+
+def test_committed_logic_power_reads():
+    assert 0 < power.logic_power_mw() < 14
