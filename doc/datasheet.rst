@@ -1335,11 +1335,12 @@ Corner crossings
 of ``signoff/`` because CI runs every configuration there. Its rows repeat the specification's limits for range,
 overlap, supply jitter, spur and monitor, and add the divider's and pump's block budgets. The ring is slowest at ss and
 cold, and band 0 is fastest at ff and hot. Band 15 with vctrl at the supply is fastest at ff, 0.735 V and 100 °C with
-fast passives, where the divider runs on the ring's own clock. The table comes from runs with the oscillator cell
-before the floor reference. The oscillator, supply and the divider's ring runs have not been run again with the
-present cell, and the spur and monitor benches were not run at any crossing.
+fast passives, where the divider runs on the ring's own clock. The table comes from one run of ``make crossings`` with
+the present cells. At the three hot crossings the monitor bench could not measure in that run, because leaking sense
+flops never came to rest within its 0.3 mV test, and it was run again on its own at those crossings once the
+measurement took a flop with every node near a rail as decided.
 
-.. list-table:: crossings, cell before the floor reference (osc, supply, pump and preset at five crossings, the divider at three)
+.. list-table:: crossings (``make crossings``; monitor at the hot crossings from ``signoff sim benches/crossings.toml monitor``)
    :header-rows: 1
 
    * - figure
@@ -1355,51 +1356,67 @@ present cell, and the spur and monitor benches were not run at any crossing.
      - ff, 0.735, 100, 1.2/1.1
      - ff, 0.735, 100, 0.8/0.9
    * - lowest and highest frequency, GHz
-     - 1.274, 6.350
-     - 3.182, 11.257
-     - 2.218, 9.196
-     - 2.010, 8.768
-     - 3.279, 12.134
+     - 1.422, 6.689
+     - 2.540, 10.185
+     - 2.301, 9.337
+     - not measured, the ring stops at vctrl = 0.2 V
+     - 2.620, 11.084
    * - overlap, %, and bank ratio f15/f0
-     - 71.8, 3.40
-     - 68.4, 2.77
-     - 71.2, 3.08
-     - 72.9, 3.07
-     - 74.4, 2.74
+     - 69.2, 3.36
+     - 73.7, 2.88
+     - 70.4, 3.06
+     - not measured
+     - 78.4, 2.85
    * - band and vctrl for 4 GHz
-     - 12, 0.352 V
-     - 1, 0.356 V
-     - 7, 0.317 V
-     - 8, 0.347 V
-     - 0, 0.376 V
+     - 12, 0.299 V
+     - 5, 0.314 V
+     - 6, 0.346 V
+     - not measured
+     - 3, 0.379 V
    * - supply TIE peak-to-peak, ps
-     - 5.04
-     - 7.36
-     - 9.11
-     - 4.43
-     - 6.03
-   * - pump current at code 9, µA, and up/down mismatch, %
-     - 13.35, 0.38
-     - 26.76, 0.58
-     - 22.27, 0.49
-     - 17.56, 0.61
-     - 28.41, 0.82
-   * - preset error, mV, settling, ns, offset at the first count, mV
-     - 1.22, 367, 8.10
-     - 2.56, 198, 0.38
-     - 1.82, 237, 1.13
-     - 2.40, 316, 4.72
-     - 3.48, 192, 0.30
-   * - divider: ring frequency, GHz, ratio errors on the ring, errors at 5 and 6 GHz
-     - 6.888, 0, 0 and 0
-     - not run
-     - not run
-     - 9.263, 0, 0 and 0
-     - 12.628, 0, 0 and 0
+     - 5.15
+     - 5.31
+     - 11.30
+     - not measured
+     - 5.14
+   * - reference spur, dBc
+     - -101.95
+     - -75.27
+     - -94.66
+     - not measured
+     - -78.78
+   * - monitor reading less 20 ps, worst of 4 rates and 8 phases, ps
+     - -3.10
+     - -4.17
+     - -2.88
+     - -2.35
+     - -3.61
+   * - pump up/down mismatch, %
+     - 0.38
+     - 0.58
+     - 0.49
+     - 0.61
+     - 0.82
+   * - preset settling, ns, offset at the first count, mV
+     - 368, 8.20
+     - 199, 0.39
+     - 238, 1.15
+     - 317, 4.79
+     - 193, 0.31
+   * - divider: ring frequency, GHz, ratio errors on the ring and at 6 GHz
+     - 7.192, 0 and 0
+     - 10.817, 0 and 0
+     - 9.793, 0 and 0
+     - 8.669, 0 and 0
+     - 11.664, 0 and 0
 
-With that cell the range was missed at ff and hot (band 0 at 0.2 V at 3.279 and 3.182 GHz). With the floor reference,
-hand runs put band 0 at 0.2 V at 2.620 GHz at ff and 100 °C (see Oscillator and buffer). Every other judged figure was
-within its row.
+Two cases miss. At ff, 0.735 V and 100 °C with slow passives the ring does not start at vctrl = 0.2 V in any band, so
+the oscillator, supply and spur benches there measure nothing. A run of band 0 at that crossing started at 0.25 V
+(1.83 GHz) and not at 0.22 V. The floor current, set by a VGS/R reference, falls with the slow resistors, and the
+ring's leakage is highest there. The loop itself recovers from a stopped ring, because the detector then pumps up, but
+the bottom of the pump's window is not an oscillating point at that crossing. At ff, 0.665 V and 100 °C the monitor
+reads -4.17 ps for 20 ps, because the Vernier's zero lies 5.9 steps below cell 0 when hot and the in-place step reads
+15 % low (Step calibration above). Both are listed in ``signoff/pending`` (crossing_ring_start, crossing_monitor).
 
 Mismatch
 --------
