@@ -1533,5 +1533,6 @@ spreads by 0.137 ps (1.7 %) rms and 0.447 ps (5.8 %) at worst. The bench took 72
 Not measured yet
 ----------------
 
-The layout step's fault, ``make wire2``, the crossings with the present oscillator cell and the logic's OpenROAD flow
-are listed in ``signoff/pending``, with the design items still open.
+The transistor climb of the monitor from code 0 (``make monitor-climb``), the Vernier transfer sweep
+(``benches/vernier.py``) and LVS of the routed logic, which the flow's ``make lvs`` cannot run as installed, have not
+been run. These and the design items still open are listed in ``signoff/pending``.
