@@ -112,16 +112,16 @@ Second review
      - latent loss of lock
      - Size each band's span for the search residual plus the full supply and temperature drift, and add a model case
        that locks at one extreme and moves to the other.
-     - The model case band_drift_case locks at one supply and temperature extreme and moves to the other. vctrl
-       leaves the window at every N, so this stays open with F2.
+     - The model case band_drift_case locks at one supply and temperature extreme and moves to the other. With the
+       floor reference of F2 it stays inside the window at every N run. Closed with F2.
    * - C2
      - At a major carry of a binary coarse line, codes 32 and 31 use different buffers, so mismatch moves the
        calibration ratio r by about 11 % at one sigma.
      - blocks monitor_accuracy
      - Select coarse units so adjacent codes differ by one unit, and put the coarse line in the mismatch run.
      - Fixed in the circuit: the coarse line is a 64-unit tapped line with a matched selection tree, so adjacent codes
-       differ by exactly one unit. A 40-sample threshold-mismatch estimate gave 1.6 % a unit. The mismatch run is
-       open.
+       differ by exactly one unit. A 40-sample threshold-mismatch estimate gave 1.6 % a unit. The mismatch run at
+       seeds 101 to 108 spreads the unit by 1.7 % rms, and the monitor's error budget carries its seeds (G6). Closed.
    * - C3
      - A loop 1.2 % slow loses one fb edge in about 83 cycles, so a 32-cycle window of 31 is always followed by one of
        32 and loss of lock is never reported.
@@ -187,8 +187,9 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
      - osc bench at tt, ss and ff: vctrl for 4 GHz in the band that holds it moves +0.1, -0.5 and +6.9 mV from 0 to
        100 °C, and the cold end at 0.665 V and the hot end at 0.735 V stay 72 mV or more inside the window.
        band_drift_case with each corner's slopes stays inside the window at every N run. Band 0 at 0.2 V runs at
-       2.620 GHz at ff and 100 °C in hand runs. Closed for the temperature coefficient. ``make crossings`` has not
-       been run with the new cell (listed).
+       2.620 GHz at ff and 100 °C in hand runs. Closed for the temperature coefficient. ``make crossings`` with the
+       present cells found the ring stopped at vctrl = 0.2 V at ff, 0.735 V, 100 °C with slow passives, where the
+       floor's VGS/R reference falls with the slow resistors (crossing_ring_start, open).
    * - F3
      - The monitor row is taken at one favourable modulation phase and rate. At 5/11 of the reference a run of the
        same bench at tt read 12.0 ps for 20 ps, because the in-place calibration takes the modulation for a shift
