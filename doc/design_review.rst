@@ -121,7 +121,8 @@ Second review
      - Select coarse units so adjacent codes differ by one unit, and put the coarse line in the mismatch run.
      - Fixed in the circuit: the coarse line is a 64-unit tapped line with a matched selection tree, so adjacent codes
        differ by exactly one unit. A 40-sample threshold-mismatch estimate gave 1.6 % a unit. The mismatch run at
-       seeds 101 to 108 spreads the unit by 1.7 % rms, and the monitor's error budget carries its seeds (G6). Closed.
+       seeds 101 to 108 spreads the unit by 1.7 % rms, and the monitor's error budget carries its seeds (G6). Closed
+       for the line; one seed still reads -5.17 ps at tt (monitor_mismatch, open).
    * - C3
      - A loop 1.2 % slow loses one fb edge in about 83 cycles, so a 32-cycle window of 31 is always followed by one of
        32 and loss of lock is never reported.
