@@ -828,6 +828,33 @@ the monitor (65,535 cycles in the maximal-length order, with the driven codes co
 and its clip, refusal and loss-of-lock exits. Every module passes Verilator's lint with every warning
 on, compiles in Icarus and synthesises in Yosys (``make rtl``).
 
+Control logic layout
+--------------------
+
+The control logic is placed and routed by the kit's stock OpenROAD flow (``flow/``, described under Layout flow in
+``doc/logic.rst``), with the slow and fast libraries in one session and a 5 % derate. Its routed layout is drawn in
+``doc/plots/logic_routed.png`` (``make flow-plot``).
+
+.. list-table:: flow bench (``signoff sim signoff/skovel.toml flow``, one run on one thread)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack, slow corner, ps
+     - 63.30
+   * - worst hold slack, fast corner, ps
+     - 23.42
+   * - detailed-route and antenna violations
+     - 0
+   * - power at 250 MHz, fast corner, locked loop and idle monitor, µW
+     - 291
+   * - CPU seconds
+     - 1,585
+
+The power is taken at the fast corner, so it lies above the typical figure, and it leaves out the lock detector's
+counters, which toggle in lock while the tool propagates activity only from the held inputs. The power bench adds it
+to the transistor run's supply power for the power row.
+
 Real-number models
 ------------------
 
