@@ -1161,8 +1161,30 @@ Direct run
 
 ``make monitor-direct`` runs the whole monitor on transistors with the state machine in the loop through d_cosim and
 compares every sample with the transfer's prediction, and ``make monitor-climb`` does the same from code 0 at every
-corner. A run costs over an hour of CPU and has not been made on the present gate, dither cell and sense flop, so the
-sample-by-sample agreement is not shown yet (monitor_direct_run in ``signoff/pending``).
+corner. One run at tt, against the transfer of the monitor bench at tt and with a 20 ps modulation at 9/28 of the
+reference, took 8,158 CPU s. The state machine climbed from code 30 and froze at code 33, as the transfer predicts,
+and centred at code 32.
+
+.. list-table:: direct run at tt (``make monitor-direct``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples, of them in the centring
+     - 23, 17
+   * - samples that disagree outside the 0.2 ps band around a threshold
+     - 2
+   * - samples that disagree inside the band
+     - 1
+   * - interval less the transfer's, mean and worst, ps
+     - -0.17, -0.83
+
+Both disagreements outside the band are a cell that read 0 with its interval 0.39 and 0.54 ps above its threshold in
+the transfer (cells 2 and 3), each in the sample after one in which every cell read 0. This fits the late decisions of
+a sense flop near its threshold (sense_flop_drift), which the transfer counts at rest and the retime flop takes at
+its edge. The worst interval error is at code 35, whose delay the transfer takes from its taps and not through the
+tree. Neither is mended, and the run stays listed in ``signoff/pending`` (monitor_direct_run). The climb from code 0
+has not been run.
 
 Port from the 90 nm original
 ----------------------------

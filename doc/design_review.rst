@@ -326,8 +326,9 @@ findings.
        machine through d_cosim is built (``make monitor-direct``).
      - monitor bench at tt, ss and ff: the largest change at half the step is under 0.1 ps, and the worst of four
        rates (9/28, 5/11, 4/13 and 1/5) and eight phases reads -1.81, -2.41 and +1.66 ps. Closed for the row. The
-       direct run has not been made on the present cells (monitor_direct_run), and the transistor climb from code 0
-       is not run (monitor_full_climb).
+       direct run at tt (``make monitor-direct``, 23 samples) disagrees with the transfer in 2 samples outside the
+       0.2 ps band, by 0.39 and 0.54 ps (monitor_direct_run, open), and the transistor climb from code 0 is not run
+       (monitor_full_climb).
    * - G6
      - The in-place step reads 2.531, 3.253 and 2.207 ps at tt, ss and ff against 2.957, 3.633 and 2.364 ps measured
        directly, so every reading is about 0.86 of the truth. The first Vernier cell's step is 1.8 ps against 2.8 ps

@@ -521,6 +521,12 @@ Vernier zero below cell 0
    -3.5 % and worse readings at all three corners (-2.04, -2.88 and -1.99 ps against -1.81, -2.41 and +1.66), so
    the delay was not added. Not mended; the step error is listed.
 
+Direct run against the transfer
+   The whole monitor on transistors under its state machine at tt agreed with the transfer's prediction in 20 of 23
+   samples. Two cells read 0 at 0.39 and 0.54 ps above their thresholds, each in the sample after an empty line, and
+   code 35, taken from the taps, was 0.83 ps slow against the transfer. Not mended; listed with the sense flop's late
+   decisions and the tree's code-to-code delay.
+
 Sense flop decides late near its threshold
    About 0.2 ps above its threshold a sense flop sets its hit only after 1 to 2 ns, because its low output stops near
    0.3 V once its discharge path is cut and the other output leaks down through the opposite side. Read after
