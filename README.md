@@ -64,22 +64,22 @@ The limits are the specification's, except those marked as a bench's own check, 
 | adjacent band overlap, % | ≥ 10 | 74.1 | 70.3 | 77.9 | schematic, osc |
 | lowest and highest frequency at doubled wire loads, GHz | ≤ 3.0, ≥ 5.0 | 1.908, 8.735 | 1.419, 6.339 | 2.647, 11.795 | schematic, osc at wire = 2 |
 | vctrl for 4 GHz in a fixed band, 0 to 100 °C, mV | (window [0.2, vdd - 0.2] V) | +0.1 | -0.5 | +6.9 | schematic, osc |
-| supply-induced jitter, ps TIE pp | ≤ 25 | 4.78 | 5.18 | 5.40 | schematic, supply |
+| supply-induced jitter, ps TIE pp | ≤ 25 | 4.73 | 5.09 | 5.39 | schematic, supply |
 | floor current in the search's first count after supply ramps of 1 µs to 1 ms and a 1 µs dip to 0.5 V, % | ±0.5 (bench check) | -0.080 | +0.148 | -0.191 | schematic, ramp |
-| reference spur, dBc | ≤ -32 | -99.29 | -79.72 | -96.33 | schematic, spur |
-| reference spur under mismatch, worst of seeds 101 to 108, dBc | ≤ -32 | -97.10 | | | schematic, mismatch |
-| Vernier DNL under mismatch, worst of seeds 101 to 108, step | ≤ 0.5 (stretch) | 0.423 (stage delays only) | | | schematic, mismatch |
-| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.492 | 4.960 | 1.755 | schematic, loop (one run at tt, settling run at ss and ff) |
-| lock, drift over the last ten cycles, ps | ≤ 2 | 0.448 | 0.263 | 0.227 | schematic, loop (same runs) |
+| reference spur, dBc | ≤ -32 | -100.17 | -80.16 | -97.42 | schematic, spur |
+| reference spur under mismatch, worst of seeds 101 to 108, dBc | ≤ -32 | -97.62 | | | schematic, mismatch |
+| Vernier DNL under mismatch, worst of seeds 101 to 108, step | ≤ 0.5 (stretch) | 0.424 (stage delays only) | | | schematic, mismatch |
+| lock, phase error over the last ten cycles, ps | ≤ 10 | 2.562 | 4.958 | 1.751 | schematic, loop (one run at tt, settling run at ss and ff) |
+| lock, drift over the last ten cycles, ps | ≤ 2 | 0.452 | 0.261 | 0.224 | schematic, loop (same runs) |
 | lock, output edges a fb period | 16 (bench check) | 16 | 16 | 16 | schematic, loop (one run at tt, transistor run at ss and ff) |
 | lock, cycles corrected in the wrong sense | 0 (bench check) | | 0 of 4 | 0 of 4 | schematic, loop (transistor run) |
-| model against transistors, phase-step response, % of the step | ≤ 20 | 4.26 | 7.95 | 7.93 | sampled model and schematic, loop (one run at tt, worst of the settling and transistor runs at ss and ff) |
-| lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.08 | 2.21 | model, model |
-| closed-loop bandwidth over N, MHz | 4 to 20 | 10.85 to 11.53 | 12.24 to 14.50 | 10.07 to 16.40 | model, model |
-| phase margin, degrees | ≥ 50 | 61.1 | 57.4 | 59.3 | model, model |
-| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 4.22 | 4.68 | 3.45 | model and noise budget, model |
+| model against transistors, phase-step response, % of the step | ≤ 20 | 4.22 | 8.08 | 8.12 | sampled model and schematic, loop (one run at tt, worst of the settling and transistor runs at ss and ff) |
+| lock time from cold start, worst N, µs | ≤ 3 | 2.08 | 2.21 | 2.08 | model, model |
+| closed-loop bandwidth over N, MHz | 4 to 20 | 10.91 to 11.58 | 12.18 to 14.32 | 10.13 to 16.44 | model, model |
+| phase margin, degrees | ≥ 50 | 60.1 | 56.0 | 58.3 | model, model |
+| random jitter, 10 kHz to 125 MHz at 4 GHz, ps rms (estimate) | ≤ 5 (stretch 4) | 3.88 | 4.31 | 3.19 | model and noise budget, model |
 | monitor reading less 20 ps, worst of 4 rates and 8 phases, ps | ±4 | -1.81 | -2.41 | +1.66 | schematic transfer read by the state machine, monitor |
-| power at 4 GHz, monitor idle, mW | ≤ 14 | 0.626 | | | schematic, power |
+| power at 4 GHz, monitor idle, mW (IP 0.626 and logic 0.291) | ≤ 14 | 0.917 | | | schematic, power, with the logic from the flow |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | real-number model, logic |
 | logic setup and hold slack, ps, and route violations | ≥ 0, ≥ 0, 0 | 63.30, 23.42, 0 | | | routed logic, flow (the kit's slow and fast libraries in one run, 5 % derate) |
 
