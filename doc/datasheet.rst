@@ -1319,12 +1319,12 @@ Doubled wire loads
 
 The wire loads of the ring nodes and of the Vernier line (its cells' start, stop and middle nets and its two inputs)
 are 0.15 fF·cap_scale times the configuration variable ``wire``, and every bench that holds those nets takes it
-(``--wire $wire``). CI
-runs the oscillator bench at ``wire = 2`` at every corner (``make osc-wire2``). ``make wire2`` runs the whole
-configuration at ``wire = 2``. It has not been run, so the loop, power and monitor rows at ``wire = 2`` are not known.
-The mismatch bench stops at ``wire = 2``, because its seeded copies of the Vernier line do not scale their wire loads.
+(``--wire $wire``). CI runs the oscillator bench at ``wire = 2`` at every corner (``make osc-wire2``). ``make wire2``
+runs the whole configuration's rows at ``wire = 2``. In that run the mismatch bench still refused ``wire = 2``; it now
+scales its Vernier copies and their inputs, and its row at ``wire = 2`` comes from a run of its own
+(``signoff sim signoff/skovel.toml mismatch -D wire=2 --corner tt``).
 
-.. list-table:: how the rows move at wire = 2 (wire = 1 to wire = 2); osc from the CI run (make osc-wire2) against the sign-off's osc bench, the others from hand runs of the same benches with the cell before the floor reference
+.. list-table:: how the rows move at wire = 2 (wire = 1 to wire = 2): wire = 1 from the CI run's sign-off, wire = 2 from make wire2 (rows only), the mismatch bench at wire = 2 from a run of its own
    :header-rows: 1
 
    * - row (bench)
@@ -1333,7 +1333,7 @@ The mismatch bench stops at ``wire = 2``, because its seeded copies of the Verni
      - ff
    * - range_low, GHz (osc)
      - 1.910 to 1.908
-     - 1.420 to 1.419
+     - 1.420 to 1.418
      - 2.649 to 2.647
    * - range_high, GHz (osc)
      - 8.756 to 8.735
@@ -1343,39 +1343,59 @@ The mismatch bench stops at ``wire = 2``, because its seeded copies of the Verni
      - 74.1 to 74.1
      - 70.3 to 70.3
      - 77.9 to 77.9
-   * - band and vctrl for 4 GHz (osc)
-     - 8, 0.358 V to 8, 0.359 V
-     - 11, 0.366 V to 12, 0.300 V
-     - 3, 0.372 V to 3, 0.373 V
    * - supply_jitter, ps (supply)
-     - 4.817 to 4.840
-     - 5.558 to 5.630
-     - 5.335 to 5.336
+     - 4.73 to 4.75
+     - 5.09 to 4.43
+     - 5.39 to 5.40
    * - reference_spur, dBc (spur)
-     - -98.92 to -98.89
-     - -80.78 to -80.78
-     - -96.85 to -96.78
+     - -100.17 to -100.11
+     - -80.16 to -79.52
+     - -97.42 to -97.37
+   * - lock, phase error, ps (loop)
+     - 2.562 to 2.466
+     - 4.958 to 4.730
+     - 1.751 to 1.751
+   * - lock drift, ps (loop)
+     - 0.452 to 0.441
+     - 0.261 to 0.217
+     - 0.224 to 0.225
+   * - model_agreement, % (loop)
+     - 4.22 to 3.94
+     - 8.08 to 9.06
+     - 8.12 to 8.05
+   * - lock_time, worst N, µs (model)
+     - 2.08 to 2.21
+     - 2.21 to 2.21
+     - 2.08 to 2.21
    * - bandwidth, MHz (model)
-     - 11.04-11.68 to 11.02-11.67
-     - 10.16-11.70 to 10.09-11.68
-     - 10.51-17.88 to 10.85-17.87
-   * - phase_margin, degrees (model)
-     - 61.00 to 61.01
-     - 59.94 to 59.96
-     - 58.67 to 58.67
-   * - lock_time, µs (model)
-     - 2.21 to 2.08
-     - 2.08 to 2.08
-     - 2.21 to FAIL at N = 12
+     - 10.91-11.58 to 10.89-11.57
+     - 12.18-14.32 to 12.16-14.30
+     - 10.13-16.44 to 10.11-16.43
+   * - phase_margin, lowest N, degrees (model)
+     - 60.1 to 60.1
+     - 56.0 to 56.1
+     - 58.3 to 58.3
    * - random_jitter, ps, estimate (model)
-     - 4.222 to 4.218
-     - 4.472 to 4.466
-     - 3.787 to not measured
+     - 3.88 to 3.88
+     - 4.31 to 4.41
+     - 3.19 to 3.19
+   * - monitor_accuracy, ps (monitor)
+     - -1.81 to -2.65
+     - -2.41 to -2.56
+     - +1.66 to -1.75
+   * - power of the transistor IP alone, mW (power)
+     - 0.626 to 0.627
+     -
+     -
+   * - reference_spur_mismatch, dBc, and Vernier DNL, step (mismatch)
+     - -97.62 and 0.424 to -97.57 and 0.474
+     -
+     -
 
-Doubling the loads slows band 15 by about a quarter of a percent and band 0 by less than a tenth, because a further
-0.15 fF is small against ring nodes of about 100 fF. In the cell before the floor reference, the model's cold start at
-N = 12 at ff asserted FAIL at ``wire = 2`` with a search count of 68, at the edge of the band search's old limit of
-64 ± 4. The search's limits are now 58 to 74 (see Control logic), and that case was not run again at ``wire = 2``.
+Every row holds at ``wire = 2``. Doubling the loads slows band 15 by about a quarter of a percent and band 0 by less
+than a tenth, because a further 0.15 fF is small against ring nodes of about 100 fF. The monitor reads up to 0.84 ps
+further from 20 ps (-2.65 ps at tt), because the heavier line moves the Vernier step and its zero, and random jitter at
+ss rises to 4.41 ps. The lock time at the worst N moves by one 128 ns search window at tt and ff.
 
 Corner crossings
 ----------------
