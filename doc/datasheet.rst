@@ -1392,10 +1392,10 @@ scales its Vernier copies and their inputs, and its row at ``wire = 2`` comes fr
      -
      -
 
-Every row holds at ``wire = 2``. Doubling the loads slows band 15 by about a quarter of a percent and band 0 by less
-than a tenth, because a further 0.15 fF is small against ring nodes of about 100 fF. The monitor reads up to 0.84 ps
-further from 20 ps (-2.65 ps at tt), because the heavier line moves the Vernier step and its zero, and random jitter at
-ss rises to 4.41 ps. The lock time at the worst N moves by one 128 ns search window at tt and ff.
+Every row holds at ``wire = 2``, and the random-jitter stretch row still misses at ss (4.41 ps). Doubling the loads
+slows band 15 by about a quarter of a percent and band 0 by less than a tenth, because a further 0.15 fF is small
+against ring nodes of about 100 fF. The monitor reads up to 0.84 ps further from 20 ps (-2.65 ps at tt). The lock time
+at the worst N moves by one 128 ns search window at tt and ff.
 
 Corner crossings
 ----------------
