@@ -1212,13 +1212,10 @@ for each bench's simulations in the whole ``.ci/run`` on a clean clone, on 8 cor
 side, which raised the CPU time of each by 30 to 60 % against hand runs of the same benches with fewer runs beside
 them (loop at ss 977 against 672, osc at tt 197 against 122).
 
-The last clean-clone run, with the monitor read by its state machine on a measured transfer and the gate bench in
-``make check``, took 191.2 CPU minutes and 51 minutes of wall time on 8 cores. Its monitor took 650, 696 and 609 CPU s
-at tt, ss and ff, its gate bench 89, 91 and 89 and its mismatch bench 695. It ended in SIGNOFF FAIL because the model
-bench's Vernier bracket failed at ff after the sense flop change, which is mended (``doc/failures.rst``), and it has
-not been repeated. The table below is from the run before, with the earlier monitor bench.
+The last clean-clone run, with the flow bench and the fourth fault, took 203.4 CPU minutes and 54 minutes of wall time
+on 8 cores and ended in SIGNOFF PASS. The run before it, before the flow, took 191.2 CPU minutes.
 
-.. list-table:: CPU seconds of each bench in the whole CI run
+.. list-table:: CPU seconds of each bench in the last clean-clone CI run
    :header-rows: 1
 
    * - bench
@@ -1226,45 +1223,52 @@ not been repeated. The table below is from the run before, with the earlier moni
      - ss
      - ff
    * - osc, and again at wire = 2
-     - 172, 176
-     - 177, 177
-     - 176, 192
-   * - supply, and again under the floor filter fault
-     - 116, 86
-     - 112, 81
-     - 109, 95
+     - 151, 174
+     - 143, 175
+     - 150, 168
+   * - supply
+     - 86
+     - 79
+     - 95
    * - spur
+     - 155
+     - 151
      - 171
-     - 182
-     - 217
-   * - model, and again under the loop filter fault
-     - 297, 243
-     - 289, 237
-     - 310, 256
+   * - model
+     - 251
+     - 241
+     - 256
    * - loop (tt one run; ss and ff two-run form)
-     - 1,140
-     - 849
-     - 868
+     - 1,304
+     - 853
+     - 883
    * - monitor
-     - 1,295
-     - 1,515
-     - 1,296
+     - 570
+     - 652
+     - 545
+   * - gate (in ``make check``)
+     - 87
+     - 90
+     - 87
    * - power
-     - 674
+     - 729
      -
      -
    * - mismatch
-     - 633
+     - 617
      -
      -
-   * - logic, and again under the logic fault
-     - 114, 149
+   * - logic
+     - 162
      -
      -
-   * - ramp (in ``make check``, hand run of the same code)
-     - 28
-     - 32
-     - 37
+   * - flow
+     - 1,585
+     -
+     -
+
+The four faults took 503 s of wall time side by side. The loop, the flow and the monitor take over half of the run. Runs
+before these are kept below for comparison.
 
 That run (commit with the ramp bench, the logic's settle output, the search cancel and the sampled loop model, before
 ``make check`` ran the ramp bench) took 210.6 CPU minutes and 40 minutes of wall time on 8 cores, with the faults,
