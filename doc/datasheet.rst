@@ -1270,8 +1270,8 @@ on 8 cores and ended in SIGNOFF PASS. The run before it, before the flow, took 1
 The four faults took 503 s of wall time side by side. The loop, the flow and the monitor take over half of the run. Runs
 before these are kept below for comparison.
 
-That run (commit with the ramp bench, the logic's settle output, the search cancel and the sampled loop model, before
-``make check`` ran the ramp bench) took 210.6 CPU minutes and 40 minutes of wall time on 8 cores, with the faults,
+With the earlier monitor bench, a run with the ramp bench, the logic's settle output, the search cancel and the
+sampled loop model (before ``make check`` ran the ramp bench) took 210.6 CPU minutes and 40 minutes of wall time on 8 cores, with the faults,
 the unit tests and the logic build. A second clean-clone run, with the ramp bench in ``make check`` (about 1.6 CPU
 minutes) and every figure the same, took 244.9 CPU minutes and 46 minutes: its monitor took 1,564, 1,812 and 1,569 CPU
 s, its loop 1,492, 1,118 and 1,207 and its power bench 824, 20 to 40 % more than in the first run, so the spread
@@ -1279,8 +1279,7 @@ between runs of the same benches is larger than any cut made here. A third run, 
 benches' deck runner into one function, took 258.5 CPU minutes and 51 minutes, again with every figure the same. The two runs before it took 243.4 and 214.4 CPU minutes, and two earlier runs,
 before the mismatch bench, the fixed-band oscillator runs, the oscillator at ``wire = 2`` and the third fault were
 added, took 196.2 and 226.1. The whole run is at or above the 200 CPU minutes that a 2-core machine allows in CI's
-120 minutes, and this is listed in ``signoff/pending`` (ci_run_time). The monitor and the loop together take over
-half of it.
+120 minutes, and this is listed in ``signoff/pending`` (ci_run_time).
 
 Earlier cuts left the figures as they were. The loop's warm-up takes its trim from the restart's fb rate with one open-loop check, the power
 run starts from a power-up with the ring held still and a shorter restart, the model bench's oscillator table runs at
