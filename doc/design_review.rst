@@ -224,8 +224,8 @@ plots, and short runs of the divider and the oscillator. Each finding below is a
        were cut further, but the mismatch bench, the fixed-band oscillator runs, the oscillator at doubled wire
        loads and a third fault were added, and the last two runs took 243.4 and 214.4 CPU minutes (46 and 40 minutes of
        wall time).
-       Open (ci_run_time). The monitor's 2.5 ps step was found not converged on the way and is listed
-       (monitor_step_error).
+       The monitor now reads a transfer measured once a corner (G5, G7), and the last clean-clone run took 203.4 CPU
+       minutes with the flow bench added. Open (ci_run_time).
    * - F6
      - lock_typical is the row for lock on transistors at tt, but its figure came from the settling run, whose
        oscillator, buffer and dividers are a phase-domain stand-in.
@@ -350,5 +350,5 @@ findings.
      - submissions may not land on a 2-core machine
      - The monitor reads its row from a transfer measured once a corner and the state machine run on it in
        Verilator, 575 to 652 CPU s a corner in hand runs against 1,523 to 1,790 before.
-     - Open (monitor_cpu, ci_run_time): the measurement alone is 520 to 630 CPU s, and the figures of the last CI run
-       are in ``signoff/pending``.
+     - Open (monitor_cpu, ci_run_time): in the last clean-clone run the monitor took 570, 652 and 545 CPU s and
+       ``.ci/run`` 203.4 CPU minutes with the flow bench (1,585 CPU s) added, ending in SIGNOFF PASS.
