@@ -62,6 +62,10 @@ flow:
 flow-constraints:
 	python3 benches/flow.py --constraints-only --workdir build/flow-constraints
 
+# the monitor's histograms at tt from the last sign-off's monitor bench
+monitor-plot:
+	python3 benches/plot_histogram.py build/signoff/skovel/spec/monitor/tt/logic/row doc/plots/monitor_histogram_tt.png
+
 flow-plot:
 	$${PYTHON_EXE:-python3} flow/plot_routed.py build/flow/run/orfs/results/asap7/skovel_ctrl/base/6_final.gds \
 	  doc/plots/logic_routed.png

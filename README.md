@@ -93,7 +93,8 @@ corner's oscillator runs, and ten cycles on transistors alone started in lock. T
 compared with the run that settles. The tuning curves at tt are in `doc/plots/tuning_tt.png` (osc, tt), the lock
 transients in `doc/plots/lock_tt.png` (loop, tt), `doc/plots/lock_settle_ss.png` and
 `doc/plots/lock_transistor_ss.png` (loop, ss), and the phase noise by source in `doc/plots/phase_noise_tt.png` (the
-noise budget at tt). Supporting figures are in `doc/datasheet.rst`, the logic's ports and registers in `doc/logic.rst`, and what a chip
+noise budget at tt), and the monitor's histograms at tt in `doc/plots/monitor_histogram_tt.png` (monitor, tt).
+Supporting figures are in `doc/datasheet.rst`, the logic's ports and registers in `doc/logic.rst`, and what a chip
 team needs to place and start the IP in `doc/integration.rst`.
 
 ## Tools
