@@ -218,13 +218,13 @@ Supply sensitivity
      - ss
      - ff
    * - TIE peak-to-peak, ps
-     - 4.78
-     - 5.18
-     - 5.40
+     - 4.73
+     - 5.09
+     - 5.39
    * - Kvdd at 100 MHz, GHz/V
      - 0.57
-     - 0.58
-     - 0.66
+     - 0.57
+     - 0.65
    * - static Kvdd, GHz/V
      - 1.58
      - 1.66
@@ -295,21 +295,21 @@ switches a two-resistor vdd/2 divider onto vc and C1.
      - 11, 6
      - 3, 7
    * - reference spur, dBc
-     - -99.29
-     - -79.72
-     - -96.33
+     - -100.17
+     - -80.16
+     - -97.42
    * - vctrl ripple at 250 MHz, µV
-     - 0.91
-     - 9.13
-     - 1.32
+     - 0.82
+     - 8.69
+     - 1.17
    * - drift of the series node left at the end of the search, µV a cycle
-     - -0.17
-     - -0.38
-     - -0.22
+     - -0.16
+     - -0.33
+     - -0.20
    * - static phase offset that zeroes the net charge, ps
-     - -1.73
-     - -4.26
-     - -1.40
+     - -1.72
+     - -4.22
+     - -1.39
    * - shortest up or down pulse, ps
      - 43.2
      - 59.6
@@ -422,17 +422,17 @@ settle a few picoseconds from the model's final value, because the detector's st
      - 11, 6, 5.653
      - 3, 7, 5.764
    * - run that settles, initial error, ps
-     - one run, 29.99
+     - one run, 30.01
      - settling run, 49.99
      - settling run, 50.00
    * - largest phase error over the last ten cycles, ps
-     - 2.492
-     - 4.960
-     - 1.755
+     - 2.562
+     - 4.958
+     - 1.751
    * - change across the last ten cycles, ps
-     - 0.448
-     - 0.263
-     - 0.227
+     - 0.452
+     - 0.261
+     - 0.224
    * - time to stay within 10 ps, ns
      - 24
      - 24
@@ -440,49 +440,49 @@ settle a few picoseconds from the model's final value, because the detector's st
    * - output frequency, GHz
      - 3.99995 (output edges)
      - 3.99997 (2M times the fb rate)
-     - 3.99997 (2M times the fb rate)
+     - 3.99998 (2M times the fb rate)
    * - output edges a fb period
      - 16
      - 16 (transistor run)
      - 16 (transistor run)
    * - transistor run, error at the start and after ten cycles, ps
      - not run
-     - 19.99, -1.10
-     - 19.96, -1.20
+     - 20.02, -0.15
+     - 19.97, -1.28
    * - transistor run, cycles judged, corrected in the wrong sense
      - not run
      - 4, 0
      - 4, 0
    * - transistor run, net pump charge in the first cycle, fC
      - not run
-     - 0.2798
-     - 0.3978
+     - 0.2800
+     - 0.3971
    * - model, Icp µA, crossover MHz, phase margin degrees
-     - 11.879, 6.813, 61.21
-     - 12.115, 7.638, 58.18
-     - 16.123, 7.273, 60.62
+     - 11.879, 6.760, 60.17
+     - 12.115, 7.546, 56.85
+     - 16.123, 7.228, 59.77
    * - sampled model against the run that settles, % of the step (cycle)
-     - 4.26 (7)
-     - 7.95 (10)
-     - 4.45 (9)
+     - 4.22 (7)
+     - 8.08 (10)
+     - 4.50 (9)
    * - sampled model against the transistor run, % of the step (cycle)
      - not run
-     - 7.65 (6)
-     - 7.93 (8)
+     - 4.90 (5)
+     - 8.12 (8)
    * - model_agreement, the worst comparison, %
-     - 4.26
-     - 7.95
-     - 7.93
+     - 4.22
+     - 8.08
+     - 8.12
    * - CPU seconds of the closed runs, and of the whole bench (CI run)
-     - 765 (310 devices, 181 ns); 1,140
-     - settling 167, transistor 222; 849
-     - settling 177, transistor 227; 868
+     - 988 (310 devices, 181 ns); 1,304
+     - settling 150, transistor 290; 853
+     - settling 143, transistor 263; 883
 
 The pump code is the register table's, 6 at tt and ss and 7 at ff, where the first cut's bench took round(27 / Kvco),
-4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.6 MHz against 4.7 to 5.8 MHz). The table is
-the clean-clone CI run's, with the oscillator's settle input and the still power-up at a 10 ps step. Against the
-previous CI run the one run at tt moved from 2.469 and 0.439 ps to 2.492 and 0.448 ps and the ss settling run from
-4.958 and 0.259 ps to 4.960 and 0.263 ps. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
+4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.5 MHz against 4.7 to 5.8 MHz). The table is
+the clean-clone CI run's, with R3 at 10 kOhm and C3 at 98.9 fF, the oscillator's settle input and the still power-up
+at a 10 ps step. Against the previous CI run, with R3 at 20 kOhm and C3 at 48.9 fF, the one run at tt moved from
+2.492 and 0.448 ps to 2.562 and 0.452 ps and the ss settling run from 4.960 and 0.263 ps to 4.958 and 0.261 ps. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
 91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run
 of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower after the restart, start
 within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps, because the error then
@@ -496,7 +496,7 @@ transients, so their residual error is no measure of random jitter.
 The row holds the model's loop gain only loosely. Scaling Icp·Kvco by 0.8 or 1.2 moves the sampled step response
 itself by 9.1 to 12.0 % of the step at the three corners' operating points, so a model that matched the runs exactly
 would still pass the limit of 20 % with a gain 20 % off. The table gives the comparison again with the model's Icp
-scaled, against the errors that the CI run's loop runs recorded (``python3 benches/gain_error.py RUN --scales 0.65
+scaled, against the errors that the previous CI run's loop runs recorded, with R3 at 20 kOhm (``python3 benches/gain_error.py RUN --scales 0.65
 0.8 1 1.18 1.2``, with RUN the run's folder under the bench's output, such as ``spec/loop/ss/transistor``). Bisection
 on the same comparison, made on hand runs of the bench before the oscillator took its settle input, put the row's
 20 % at gains of 0.73 and 1.57 times the model's at tt, 0.79 and 1.56 at ss and 0.78 and 1.59 at ff, so the row
@@ -640,21 +640,21 @@ bandwidth. The same table serves every corner, as on the chip after reset.
      - 6 at every N, 12.1
      - 9, 8, 7, 6, 6; 20.7, 18.4, 16.1, 13.8, 13.8
    * - closed-loop bandwidth, MHz
-     - 11.04, 10.85, 11.29, 11.53, 11.34
-     - 14.00, 14.50, 13.34, 13.44, 12.24
-     - 16.40, 13.84, 11.78, 10.07, 10.27
+     - 11.09, 10.91, 11.34, 11.58, 11.40
+     - 13.85, 14.32, 13.24, 13.33, 12.18
+     - 16.44, 13.91, 11.85, 10.13, 10.34
    * - phase margin, degrees
-     - 61.3, 61.4, 61.2, 61.1, 61.2
-     - 57.9, 57.4, 58.5, 58.4, 59.5
-     - 59.3, 60.2, 60.6, 60.5, 60.5
+     - 60.3, 60.4, 60.2, 60.1, 60.2
+     - 56.6, 56.0, 57.2, 57.1, 58.2
+     - 58.3, 59.3, 59.7, 59.8, 59.8
    * - lock time from cold start, µs
-     - 2.08, 1.79, 1.79, 2.08, 1.79
-     - 1.79, 1.92, 2.08, 1.79, 2.08
-     - 2.08, 2.21, 1.92, 1.92, 1.92
+     - 2.08, 1.79, 1.92, 2.08, 1.79
+     - 1.79, 1.92, 2.21, 1.79, 2.08
+     - 2.08, 2.08, 1.79, 1.92, 1.79
    * - CPU seconds of the bench, with the noise budget (CI run)
-     - 319
-     - 325
-     - 349
+     - 251
+     - 241
+     - 256
 
 Lock time runs from the release of reset to LOCKED. It is made of the reset wait (0.22 µs, the 50-cycle preset wait
 restarted by the write of M four cycles after reset), the band search (four trials of 72 reference cycles, and a fifth
@@ -671,14 +671,15 @@ The band search's limits are the end bands' reach from the preset (counts of 58 
 band 0 runs 12 % above 3.0 GHz at the preset (a count of 72), and N = 12 is kept on band 0 and locks with vctrl at
 0.283 V. The bandwidth is highest at ff for N = 12 (16.4 MHz against the 20 MHz limit), where the tt table's code for
 band 0 meets the fast corner's larger pump current. At ss the floor reference lowered the floor when hot, so the bands
-moved up by one or two codes and Kvco at the targets rose, which widens the loop (12.2 to 14.5 MHz) and lowers the
-phase margin to 57.4°.
+moved up by one or two codes and Kvco at the targets rose, which widens the loop (12.2 to 14.3 MHz) and lowers the
+phase margin to 56.0°.
 
 The delay term leaves the crossover where it is and takes ωc·T/2 from the phase margin, 4.9, 5.7 and 6.8° at the
-ratio with the lowest margin at tt, ss and ff. It raises the bandwidth by 10 to 17 %, because it adds peaking. The
-figures without the delay were computed by hand with ``model/loop.py`` and ``delay_s = 0`` at the Icp and Kvco that
-the model bench printed for each ratio in runs at each corner. Those runs gave the figures with the delay of the table
-above to the last digit.
+ratio with the lowest margin at tt, ss and ff. It raises the bandwidth by 10 to 17 %, because it adds peaking. These
+figures and those without the delay in the table below were computed by hand with ``model/loop.py`` and
+``delay_s = 0`` at the Icp and Kvco that the model bench printed for each ratio in runs at each corner with R3 at
+20 kOhm and C3 at 48.9 fF, and have not been computed again for the present filter. The figures with the delay and the
+crossovers are the CI run's.
 
 .. list-table:: averaged loop with and without the delay term, N = 12 to 20
    :header-rows: 1
@@ -688,29 +689,29 @@ above to the last digit.
      - ss
      - ff
    * - lowest phase margin with the delay, degrees (N)
-     - 61.07 (18)
-     - 57.36 (14)
-     - 59.29 (12)
+     - 60.06 (18)
+     - 56.04 (14)
+     - 58.30 (12)
    * - the same ratio without the delay, degrees
      - 66.02
      - 63.10
      - 66.04
    * - crossover of that ratio, MHz
-     - 6.87
-     - 7.97
-     - 9.38
+     - 6.81
+     - 7.87
+     - 9.30
    * - lowest phase margin without the delay, degrees (N)
      - 66.02 (18)
      - 63.10 (14)
      - 65.07 (18)
    * - highest bandwidth with the delay, MHz (N), and without it at the same ratio
-     - 11.53 (18), 10.26
-     - 14.50 (14), 12.89
-     - 16.40 (12), 13.98
+     - 11.58 (18), 10.26
+     - 14.32 (14), 12.89
+     - 16.44 (12), 13.98
    * - lowest bandwidth with the delay, MHz (N), and without it at the same ratio
-     - 10.85 (14), 9.72
-     - 12.24 (20), 10.93
-     - 10.07 (18), 9.14
+     - 10.91 (14), 9.72
+     - 12.18 (20), 10.93
+     - 10.13 (18), 9.14
 
 .. list-table:: preset bench (``signoff sim signoff/skovel.toml preset --corner CORNER``, run by hand)
    :header-rows: 1
@@ -821,9 +822,9 @@ Control logic
 -------------
 
 The control logic (``rtl/``, described in ``doc/logic.rst``) runs on the reference. Its self-checking bench closes the
-loop around the real-number models with the typical parameter set and runs 24 cases, among them a target beyond band
+loop around the real-number models with the typical parameter set and runs 27 cases, among them a target beyond band
 15 where calibration cannot succeed. It ends with no failure, and the Icarus reset test with no unknown output
-(``signoff sim signoff/skovel.toml logic``, 99 CPU s in the CI run). Two of the 24 cases run a full step calibration of
+(``signoff sim signoff/skovel.toml logic``, 162 CPU s in the CI run). Two of the 27 cases run a full step calibration of
 the monitor (65,535 cycles in the maximal-length order, with the driven codes compared with the readout's own order)
 and its clip, refusal and loss-of-lock exits. Every module passes Verilator's lint with every warning
 on, compiles in Icarus and synthesises in Yosys (``make rtl``).
@@ -1074,7 +1075,9 @@ eight phases of the modulation against the reference.
 
 The logic takes about 20 CPU s a corner. The calibration needs the modulation and one coarse unit inside the window,
 so a 24 ps modulation clips a few calibrations at tt and ff, where CAL_CLIP is set and software should not take the
-step. 32 ps clips most of them.
+step. 32 ps clips most of them. The histograms of the first phase of each rate at tt are drawn in
+``doc/plots/monitor_histogram_tt.png`` (``make monitor-plot``, from the monitor bench's logic run at tt). A noiseless
+modulation at a rate that divides the reference fills only a few bins, and a bin stops counting at 4095.
 
 Step calibration
 ~~~~~~~~~~~~~~~~
@@ -1298,14 +1301,18 @@ Power
 
    * - figure
      - tt
-   * - total supply power, mW
+   * - supply power of the IP (transistors), mW
      - 0.626
+   * - the logic's power from the flow, fast corner, mW
+     - 0.291
+   * - total, mW
+     - 0.917
    * - largest phase error over the measured cycles, ps
-     - 0.561
+     - 0.580
    * - band, pump code, vctrl
      - 8, 6, 0.360 V
    * - transistors, CPU seconds of the power run and of the whole bench (CI run)
-     - 1,906, 558, 795
+     - 2,020, 564, 729
 
 The run starts from a 2 ns power-up at a 10 ps step (20 ps stalled once the oscillator took its settle input) with
 p1 held at 0 V and a 12 ns restart of the loop, and vctrl is
@@ -1314,7 +1321,8 @@ trimmed on the restart's fb rate. The ref buffer's delay is read behind fb in th
 250 ps past the third reference edge. The power is averaged over the two cycles between the first and third edge.
 Against the loop bench's open-loop trim, this start moved the figure by 0.004 % (0.55754 to 0.55752 mW with the cell
 before the floor reference and pump code 4). The first cycle draws 0.28 % more than the second, so the window was not
-cut to one cycle. The logic's power is not included, because the logic has not been through the flow. The ring and
+cut to one cycle. The total, the IP's supply power plus the logic's power from the flow bench (see Control logic
+layout), is the figure that the power row judges. The ring and
 buffer alone draw 0.57 mW at 4 GHz in the tuning runs, of which the floor reference adds 66 µW.
 
 Doubled wire loads
@@ -1525,82 +1533,82 @@ each of the 64 units' deviation from its own nominal delay along the start path.
      - Vernier step, ps
      - coarse unit mean, ps
    * - 101
-     - -100.56
-     - 0.78
-     - 0.042
-     - -7.49
+     - -100.99
+     - 0.75
+     - 0.030
+     - -7.50
      - 1.632
      - 0.204
-     - 2.845
+     - 2.844
      - 8.031
    * - 102
-     - -105.32
-     - 0.45
-     - 0.026
-     - 0.40
+     - -106.26
+     - 0.41
+     - 0.012
+     - 0.38
      - -0.571
-     - 0.423
-     - 2.462
+     - 0.424
+     - 2.461
      - 8.032
    * - 103
-     - -105.45
-     - 0.45
-     - 0.028
-     - -2.58
+     - -106.32
+     - 0.40
+     - -0.003
+     - -2.61
      - 0.441
-     - 0.396
-     - 2.877
+     - 0.397
+     - 2.876
      - 8.037
    * - 104
-     - -98.79
-     - 0.96
-     - -0.037
-     - -4.86
+     - -99.29
+     - 0.91
+     - -0.027
+     - -4.85
      - 0.267
      - 0.384
-     - 2.555
+     - 2.554
      - 8.055
    * - 105
-     - -105.02
-     - 0.47
-     - -0.003
-     - -5.92
+     - -105.90
+     - 0.42
+     - 0.012
+     - -5.90
      - 0.878
      - 0.366
-     - 2.587
+     - 2.586
      - 8.054
    * - 106
-     - -97.10
-     - 1.17
-     - -0.046
-     - -6.30
+     - -97.62
+     - 1.10
+     - -0.032
+     - -6.28
      - 0.410
-     - 0.318
+     - 0.319
      - 2.698
      - 8.062
    * - 107
-     - -98.01
-     - 1.05
-     - 0.057
-     - -2.71
+     - -98.93
+     - 0.95
+     - 0.020
+     - -2.74
      - 0.095
      - 0.315
-     - 2.621
+     - 2.620
      - 8.021
    * - 108
-     - -101.68
-     - 0.69
-     - -0.065
-     - -7.00
+     - -103.21
+     - 0.58
+     - -0.036
+     - -6.97
      - 1.515
-     - 0.371
-     - 2.940
+     - 0.370
+     - 2.939
      - 8.037
 
-The worst spur is -97.10 dBc (seed 106) against the -32 dBc row, and the worst DNL 0.423 step (seed 102) against the
+The worst spur is -97.62 dBc (seed 106) against the -32 dBc row, and the worst DNL 0.424 step (seed 102) against the
 0.5 step stretch row. Without mismatch the DNL reads 0.333 step, all from the short first cell (vernier_first_step).
 Over the seeds the pump's up/down mismatch is 0.90 % rms and 1.63 % at worst, and the coarse unit (8.03 ps nominal)
-spreads by 0.137 ps (1.7 %) rms and 0.447 ps (5.8 %) at worst. The bench took 726 CPU seconds in the CI run.
+spreads by 0.137 ps (1.7 %) rms and 0.447 ps (5.8 %) at worst. The bench took 617 CPU seconds in the CI run.
 
 Not measured yet
 ----------------
