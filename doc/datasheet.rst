@@ -482,7 +482,8 @@ The pump code is the register table's, 6 at tt and ss and 7 at ff, where the fir
 4 or 5, so the loop is wider than in the first cut (crossover 6.8 to 7.5 MHz against 4.7 to 5.8 MHz). The table is
 the clean-clone CI run's, with R3 at 10 kOhm and C3 at 98.9 fF, the oscillator's settle input and the still power-up
 at a 10 ps step. Against the previous CI run, with R3 at 20 kOhm and C3 at 48.9 fF, the one run at tt moved from
-2.492 and 0.448 ps to 2.562 and 0.452 ps and the ss settling run from 4.960 and 0.263 ps to 4.958 and 0.261 ps. The lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
+2.492 and 0.448 ps to 2.562 and 0.452 ps and the ss settling run from 4.960 and 0.263 ps to 4.958 and 0.261 ps. The
+lock figures at tt also depend on the start beyond the trim. A start 0.010 % slow (vctrl
 91 µV low, inside the trim's 0.1 % tolerance) gave 1.151 and 0.124 ps in place of 2.888 and 0.689 ps in a hand run
 of the first cut's bench, and a power-up with the ring held still (ring 0.064 % slower after the restart, start
 within 0.0003 % after the trim) gave 4.272 and 0.801 ps in place of 2.860 and 0.678 ps, because the error then
@@ -495,9 +496,10 @@ transients, so their residual error is no measure of random jitter.
 
 The row holds the model's loop gain only loosely. Scaling Icp·Kvco by 0.8 or 1.2 moves the sampled step response
 itself by 9.1 to 12.0 % of the step at the three corners' operating points, so a model that matched the runs exactly
-would still pass the limit of 20 % with a gain 20 % off. The table gives the comparison again with the model's Icp
-scaled, against the errors that the previous CI run's loop runs recorded, with R3 at 20 kOhm (``python3 benches/gain_error.py RUN --scales 0.65
-0.8 1 1.18 1.2``, with RUN the run's folder under the bench's output, such as ``spec/loop/ss/transistor``). Bisection
+would still pass the limit of 20 % with a gain 20 % off. The table, from the previous CI run with R3 at 20 kOhm, gives
+the comparison again with the model's Icp scaled, against the errors that its loop runs recorded (``python3
+benches/gain_error.py RUN --scales 0.65 0.8 1 1.18 1.2``, with RUN the run's folder under the bench's output, such as
+``spec/loop/ss/transistor``). Bisection
 on the same comparison, made on hand runs of the bench before the oscillator took its settle input, put the row's
 20 % at gains of 0.73 and 1.57 times the model's at tt, 0.79 and 1.56 at ss and 0.78 and 1.59 at ff, so the row
 catches a gain 30 % low at every corner, and neither a gain 20 % off nor one 30 % high.
