@@ -188,10 +188,10 @@ is the worst case for the floor.
      - 385.5, 0.661
      - 285.2, 0.639
      - 500.5, 0.647
-   * - CPU seconds of the bench
-     - 28
-     - 32
-     - 37
+   * - CPU seconds of the bench (CI run)
+     - 27
+     - 26
+     - 31
 
 The bench fails when the error in the first count exceeds 0.5 %. With the floor at about 0.65 of the ring current
 that is 0.33 % in frequency, a fifth of the count's resolution of 1/64. The error that is left comes from the copy's diode, one fin
