@@ -100,8 +100,8 @@ team needs to place and start the IP in `doc/integration.rst`.
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, Icarus Verilog, Verilator and Yosys, GNU make, and `signoff`, the sign-off command that judges every
-row against the locked limits.
+`requirements.txt`, Icarus Verilog, Verilator and Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+KLayout, GNU make, and `signoff`, the sign-off command that judges every row against the locked limits.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
@@ -119,9 +119,9 @@ the monitor gate bench at every corner, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (191.2 CPU minutes and 51 minutes of wall time on 8 cores in the last whole run, with the
-monitor bench read by its state machine, under the 200 CPU minutes that a 2-core machine allows within CI's two hours
-and above the 150 aimed at, which is listed as ci_run_time). The model's cold start at N = 12 to 20
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (203.4 CPU minutes and 54 minutes of wall time on 8
+cores in the last whole run with the flow bench, just above the 200 CPU minutes that a 2-core machine allows within
+CI's two hours, which is listed as ci_run_time). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
 with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation runs that CI leaves out are
@@ -129,8 +129,10 @@ with `signoff sim signoff/skovel.toml tables --corner tt`. Long characterisation
 loads (`make wire2`), each block's shortest bench at the corner crossings (`make crossings`), the whole monitor on
 transistors under its state machine (`make monitor-direct` at tt, `make monitor-climb` from code 0 at every corner)
 and the monitor's error budget with the mismatch run's seeds (`make monitor-budget`, after a sign-off). `make flow` takes
-the logic alone through the stock OpenROAD flow (about 27 CPU minutes on one thread), and `make flow-plot` draws
-`doc/plots/logic_routed.png` from its GDS.
+the logic alone through the stock OpenROAD flow (about 27 CPU minutes on one thread) and writes the logic's power that
+the power bench adds, `make flow-constraints` checks the constraints' clocks after synthesis alone, and
+`make flow-plot` draws `doc/plots/logic_routed.png` from its GDS. The monitor's registers, read off a chip, are turned
+into a jitter reading by `python3 -m readout REGISTERS --period-ps PERIOD` (`doc/integration.rst`).
 
 ## Layout of the tree
 
