@@ -330,8 +330,18 @@ The IP runs from one supply of 0.7 V ±5 % (0.665 to 0.735 V) over 0 to 100 °C.
      - ss
      - ff
      - bench
-   * - whole IP in lock, monitor idle
+   * - whole IP in lock, monitor idle, transistors
      - 0.626
+     -
+     -
+     - power (CI run)
+   * - control logic at 250 MHz, locked loop, idle monitor (flow's fast corner)
+     - 0.291
+     -
+     -
+     - flow
+   * - total, as the power row judges it
+     - 0.917
      -
      -
      - power (CI run)
@@ -361,8 +371,8 @@ The IP runs from one supply of 0.7 V ±5 % (0.665 to 0.735 V) over 0 to 100 °C.
      - 1.24
      - spur
 
-The logic's power and the monitor's power while it measures are not known. A 10 mV, 100 MHz sinusoid on vdd gives
-4.78, 5.18 and 5.40 ps TIE peak-to-peak at tt, ss and ff (supply bench, vctrl held) against the specification's
+The monitor's power while it measures is not known. A 10 mV, 100 MHz sinusoid on vdd gives
+4.73, 5.09 and 5.39 ps TIE peak-to-peak at tt, ss and ff (supply bench, vctrl held) against the specification's
 25 ps.
 
 The logic brings the floor current to its final value at every preset, so the supply's ramp does not matter as long
@@ -481,7 +491,7 @@ The cycle counts are those of ``rtl/sequencer.sv`` and ``rtl/band_search.sv``. A
 failure enters FAILED with ``fail`` high and the loop held open at vdd/2, and only a legal write of M leaves it. A lock
 that has held for 500 cycles restores the retry.
 
-The lock time from the release of reset to LOCKED, over N = 12 to 20, is at most 2.08, 2.08 and 2.21 µs at tt, ss and
+The lock time from the release of reset to LOCKED, over N = 12 to 20, is at most 2.08, 2.21 and 2.08 µs at tt, ss and
 ff (model bench, with the cold start of ``rtl/`` around the real-number models). The cold start writes M four cycles
 after reset, which restarts the preset, and the phase error is within 10 ps 0.25 to 0.53 µs after the loop closes.
 The specification's limit is 3 µs.
