@@ -1217,10 +1217,12 @@ for each bench's simulations in the whole ``.ci/run`` on a clean clone, on 8 cor
 side, which raised the CPU time of each by 30 to 60 % against hand runs of the same benches with fewer runs beside
 them (loop at ss 977 against 672, osc at tt 197 against 122).
 
-The last clean-clone run, with the flow bench and the fourth fault, took 203.4 CPU minutes and 54 minutes of wall time
-on 8 cores and ended in SIGNOFF PASS. The run before it, before the flow, took 191.2 CPU minutes.
+A clean-clone run with the flow bench and the fourth fault took 203.4 CPU minutes and 54 minutes of wall time on 8
+cores and ended in SIGNOFF PASS, and a second one of the same benches, after changes to documents only, took 229.2 CPU
+minutes and 60 minutes, again with SIGNOFF PASS. The table is from the first of them. The run before the flow took
+191.2 CPU minutes.
 
-.. list-table:: CPU seconds of each bench in the last clean-clone CI run
+.. list-table:: CPU seconds of each bench in a clean-clone CI run (203.4 CPU minutes in all)
    :header-rows: 1
 
    * - bench

@@ -119,8 +119,8 @@ the monitor gate bench at every corner, then the whole sign-off):
     make check
 
 `bash .ci/run` installs Icarus Verilog, Verilator and Yosys where they are missing and the Python packages into
-`build/venv`, prints the pending list, runs `make check` and prints its CPU time (203.4 CPU minutes and 54 minutes of wall time on 8
-cores in the last whole run with the flow bench, just above the 200 CPU minutes that a 2-core machine allows within
+`build/venv`, prints the pending list, runs `make check` and prints its CPU time (203.4 and 229.2 CPU minutes and 54 and 60 minutes of
+wall time on 8 cores in the last two whole runs with the flow bench, above the 200 CPU minutes that a 2-core machine allows within
 CI's two hours, which is listed as ci_run_time). The model's cold start at N = 12 to 20
 with the band drift case is `make cold-start`. `make cosim` builds the monitor state machine as an ngspice d_cosim
 library and checks its climb, freeze and timing in a short logic-only deck; `make check` runs it. The rtl's pump table and the typical model parameters are regenerated
