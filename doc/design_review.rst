@@ -351,4 +351,5 @@ findings.
      - The monitor reads its row from a transfer measured once a corner and the state machine run on it in
        Verilator, 575 to 652 CPU s a corner in hand runs against 1,523 to 1,790 before.
      - Open (monitor_cpu, ci_run_time): in the last clean-clone run the monitor took 570, 652 and 545 CPU s and
-       ``.ci/run`` 203.4 CPU minutes with the flow bench (1,585 CPU s) added, ending in SIGNOFF PASS.
+       ``.ci/run`` 203.4 CPU minutes with the flow bench (1,585 CPU s) added, and 229.2 in a second run, both ending in
+       SIGNOFF PASS.
