@@ -4,7 +4,7 @@
 R1 vc series {10k*res_scale}
 C1 series vss {12p*cap_scale}
 C2 vc vss {0.4p*cap_scale}
-R3 vc vctrl {10k*res_scale}
+R3 vc vctrl {10k*res_scale} ; half the first 20k, so its noise density halves; c3 doubled keeps the pole at 159 MHz
 C3 vctrl vss {98.9f*cap_scale} ; 100 fF less the 1.1 fF that the vco's v-to-i input adds
 
 * preset to vdd/2
